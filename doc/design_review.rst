@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan of the VTC went to a design review before any design work started. The reviewers had no part in the plan and were given only the specification and the plan. The plan was then fixed, and the table below records each finding, the case that failed, what the plan does now and what covers it.
+
+Only two cells exist in this release. vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The pytest tests cover the generators and the capacitor values against ngspice. None of the benches (ramp, mc, tnoise, noise, power, wake) is built yet, so most rows name the pending row that will build what covers them.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 7 25 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Ordinary operation 1, reset during sampling
+     - S stayed tied to VCM through a 2 kΩ reset switch while a 1 kΩ switch shared the 1 pF top plate with 0.4 pF. S kept only 0.138 of its intended step and G fell from 33 to 6.4 ps/mV.
+     - high
+     - S is reset by its own RST input. RST, SAMPLE and START never overlap, with at least 0.3 ns from one falling edge to the next rising edge.
+     - pending vtc:spec (ramp bench, time_gain row) and unbuilt:compare:predicted (G against α·C_S/I_D)
+   * - Ordinary operation 2, enable switch kicks S and NB
+     - A drain-side enable on the W 23, L 20 output device pulled S from 0.95 V to 0.49 V within 0.3 ns and left no ramp. A source-side switch left I_D 23 % low and pumped NB at every conversion.
+     - high
+     - The mirror outputs are always on and the current is steered into S or into a dump node at VCM. The steering pairs into SP, SN and DUMP are drawn in vtc_source.
+     - pending vtc:spec (ramp bench, time_gain row) and unbuilt:compare:predicted (G within a few percent of ngspice)
+   * - Ordinary operation 3, NB settling at the offset size
+     - The offset-sized mirror took 748 ns to reach 2 % of I_D without a boost, and 138 ns to 397 ns with a tuned 10× boost. Its small-signal limit C_gg/gm alone is about 39 ns.
+     - high
+     - The short swing allows a mirror of about W 8 µm, L 8 µm with about 1 pF on NB, and NB is isolated in power-down. The sizing predicts NB settling at every corner from the delay tables. vtc_source draws the mirror at four 2 µm fingers with L 8 µm.
+     - pending unbuilt:pd:wakeup, vtc:spec (wake bench, wakeup row) and unbuilt:sizing:vtc
+   * - Ordinary operation 4, output edge polarity
+     - S falls, and an even number of inversions then gives a falling output. A rising-edge measure found only the reset edge, which is the same on both sides, and G read near zero.
+     - high
+     - The stage count gives a rising edge on OUTP and OUTN. The pin table, the benches and the Verilog-A view all use rising edges.
+     - pending unbuilt:compare:predicted (must fail on a swapped edge) and unbuilt:view:veriloga
+   * - Ordinary operation 5, noise estimate spread
+     - trnoise does not repeat, and 30 conversions spread the estimate by about 13 %. A true 0.52 mV at 125 °C read above the 0.6 mV limit in about 11 % of runs at each hot corner.
+     - high
+     - The noise bench takes at least 100 conversions, and the design keeps its true noise at or under 0.45 mV at 125 °C.
+     - pending unbuilt:bench:noise and vtc:spec (tnoise bench, noise row)
+   * - Limits 1, mirror switching moves G and wake-up
+     - With an enable switch NB jumped from 0.921 V to 1.024 V at every START edge, the ramp current was 18.1 µA instead of 15 µA and G was 8 % low. The first valid conversion came at 283.5 ns even with NB preset.
+     - high
+     - Current steering as for Ordinary operation 2, drawn in vtc_source.
+     - pending vtc:spec (ramp and wake benches, time_gain and wakeup rows) and unbuilt:pd:wakeup
+   * - Limits 2, the NB remedies do not shorten settling
+     - A boost shortens only the slew, and a reference smaller than the outputs gives a time constant of (2N+1)·C_out/gm. With NB grounded in power-down the first four conversions had no crossing and the first valid one ended at 483.5 ns.
+     - high
+     - NB is isolated in power-down. The wake bench runs after a short and after a drained sleep, and counts a conversion with a missing edge as invalid (post script or may_fail) instead of voiding the run.
+     - pending unbuilt:pd:wakeup and vtc:spec (wake bench, wakeup row)
+   * - Limits 3, noise row at 125 °C
+     - Every term of the 0.45 mV budget was thermal and worked at 27 °C, which gives 0.52 mV at 125 °C. The 30-conversion estimate then crossed 0.6 mV in 10.7 % of runs per hot corner and in 43 % of CI runs over the five hot corners.
+     - high
+     - As for Ordinary operation 5. The noise budget is now worked at 125 °C (0.44 mV in total).
+     - pending unbuilt:bench:noise, vtc:spec (tnoise bench, noise row) and unbuilt:sizing:vtc
+   * - Limits 4, ramp overruns START at sf and 125 °C
+     - A low-skew inverter had its threshold at 0.457 V at sf and 125 °C. With α 0.5 the P ramp took 29 ns without level shift and 35 ns with 0.1 V of it, and OUTP never fired before START fell at 30 ns.
+     - high
+     - The auto-zeroed detector crosses at VCM and the swing at S is tens of millivolts, which keeps the ramp between 3.1 ns and 5.2 ns at the starting point. The sizing reports the ramp and the detector delay at all 15 corners and both ends of the range.
+     - pending unbuilt:sizing:vtc, unbuilt:corners:schematic and vtc:spec (ramp bench, inl row)
+   * - Limits 5, output polarity
+     - The same case as Ordinary operation 4.
+     - medium
+     - As for Ordinary operation 4.
+     - as for Ordinary operation 4
+   * - Budgets 1, level shift, time gain and ramp together
+     - With C_S 0.5 pF, α 0.667 and C_LS 0.11 pF the swing at S was 0.76 V, and T_ramp = G·swing/α came to 34 ns at 30 ps/mV, past the end of START. The discharge and reset current rows also described different designs and counted the same charge twice.
+     - high
+     - The identity T_ramp = G·swing/α is part of the plan, and every budget comes from one design point that the sizing step recomputes. The level shift was first cut to about 40 mV and later raised to 70 mV (Review of the revised plan 1). The starting point (C_S 0.40 pF, C_LS about 16 fF, C_PED about 6 fF) is in designs/vtc.toml.
+     - tests/test_capacitance.py (capacitor values against ngspice), pending unbuilt:sizing:vtc and vtc:spec (ramp bench, time_gain row)
+   * - Budgets 2, mirror offset against NB wake-up
+     - At a 2.5 pF gate net the mirror alone gave 2.0 mV σ of offset, and the 1.0 mV share needed L 20 µm and 290 ns to 505 ns of settling to 0.1 %. Wake-up is read on the 50 ns grid, so the conversion that starts at 150 ns must already be valid and the apparent margin was not there.
+     - high
+     - The short swing divides the mirror share by about six, and a W 8, L 8 mirror meets 0.5 mV. NB is budgeted to reach the ±0.5 LSB criterion (about 1.3 % of I_D) by 150 ns. The mirror is drawn at that size in vtc_source.
+     - pending vtc:spec (mc bench, offset row, and wake bench, wakeup row), unbuilt:pd:wakeup and unbuilt:sizing:vtc
+   * - Budgets 3, low-skew inverter too large and slow
+     - A small inverter showed 9.55 mV σ of threshold over 40 mismatch samples, 20 mV at the residue. Sizes that met the 1.0 mV share needed 0.52 pF to 0.56 pF of gate and 13.5 ns to 46 ns of delay.
+     - high
+     - A two-stage auto-zeroed detector whose stages are low-skew inverters. The feasibility circuit of the review gave 1.94 mV σ with two stages and 4.8 mV with one, against a 1.0 mV budget, so the detector sizing is the main task of the offset study.
+     - pending vtc:spec (mc bench, offset row), unbuilt:compare:predicted (offset σ) and unbuilt:sizing:vtc
+   * - Budgets 4, CI time
+     - The table summed to 46 min against the 45-minute target, counted no model loads, and left out the mismatch table and the pytest offset comparison. One transient noise run took 28 s on a schematic.
+     - medium
+     - The mismatch table and the offset comparison use many mismatched instances in one process, and the trnoise step comes from the .noise bandwidth. The rebalanced table comes to 49 min, inside the 60-minute limit, and the noise bench is timed on an extracted netlist as soon as one exists.
+     - pending unbuilt:tables:mismatch, unbuilt:bench:noise and unbuilt:compare:predicted
+   * - Budgets 5, capacitor mismatch
+     - With C_LS 0.11 pF the MIM mismatch gave 0.55 mV at the residue against a share of 0.3 mV.
+     - medium
+     - The short swing needs a far smaller C_LS (about 16 fF for the 70 mV lift), and the capacitor share is 0.2 mV. The pedestal capacitor on P has an equal dummy on N with its bottom plate at VSS, which keeps the parasitics of the two nodes equal. Both are drawn in vtc_cap.
+     - tests/test_capacitance.py (capacitor values against ngspice), pending vtc:spec (mc bench, offset row) and unbuilt:fault:ls_unequal_l
+   * - Review of the revised plan 1, N node too close to VCM
+     - For a positive residue the N node sits below VCM during sampling and its detector has already tripped. With 31 mV of lift the N ramp lasted about 1.5 ns, shorter than the recovery, and INL reached 0.55 LSB at ss_cold (2.25 LSB at ss and −40 °C with an 8 µA detector).
+     - high
+     - A latch set by the fall of SAMPLE and cleared by RST applies the lift 2 ns before the current starts, and V_LS is 70 mV net of the switch injection. The sizing runs the ramp at ss_cold. The C_LS of the starting point is in designs/vtc.toml.
+     - pending vtc:spec (ramp bench, inl row, every corner) and unbuilt:sizing:vtc
+   * - Review of the revised plan 2, sampling switch settling
+     - A 1 µm + 1 µm gate measured 11.0 kΩ at tt and 54.1 kΩ at ss and −40 °C, α reached about 0.69 of its ideal value, G fell to 21.6 ps/mV and the offset mean moved by 29 mV. A 24 µm gate settled but dropped S by 17.7 mV to 24.9 mV when SAMPLE fell.
+     - high
+     - SAMPLE lasts 6 ns, and the switch is NMOS-dominant with half-size dummies and sized at ss and −40 °C. G and V_PED use the α reached in 6 ns. The injection step is counted in the lift and its mismatch in the offset budget.
+     - pending vtc:spec (ramp and mc benches), unbuilt:sizing:vtc and unbuilt:compare:predicted (gain)
+   * - Review of the revised plan 3, supply current at ff and 125 °C
+     - Self-biased inverter stages drew 2.0 to 2.45 times more at ff and 125 °C than at tt and 27 °C, and the output buffers idled at their threshold through RST. With 8 µA detector stages the block drew 77.5 µA at tt and 181 µA at ff and 125 °C, against 150 µA.
+     - high
+     - The detector stages are biased from the NB mirror, the output gate is a NAND with START, and the current is budgeted at ff and 125 °C (96 µA with the detector always on).
+     - pending vtc:spec (power bench, supply_current row) and unbuilt:compare:predicted (current)
+   * - Review of the revised plan 4, detector current against offset
+     - At 8 µA per stage the feasibility offset was σ 3.27 mV, a mean ± 3σ of about 10 mV against ±6 mV. About 19 µA per stage gave 1.94 mV.
+     - high
+     - The stages are biased at about 15 µA and the delay mismatch is budgeted at σ ≤ 36 ps. The detector offset study with real switches comes first in the sizing, before the current and timing budgets are frozen.
+     - pending unbuilt:sizing:vtc, vtc:spec (mc bench, offset row) and unbuilt:compare:predicted (offset σ)
+   * - Review of the revised plan 5, outputs tripped outside START
+     - For a positive residue OUTN was high before START, fell at START and rose again at the crossing. A TDC that starts on the first rising edge would take the false edge.
+     - medium
+     - OUTP and OUTN are gated by START, stay low outside it and rise once. The benches and the Verilog-A view use that definition.
+     - pending vtc:spec (ramp bench) and unbuilt:view:veriloga
+
+No requirement was eased. The offset row is the tightest part of the design, because the detector share of 1.0 mV is below the 1.9 mV that the feasibility circuit reached and its current is bounded by the supply budget at ff and 125 °C. NB settling after a drained sleep passed with little margin and is watched in the wake bench.
+
+Second review of the plan
+-------------------------
+
+A second look at the plan raised three cases at the interface to the CDAC and in the wake-up figure. The schematic runs of the feasibility circuit for these cases go in ``doc/second_review_cases.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Rule taken into the design
+     - Covered by
+   * - Common mode of the top plates. With both top plates 42 mV below VCM, both S nodes start about 30 mV low and the 70 mV lift acts as 40 mV. The N ramp at +25 mV is then too short at ss and −40 °C.
+     - high
+     - The ramp bench also runs with the top plates at VCM plus and minus the common-mode range that the CDAC allows, and V_LS and the START time are sized for it.
+     - pending vtc:spec (ramp bench) and unbuilt:sizing:vtc, and ``doc/second_review_cases.rst``
+   * - CDAC capacitance above 1.0 pF. A 2.0 pF top plate raises α from 0.71 to 0.83 and the pedestal at the residue falls from 35 mV to about 30 mV. With −25 mV of input and −6 mV of offset ΔT turns negative, and the time gain rises by about 17 %.
+     - high
+     - The top-plate capacitance is an interface value with a tolerance, and the pedestal, the offset and the gain are checked at both ends of it.
+     - pending unbuilt:sizing:cdac_unit, unbuilt:sizing:vtc and vtc:spec, and ``doc/second_review_cases.rst``
+   * - Input of the wake-up figure. A bias error scales ΔT = G·(V_res + V_PED), while the criterion is a fixed 0.78 mV times G. A 2 % error passes at mid-scale (0.7 mV) and fails at +25 mV (1.2 mV).
+     - medium
+     - wakeup_ns is taken at V_res = +25 mV, after both the short and the drained power-down.
+     - pending unbuilt:pd:wakeup and vtc:spec (wake bench, wakeup row), and ``doc/second_review_cases.rst``

@@ -1,0 +1,25 @@
+import filecmp
+
+from tisko import cli, netlist
+
+
+def build(folder):
+    assert cli.main(["netlist", "--out", str(folder / "netlist")]) == 0
+    assert cli.main(["layout", "--out", str(folder / "gds")]) == 0
+
+
+def test_two_builds_are_byte_identical(tmp_path):
+    build(tmp_path / "first")
+    build(tmp_path / "second")
+    for kind, suffix in (("netlist", "spice"), ("gds", "gds")):
+        for name in netlist.CELLS:
+            first, second = (tmp_path / run / kind / f"{name}.{suffix}" for run in ("first", "second"))
+            assert filecmp.cmp(first, second, shallow=False), f"{name}.{suffix} differs between two builds"
+
+
+def test_netlists_use_no_multiplier(tmp_path):
+    build(tmp_path)
+    for name in netlist.CELLS:
+        text = (tmp_path / "netlist" / f"{name}.spice").read_text().lower()
+        assert " m=" not in text and " mult=" not in text
+        assert f".subckt {name} " in text

@@ -1,0 +1,1 @@
+"""tisko: sizing and layout of the VTC of a TDC-assisted SAR ADC on sky130."""

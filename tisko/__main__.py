@@ -1,0 +1,3 @@
+from tisko.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,40 @@
+"""Reading the design record."""
+import tomllib
+from pathlib import Path
+
+DEFAULT = Path(__file__).resolve().parent.parent / "designs" / "vtc.toml"
+
+REQUIRED = {
+    "capacitor": {"sample": ("width", "length", "value_ff"), "level_shift": ("width", "length", "value_ff"),
+                  "pedestal": ("width", "length", "value_ff")},
+    "transistor": {"reference": ("width", "length", "fingers"), "discharge": ("width", "length", "fingers"),
+                   "steer": ("width", "length", "fingers")},
+}
+
+
+class RecordError(ValueError):
+    pass
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read the design record {path}: {error.strerror}") from None
+    try:
+        record = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"the design record {path} is not valid TOML: {error}") from None
+    for group, parts in REQUIRED.items():
+        for part, keys in parts.items():
+            entry = record.get(group, {}).get(part)
+            if not isinstance(entry, dict):
+                raise RecordError(f"the design record {path} has no [{group}.{part}]")
+            for key in keys:
+                value = entry.get(key)
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise RecordError(f"[{group}.{part}] {key} in {path} must be a number, not {value!r}")
+                if value <= 0:
+                    raise RecordError(f"[{group}.{part}] {key} in {path} must be positive, not {value}")
+    return record

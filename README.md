@@ -1,0 +1,48 @@
+# tisko
+
+tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VTC) of a duty-cycled 10-bit TDC-assisted SAR ADC on the sky130 1.8 V devices. It writes SPICE netlists and gdstk layouts from one design record (`designs/vtc.toml`) and hands them to the machine's sign-off command.
+
+| Cell | Content | Area (µm²) | Wiring (fF) | DRC | LVS | PEX |
+|---|---|---|---|---|---|---|
+| vtc_cap | C_S, C_LS and C_PED of both sides (dummy pedestal on N), each side in a P+ guard ring | 630.0 | 40.0 | pass | pass | pass |
+| vtc_source | reference M_B, two always-on discharge outputs interdigitated with end dummies, steering pairs into SP, SN or DUMP | 1171.4 | 59.8 | pass | pass | pass |
+| vtc | the whole VTC | not drawn yet | | | | |
+
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The binding rows of the specification are not measured yet, because no bench exists. They stand in `signoff/pending` with every other part that is not built.
+
+## Use
+
+```
+make          # sets up .venv and builds every netlist and layout from the embedded design record
+make test     # pytest, then signoff run signoff/vtc.toml
+```
+
+`make` writes `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko netlist`, `.venv/bin/tisko layout`, each with `--record` for another design record).
+
+## Tools
+
+The project needs, on PATH: ngspice 45, Magic, Netgen, KLayout and `signoff`, the machine's sign-off command, with the sky130A kit under `$PDK_ROOT`. `signoff` runs the kit's DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction, and holds the figures against the locked specification table in `signoff/vtc.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Every Python package that the specification names (numpy, scipy, sympy, gdstk, pytest) is served by the package index, so none was replaced.
+
+## Layout
+
+| Path | Content |
+|---|---|
+| `tisko/pdk.py` | sky130 layers, rule values (cited by their names in the kit's Magic and KLayout decks), the 5 nm grid, the model library |
+| `tisko/layout/devices.py` | nfet_01v8 and pfet_01v8 rows, cap_mim_m3_1, taps and guard rings |
+| `tisko/layout/route.py` | wires and via stacks |
+| `tisko/layout/vtc.py` | the VTC cells, drawn as two halves mirrored about x = 0 |
+| `tisko/netlist.py` | the schematic netlists |
+| `tisko/checks/capacitance.py` | ngspice measurement of each netlisted capacitor against the record |
+| `designs/vtc.toml` | the design record (a source file until the sizing step writes it) |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (deliberate test bugs) |
+| `doc/` | the design review table and reports |
+
+## Planted faults
+
+| Fault | Planted as | Must fail |
+|---|---|---|
+| poly_spacing | `tests/faults/poly_spacing.patch`, gate-to-gate spacing cut to 0.19 µm | drc |
+| cap_node_short | `tests/faults/cap_node_short.py`, a via stack from the SP lead to the guard ring in the built vtc_cap GDS | lvs |
