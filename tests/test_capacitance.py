@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from tisko import record
+from tisko import netlist, record
 from tisko.checks import capacitance
 
 
@@ -22,40 +22,51 @@ def test_record_values_agree_with_ngspice(design, measured):
 
 def test_sample_capacitor_against_hand_calculation(measured):
     # 2 fF/um2 over (W + 0.15 um) squared, the kit's typical MIM density and edge growth
-    assert measured["sample"] == pytest.approx(2.0 * 12.85 ** 2, rel=0.01)
+    assert measured["sample_p"] == pytest.approx(2.0 * 12.85 ** 2, rel=0.01)
 
 
 @pytest.mark.parametrize("factor, caught", [(1.051, True), (0.949, True), (1.049, False), (0.951, False), (2.0, True)])
 def test_stated_value_just_past_the_tolerance(design, factor, caught):
-    measured = {name: part["value_ff"] for name, part in design["capacitor"].items()}
+    measured = capacitance.expected(design)
     changed = copy.deepcopy(design)
-    changed["capacitor"]["pedestal"]["value_ff"] *= factor
+    changed["capacitor"]["level_shift"]["value_ff"] *= factor
     misses = capacitance.compare(changed, measured)
     assert bool(misses) is caught
     if caught:
-        assert misses[0].startswith("pedestal:")
+        assert misses[0].startswith("level_shift_p:")
 
 
 def test_width_in_metres_is_caught(design):
     changed = copy.deepcopy(design)
     changed["capacitor"]["level_shift"]["width"] = 2.68e-6
     misses = capacitance.compare(changed, capacitance.measure(changed))
-    assert [line.split(":")[0] for line in misses] == ["level_shift"]
+    assert {line.split(":")[0] for line in misses} == {"level_shift_p", "level_shift_n"}
+
+
+def test_parts_swapped_in_the_netlist_are_caught(design, monkeypatch):
+    def swapped(record):
+        lines = netlist.vtc_cap(record)
+        return [line.replace("XCLP SP LSP", "XCLP SP PED").replace("XCPP SP PED", "XCPP SP LSP") for line in lines]
+
+    monkeypatch.setitem(netlist.CELLS, "vtc_cap", swapped)
+    misses = capacitance.compare(design, capacitance.measure(design))
+    assert {line.split(":")[0] for line in misses} == {"level_shift_p", "pedestal"}
 
 
 def test_missing_measurement_fails(design):
-    measured = {"sample": 330.2, "level_shift": 16.02}
+    measured = capacitance.expected(design)
+    del measured["pedestal"]
     assert capacitance.compare(design, measured) == ["pedestal: no measurement"]
 
 
 @pytest.mark.parametrize("output, words", [
-    ("", "printed 0 charges for sample"),
-    ("charge_sample = 1e-13\ncharge_sample = 2e-13\n", "printed 2 charges for sample"),
-    ("charge_sample = 1.2.3e-13\n", "no number"),
+    ("", "printed 0 charges for sp"),
+    ("charge_sp = 1e-13\ncharge_sp = 2e-13\n", "printed 2 charges for sp"),
+    ("charge_sp = 1.2.3e-13\n", "no number"),
 ])
 def test_garbled_ngspice_output_fails(output, words):
     with pytest.raises(capacitance.MeasureError, match=words):
-        capacitance.parse(output, ["sample"])
+        capacitance.parse(output, ["sp"])
 
 
 def test_missing_ngspice_fails(design, monkeypatch):

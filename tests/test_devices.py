@@ -43,3 +43,12 @@ def test_cell_names_follow_sizes():
     assert devices.nfet(2.0, 8.0, 4).cell.name == "nfet_w2_l8_f4"
     assert devices.cap_mim(2.68, 2.68).cell.name == "cap_mim_w2p68_l2p68"
     assert devices.nfet(2.0, 8.0, 4) is devices.nfet(2.0, 8.0, 4)
+
+
+@pytest.mark.parametrize("width, height, ring, words", [
+    (10.002, 5.0, 0.41, "guard ring width 10.002 um is off the 5 nm grid"),
+    (10.0, 5.0, 0.405, "guard ring 0.405 um is narrower than a contacted tap"),
+])
+def test_guard_ring_off_the_grid_is_refused(width, height, ring, words):
+    with pytest.raises(devices.SizeError, match=words):
+        devices.guard_ring(width, height, ring)

@@ -1,6 +1,8 @@
 """SPICE netlists of the VTC cells, written from the design record."""
 from pathlib import Path
 
+from tisko.layout import sampler
+
 NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -53,12 +55,31 @@ def vtc_source(record):
     return lines
 
 
-CELLS = {"vtc_cap": vtc_cap, "vtc_source": vtc_source}
+def tisko_devices(record):
+    lines = []
+    for name, generator, sizes in sampler.PARTS:
+        if generator is sampler.devices.cap_mim:
+            lines.append(capacitor(name, f"{name}T", f"{name}B", {"width": sizes[0], "length": sizes[1]}))
+            continue
+        kind = "pfet" if generator is sampler.devices.pfet else "nfet"
+        bulk = f"{name}B" if kind == "pfet" else "VSS"
+        size = f"W={number(sizes[0])} L={number(sizes[1])}"
+        lines += [f"X{name}{index} {name}D {name}G {name}S {bulk} sky130_fd_pr__{kind}_01v8 {size}" for index in range(sizes[2])]
+    return lines
+
+
+CELLS = {"vtc_cap": vtc_cap, "vtc_source": vtc_source, "tisko_devices": tisko_devices}
+
+
+def ports(name):
+    if name == "tisko_devices":
+        return sampler.ports()
+    return PORTS[name]
 
 
 def subcircuit(name, record):
     body = CELLS[name](record)
-    return "\n".join([f"* {name}, written by tisko netlist from the design record", f".subckt {name} {' '.join(PORTS[name])}",
+    return "\n".join([f"* {name}, written by tisko netlist from the design record", f".subckt {name} {' '.join(ports(name))}",
                       *body, f".ends {name}", ""])
 
 

@@ -51,13 +51,13 @@ CUTS = {("li1", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via
 
 GRID = 0.005
 
-# Rule values in um. Names in parentheses are those of Magic's sky130A.tech
-# (style drc, variant full) or of KLayout's sky130A_mr.drc where noted.
+# Rule values in um, each with its name in Magic's sky130A.tech (style drc,
+# variant full) or in KLayout's sky130A.lydrc and sky130A_mr.drc
 RULES = {
     # diffusion and tap
-    "diff_width": 0.15,  # difftap.1
-    "diff_space": 0.27,  # difftap.3
-    "tap_width": 0.15,  # difftap.1_c
+    "diff_width": 0.15,  # diff/tap.1
+    "diff_space": 0.27,  # diff/tap.3
+    "tap_width": 0.15,  # diff/tap.1
     # poly
     "poly_width": 0.15,  # poly.1a
     "poly_space": 0.21,  # poly.2
@@ -65,7 +65,7 @@ RULES = {
     "poly_tap_space": 0.055,  # poly.5
     "diff_past_gate": 0.25,  # poly.7
     "poly_past_diff": 0.13,  # poly.8
-    "nfet_width_min": 0.42,  # nfet_01v8 model bin (smallest W)
+    "nfet_width_min": 0.42,  # smallest W of the nfet_01v8 and pfet_01v8 model bins
     # local interconnect contact
     "licon_size": 0.17,  # licon.1
     "licon_space": 0.17,  # licon.2
@@ -76,7 +76,7 @@ RULES = {
     "poly_around_licon": 0.05,  # licon.8
     "poly_around_licon_end": 0.08,  # licon.8a
     "polycon_diff_space": 0.19,  # licon.14
-    "npc_around_licon": 0.1,  # licon.15
+    "npc_around_licon": 0.1,  # licon.15 (sky130A.lydrc)
     "li_width": 0.17,  # li.1
     "li_space": 0.17,  # li.3
     "li_around_licon_end": 0.08,  # li.5
@@ -123,16 +123,15 @@ RULES = {
     "capm_other_met3_space": 1.34,  # capm.11
     "bottom_plate_space": 1.2,  # capm.2b (sky130A_mr.drc)
     # implants and well
-    "implant_width": 0.38,  # nsd.1, psd.1
-    "implant_space": 0.38,  # nsd.2, psd.2
+    "implant_width": 0.38,  # nsdm.1, psdm.1 (sky130A.lydrc)
     "implant_around_diff": 0.125,  # nsd.5a, psd.5a
     "nwell_width": 0.84,  # nwell.1
     "nwell_space": 1.27,  # nwell.2a
-    "nwell_around_pdiff": 0.18,  # nwell.5
-    "nwell_around_ntap": 0.18,  # nwell.6
-    "nwell_ndiff_space": 0.34,  # difftap.9
+    "nwell_around_pdiff": 0.18,  # diff/tap.8
+    "nwell_around_ntap": 0.18,  # diff/tap.10
+    "nwell_ndiff_space": 0.34,  # diff/tap.9
     "tap_area": 0.07011,  # nsd.10b, psd.10b
-    "latchup_distance": 15.0,  # LU.2, largest distance from a diffusion to its tap
+    "latchup_distance": 15.0,  # LU.2, from an N diffusion to its nearest P tap
 }
 
 

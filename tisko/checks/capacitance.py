@@ -1,4 +1,4 @@
-"""Capacitance of the netlisted capacitors in ngspice, against the values that the design record states."""
+"""Capacitance of the netlisted vtc_cap in ngspice, against the values that the design record states."""
 import re
 import subprocess
 import tempfile
@@ -9,21 +9,24 @@ from tisko import netlist, pdk
 TOLERANCE = 0.05
 RAMP_NS = 1.0
 
+# each run ramps one port of its own vtc_cap by 1 V and holds the others at 0 V
+RUNS = {"lsp": "LSP", "ped": "PED", "sp": "SP", "lsn": "LSN", "sn": "SN"}
+
 
 class MeasureError(RuntimeError):
     pass
 
 
 def deck(record, corner="tt"):
-    """One source a capacitor, ramped by 1 V, and the charge it delivers."""
-    lines = ["* capacitance of the design record's capacitors, as netlisted", f".lib {pdk.model_library()} {corner}"]
-    names = sorted(record["capacitor"])
-    for name in names:
-        lines.append(f"V{name} n_{name} 0 PWL(0 0 {RAMP_NS}n 1)")
-        lines.append(netlist.capacitor(name, f"n_{name}", "0", record["capacitor"][name]))
+    lines = ["* charge into each port of vtc_cap, as netlisted", f".lib {pdk.model_library()} {corner}",
+             netlist.subcircuit("vtc_cap", record)]
+    ports = netlist.PORTS["vtc_cap"]
+    for run, driven in RUNS.items():
+        nodes = [f"ramp_{run}" if port == driven else "0" for port in ports]
+        lines.append(f"V{run} ramp_{run} 0 PWL(0 0 {RAMP_NS}n 1)")
+        lines.append(f"X{run} {' '.join(nodes)} vtc_cap")
     lines += [".control", "option numthreads=1", f"tran 1p {RAMP_NS}n"]
-    for name in names:
-        lines.append(f"meas tran charge_{name} integ i(V{name}) from=0 to={RAMP_NS}n")
+    lines += [f"meas tran charge_{run} integ i(V{run}) from=0 to={RAMP_NS}n" for run in RUNS]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -32,7 +35,7 @@ def parse(output, names):
     """Charges in the ngspice log, as capacitances in fF; every one must be there exactly once."""
     found = {}
     for name in names:
-        values = re.findall(rf"^charge_{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.M)
+        values = re.findall(rf"^charge_{re.escape(name)}\s*=\s*(\S+)", output, re.M)
         if len(values) != 1:
             raise MeasureError(f"ngspice printed {len(values)} charges for {name}, not one")
         try:
@@ -40,6 +43,28 @@ def parse(output, names):
         except ValueError:
             raise MeasureError(f"ngspice printed a charge for {name} that is no number: {values[0]}") from None
     return found
+
+
+def figures(charges):
+    """Capacitances of the record's parts from the port charges."""
+    return {
+        "level_shift_p": charges["lsp"],
+        "level_shift_n": charges["lsn"],
+        "pedestal": charges["ped"],
+        "sample_p": charges["sp"] - charges["lsp"] - charges["ped"],
+        "node_n": charges["sn"],
+    }
+
+
+def expected(record):
+    parts = {name: part["value_ff"] for name, part in record["capacitor"].items()}
+    return {
+        "level_shift_p": parts["level_shift"],
+        "level_shift_n": parts["level_shift"],
+        "pedestal": parts["pedestal"],
+        "sample_p": parts["sample"],
+        "node_n": parts["sample"] + parts["level_shift"] + parts["pedestal"],
+    }
 
 
 def measure(record, corner="tt"):
@@ -52,18 +77,18 @@ def measure(record, corner="tt"):
             raise MeasureError("ngspice is not on PATH") from None
         if done.returncode:
             raise MeasureError(f"ngspice failed ({done.returncode}): {done.stderr.strip()[-300:]}")
-    return parse(done.stdout, sorted(record["capacitor"]))
+    return figures(parse(done.stdout, list(RUNS)))
 
 
 def compare(record, measured, tolerance=TOLERANCE):
-    """Lines naming each capacitor whose stated value is off the measured one by more than the tolerance."""
+    """Lines naming each figure whose stated value is off the measured one by more than the tolerance."""
     misses = []
-    for name, part in sorted(record["capacitor"].items()):
+    for name, stated in expected(record).items():
         if name not in measured:
             misses.append(f"{name}: no measurement")
             continue
-        stated, value = part["value_ff"], measured[name]
+        value = measured[name]
         error = (stated - value) / value
         if abs(error) > tolerance:
-            misses.append(f"{name}: the record states {stated:g} fF, ngspice gives {value:.4g} fF ({error:+.1%})")
+            misses.append(f"{name}: the record states {stated:.4g} fF, ngspice gives {value:.4g} fF ({error:+.1%})")
     return misses

@@ -208,6 +208,11 @@ def tap_strip(cell, box, implant):
 @functools.cache
 def guard_ring(width, height, ring=0.41):
     """A closed P+ tap ring whose inner edge is a width by height box at the origin, with li1 and met1 over it."""
+    for label, value in (("width", width), ("height", height), ("ring", ring)):
+        if not pdk.on_grid(value):
+            raise SizeError(f"guard ring {label} {value} um is off the {pdk.GRID * 1000:g} nm grid")
+    if ring < 0.41 - 1e-9:
+        raise SizeError(f"guard ring {ring} um is narrower than a contacted tap (0.41 um, licon.7 on both sides)")
     cell = gdstk.Cell(f"guard_ring_w{name_of(width)}_h{name_of(height)}")
     inner = Box(0, 0, width, height)
     outer = inner.grown(ring)

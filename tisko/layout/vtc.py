@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from tisko import pdk
-from tisko.layout import devices
+from tisko.layout import devices, sampler
 from tisko.layout.geometry import Box, label, rect
 from tisko.layout.route import via_stack
 
@@ -217,9 +217,9 @@ def write(record, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, build in (("vtc_cap", vtc_cap), ("vtc_source", vtc_source)):
+    for name, build in (("vtc_cap", vtc_cap), ("vtc_source", vtc_source), ("tisko_devices", None)):
         library = gdstk.Library(unit=1e-6, precision=5e-9)
-        top = build(record)
+        top = build(record) if build else sampler.tisko_devices()
         library.add(top, *top.dependencies(True))
         path = folder / f"{name}.gds"
         # a fixed timestamp keeps two builds byte-identical

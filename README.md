@@ -6,6 +6,7 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 |---|---|---|---|---|---|---|
 | vtc_cap | C_S, C_LS and C_PED of both sides (dummy pedestal on N), each side in a P+ guard ring | 630.0 | 40.0 | pass | pass | pass |
 | vtc_source | reference M_B, two always-on discharge outputs interdigitated with end dummies, steering pairs into SP, SN or DUMP | 1171.4 | 59.8 | pass | pass | pass |
+| tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC | not drawn yet | | | | |
 
 The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The binding rows of the specification are not measured yet, because no bench exists. They stand in `signoff/pending` with every other part that is not built.
@@ -33,6 +34,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/layout/devices.py` | nfet_01v8 and pfet_01v8 rows, cap_mim_m3_1, taps and guard rings |
 | `tisko/layout/route.py` | wires and via stacks |
 | `tisko/layout/vtc.py` | the VTC cells, drawn as two halves mirrored about x = 0 |
+| `tisko/layout/sampler.py` | the generator sample cell tisko_devices |
 | `tisko/netlist.py` | the schematic netlists |
 | `tisko/checks/capacitance.py` | ngspice measurement of each netlisted capacitor against the record |
 | `designs/vtc.toml` | the design record (a source file until the sizing step writes it) |
