@@ -72,7 +72,7 @@ def measure(record, corner="tt"):
         path = Path(folder) / "capacitance.sp"
         path.write_text(deck(record, corner))
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         except FileNotFoundError:
             raise MeasureError("ngspice is not on PATH") from None
         if done.returncode:
