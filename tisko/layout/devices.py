@@ -8,6 +8,9 @@ from tisko.layout.geometry import Box, Drawn, cut_array, rect
 
 R = pdk.RULES
 
+# narrowest contacted tap: a licon (licon.1) with the tap around it on both sides (licon.7)
+TAP_WIDTH = pdk.snap(R["licon_size"] + 2 * R["tap_around_licon_end"])
+
 # spacing of a diffusion contact column: contact to gate on both sides
 INNER = 2 * R["licon_gate_space"] + R["licon_size"]
 # end of the diffusion past the last gate, wide enough for poly.7
@@ -167,7 +170,7 @@ def mos_row(kind, width, length, columns, dummies=0, order=()):
         rect(cell, "met1", Box(min(column.x0, pad.x0), pad.y0, max(column.x1, pad.x1), pad.y1))
 
     if kind == "pfet":
-        tap = Box(0, source.y0 - 0.3 - 0.41, total, source.y0 - 0.3)
+        tap = Box(0, source.y0 - 0.3 - TAP_WIDTH, total, source.y0 - 0.3)
         terminals["body"] = ("met1", tap_strip(cell, tap, "nsdm"))
         rect(cell, "nwell", diff.union(tap).grown(R["nwell_around_pdiff"]))
     return Drawn(cell, terminals)
@@ -182,7 +185,7 @@ def pfet(width, length, fingers):
 
 
 def tap_strip(cell, box, implant):
-    """A contacted tap along a box of at least 0.41 um across, with li1 and met1 over it."""
+    """A contacted tap along a box of at least TAP_WIDTH across, with li1 and met1 over it."""
     rect(cell, "tap", box)
     rect(cell, implant, box.grown(R["implant_around_diff"]))
     size = R["licon_size"]
@@ -206,13 +209,13 @@ def tap_strip(cell, box, implant):
 
 
 @functools.cache
-def guard_ring(width, height, ring=0.41):
+def guard_ring(width, height, ring=TAP_WIDTH):
     """A closed P+ tap ring whose inner edge is a width by height box at the origin, with li1 and met1 over it."""
     for label, value in (("width", width), ("height", height), ("ring", ring)):
         if not pdk.on_grid(value):
             raise SizeError(f"guard ring {label} {value} um is off the {pdk.GRID * 1000:g} nm grid")
-    if ring < 0.41 - 1e-9:
-        raise SizeError(f"guard ring {ring} um is narrower than a contacted tap (0.41 um, licon.7 on both sides)")
+    if ring < TAP_WIDTH - 1e-9:
+        raise SizeError(f"guard ring {ring} um is narrower than a contacted tap ({TAP_WIDTH:g} um, licon.1 and licon.7)")
     cell = gdstk.Cell(f"guard_ring_w{name_of(width)}_h{name_of(height)}")
     inner = Box(0, 0, width, height)
     outer = inner.grown(ring)

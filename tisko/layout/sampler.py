@@ -1,11 +1,12 @@
 """tisko_devices: one of each generator at small sizes, so that sign-off checks the ones the VTC cells do not use."""
 import gdstk
 
+from tisko import pdk
 from tisko.layout import devices
 from tisko.layout.geometry import Box, label
 
 GAP = 3.0
-RING = 0.41
+RING = devices.TAP_WIDTH
 
 # name, generator, sizes and the nets of its terminals
 PARTS = [
@@ -40,7 +41,7 @@ def tisko_devices():
         top = max(top, bound.y1)
     bottom = min(generator(*sizes).bbox.y0 for _, generator, sizes in PARTS)
     inner = Box(-GAP, bottom - GAP, x, top + GAP)
-    ring = devices.guard_ring(round(inner.width, 3), round(inner.height, 3), RING)
+    ring = devices.guard_ring(pdk.snap(inner.width), pdk.snap(inner.height), RING)
     cell.add(gdstk.Reference(ring.cell, (inner.x0, inner.y0)))
     label(cell, "met1", "VSS", Box(inner.x0 + 1.0, inner.y0 - RING / 2 - 0.1, inner.x0 + 3.0, inner.y0 - RING / 2 + 0.1))
     return cell

@@ -10,7 +10,7 @@ from tisko.layout import devices, sampler
 from tisko.layout.geometry import Box, label, rect
 from tisko.layout.route import via_stack
 
-RING = 0.41
+RING = devices.TAP_WIDTH
 MARGIN = 1.0  # from a guard ring's inner edge to what it encloses
 PLATE_GAP = 1.6  # capm to capm where the bottom plates are on different nets (capm.2b plus two capm.3)
 ISLAND_GAP = 2.0  # from the pedestal's capm up to the met3 island of the top plate
@@ -217,9 +217,9 @@ def write(record, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, build in (("vtc_cap", vtc_cap), ("vtc_source", vtc_source), ("tisko_devices", None)):
+    for name, build in (("vtc_cap", vtc_cap), ("vtc_source", vtc_source), ("tisko_devices", lambda record: sampler.tisko_devices())):
         library = gdstk.Library(unit=1e-6, precision=5e-9)
-        top = build(record) if build else sampler.tisko_devices()
+        top = build(record)
         library.add(top, *top.dependencies(True))
         path = folder / f"{name}.gds"
         # a fixed timestamp keeps two builds byte-identical
