@@ -145,3 +145,29 @@ A second look at the plan raised three cases at the interface to the CDAC and in
      - medium
      - wakeup_ns is taken at V_res = +25 mV, after both the short and the drained power-down.
      - pending unbuilt:pd:wakeup and vtc:spec (wake bench, wakeup row), and ``doc/second_review_cases.rst``
+
+Review of the flow
+------------------
+
+A first review of the flow itself, before any bench measures the VTC, found three faults in what tisko writes. The figures are from the build of the commit that carries this section and from ``signoff run signoff/vtc.toml`` on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Junction areas. The netlists gave each finger only W and L, so a simulation before extraction had no drain or source junction, while Magic's extraction adds them from the drawing. An ngspice AC run of vtc_source at tt, 0.9 V on SP and STEER high, read 4.08 fF on SP without them and 5.25 fF with them.
+     - medium
+     - Every finger carries AD, AS, PD and PS from the diffusion that mos_row draws (devices.junctions), a column between two gates split between its fingers and the perimeter counting the gate edge. vtc_source carries 10.76 µm² in all. Magic's extraction gives the same area and perimeter on every net but VSS, where it lists 9.30 µm² against 5.08 µm² drawn: it puts the net's whole diffusion on one dummy finger and each finger's share on the rest again. That junction lies between VSS and the substrate and carries no voltage. Signoff hands netgen its own netlists with device classes and no properties, so LVS does not compare these values.
+     - ``tests/test_junctions.py``: the sums per net of vtc_source and tisko_devices against the diffusion measured in the GDS with gdstk within 2 %, a netlist without the areas and one that gives a shared column to both fingers must fail
+   * - ``--record`` after the stage. ``tisko netlist --record FILE`` was refused as an unrecognised argument; only ``tisko --record FILE netlist`` worked.
+     - low
+     - Both places are accepted; a record given in both is refused.
+     - ``tests/test_record.py``: both forms of both stages, with a good, a missing and a garbled record
+   * - Cell names. mos_row named a cell from its sizes and its column pattern, so two rows with one pattern and other nets, or one pattern with and without dummies, got one name, and a guard ring's name left out a ring width other than the tap width. A GDS keeps one cell a name.
+     - medium
+     - The name carries the dummy count, the pattern and its nets in strip order, and a ring width other than the contacted tap. The layout writer refuses a library with two different cells under one name.
+     - ``tests/test_devices.py``: two rows with other nets keep two cells in one library, the dummy count, strip order and ring width change the name, and a library with one name twice is refused

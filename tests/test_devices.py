@@ -1,6 +1,7 @@
+import gdstk
 import pytest
 
-from tisko.layout import devices
+from tisko.layout import devices, vtc
 
 
 @pytest.mark.parametrize("width, length, words", [
@@ -52,3 +53,41 @@ def test_cell_names_follow_sizes():
 def test_guard_ring_off_the_grid_is_refused(width, height, ring, words):
     with pytest.raises(devices.SizeError, match=words):
         devices.guard_ring(width, height, ring)
+
+
+def test_rows_with_one_pattern_and_other_nets_keep_two_cells():
+    one = devices.mos_row("nfet", 1.0, 0.15, ("source", "A", "source", "B", "source"))
+    two = devices.mos_row("nfet", 1.0, 0.15, ("source", "C", "source", "D", "source"))
+    assert one.cell.name != two.cell.name
+    top = gdstk.Cell("top")
+    top.add(gdstk.Reference(one.cell), gdstk.Reference(two.cell, (10, 0)))
+    vtc.check_names(top)
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    assert sorted(cell.name for cell in library.cells if cell.name != "top") == sorted([one.cell.name, two.cell.name])
+
+
+def test_every_drawing_parameter_is_in_the_name():
+    plain = devices.mos_row("nfet", 1.0, 0.15, ("source", "drain", "source", "drain", "source"))
+    dummies = devices.mos_row("nfet", 1.0, 0.15, ("source", "drain", "source", "drain", "source"), dummies=1)
+    assert plain.cell.name != dummies.cell.name
+    first = devices.mos_row("nfet", 1.0, 0.15, ("source", "A", "source", "B", "source"), order=("A", "B"))
+    second = devices.mos_row("nfet", 1.0, 0.15, ("source", "A", "source", "B", "source"), order=("B", "A"))
+    assert first.cell.name != second.cell.name
+    assert devices.guard_ring(5.0, 5.0).cell.name != devices.guard_ring(5.0, 5.0, 0.6).cell.name
+
+
+def test_library_with_one_name_twice_is_refused():
+    top = gdstk.Cell("top")
+    top.add(gdstk.Reference(gdstk.Cell("twin")), gdstk.Reference(gdstk.Cell("twin"), (5, 0)))
+    with pytest.raises(ValueError, match="two different cells are named twin"):
+        vtc.check_names(top)
+
+
+@pytest.mark.parametrize("columns, order, words", [
+    (("source", "A-1", "source"), (), "net name 'A-1'"),
+    (("source", "A", "source"), ("B",), "net B is in the strip order but on no column"),
+])
+def test_row_with_a_bad_net_is_refused(columns, order, words):
+    with pytest.raises(devices.SizeError, match=words):
+        devices.mos_row("nfet", 1.0, 0.15, columns, order=order)

@@ -12,15 +12,46 @@ def test_default_record_loads():
     assert design["capacitor"]["sample"]["width"] == 12.7
 
 
-def test_missing_record(tmp_path, capsys):
-    assert cli.main(["--record", str(tmp_path / "absent.toml"), "netlist", "--out", str(tmp_path)]) == 1
-    assert "cannot read the design record" in capsys.readouterr().err
+def forms(record, stage, out):
+    """The two places of --record: before the stage and after it."""
+    return [["--record", str(record), stage, "--out", str(out)], [stage, "--record", str(record), "--out", str(out)]]
 
 
-def test_garbled_record(tmp_path, capsys):
-    assert cli.main(["--record", str(CASES / "garbled_record.toml"), "layout", "--out", str(tmp_path)]) == 1
+@pytest.mark.parametrize("stage", ["netlist", "layout"])
+@pytest.mark.parametrize("form", [0, 1])
+def test_record_in_either_place(tmp_path, stage, form):
+    text = Path(record.DEFAULT).read_text().replace("width = 2.68", "width = 2.7", 1)
+    path = tmp_path / "vtc.toml"
+    path.write_text(text)
+    out = tmp_path / "out"
+    assert cli.main(forms(path, stage, out)[form]) == 0
+    if stage == "netlist":
+        assert "XCLP SP LSP sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.68" in (out / "vtc_cap.spice").read_text()
+    else:
+        assert (out / "vtc_cap.gds").is_file()
+
+
+@pytest.mark.parametrize("stage", ["netlist", "layout"])
+@pytest.mark.parametrize("form", [0, 1])
+def test_missing_record(tmp_path, capsys, stage, form):
+    assert cli.main(forms(tmp_path / "absent.toml", stage, tmp_path / "out")[form]) == 1
+    assert f"tisko {stage}: cannot read the design record" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("stage", ["netlist", "layout"])
+@pytest.mark.parametrize("form", [0, 1])
+def test_garbled_record(tmp_path, capsys, stage, form):
+    assert cli.main(forms(CASES / "garbled_record.toml", stage, tmp_path / "out")[form]) == 1
     assert "is not valid TOML" in capsys.readouterr().err
-    assert not list(tmp_path.iterdir())
+    assert not (tmp_path / "out").exists()
+
+
+def test_record_given_twice_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["--record", str(record.DEFAULT), "netlist", "--record", str(record.DEFAULT), "--out", str(tmp_path)])
+    assert stop.value.code == 2
+    assert "--record is given twice" in capsys.readouterr().err
 
 
 def test_record_without_a_part():

@@ -1,9 +1,8 @@
 """SPICE netlists of the VTC cells, written from the design record."""
 from pathlib import Path
 
-from tisko.layout import sampler
+from tisko.layout import devices, sampler, vtc
 
-NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 PORTS = {
@@ -20,10 +19,33 @@ def capacitor(name, top, bottom, part):
     return f"X{name} {top} {bottom} {MIM} W={number(part['width'])} L={number(part['length'])}"
 
 
-def fingers(name, drain, gate, source, part, count=None):
-    """One instance per drawn finger, since a subcircuit of the kit takes no m."""
+def plain(fingers):
+    """Columns of a row that alternates source and drain, as devices.mos draws it."""
+    return tuple("source" if index % 2 == 0 else "drain" for index in range(fingers + 1))
+
+
+def shares(width, columns):
+    """Drawn diffusion of each finger of a row as {drain net: [(drain (area, perimeter), source (area, perimeter))]};
+    a finger with sources on both sides (a dummy) is listed under 'source'."""
+    found = {}
+    for left, right in devices.junctions(width, columns):
+        drain, source = (right, left) if left[0] == "source" and right[0] != "source" else (left, right)
+        found.setdefault(drain[0], []).append((drain[1:], source[1:]))
+    return found
+
+
+def fingers(name, kind, drain, gate, source, bulk, part, drawn):
+    """One instance per drawn finger, since a subcircuit of the kit takes no m, each with the diffusion
+    that the layout draws for it."""
+    count = part.get("fingers", 1)
+    if len(drawn) != count:
+        raise ValueError(f"{name}: the layout draws {len(drawn)} fingers on {drain}, the record asks for {count}")
     size = f"W={number(part['width'])} L={number(part['length'])}"
-    return [f"X{name}{index} {drain} {gate} {source} VSS {NFET} {size}" for index in range(count or part["fingers"])]
+    lines = []
+    for index, ((ad, pd), (as_, ps)) in enumerate(drawn):
+        area = f"AD={number(ad)} AS={number(as_)} PD={number(pd)} PS={number(ps)}"
+        lines.append(f"X{name}{index} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 {size} {area}")
+    return lines
 
 
 def vtc_cap(record):
@@ -42,16 +64,20 @@ def vtc_cap(record):
 
 def vtc_source(record):
     parts = record["transistor"]
+    mirror, steer = parts["discharge"], parts["steer"]
+    row = shares(mirror["width"], vtc.mirror_columns(record))
+    dummies = {"width": mirror["width"], "length": mirror["length"], "fingers": 2 * vtc.MIRROR_DUMMIES}
+    switch = shares(steer["width"], plain(1))["drain"]
     lines = ["* reference and discharge mirror"]
-    lines += fingers("MB", "IBIAS", "IBIAS", "VSS", parts["reference"])
-    lines += fingers("MDP", "DP", "IBIAS", "VSS", parts["discharge"])
-    lines += fingers("MDN", "DN", "IBIAS", "VSS", parts["discharge"])
-    lines += fingers("MX", "VSS", "VSS", "VSS", parts["discharge"], count=2)
+    lines += fingers("MB", "nfet", "IBIAS", "IBIAS", "VSS", "VSS", parts["reference"], row.get("IBIAS", []))
+    lines += fingers("MDP", "nfet", "DP", "IBIAS", "VSS", "VSS", mirror, row.get("DP", []))
+    lines += fingers("MDN", "nfet", "DN", "IBIAS", "VSS", "VSS", mirror, row.get("DN", []))
+    lines += fingers("MX", "nfet", "VSS", "VSS", "VSS", "VSS", dummies, row.get("source", []))
     lines += ["* steering"]
-    lines += fingers("MSP", "SP", "STEER", "DP", parts["steer"])
-    lines += fingers("MUP", "DUMP", "STEER_B", "DP", parts["steer"])
-    lines += fingers("MSN", "SN", "STEER", "DN", parts["steer"])
-    lines += fingers("MUN", "DUMP", "STEER_B", "DN", parts["steer"])
+    lines += fingers("MSP", "nfet", "SP", "STEER", "DP", "VSS", steer, switch)
+    lines += fingers("MUP", "nfet", "DUMP", "STEER_B", "DP", "VSS", steer, switch)
+    lines += fingers("MSN", "nfet", "SN", "STEER", "DN", "VSS", steer, switch)
+    lines += fingers("MUN", "nfet", "DUMP", "STEER_B", "DN", "VSS", steer, switch)
     return lines
 
 
@@ -63,8 +89,9 @@ def tisko_devices(record):
             continue
         kind = "pfet" if generator is sampler.devices.pfet else "nfet"
         bulk = f"{name}B" if kind == "pfet" else "VSS"
-        size = f"W={number(sizes[0])} L={number(sizes[1])}"
-        lines += [f"X{name}{index} {name}D {name}G {name}S {bulk} sky130_fd_pr__{kind}_01v8 {size}" for index in range(sizes[2])]
+        part = {"width": sizes[0], "length": sizes[1], "fingers": sizes[2]}
+        drawn = shares(sizes[0], plain(sizes[2]))["drain"]
+        lines += fingers(name, kind, f"{name}D", f"{name}G", f"{name}S", bulk, part, drawn)
     return lines
 
 

@@ -1,5 +1,6 @@
 """Our own drawings of the sky130 devices, each cell named from its sizes."""
 import functools
+import re
 
 import gdstk
 
@@ -105,6 +106,36 @@ def _widened(box, least):
     return Box(box.x0 - short / 2, box.y0, box.x1 + short / 2, box.y1) if short > 0 else box
 
 
+NET_NAME = re.compile(r"[A-Za-z0-9_]+")
+LETTERS = "abcdefgh"
+
+
+def row_name(kind, width, length, columns, dummies, nets):
+    """A cell name that differs wherever the drawing does: sizes, finger count and dummies, and for any
+    column pattern but the plain source-drain alternation, the pattern and its nets in strip order."""
+    name = f"{kind}_w{name_of(width)}_l{name_of(length)}_f{len(columns) - 1}"
+    if dummies:
+        name += f"_d{dummies}"
+    if columns != tuple("source" if index % 2 == 0 else "drain" for index in range(len(columns))):
+        letters = {net: LETTERS[index] for index, net in enumerate(nets)} | {"source": "s"}
+        name += "_" + "".join(letters[net] for net in columns) + "".join(f"_{net}" for net in nets)
+    return name
+
+
+def junctions(width, columns):
+    """Drawn diffusion of each finger of a row, as ((net, area, perimeter) left, (net, area, perimeter) right)
+    in um2 and um. A column between two gates is split between its two fingers. The perimeter counts the
+    edge under the gate, as BSIM4 does with perMod = 1 (the kit's models leave perMod at that default)
+    and as Magic's extraction reports it."""
+    fingers = len(columns) - 1
+    shares = []
+    for index, net in enumerate(columns):
+        end = index in (0, fingers)
+        length, users = (OUTER, 1) if end else (INNER, 2)
+        shares.append((net, length * width / users, 2 * (length + width) / users))
+    return [(shares[index], shares[index + 1]) for index in range(fingers)]
+
+
 @functools.cache
 def mos_row(kind, width, length, columns, dummies=0, order=()):
     """One diffusion row of fingers. Each column names its net: 'source' columns join on a met1 strap below
@@ -118,11 +149,14 @@ def mos_row(kind, width, length, columns, dummies=0, order=()):
     if dummies and (columns[0] != "source" or columns[-1] != "source" or fingers <= 2 * dummies):
         raise SizeError("dummy fingers need source columns at both ends and active fingers between them")
     nets = list(dict.fromkeys([*order, *(net for net in columns if net != "source")]))
-    tag = ""
-    if columns != tuple("source" if index % 2 == 0 else "drain" for index in range(len(columns))):
-        letters = {net: "abcdefgh"[index] for index, net in enumerate(nets)} | {"source": "s"}
-        tag = "_" + "".join(letters[net] for net in columns) + (f"_d{dummies}" if dummies else "")
-    cell = gdstk.Cell(f"{kind}_w{name_of(width)}_l{name_of(length)}_f{fingers}{tag}")
+    for net in nets:
+        if net not in columns:
+            raise SizeError(f"net {net} is in the strip order but on no column of the row")
+        if not NET_NAME.fullmatch(net):
+            raise SizeError(f"net name {net!r} must be letters, digits and underscores, as it goes into the cell name")
+    if len(nets) > len(LETTERS):
+        raise SizeError(f"a row carries at most {len(LETTERS)} nets besides its sources, not {len(nets)}")
+    cell = gdstk.Cell(row_name(kind, width, length, columns, dummies, nets))
     pitch = length + INNER
     total = 2 * OUTER + fingers * length + (fingers - 1) * INNER
     diff = rect(cell, "diff", Box(0, 0, total, width))
@@ -216,7 +250,8 @@ def guard_ring(width, height, ring=TAP_WIDTH):
             raise SizeError(f"guard ring {label} {value} um is off the {pdk.GRID * 1000:g} nm grid")
     if ring < TAP_WIDTH - 1e-9:
         raise SizeError(f"guard ring {ring} um is narrower than a contacted tap ({TAP_WIDTH:g} um, licon.1 and licon.7)")
-    cell = gdstk.Cell(f"guard_ring_w{name_of(width)}_h{name_of(height)}")
+    ring_tag = "" if abs(ring - TAP_WIDTH) < 1e-9 else f"_r{name_of(ring)}"
+    cell = gdstk.Cell(f"guard_ring_w{name_of(width)}_h{name_of(height)}{ring_tag}")
     inner = Box(0, 0, width, height)
     outer = inner.grown(ring)
     size = R["licon_size"]

@@ -124,20 +124,30 @@ def _riser(cell, box, top):
     return rect(cell, "met3", Box(box.x0, box.y0, box.x1, top))
 
 
-def vtc_source(record):
+def mirror_columns(record):
+    """Column nets of the mirror row: a dummy finger at each end, then the pairs, each drain between two sources."""
     parts = record["transistor"]
-    mirror, steer = parts["discharge"], parts["steer"]
-    if parts["reference"] != mirror:
+    if parts["reference"] != parts["discharge"]:
         raise ValueError("the mirror row draws the reference and discharge devices alike, so their sizes must be equal")
-    if mirror["fingers"] != 4:
+    if parts["discharge"]["fingers"] != 4:
         raise ValueError("the mirror row draws four fingers a device, as two pairs on either side of the axis")
-    if steer["fingers"] != 1:
-        raise ValueError("the steering devices are drawn with one finger")
     columns = ["source", "source"]
     for net in MIRROR_PAIRS:
         columns += [net, "source"]
     columns.append("source")
-    row = devices.mos_row("nfet", mirror["width"], mirror["length"], tuple(columns), dummies=1, order=("IBIAS", "DN", "DP"))
+    return tuple(columns)
+
+
+MIRROR_DUMMIES = 1  # dummy fingers at each end of the mirror row
+
+
+def vtc_source(record):
+    parts = record["transistor"]
+    mirror, steer = parts["discharge"], parts["steer"]
+    columns = mirror_columns(record)
+    if steer["fingers"] != 1:
+        raise ValueError("the steering devices are drawn with one finger")
+    row = devices.mos_row("nfet", mirror["width"], mirror["length"], columns, dummies=MIRROR_DUMMIES, order=("IBIAS", "DN", "DP"))
     switch = devices.nfet(steer["width"], steer["length"], 1)
     cell = gdstk.Cell("vtc_source")
 
@@ -213,6 +223,21 @@ def vtc_source(record):
     return cell
 
 
+def check_names(top):
+    """Refuse a library in which two different cells carry one name, as a GDS file keeps only one of them."""
+    # gdstk's dependencies keep one cell a name, so the references are walked here
+    seen, waiting = {}, [top]
+    while waiting:
+        cell = waiting.pop()
+        if id(cell) not in seen:
+            seen[id(cell)] = cell
+            waiting += [reference.cell for reference in cell.references if isinstance(reference.cell, gdstk.Cell)]
+    names = [cell.name for cell in seen.values()]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ValueError(f"{top.name}: two different cells are named {', '.join(twice)}")
+
+
 def write(record, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -220,6 +245,7 @@ def write(record, folder):
     for name, build in (("vtc_cap", vtc_cap), ("vtc_source", vtc_source), ("tisko_devices", lambda record: sampler.tisko_devices())):
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         top = build(record)
+        check_names(top)
         library.add(top, *top.dependencies(True))
         path = folder / f"{name}.gds"
         # a fixed timestamp keeps two builds byte-identical

@@ -18,7 +18,9 @@ make          # sets up .venv and builds every netlist and layout from the embed
 make test     # pytest, then signoff run signoff/vtc.toml
 ```
 
-`make` writes `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko netlist`, `.venv/bin/tisko layout`, each with `--record` for another design record).
+`make` writes `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko netlist`, `.venv/bin/tisko layout`), each with `--record FILE` for another design record, given before or after the stage.
+
+Every transistor finger in the netlists carries AD, AS, PD and PS from the diffusion that the layout generator draws for it, a diffusion between two gates split between its two fingers, with the perimeter counting the gate edge (BSIM4 perMod = 1, the kit's default, and Magic's extraction both count it). `tests/test_junctions.py` holds each net's sums against the diffusion measured in the GDS.
 
 ## Tools
 
@@ -37,6 +39,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/layout/sampler.py` | the generator sample cell tisko_devices |
 | `tisko/netlist.py` | the schematic netlists |
 | `tisko/checks/capacitance.py` | ngspice measurement of each netlisted capacitor against the record |
+| `tisko/checks/junctions.py` | each net's drain and source junction area and perimeter in a netlist against the diffusion drawn in the GDS |
 | `designs/vtc.toml` | the design record (a source file until the sizing step writes it) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (deliberate test bugs) |
