@@ -168,12 +168,11 @@ def compare(drawing, netlist, ports, tolerance=TOLERANCE):
     named = {name: value for name, value in drawing.items() if not name.startswith("?")}
     for name in sorted(set(named) | {net for net in netlist if net in ports}):
         pairs.append((name, named.get(name), netlist.get(name)))
-    loose = sorted((value for name, value in drawing.items() if name.startswith("?")))
-    internal = sorted(value for net, value in netlist.items() if net not in ports)
-    inner_names = sorted((value, net) for net, value in netlist.items() if net not in ports)
+    loose = sorted(value for name, value in drawing.items() if name.startswith("?"))
+    internal = sorted((value, net) for net, value in netlist.items() if net not in ports)
     if len(loose) != len(internal):
         faults.append(f"the drawing has {len(loose)} diffusion nets without a label, the netlist {len(internal)} internal nets")
-    for drawn_value, (net_value, net) in zip(loose, inner_names):
+    for drawn_value, (net_value, net) in zip(loose, internal):
         pairs.append((f"{net} (unlabelled in the drawing)", drawn_value, net_value))
     for name, drawn_value, net_value in pairs:
         if drawn_value is None or net_value is None:

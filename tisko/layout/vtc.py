@@ -124,6 +124,9 @@ def _riser(cell, box, top):
     return rect(cell, "met3", Box(box.x0, box.y0, box.x1, top))
 
 
+MIRROR_DUMMIES = 1  # dummy fingers at each end of the mirror row
+
+
 def mirror_columns(record):
     """Column nets of the mirror row: a dummy finger at each end, then the pairs, each drain between two sources."""
     parts = record["transistor"]
@@ -131,14 +134,11 @@ def mirror_columns(record):
         raise ValueError("the mirror row draws the reference and discharge devices alike, so their sizes must be equal")
     if parts["discharge"]["fingers"] != 4:
         raise ValueError("the mirror row draws four fingers a device, as two pairs on either side of the axis")
-    columns = ["source", "source"]
+    columns = ["source"] * (1 + MIRROR_DUMMIES)
     for net in MIRROR_PAIRS:
         columns += [net, "source"]
-    columns.append("source")
+    columns += ["source"] * MIRROR_DUMMIES
     return tuple(columns)
-
-
-MIRROR_DUMMIES = 1  # dummy fingers at each end of the mirror row
 
 
 def vtc_source(record):
