@@ -159,7 +159,7 @@ A first review of the flow itself, before any bench measures the VTC, found thre
      - Severity
      - Fix
      - Covered by
-   * - Junction areas. The netlists gave each finger only W and L, so a simulation before extraction had no drain or source junction, while Magic's extraction adds them from the drawing. An ngspice AC run of vtc_source at tt, 0.9 V on SP and STEER high, read 4.08 fF on SP without them and 5.25 fF with them.
+   * - Junction areas. The netlists gave each finger only W and L, so a simulation before extraction had no drain or source junction, while Magic's extraction adds them from the drawing. An ngspice AC run of vtc_source at tt, 0.9 V on SP and STEER high (``studies/junction_sp.sh``, output in ``studies/junction_sp.txt``), read 4.08 fF on SP without them and 5.25 fF with them.
      - medium
      - Every finger carries AD, AS, PD and PS from the diffusion that mos_row draws (devices.junctions), a column between two gates split between its fingers and the perimeter counting the gate edge. vtc_source carries 10.76 µm² in all. Magic's extraction gives the same area and perimeter on every net but VSS, where it lists 9.30 µm² against 5.08 µm² drawn: it puts the net's whole diffusion on one dummy finger and each finger's share on the rest again. That junction lies between VSS and the substrate and carries no voltage. Signoff hands netgen its own netlists with device classes and no properties, so LVS does not compare these values.
      - ``tests/test_junctions.py``: the sums per net of vtc_source and tisko_devices against the diffusion measured in the GDS with gdstk within 2 %, a netlist without the areas and one that gives a shared column to both fingers must fail
