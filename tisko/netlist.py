@@ -19,11 +19,6 @@ def capacitor(name, top, bottom, part):
     return f"X{name} {top} {bottom} {MIM} W={number(part['width'])} L={number(part['length'])}"
 
 
-def plain(fingers):
-    """Columns of a row that alternates source and drain, as devices.mos draws it."""
-    return tuple("source" if index % 2 == 0 else "drain" for index in range(fingers + 1))
-
-
 def shares(width, columns):
     """Drawn diffusion of each finger of a row as {drain net: [(drain (area, perimeter), source (area, perimeter))]};
     a finger with sources on both sides (a dummy) is listed under 'source'."""
@@ -37,7 +32,7 @@ def shares(width, columns):
 def fingers(name, kind, drain, gate, source, bulk, part, drawn):
     """One instance per drawn finger, since a subcircuit of the kit takes no m, each with the diffusion
     that the layout draws for it."""
-    count = part.get("fingers", 1)
+    count = part["fingers"]
     if len(drawn) != count:
         raise ValueError(f"{name}: the layout draws {len(drawn)} fingers on {drain}, the record asks for {count}")
     size = f"W={number(part['width'])} L={number(part['length'])}"
@@ -67,7 +62,7 @@ def vtc_source(record):
     mirror, steer = parts["discharge"], parts["steer"]
     row = shares(mirror["width"], vtc.mirror_columns(record))
     dummies = {"width": mirror["width"], "length": mirror["length"], "fingers": 2 * vtc.MIRROR_DUMMIES}
-    switch = shares(steer["width"], plain(1))["drain"]
+    switch = shares(steer["width"], devices.plain_columns(1))["drain"]
     lines = ["* reference and discharge mirror"]
     lines += fingers("MB", "nfet", "IBIAS", "IBIAS", "VSS", "VSS", parts["reference"], row.get("IBIAS", []))
     lines += fingers("MDP", "nfet", "DP", "IBIAS", "VSS", "VSS", mirror, row.get("DP", []))
@@ -90,7 +85,7 @@ def tisko_devices(record):
         kind = "pfet" if generator is sampler.devices.pfet else "nfet"
         bulk = f"{name}B" if kind == "pfet" else "VSS"
         part = {"width": sizes[0], "length": sizes[1], "fingers": sizes[2]}
-        drawn = shares(sizes[0], plain(sizes[2]))["drain"]
+        drawn = shares(sizes[0], devices.plain_columns(sizes[2]))["drain"]
         lines += fingers(name, kind, f"{name}D", f"{name}G", f"{name}S", bulk, part, drawn)
     return lines
 

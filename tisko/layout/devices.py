@@ -71,12 +71,16 @@ def _contact_column(cell, x_center, length, bottom):
     return metal
 
 
+def plain_columns(fingers):
+    """Columns of a row whose fingers alternate source and drain, starting and ending on a source column."""
+    return tuple("source" if index % 2 == 0 else "drain" for index in range(fingers + 1))
+
+
 @functools.cache
 def mos(kind, width, length, fingers):
     """A multi-finger transistor: sources joined on met1 below, drains on met2 across, gates on met1 above."""
     check_mos(width, length, fingers)
-    columns = tuple("source" if index % 2 == 0 else "drain" for index in range(fingers + 1))
-    return mos_row(kind, width, length, columns)
+    return mos_row(kind, width, length, plain_columns(fingers))
 
 
 def _gate_contacts(cell, bar):
@@ -116,7 +120,7 @@ def row_name(kind, width, length, columns, dummies, nets):
     name = f"{kind}_w{name_of(width)}_l{name_of(length)}_f{len(columns) - 1}"
     if dummies:
         name += f"_d{dummies}"
-    if columns != tuple("source" if index % 2 == 0 else "drain" for index in range(len(columns))):
+    if columns != plain_columns(len(columns) - 1):
         letters = {net: LETTERS[index] for index, net in enumerate(nets)} | {"source": "s"}
         name += "_" + "".join(letters[net] for net in columns) + "".join(f"_{net}" for net in nets)
     return name
