@@ -1,20 +1,31 @@
-# tisko: `make` builds every netlist and layout from source, `make test` runs pytest and sign-off.
+# tisko: `make` builds the device tables and every netlist and layout from source, `make test` runs pytest and sign-off.
 PYTHON := .venv/bin/python
+KIT := $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.tech/combined
+TABLES := build/tables/made
+TABLE_SOURCES := $(addprefix tisko/tables/,deck.py grid.py raw.py build.py) \
+	$(wildcard $(KIT)/sky130.lib.spice $(KIT)/continuous/*.spice)
 
-.PHONY: all build test clean
+.PHONY: all build tables test clean
 
-all: build
+all: tables build
 
 .venv/ready: pyproject.toml
 	python3 -m venv .venv
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
 
+# the tables follow the kit and their own generator only, so a fault's `make build` never rebuilds them
+tables: $(TABLES)
+
+$(TABLES): $(TABLE_SOURCES) | .venv/ready
+	$(PYTHON) -m tisko tables
+	touch $@
+
 build: .venv/ready
 	$(PYTHON) -m tisko netlist
 	$(PYTHON) -m tisko layout
 
-test: build
+test: tables build
 	$(PYTHON) -m pytest -q
 	signoff run signoff/vtc.toml
 

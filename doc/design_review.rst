@@ -86,7 +86,7 @@ Findings
      - The table summed to 46 min against the 45-minute target, counted no model loads, and left out the mismatch table and the pytest offset comparison. One transient noise run took 28 s on a schematic.
      - medium
      - The mismatch table and the offset comparison use many mismatched instances in one process, and the trnoise step comes from the .noise bandwidth. The rebalanced table comes to 49 min, inside the 60-minute limit, and the noise bench is timed on an extracted netlist as soon as one exists.
-     - pending unbuilt:tables:mismatch, unbuilt:bench:noise and unbuilt:compare:predicted
+     - ``tisko tables`` (exactly 6 model loads, one per ngspice process, printed at the end of every build; wall time on 2 and on 8 cores in ``doc/device_tables.md``, Runs), and pending unbuilt:bench:noise and unbuilt:compare:predicted
    * - Budgets 5, capacitor mismatch
      - With C_LS 0.11 pF the MIM mismatch gave 0.55 mV at the residue against a share of 0.3 mV.
      - medium
@@ -171,3 +171,41 @@ A first review of the flow itself, before any bench measures the VTC, found thre
      - medium
      - The name carries the dummy count, the pattern and its nets in strip order, and a ring width other than the contacted tap. The layout writer refuses a library with two different cells under one name.
      - ``tests/test_devices.py``: two rows with other nets keep two cells in one library, the dummy count, strip order and ring width change the name, and a library with one name twice is refused
+
+Review of the device tables
+---------------------------
+
+Building the gm/ID, delay and mismatch tables turned up the following. The figures are from the table build and the pytest run of the commit that carries this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - One thread per ngspice run. Our decks asked for it with ``option numthreads=1``, which is not an ngspice option, and a table sweep ran at 184 % CPU with it.
+     - medium
+     - Every deck that tisko writes or commits sets ``set num_threads=1``, which brought the same sweep to 96 % CPU. The studies were rerun with it and gave byte-identical outputs.
+     - ``tests/test_tables.py`` (every table, check and capacitance deck)
+   * - Gate capacitance. ngspice's ``cgg``, ``cgs`` and ``cgd`` of a BSIM4 device leave out the overlap capacitances (``cgso``, ``cgdo``, ``cgbo``), about 15 % of C_gg for an nfet of W 1 µm and L 0.5 µm in saturation.
+     - high
+     - The tables add the overlaps to C_gg, C_gs and C_gd, and the gate-drain overlap and the drain junction to C_dd.
+     - ``tests/test_tables.py``: C_gg of the table against the gate current under a slow gate ramp, within 5 %
+   * - Interpolation. scipy's cubic fit on the grid solves to an absolute tolerance and returned zero for every capacitance, and the coarse V_SB steps gave 2 % to 3 % error in I_D and g_m near threshold.
+     - high
+     - Each slice is scaled to order one before the fit, and a line of values that stays positive is interpolated along V_SB in its logarithm. The look-up now agrees with a direct operating point within 0.7 % in I_D, g_m, g_ds and C_gg at the ten biases tried.
+     - ``tests/test_tables.py``: both devices, two fingers, between sweep points on every bias axis, within 1 %
+   * - Corner names. In this kit the corner called fs raises the nfet threshold by 27 mV (``parameters_fet_fs.spice``) and gives the slowest nfet and the fastest pfet, the opposite of what the header of ``sky130.lib.spice`` says, and sf the reverse.
+     - medium
+     - Every figure is taken over all 15 corners by value, never by the corner's name, and the sizing steps pick their worst corner with ``lookup.extreme``.
+     - ``tests/test_tables.py``: the least nfet current of the 15 corners is at fs and the greatest at sf
+   * - g_m/I_D of the pfet. The kit's pfet has a second rise of g_m/I_D a little below threshold, so at L 0.15 µm 15 /V is met at three values of V_GS.
+     - medium
+     - A look-up by g_m/I_D takes the highest V_GS at which g_m/I_D falls through the value.
+     - ``tests/test_tables.py``: the pfet at 15 /V lands between 0.6 V and 0.65 V
+   * - Cost of mismatch instances. Each instance of the kit's subcircuit carries its own copy of the 48 model bins, about 1 MB, and the run time grows faster than the count (17 s for 1,200 instances, 83 s for 2,400).
+     - low
+     - The mismatch process holds the 200 instances a point that the tables need, at four lengths and one width for each device type (1,600 instances, 1.6 GB).
+     - the peak memory that ``tisko tables`` prints for every process

@@ -51,7 +51,7 @@ XCPp sp ped sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XCPn sn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 Vped ped 0 PWL(0 0 14n 0 14.1n 1.8)
 .control
-option numthreads=1
+set num_threads=1
 
 foreach size 1e-12 2e-12
   alterparam cdac = $size

@@ -60,8 +60,8 @@ def test_missing_measurement_fails(design):
 
 
 @pytest.mark.parametrize("output, words", [
-    ("", "printed 0 charges for sp"),
-    ("charge_sp = 1e-13\ncharge_sp = 2e-13\n", "printed 2 charges for sp"),
+    ("", "printed 0 values of charge_sp"),
+    ("charge_sp = 1e-13\ncharge_sp = 2e-13\n", "printed 2 values of charge_sp"),
     ("charge_sp = 1.2.3e-13\n", "no number"),
 ])
 def test_garbled_ngspice_output_fails(output, words):

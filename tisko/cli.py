@@ -1,26 +1,64 @@
 """Command line of tisko, one subcommand a stage."""
 import argparse
+import os
+import shlex
 import sys
 
-from tisko import netlist, record
+from tisko import netlist, pdk, record
 from tisko.layout import devices, vtc
+from tisko.tables import FOLDER, TableError, grid
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tisko")
-    parser.add_argument("--record", dest="record_before", metavar="FILE", help="design record (default: designs/vtc.toml)")
-    commands = parser.add_subparsers(dest="command", required=True)
+def stages(commands):
     for name, text, folder in (("netlist", "write build/netlist/{cell}.spice", "build/netlist"),
                                ("layout", "write build/gds/{cell}.gds", "build/gds")):
         stage = commands.add_parser(name, help=text)
         stage.add_argument("--out", default=folder)
         stage.add_argument("--record", dest="record_after", metavar="FILE", help="design record (default: designs/vtc.toml)")
+
+
+def tables_command(commands):
+    tables = commands.add_parser("tables", help="sweep the devices and write build/tables/{device}_{process}.npz")
+    tables.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="parallel ngspice processes (default: the core count)")
+    tables.add_argument("--out", default=str(FOLDER))
+    tables.add_argument("--report", nargs="?", const="doc/device_tables.md", metavar="FILE",
+                        help="write the report of the tables in --out (default doc/device_tables.md) instead of building them")
+
+
+def lookup_command(commands):
+    lookup = commands.add_parser("lookup", help="figures of one device at one bias, from the tables")
+    lookup.add_argument("device", choices=grid.DEVICES)
+    lookup.add_argument("--process", required=True, choices=grid.PROCESSES)
+    lookup.add_argument("--temp", required=True, type=float, help="degC")
+    lookup.add_argument("--l", dest="length", required=True, type=float, help="um")
+    lookup.add_argument("--w", dest="width", required=True, type=float, help="finger width in um")
+    lookup.add_argument("--fingers", type=int, default=1)
+    bias = lookup.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--vgs", type=float, help="V, a magnitude")
+    bias.add_argument("--gm-id", dest="gm_id", type=float, help="1/V")
+    lookup.add_argument("--vds", required=True, type=float, help="V, a magnitude")
+    lookup.add_argument("--vsb", required=True, type=float, help="V, a magnitude")
+    lookup.add_argument("--tables", default=str(FOLDER), help="folder of the tables")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="tisko")
+    parser.add_argument("--record", dest="record_before", metavar="FILE", help="design record (default: designs/vtc.toml)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    stages(commands)
+    tables_command(commands)
+    lookup_command(commands)
     arguments = parser.parse_args(argv)
-    given = [path for path in (arguments.record_before, arguments.record_after) if path is not None]
+    if arguments.command == "tables":
+        return tables(arguments, "tisko " + shlex.join(argv))
+    if arguments.command == "lookup":
+        return lookup(arguments)
+
+    given = [path for path in (arguments.record_before, getattr(arguments, "record_after", None)) if path is not None]
     if len(given) == 2:
         parser.error("--record is given twice, before and after the stage; give it once")
     source = given[0] if given else str(record.DEFAULT)
-
     try:
         design = record.load(source)
         if arguments.command == "netlist":
@@ -32,4 +70,36 @@ def main(argv=None):
         return 1
     for path in paths:
         print(f"wrote {path}")
+    return 0
+
+
+def tables(arguments, command):
+    if arguments.jobs < 1:
+        print("tisko tables: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    try:
+        if arguments.report:
+            from tisko.tables import report
+            for path in report.write(arguments.out, arguments.report, command):
+                print(f"wrote {path}")
+        else:
+            from tisko.tables import build
+            build.build(arguments.out, arguments.jobs, command, say=lambda line: print(line, flush=True))
+    except (TableError, pdk.KitError, grid.GridError, ValueError) as error:
+        print(f"tisko tables: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def lookup(arguments):
+    from tisko.tables import lookup as tables
+    try:
+        figures = tables.lookup(arguments.device, arguments.process, arguments.temp, arguments.length, arguments.width,
+                                fingers=arguments.fingers, vgs=arguments.vgs, gm_id=arguments.gm_id,
+                                vds=arguments.vds, vsb=arguments.vsb, folder=arguments.tables)
+    except (TableError, pdk.KitError, ValueError) as error:
+        print(f"tisko lookup: {error}", file=sys.stderr)
+        return 1
+    for name in tables.PRINTED:
+        print(f"{name} = {figures[name]:.6g} {tables.UNITS[name]}")
     return 0

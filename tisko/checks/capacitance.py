@@ -1,20 +1,12 @@
 """Capacitance of the netlisted vtc_cap in ngspice, against the values that the design record states."""
-import re
-import subprocess
-import tempfile
-from pathlib import Path
-
 from tisko import netlist, pdk
+from tisko.checks.spice import MeasureError, run, values
 
 TOLERANCE = 0.05
 RAMP_NS = 1.0
 
 # each run ramps one port of its own vtc_cap by 1 V and holds the others at 0 V
 RUNS = {"lsp": "LSP", "ped": "PED", "sp": "SP", "lsn": "LSN", "sn": "SN"}
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 def deck(record, corner="tt"):
@@ -25,7 +17,7 @@ def deck(record, corner="tt"):
         nodes = [f"ramp_{run}" if port == driven else "0" for port in ports]
         lines.append(f"V{run} ramp_{run} 0 PWL(0 0 {RAMP_NS}n 1)")
         lines.append(f"X{run} {' '.join(nodes)} vtc_cap")
-    lines += [".control", "option numthreads=1", f"tran 1p {RAMP_NS}n"]
+    lines += [".control", "set num_threads=1", f"tran 1p {RAMP_NS}n"]
     lines += [f"meas tran charge_{run} integ i(V{run}) from=0 to={RAMP_NS}n" for run in RUNS]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -33,16 +25,8 @@ def deck(record, corner="tt"):
 
 def parse(output, names):
     """Charges in the ngspice log, as capacitances in fF; every one must be there exactly once."""
-    found = {}
-    for name in names:
-        values = re.findall(rf"^charge_{re.escape(name)}\s*=\s*(\S+)", output, re.M)
-        if len(values) != 1:
-            raise MeasureError(f"ngspice printed {len(values)} charges for {name}, not one")
-        try:
-            found[name] = abs(float(values[0])) * 1e15
-        except ValueError:
-            raise MeasureError(f"ngspice printed a charge for {name} that is no number: {values[0]}") from None
-    return found
+    charges = values(output, [f"charge_{name}" for name in names])
+    return {name: abs(charges[f"charge_{name}"]) * 1e15 for name in names}
 
 
 def figures(charges):
@@ -68,16 +52,7 @@ def expected(record):
 
 
 def measure(record, corner="tt"):
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "capacitance.sp"
-        path.write_text(deck(record, corner))
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise MeasureError("ngspice is not on PATH") from None
-        if done.returncode:
-            raise MeasureError(f"ngspice failed ({done.returncode}): {done.stderr.strip()[-300:]}")
-    return figures(parse(done.stdout, list(RUNS)))
+    return figures(parse(run(deck(record, corner), "capacitance"), list(RUNS)))
 
 
 def compare(record, measured, tolerance=TOLERANCE):

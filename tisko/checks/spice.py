@@ -1,0 +1,41 @@
+"""Batch ngspice runs of our checks, and the values they print."""
+import math
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def run(text, name):
+    """ngspice's output of one deck, run in a folder of its own."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{name}.sp"
+        path.write_text(text)
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise MeasureError("ngspice is not on PATH") from None
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice stopped with exit code {result.returncode} on the {name} deck: "
+                           f"{result.stderr.strip()[-300:]}")
+    return result.stdout
+
+
+def values(output, names):
+    """The number after `name =` at the start of a line, for each name, which must be there exactly once."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+        if len(lines) != 1:
+            raise MeasureError(f"ngspice printed {len(lines)} values of {name}, not one")
+        try:
+            found[name] = float(lines[0])
+        except ValueError:
+            raise MeasureError(f"ngspice printed a value of {name} that is no number: {lines[0]}") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"ngspice printed {lines[0]} for {name}")
+    return found

@@ -14,11 +14,21 @@ The areas and wiring capacitances are those of `make test` (the `signoff run sig
 ## Use
 
 ```
-make          # sets up .venv and builds every netlist and layout from the embedded design record
+make          # sets up .venv, builds the device tables and every netlist and layout from the embedded design record
 make test     # pytest, then signoff run signoff/vtc.toml
 ```
 
-`make` writes `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko netlist`, `.venv/bin/tisko layout`), each with `--record FILE` for another design record, given before or after the stage.
+`make` writes `build/tables/{device}_{process}.npz`, `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko tables`, `.venv/bin/tisko netlist`, `.venv/bin/tisko layout`), the last two each with `--record FILE` for another design record, given before or after the stage. The tables are rebuilt only when the kit's models or the table generator change, and `make build` (which the planted faults run) never rebuilds them.
+
+## Device tables
+
+`tisko tables` runs six ngspice processes over `--jobs` workers (default: the core count), one thread and one run folder each. Five of them sweep one finger of nfet_01v8 and pfet_01v8 at every grid geometry (L from 0.15 µm to 8 µm, finger width from 0.42 µm to 5 µm, with a device in every model bin between) over V_GS, V_DS, V_SB and the three temperatures at one process corner each. The sixth holds 200 mismatched instances per point on tt_mm and gives A_VT and A_β. Each run loads the models once. `tisko tables --report` writes `doc/device_tables.md` and its figure from the built tables, with the timing of each build.
+
+```
+$ .venv/bin/tisko lookup nfet_01v8 --process ss --temp -40 --l 2 --w 2 --fingers 4 --gm-id 15 --vds 0.6 --vsb 0
+```
+
+prints one `name = value unit` line for each of id, gm, gds, cgg, vth, gm_id, ft, tau and vgs, in SI units and for all fingers together. The bias is given in magnitudes, by `--vgs` or by `--gm-id`, and is interpolated. A geometry or temperature that is not a table point is refused with the nearest grid values, and so is a bias outside the sweep. `tisko.tables.lookup` also snaps a wanted W and L to a drawn size (`snap`) and finds the corner of the 15 with the least or greatest value of a figure (`extreme`).
 
 Every transistor finger in the netlists carries AD, AS, PD and PS from the diffusion that the layout generator draws for it, a diffusion between two gates split between its two fingers, with the perimeter counting the gate edge (BSIM4 perMod = 1, the kit's default, and Magic's extraction both count it). `tests/test_junctions.py` holds each net's sums against the diffusion measured in the GDS.
 
@@ -26,7 +36,7 @@ Every transistor finger in the netlists carries AD, AS, PD and PS from the diffu
 
 The project needs, on PATH: ngspice 45, Magic, Netgen, KLayout and `signoff`, the machine's sign-off command, with the sky130A kit under `$PDK_ROOT`. `signoff` runs the kit's DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction, and holds the figures against the locked specification table in `signoff/vtc.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Every Python package that the specification names (numpy, scipy, sympy, gdstk, pytest) is served by the package index, so none was replaced.
+Every Python package that the specification names (numpy, scipy, sympy, gdstk, pytest) is served by the package index, so none was replaced. The report's figure is drawn with matplotlib.
 
 ## Layout
 
@@ -40,10 +50,13 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/netlist.py` | the schematic netlists |
 | `tisko/checks/capacitance.py` | ngspice measurement of each netlisted capacitor against the record |
 | `tisko/checks/junctions.py` | each net's drain and source junction area and perimeter in a netlist against the diffusion drawn in the GDS |
+| `tisko/tables/` | the device table decks (`deck.py`, `grid.py`), their runs (`build.py`), the look-up and snapping (`lookup.py`) and the report (`report.py`) |
+| `tisko/checks/spice.py` | batch ngspice runs of the checks and the values they print |
+| `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, a gate ramp for C_gg and a pair Monte Carlo for A_VT |
 | `designs/vtc.toml` | the design record (a source file until the sizing step writes it) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (deliberate test bugs) |
-| `doc/` | the design review table and reports |
+| `doc/` | the design review table and reports, among them `device_tables.md` (generated) |
 
 ## Planted faults
 
@@ -51,3 +64,4 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 |---|---|---|
 | poly_spacing | `tests/faults/poly_spacing.patch`, gate-to-gate spacing cut to 0.19 µm | drc |
 | cap_node_short | `tests/faults/cap_node_short.py`, a via stack from the SP lead to the guard ring in the built vtc_cap GDS | lvs |
+| pfet_id_sign | `tests/faults/pfet_id_sign.patch`, the look-up gives the pfet drain current a negative sign; pytest applies it to a copy of the package | the comparison with a direct operating point (`tests/test_tables.py`) |
