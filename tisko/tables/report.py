@@ -91,6 +91,14 @@ def history(folder):
     return [latest[key] for key in sorted(latest)]
 
 
+def budget(builds):
+    two = [run for run in builds if run["cores"] == 2]
+    if not two:
+        return ", and no build on 2 cores is recorded here"
+    wall = two[-1]["wall_s"]
+    return f", and the build on 2 cores took {wall:.0f} s, {abs(BUDGET_S - wall):.0f} s {'inside' if wall <= BUDGET_S else 'over'} it"
+
+
 def text(heads, families_ok, delays, mismatch, builds, command):
     mismatch_head, rows, mim_single, mim_pair = mismatch
     vds = ", ".join(f"{start:g} to {stop:g} V in {step * 1000:g} mV steps" for start, stop, step in grid.VDS_PARTS)
@@ -163,7 +171,7 @@ def text(heads, families_ok, delays, mismatch, builds, command):
           for name, head in heads],
         "",
         f"Builds of the tables on this machine, the latest for each job and core count. The plan gives the tables "
-        f"{BUDGET_S // 60} minutes on 2 cores with 6 model loads. The wall time is set by the five sweep processes, "
+        f"{BUDGET_S // 60} minutes on 2 cores with 6 model loads{budget(builds)}. The wall time is set by the five sweep processes, "
         "each about 50 s of one core, and by the mismatch process, whose 1,600 instances each carry their own copy "
         "of the kit's 48 model bins (about 1 MB an instance).",
         "",
