@@ -414,3 +414,10 @@ def test_sweep_raw_off_the_planned_sweep_fails(tmp_path):
 def test_ngspice_error_fails_the_run(tmp_path):
     with pytest.raises(TableError, match="error"):
         build.ngspice("* broken deck\nx1 a 0 no_such_subcircuit\n.control\nop\n.endc\n.end\n", tmp_path / "run")
+
+
+@pytest.mark.parametrize("command", [["tables"], lookup_arguments(FOLDER)])
+def test_design_record_is_refused_where_it_is_not_read(command):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["--record", "designs/vtc.toml"] + command)
+    assert stop.value.code == 2

@@ -6,7 +6,7 @@ import sys
 
 from tisko import netlist, pdk, record
 from tisko.layout import devices, vtc
-from tisko.tables import FOLDER, TableError, grid
+from tisko.tables import FOLDER, TableError, build, grid, lookup, report
 
 
 def stages(commands):
@@ -50,10 +50,12 @@ def main(argv=None):
     tables_command(commands)
     lookup_command(commands)
     arguments = parser.parse_args(argv)
+    if arguments.command in ("tables", "lookup") and arguments.record_before is not None:
+        parser.error(f"--record names a design record, which tisko {arguments.command} does not read")
     if arguments.command == "tables":
         return tables(arguments, "tisko " + shlex.join(argv))
     if arguments.command == "lookup":
-        return lookup(arguments)
+        return look_up(arguments)
 
     given = [path for path in (arguments.record_before, getattr(arguments, "record_after", None)) if path is not None]
     if len(given) == 2:
@@ -79,11 +81,9 @@ def tables(arguments, command):
         return 2
     try:
         if arguments.report:
-            from tisko.tables import report
             for path in report.write(arguments.out, arguments.report, command):
                 print(f"wrote {path}")
         else:
-            from tisko.tables import build
             build.build(arguments.out, arguments.jobs, command, say=lambda line: print(line, flush=True))
     except (TableError, pdk.KitError, grid.GridError, ValueError) as error:
         print(f"tisko tables: {error}", file=sys.stderr)
@@ -91,15 +91,14 @@ def tables(arguments, command):
     return 0
 
 
-def lookup(arguments):
-    from tisko.tables import lookup as tables
+def look_up(arguments):
     try:
-        figures = tables.lookup(arguments.device, arguments.process, arguments.temp, arguments.length, arguments.width,
+        figures = lookup.lookup(arguments.device, arguments.process, arguments.temp, arguments.length, arguments.width,
                                 fingers=arguments.fingers, vgs=arguments.vgs, gm_id=arguments.gm_id,
                                 vds=arguments.vds, vsb=arguments.vsb, folder=arguments.tables)
     except (TableError, pdk.KitError, ValueError) as error:
         print(f"tisko lookup: {error}", file=sys.stderr)
         return 1
-    for name in tables.PRINTED:
-        print(f"{name} = {figures[name]:.6g} {tables.UNITS[name]}")
+    for name in lookup.PRINTED:
+        print(f"{name} = {figures[name]:.6g} {lookup.UNITS[name]}")
     return 0

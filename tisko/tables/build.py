@@ -45,7 +45,8 @@ def kit():
 
 
 def ngspice(text, folder):
-    """Run one deck in its own folder on one thread; returns (seconds, peak memory in kB, log text)."""
+    """Run one deck in its own folder on one thread; returns ({seconds, peak memory in kB, model loads},
+    log text)."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.raw"):
         old.unlink()
@@ -66,7 +67,7 @@ def ngspice(text, folder):
     errors = [line for line in output.splitlines() if line.lower().startswith("error")]
     if errors:
         raise TableError(f"ngspice reported {len(errors)} errors in {folder}, the first: {errors[0]}")
-    return seconds, usage.ru_maxrss, output
+    return {"seconds": round(seconds, 1), "peak_kb": usage.ru_maxrss, "loads": text.count("\n.lib ")}, output
 
 
 def bins(log):
@@ -134,10 +135,10 @@ def sweep_arrays(folder):
     return arrays, simulator
 
 
-def sweep(process, folder, command):
-    seconds, peak, log = ngspice(deck.sweep(process), folder)
+def sweep(process, out, command):
+    folder = out / "run" / process
+    stats, log = ngspice(deck.sweep(process), folder)
     used = bins(log)
-    written = []
     arrays, simulator = sweep_arrays(folder)
     for device in grid.DEVICES:
         prefix = deck.PREFIX[device]
@@ -152,10 +153,9 @@ def sweep(process, folder, command):
             "units": {**QUANTITIES, **AXES}, "conventions": CONVENTIONS, "bins": chosen, "vdd": grid.VDD})
         axes = {"lengths": grid.LENGTHS, "widths": grid.WIDTHS, "temperatures": grid.TEMPERATURES,
                 "vsb": grid.VSB, "vds": grid.VDS, "vgs": grid.VGS}
-        path = folder.parent.parent / f"{device}_{process}.npz"
+        path = out / f"{device}_{process}.npz"
         save(path, head, {**{name: np.asarray(values, float) for name, values in axes.items()}, **arrays[device]})
-        written.append(path)
-    return seconds, peak, written
+    return stats
 
 
 def mim_coefficient():
@@ -194,8 +194,9 @@ def mismatch_figures(vectors, where):
     return rows
 
 
-def mismatch(folder, command):
-    seconds, peak, _ = ngspice(deck.mismatch(), folder)
+def mismatch(out, command):
+    folder = out / "run" / "mismatch"
+    stats, _ = ngspice(deck.mismatch(), folder)
     path = folder / "mismatch.raw"
     fields, vectors = raw.read(path)
     rows = mismatch_figures(vectors, path)
@@ -208,9 +209,8 @@ def mismatch(folder, command):
                   "mim_single": "% um", "mim_pair": "% um"}})
     arrays = {key: np.array([row[key] for row in rows]) for key in rows[0]}
     arrays.update(mim_single=np.array(mim), mim_pair=np.array(mim * math.sqrt(2)))
-    target = folder.parent.parent / f"mismatch_{grid.MISMATCH_PROCESS}.npz"
-    save(target, head, arrays)
-    return seconds, peak, [target]
+    save(out / f"mismatch_{grid.MISMATCH_PROCESS}.npz", head, arrays)
+    return stats
 
 
 def folder_size(folder):
@@ -240,31 +240,29 @@ def build(out, jobs, command, say=print):
         earlier = json.loads(history.read_text()) if history.exists() else []
     except json.JSONDecodeError as error:
         raise TableError(f"{history} is not valid JSON ({error}); remove it to start a new history") from None
-    runs = [("mismatch", lambda: mismatch(out / "run" / "mismatch", command))]
-    runs += [(process, lambda process=process: sweep(process, out / "run" / process, command))
-             for process in grid.PROCESSES]
+    runs = [("mismatch", lambda: mismatch(out, command))]
+    runs += [(process, lambda process=process: sweep(process, out, command)) for process in grid.PROCESSES]
     say(f"tables: {len(runs)} ngspice processes over {jobs} jobs, one thread each")
     start = time.monotonic()
-    done, stats = [], {}
+    stats = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         futures = {pool.submit(work): name for name, work in runs}
         failure = None
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             try:
-                seconds, peak, _ = future.result()
+                stats[name] = future.result()
             except Exception as error:
                 failure = failure or error
                 for other in futures:
                     other.cancel()
                 continue
-            done.append(name)
-            stats[name] = {"seconds": round(seconds, 1), "peak_kb": peak}
-            say(f"tables: {name} done in {seconds:.0f} s, peak {peak / 1024:.0f} MB ({len(done)} of {len(runs)})")
+            say(f"tables: {name} done in {stats[name]['seconds']:.0f} s, peak {stats[name]['peak_kb'] / 1024:.0f} MB "
+                f"({len(stats)} of {len(runs)})")
         if failure:
             raise failure
     wall = time.monotonic() - start
-    loads = sum(text.count("\n.lib ") for text in [deck.mismatch()] + [deck.sweep(process) for process in grid.PROCESSES])
+    loads = sum(stat["loads"] for stat in stats.values())
     size = folder_size(out)
     record = {"made": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
               "command": command, "commit": commit(), "jobs": jobs, "cores": len(os.sched_getaffinity(0)),

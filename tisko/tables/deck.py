@@ -3,6 +3,7 @@ import itertools
 
 from tisko import pdk
 from tisko.layout import devices
+from tisko.netlist import number
 from tisko.tables import grid
 
 SAVED = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "vth")
@@ -24,10 +25,6 @@ def parameter(device, index, name):
 
 def ammeter(device, index):
     return f"v{PREFIX[device]}{index}"
-
-
-def number(value):
-    return f"{value:g}"
 
 
 def finger(device, width, length):

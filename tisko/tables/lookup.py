@@ -111,7 +111,7 @@ class Block:
         return function(np.column_stack([np.full_like(vgs, vds), vgs])) * scale
 
 
-@functools.cache
+@functools.lru_cache(maxsize=len(grid.DEVICES) * len(grid.PROCESSES))
 def _table(device, process, folder, stamp):
     return Table(device, process, folder)
 
@@ -183,9 +183,14 @@ def lookup(device, process, temp, length, width, fingers=1, vgs=None, gm_id=None
     figures = {name: one[name] * fingers if name in SCALED else one[name] for name in STORED}
     if one["id"] <= 0:
         raise TableError(f"the device carries no current at V_GS = {vgs:g} V, V_DS = {vds:g} V")
-    figures.update(gm_id=one["gm"] / one["id"], id_w=one["id"] / (width * 1e-6), ft=one["gm"] / (2 * math.pi * one["cgg"]),
-                   tau=one["cgg"] * grid.VDD / one["id"], vgs=vgs, vds=vds, vsb=vsb)
+    figures.update(derived(one["id"], one["gm"], one["cgg"], width), vgs=vgs, vds=vds, vsb=vsb)
     return figures
+
+
+def derived(current, gm, cgg, width):
+    """g_m/I_D, I_D/W (A/m, which is uA/um), f_T and the intrinsic delay of one finger of `width` um."""
+    return {"gm_id": gm / current, "id_w": current / (width * 1e-6), "ft": gm / (2 * math.pi * cgg),
+            "tau": cgg * grid.VDD / current}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -264,7 +269,7 @@ def extreme(device, figure, length, width, fingers=1, greatest=False, folder=FOL
 
 
 def mismatch(folder=FOLDER):
-    """The mismatch table as (header, rows)."""
+    """The mismatch table as (header, rows, MIM coefficient of one capacitor, of a pair)."""
     path = Path(folder) / f"mismatch_{grid.MISMATCH_PROCESS}.npz"
     keys = ("device", "length", "width", "samples", "sigma_vt_mv", "sigma_beta_pct", "a_vt", "a_beta", "mim_single", "mim_pair")
     head, arrays = read(path, keys)

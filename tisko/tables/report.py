@@ -27,8 +27,7 @@ def curves(device, folder):
         index = data.index("lengths", length, "L", "um")
         block = {name: data.arrays[name][index, width, temp, 0, vds].astype(float) for name in ("id", "gm", "cgg")}
         valid = block["id"] > 1e-12
-        found[length] = {"id_w": block["id"][valid] / WIDTH * 1e6, "gm_id": block["gm"][valid] / block["id"][valid],
-                         "tau": block["cgg"][valid] * grid.VDD / block["id"][valid]}
+        found[length] = lookup.derived(block["id"][valid], block["gm"][valid], block["cgg"][valid], WIDTH)
     return found
 
 
@@ -99,7 +98,7 @@ def budget(builds):
     return f", and the build on 2 cores took {wall:.0f} s, {abs(BUDGET_S - wall):.0f} s {'inside' if wall <= BUDGET_S else 'over'} it"
 
 
-def text(heads, families_ok, delays, mismatch, builds, command):
+def text(heads, delays, mismatch, builds, command):
     mismatch_head, rows, mim_single, mim_pair = mismatch
     vds = ", ".join(f"{start:g} to {stop:g} V in {step * 1000:g} mV steps" for start, stop, step in grid.VDS_PARTS)
     lines = [
@@ -198,7 +197,7 @@ def write(folder, target, command):
     delays = [row for device in grid.DEVICES for row in delay_rows(device, folder)]
     builds = history(folder)
     picture = figure(families)
-    page = text(heads, families, delays, mismatch, builds, command)
+    page = text(heads, delays, mismatch, builds, command)
     image = target.parent / "figures" / "gm_id.png"
     image.parent.mkdir(parents=True, exist_ok=True)
     image.write_bytes(picture)
