@@ -58,21 +58,21 @@ Every figure above comes from these table files.
 
 | File | Made (UTC) | Command | Commit | Simulator |
 |---|---|---|---|---|
-| nfet_01v8_tt.npz | 2026-12-22T18:14:42+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| nfet_01v8_ff.npz | 2026-12-22T18:14:43+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| nfet_01v8_ss.npz | 2026-12-22T18:14:43+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| nfet_01v8_sf.npz | 2026-12-22T18:14:43+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| nfet_01v8_fs.npz | 2026-12-22T18:14:36+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| pfet_01v8_tt.npz | 2026-12-22T18:14:42+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| pfet_01v8_ff.npz | 2026-12-22T18:14:43+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| pfet_01v8_ss.npz | 2026-12-22T18:14:43+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| pfet_01v8_sf.npz | 2026-12-22T18:14:43+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| pfet_01v8_fs.npz | 2026-12-22T18:14:36+00:00 | `tisko tables` | 55af61e | ngspice-45 |
-| mismatch_tt_mm.npz | 2026-12-22T18:14:20+00:00 | `tisko tables` | 55af61e | ngspice-45 |
+| nfet_01v8_tt.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| nfet_01v8_ff.npz | 2026-12-22T18:30:23+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| nfet_01v8_ss.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| nfet_01v8_sf.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| nfet_01v8_fs.npz | 2026-12-22T18:30:15+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| pfet_01v8_tt.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| pfet_01v8_ff.npz | 2026-12-22T18:30:23+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| pfet_01v8_ss.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| pfet_01v8_sf.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| pfet_01v8_fs.npz | 2026-12-22T18:30:16+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| mismatch_tt_mm.npz | 2026-12-22T18:29:54+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
 
-Builds of the tables on this machine, the latest for each job and core count. The plan gives the tables 3 minutes on 2 cores with 6 model loads, and the build on 2 cores took 152 s, 28 s inside it. The wall time is set by the five sweep processes, each about 50 s of one core, and by the mismatch process, whose 1,600 instances each carry their own copy of the kit's 48 model bins (about 1 MB an instance).
+Builds of the tables on this machine, the latest for each job and core count. The plan gives the tables 3 minutes on 2 cores with 6 model loads, and the build on 2 cores took 151 s, 29 s inside it. The wall time is set by the five sweep processes, each about 50 s of one core, and by the mismatch process, whose 1,600 instances each carry their own copy of the kit's 48 model bins (about 1 MB an instance).
 
 | Made (UTC) | Command | Commit | Jobs | Cores | Wall (s) | Peak ngspice memory (MB) | build/tables (MB) | Model loads |
 |---|---|---|---|---|---|---|---|---|
-| 2026-12-22T18:12:31+00:00 | `tisko tables` | 55af61e | 2 | 2 | 152 | 1634 | 710 | 6 |
-| 2026-12-22T18:14:43+00:00 | `tisko tables` | 55af61e | 8 | 8 | 59 | 1634 | 710 | 6 |
+| 2026-12-22T18:29:26+00:00 | `tisko tables` | 8573d5b | 2 | 2 | 151 | 1634 | 710 | 6 |
+| 2026-12-22T18:30:25+00:00 | `tisko tables` | 8573d5b | 8 | 8 | 58 | 1634 | 710 | 6 |
