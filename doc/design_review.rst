@@ -3,7 +3,7 @@ Design review
 
 The plan of the VTC went to a design review before any design work started. The reviewers had no part in the plan and were given only the specification and the plan. The plan was then fixed, and the table below records each finding, the case that failed, what the plan does now and what covers it.
 
-Only two cells exist in this release. vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The pytest tests cover the generators and the capacitor values against ngspice. None of the benches (ramp, mc, tnoise, noise, power, wake) is built yet, so most rows name the pending row that will build what covers them.
+vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), and its ramp and power benches run at the 15 corners on it, with the planted fault mirror_w_doubled (must fail the time gain row). The mc, tnoise, noise and wake benches are not built yet, so those rows name the pending row that will build what covers them.
 
 Findings
 --------
@@ -21,12 +21,12 @@ Findings
      - S stayed tied to VCM through a 2 kΩ reset switch while a 1 kΩ switch shared the 1 pF top plate with 0.4 pF. S kept only 0.138 of its intended step and G fell from 33 to 6.4 ps/mV.
      - high
      - S is reset by its own RST input. RST, SAMPLE and START never overlap, with at least 0.3 ns from one falling edge to the next rising edge.
-     - pending vtc:spec (ramp bench, time_gain row) and unbuilt:compare:predicted (G against α·C_S/I_D)
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) and ``tests/test_vtc.py`` (time gain of the ramp bench against α·C_S/I_D within 15 %); the extracted netlist in pending vtc:spec:time_gain
    * - Ordinary operation 2, enable switch kicks S and NB
      - A drain-side enable on the W 23, L 20 output device pulled S from 0.95 V to 0.49 V within 0.3 ns and left no ramp. A source-side switch left I_D 23 % low and pumped NB at every conversion.
      - high
      - The mirror outputs are always on and the current is steered into S or into a dump node at VCM. The steering pairs into SP, SN and DUMP are drawn in vtc_source.
-     - pending vtc:spec (ramp bench, time_gain row) and unbuilt:compare:predicted (G within a few percent of ngspice)
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) with the steering pairs of vtc_source and ``tests/test_vtc.py`` (time gain against α·C_S/I_D within 15 %); the comparison within a few percent in pending unbuilt:compare:predicted
    * - Ordinary operation 3, NB settling at the offset size
      - The offset-sized mirror took 748 ns to reach 2 % of I_D without a boost, and 138 ns to 397 ns with a tuned 10× boost. Its small-signal limit C_gg/gm alone is about 39 ns.
      - high
@@ -36,7 +36,7 @@ Findings
      - S falls, and an even number of inversions then gives a falling output. A rising-edge measure found only the reset edge, which is the same on both sides, and G read near zero.
      - high
      - The stage count gives a rising edge on OUTP and OUTN. The pin table, the benches and the Verilog-A view all use rising edges.
-     - pending unbuilt:compare:predicted (must fail on a swapped edge) and unbuilt:view:veriloga
+     - ``tests/test_conversions.py`` (a falling edge is not taken, swapped outputs give a negative gain) and the ramp bench's positive gain at 15 corners; the Verilog-A view in pending unbuilt:view:veriloga
    * - Ordinary operation 5, noise estimate spread
      - trnoise does not repeat, and 30 conversions spread the estimate by about 13 %. A true 0.52 mV at 125 °C read above the 0.6 mV limit in about 11 % of runs at each hot corner.
      - high
@@ -46,7 +46,7 @@ Findings
      - With an enable switch NB jumped from 0.921 V to 1.024 V at every START edge, the ramp current was 18.1 µA instead of 15 µA and G was 8 % low. The first valid conversion came at 283.5 ns even with NB preset.
      - high
      - Current steering as for Ordinary operation 2, drawn in vtc_source.
-     - pending vtc:spec (ramp and wake benches, time_gain and wakeup rows) and unbuilt:pd:wakeup
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin); the wake bench in pending unbuilt:pd:wakeup
    * - Limits 2, the NB remedies do not shorten settling
      - A boost shortens only the slew, and a reference smaller than the outputs gives a time constant of (2N+1)·C_out/gm. With NB grounded in power-down the first four conversions had no crossing and the first valid one ended at 483.5 ns.
      - high
@@ -61,7 +61,7 @@ Findings
      - A low-skew inverter had its threshold at 0.457 V at sf and 125 °C. With α 0.5 the P ramp took 29 ns without level shift and 35 ns with 0.1 V of it, and OUTP never fired before START fell at 30 ns.
      - high
      - The auto-zeroed detector crosses at VCM and the swing at S is tens of millivolts, which keeps the ramp between 3.1 ns and 5.2 ns at the starting point. The sizing reports the ramp and the detector delay at all 15 corners and both ends of the range.
-     - pending unbuilt:sizing:vtc, unbuilt:corners:schematic and vtc:spec (ramp bench, inl row)
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin): the least margin before START falls is 2.87 ns, at ss_cold with the plates 42 mV above VCM; the sizing report in pending unbuilt:sizing:vtc
    * - Limits 5, output polarity
      - The same case as Ordinary operation 4.
      - medium
@@ -71,7 +71,7 @@ Findings
      - With C_S 0.5 pF, α 0.667 and C_LS 0.11 pF the swing at S was 0.76 V, and T_ramp = G·swing/α came to 34 ns at 30 ps/mV, past the end of START. The discharge and reset current rows also described different designs and counted the same charge twice.
      - high
      - The identity T_ramp = G·swing/α is part of the plan, and every budget comes from one design point that the sizing step recomputes. The level shift was first cut to about 40 mV and later raised to 70 mV (Review of the revised plan 1). The starting point (C_S 0.40 pF, C_LS about 16 fF, C_PED about 6 fF) is in designs/vtc.toml.
-     - tests/test_capacitance.py (capacitor values against ngspice), pending unbuilt:sizing:vtc and vtc:spec (ramp bench, time_gain row)
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) and ``tests/test_capacitance.py``; the sizing step in pending unbuilt:sizing:vtc
    * - Budgets 2, mirror offset against NB wake-up
      - At a 2.5 pF gate net the mirror alone gave 2.0 mV σ of offset, and the 1.0 mV share needed L 20 µm and 290 ns to 505 ns of settling to 0.1 %. Wake-up is read on the 50 ns grid, so the conversion that starts at 150 ns must already be valid and the apparent margin was not there.
      - high
@@ -96,17 +96,17 @@ Findings
      - For a positive residue the N node sits below VCM during sampling and its detector has already tripped. With 31 mV of lift the N ramp lasted about 1.5 ns, shorter than the recovery, and INL reached 0.55 LSB at ss_cold (2.25 LSB at ss and −40 °C with an 8 µA detector).
      - high
      - A latch set by the fall of SAMPLE and cleared by RST applies the lift 2 ns before the current starts, and V_LS is 70 mV net of the switch injection. The sizing runs the ramp at ss_cold. The C_LS of the starting point is in designs/vtc.toml.
-     - pending vtc:spec (ramp bench, inl row, every corner) and unbuilt:sizing:vtc
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) and the project rows at VCM ± 42 mV (INL at most 0.076 LSB, at ss_cold 42 mV below VCM)
    * - Review of the revised plan 2, sampling switch settling
      - A 1 µm + 1 µm gate measured 11.0 kΩ at tt and 54.1 kΩ at ss and −40 °C, α reached about 0.69 of its ideal value, G fell to 21.6 ps/mV and the offset mean moved by 29 mV. A 24 µm gate settled but dropped S by 17.7 mV to 24.9 mV when SAMPLE fell.
      - high
      - SAMPLE lasts 6 ns, and the switch is NMOS-dominant with half-size dummies and sized at ss and −40 °C. G and V_PED use the α reached in 6 ns. The injection step is counted in the lift and its mismatch in the offset budget.
-     - pending vtc:spec (ramp and mc benches), unbuilt:sizing:vtc and unbuilt:compare:predicted (gain)
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) and ``studies/vtc_sizes.py``: an 8 µm sampling nfet gave 28.1 ps/mV at ss_cold with the plates 42 mV above VCM, the 16 µm of the design 34.5 ps/mV; the mc bench in pending vtc:spec:offset
    * - Review of the revised plan 3, supply current at ff and 125 °C
      - Self-biased inverter stages drew 2.0 to 2.45 times more at ff and 125 °C than at tt and 27 °C, and the output buffers idled at their threshold through RST. With 8 µA detector stages the block drew 77.5 µA at tt and 181 µA at ff and 125 °C, against 150 µA.
      - high
      - The detector stages are biased from the NB mirror, the output gate is a NAND with START, and the current is budgeted at ff and 125 °C (96 µA with the detector always on).
-     - pending vtc:spec (power bench, supply_current row) and unbuilt:compare:predicted (current)
+     - ``signoff run signoff/vtc.toml`` (power bench at 15 corners on the schematic, at most 120.5 µA at ff_hot) and ``tests/test_vtc.py`` (power bench against the branch currents of the reset point within 15 %). The detector stages are self-biased, not biased from NB (Review of the whole-VTC schematic)
    * - Review of the revised plan 4, detector current against offset
      - At 8 µA per stage the feasibility offset was σ 3.27 mV, a mean ± 3σ of about 10 mV against ±6 mV. About 19 µA per stage gave 1.94 mV.
      - high
@@ -116,7 +116,7 @@ Findings
      - For a positive residue OUTN was high before START, fell at START and rose again at the crossing. A TDC that starts on the first rising edge would take the false edge.
      - medium
      - OUTP and OUTN are gated by START, stay low outside it and rise once. The benches and the Verilog-A view use that definition.
-     - pending vtc:spec (ramp bench) and unbuilt:view:veriloga
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) (every output edge is the first rising edge inside START) and ``tests/test_conversions.py``; the Verilog-A view in pending unbuilt:view:veriloga
 
 No requirement was eased. The offset row is the tightest part of the design, because the detector share of 1.0 mV is below the 1.9 mV that the feasibility circuit reached and its current is bounded by the supply budget at ff and 125 °C. NB settling after a drained sleep passed with little margin and is watched in the wake bench.
 
@@ -138,11 +138,11 @@ A second look at the plan raised three cases at the interface to the CDAC and in
      - The ramp bench also runs with the top plates at VCM ± 42 mV, and V_LS and the START time are sized at the lowest top-plate common mode.
      - pending vtc:spec (ramp bench) and unbuilt:sizing:vtc, and ``doc/second_review_cases.rst``
    * - CDAC capacitance above 1.0 pF. A 2.0 pF top plate raises α from 0.71 to 0.83 and the pedestal at the residue falls from 35 mV to about 30 mV. With −25 mV of input and −6 mV of offset ΔT turns negative, and the time gain rises by about 17 %. The feasibility circuit at tt gave 14.2 % more gain and 8.3 mV less pedestal at 2.0 pF.
-     - high
+     - the project rows time_gain_cm_low, inl_cm_low, missing_edges_cm_low, margin_cm_low and their cm_high twins in ``signoff run signoff/vtc.toml`` (15 corners on the schematic); V_LS sizing in pending unbuilt:sizing:vtc
      - The top-plate capacitance is an interface value with an upper bound as well as the lower one, and the ramp and mc benches also run at the largest value, where V_PED must stay above 31 mV.
      - pending unbuilt:sizing:cdac_unit, unbuilt:sizing:vtc and vtc:spec, and ``doc/second_review_cases.rst``
    * - Input of the wake-up figure. A bias error scales ΔT = G·(V_res + V_PED), while the criterion is a fixed 0.78 mV times G. A 2 % error passes at mid-scale (0.7 mV) and fails at +25 mV (1.2 mV). In the feasibility circuit a 2 % step of the bias moved ΔT by 1.64 criteria at 0 mV and 2.23 at +25 mV, against 1.68 and 2.31 by calculation.
-     - medium
+     - the project rows time_gain_cdac_max, inl_cdac_max, missing_edges_cdac_max and margin_cdac_max in ``signoff run signoff/vtc.toml`` (15 corners on the schematic, least gain 37.4 ps/mV); the mc bench at 1.25 pF and the CDAC sizing in pending vtc:spec:offset and unbuilt:sizing:cdac_unit
      - wakeup_ns is taken at V_res = +25 mV, after both the short and the drained power-down.
      - pending unbuilt:pd:wakeup and vtc:spec (wake bench, wakeup row), and ``doc/second_review_cases.rst``
 
@@ -209,3 +209,41 @@ Building the gm/ID, delay and mismatch tables turned up the following. The figur
      - low
      - The mismatch process holds the 200 instances a point that the tables need, at four lengths and one width for each device type (1,600 instances, 1.6 GB).
      - the peak memory that ``tisko tables`` prints for every process
+
+Review of the whole-VTC schematic
+---------------------------------
+
+Drawing the whole VTC with transistors in place of the feasibility decks' ideal switches and bias changed the detector and the output gate. The figures of the first two cases are from one-off ngspice runs of hand-edited netlists with ``benches/ramp.sp`` during this step, which are not kept as scripts. The others are from ``studies/vtc_sizes.py`` (output in ``studies/vtc_sizes.txt``) and from ``signoff run signoff/vtc.toml`` on the commit that carries this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Detector biased from NB. Inverter stages with an NB-biased tail of about 15 µA kick NB through the tails' gate-drain capacitance whenever a stage trips, because the tail leaves saturation. The N side fires first, so the P side's discharge current and its detector threshold move while P still ramps, by an amount that depends on the residue. INL was 0.39 LSB at tt and 27 °C. With the tails fed from an ideal copy of NB it fell to 0.074 LSB, and with that copy behind 25 kΩ (a diode of about 2 µA) it rose to 1.0 LSB, so the stage threshold moves by about ΔI / g_m and the bias would have to hold to well under 0.1 % between auto-zero and crossing.
+     - high
+     - The detector stages are self-biased low-skew inverters, as in the feasibility decks, and nothing in the signal path shares NB except the two discharge outputs. Their current then follows the corner (44 µA to 121 µA for the whole block), so the stage sizes were cut until ff_hot came to 121 µA.
+     - ``signoff run signoff/vtc.toml`` (INL at most 0.076 LSB at 15 corners and three input conditions, supply current at most 120.5 µA); pending vtc:spec:supply_current (the plan's 100 µA target is not met) and the offset study of the next step
+   * - Detector as a pair against VCM. A five-transistor stage (nfet pair, one input at VCM, pfet mirror, NB tail) is immune to its tail current, but its tail sat at 0.14 V at tt and 27 °C and fell out of saturation. With the plates 42 mV below VCM the first stage, saturated during sampling, had not recovered 2 ns after the lift, and OUTN rose at the rise of START (time gain read as 127 ps/mV, INL 12 LSB).
+     - high
+     - Not used, as above. The pfet, nfet and tail stack needs about 1.75 V at ss and −40 °C.
+     - the ramp bench rows at VCM − 42 mV, through the self-biased stages
+   * - Reset switch at mid-rail. A 1 µm + 1 µm transmission gate from S to VCM hardly conducts at 0.9 V at cold slow corners. In a one-off run S was still 33 mV from VCM when RST fell at fs and −40 °C, an error that follows the previous conversion, and INL was 0.41 LSB there (``studies/vtc_sizes.py``).
+     - high
+     - 4 µm + 4 µm, which brings INL at fs and −40 °C to 0.024 LSB.
+     - ``studies/vtc_sizes.py`` and the ramp bench at 15 corners
+   * - Sampling switch at the upper common mode. With the plates 42 mV above VCM the nfet of the sampling switch sees less gate drive, and an 8 µm device left α short at ss and −40 °C (28.1 ps/mV).
+     - high
+     - 16 µm of nfet (34.5 ps/mV there), with half-size dummies.
+     - ``studies/vtc_sizes.py`` and the project rows at VCM + 42 mV
+   * - Output gate polarity. The plan's NAND with START and an inverter, after two inverting detector stages, makes four inversions from S and a falling output edge.
+     - medium
+     - A NOR of the second stage's output with STEER_B, then two inverters. It is cut off by STEER_B outside START, so it never idles at its threshold.
+     - ``tests/test_conversions.py`` (only rising edges are taken) and the positive gain of the ramp bench at 15 corners
+   * - Self-biased detector current. The feasibility sizes (nfet 2 µm / 0.5 µm, pfet 1 µm / 0.15 µm in both stages) took the block to 166.9 µA at ff and 125 °C, over the 150 µA row.
+     - high
+     - Stage 1 at 1.5 µm / 0.5 µm and 0.75 µm / 0.15 µm, stage 2 at 1 µm / 0.5 µm and 0.5 µm / 0.15 µm: 120.9 µA. The margin before START falls is 2.87 ns at worst.
+     - ``studies/vtc_sizes.py`` and the power bench at 15 corners

@@ -11,10 +11,13 @@ def build(folder):
 def test_two_builds_are_byte_identical(tmp_path):
     build(tmp_path / "first")
     build(tmp_path / "second")
-    for kind, suffix in (("netlist", "spice"), ("gds", "gds")):
-        for name in netlist.CELLS:
-            first, second = (tmp_path / run / kind / f"{name}.{suffix}" for run in ("first", "second"))
-            assert filecmp.cmp(first, second, shallow=False), f"{name}.{suffix} differs between two builds"
+    for kind in ("netlist", "gds"):
+        names = sorted(path.name for path in (tmp_path / "first" / kind).iterdir())
+        assert names == sorted(path.name for path in (tmp_path / "second" / kind).iterdir())
+        assert len(names) == (len(netlist.CELLS) if kind == "netlist" else 3)
+        for name in names:
+            first, second = (tmp_path / run / kind / name for run in ("first", "second"))
+            assert filecmp.cmp(first, second, shallow=False), f"{name} differs between two builds"
 
 
 def test_netlists_use_no_multiplier(tmp_path):

@@ -130,9 +130,7 @@ MIRROR_DUMMIES = 1  # dummy fingers at each end of the mirror row
 def mirror_columns(record):
     """Column nets of the mirror row: a dummy finger at each end, then the pairs, each drain between two sources."""
     parts = record["transistor"]
-    if parts["reference"] != parts["discharge"]:
-        raise ValueError("the mirror row draws the reference and discharge devices alike, so their sizes must be equal")
-    if parts["discharge"]["fingers"] != 4:
+    if parts["discharge"]["fingers"] != 4 or parts["reference"]["fingers"] != 4:
         raise ValueError("the mirror row draws four fingers a device, as two pairs on either side of the axis")
     columns = ["source"] * (1 + MIRROR_DUMMIES)
     for net in MIRROR_PAIRS:
@@ -144,6 +142,8 @@ def mirror_columns(record):
 def vtc_source(record):
     parts = record["transistor"]
     mirror, steer = parts["discharge"], parts["steer"]
+    if parts["reference"] != mirror:
+        raise ValueError("the mirror row draws the reference and discharge devices alike, so their sizes must be equal")
     columns = mirror_columns(record)
     if steer["fingers"] != 1:
         raise ValueError("the steering devices are drawn with one finger")

@@ -1,0 +1,93 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tisko import netlist, record
+from tisko.checks import vtc
+from tisko.checks.spice import MeasureError, values
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    netlist.write(record.load(), folder)
+    return folder
+
+
+def body(folder):
+    text = (folder / "vtc.spice").read_text()
+    return [line for line in text.splitlines() if line and not line.startswith(("*", ".subckt", ".ends"))]
+
+
+def test_vtc_holds_kit_devices_and_our_cells_only(netlists):
+    for line in body(netlists):
+        words = line.split()
+        assert words[0].startswith("X"), f"not a subcircuit instance: {line}"
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), words[-1])
+        assert model in ("vtc_cap", "vtc_source") or model.startswith("sky130_fd_pr__"), line
+        assert not re.search(r"\b(m|mult)=", line, re.I), line
+
+
+def test_vtc_has_no_ideal_element(netlists):
+    ideal = [line for line in body(netlists) if line[0].upper() in "VIBEFGHSWRCLTK"]
+    assert not ideal
+
+
+def test_instance_names_are_unique(netlists):
+    names = [line.split()[0] for line in body(netlists)]
+    assert len(names) == len(set(names))
+
+
+def test_sampling_dummies_need_even_fingers(tmp_path):
+    text = Path(record.DEFAULT).read_text().replace("[transistor.sample_n]\nwidth = 2.0\nlength = 0.15\nfingers = 8",
+                                                    "[transistor.sample_n]\nwidth = 2.0\nlength = 0.15\nfingers = 7")
+    path = tmp_path / "vtc.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="even finger count"):
+        netlist.write(record.load(path), tmp_path / "out")
+
+
+def test_benches_take_the_reference_current_of_the_record():
+    wanted = tomllib.loads(Path(record.DEFAULT).read_text())["budget"]["discharge_current_ua"]
+    for bench in ("ramp", "power"):
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert float(re.search(r"ibias_ua=([\d.]+)", text).group(1)) == wanted
+
+
+def test_reset_point_refuses_a_dead_mirror():
+    point = {"vdd_ua": 40.0, "vcm_ua": 0.0, "input_ff": 6.0, "threshold": 0.8}
+    with pytest.raises(MeasureError, match="mirror is off"):
+        vtc.hand_gain(record.load(), point)
+
+
+def test_time_gain_by_hand_against_the_ramp_bench(netlists):
+    design = record.load()
+    point = vtc.reset_point(netlists, "tt", 27, design["budget"]["discharge_current_ua"])
+    hand = vtc.hand_gain(design, point)["time_gain_ps_per_mv"]
+    bench = values(vtc.bench("ramp", netlists, "tt", 27), ["time_gain_ps_per_mv"])["time_gain_ps_per_mv"]
+    assert bench > 0
+    assert abs(hand - bench) <= 0.15 * bench, f"hand {hand:.2f} against ramp bench {bench:.2f} ps/mV"
+
+
+def test_supply_current_by_hand_against_the_power_bench(netlists):
+    ibias = record.load()["budget"]["discharge_current_ua"]
+    point = vtc.reset_point(netlists, "tt", 27, ibias)
+    hand = vtc.hand_current(point, ibias)
+    bench = values(vtc.bench("power", netlists, "tt", 27), ["supply_current_ua"])["supply_current_ua"]
+    assert abs(hand - bench) <= 0.15 * bench, f"hand {hand:.1f} against power bench {bench:.1f} uA"
+
+
+def test_hand_gain_by_numbers():
+    design = record.load()
+    point = {"vdd_ua": 40.0, "vcm_ua": 16.0, "input_ff": 6.0, "threshold": 0.8}
+    found = vtc.hand_gain(design, point)
+    parts = design["capacitor"]
+    node = (parts["sample"]["value_ff"] + parts["level_shift"]["value_ff"] + parts["pedestal"]["value_ff"]
+            + 1 / (1 / parts["coupling_first"]["value_ff"] + 1 / 6.0))
+    assert found["node_ff"] == pytest.approx(node)
+    assert found["time_gain_ps_per_mv"] == pytest.approx(1000 / (1000 + node) * node / 8.0)
+    assert vtc.hand_current(point, 7.9) == pytest.approx(63.9)

@@ -7,9 +7,9 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 | vtc_cap | C_S, C_LS and C_PED of both sides (dummy pedestal on N), each side in a P+ guard ring | 630.0 | 40.0 | pass | pass | pass |
 | vtc_source | reference M_B, two always-on discharge outputs interdigitated with end dummies, steering pairs into SP, SN or DUMP | 1171.4 | 59.8 | pass | pass | pass |
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
-| vtc | the whole VTC | not drawn yet | | | | |
+| vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The binding rows of the specification are not measured yet, because no bench exists. They stand in `signoff/pending` with every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, so no row is judged after extraction. On the schematic the least time gain is 35.2 ps/mV (at least 30), the largest INL 0.076 LSB (at most 0.5, with the top plates 42 mV below VCM), and the largest supply current 120.5 µA at ff and 125 °C (at most 150). The offset, noise and wake-up rows have no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
@@ -47,7 +47,10 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/layout/route.py` | wires and via stacks |
 | `tisko/layout/vtc.py` | the VTC cells, drawn as two halves mirrored about x = 0 |
 | `tisko/layout/sampler.py` | the generator sample cell tisko_devices |
-| `tisko/netlist.py` | the schematic netlists |
+| `tisko/netlist.py` | the schematic netlists, among them the whole VTC (`vtc`) |
+| `benches/` | the ramp and power benches that sign-off runs at every corner |
+| `tisko/conversions.py` | the ramp bench's post script: output edges in each START window, time gain, INL, margin and missing edges |
+| `tisko/checks/vtc.py` | the time gain and supply current calculated from an operating point of the block in reset, and a bench runner for pytest |
 | `tisko/checks/capacitance.py` | ngspice measurement of each netlisted capacitor against the record |
 | `tisko/checks/junctions.py` | each net's drain and source junction area and perimeter in a netlist against the diffusion drawn in the GDS |
 | `tisko/tables/` | the device table decks (`deck.py`, `grid.py`), their runs (`build.py`), the look-up and snapping (`lookup.py`) and the report (`report.py`) |
@@ -64,4 +67,5 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 |---|---|---|
 | poly_spacing | `tests/faults/poly_spacing.patch`, gate-to-gate spacing cut to 0.19 µm | drc |
 | cap_node_short | `tests/faults/cap_node_short.py`, a via stack from the SP lead to the guard ring in the built vtc_cap GDS | lvs |
+| mirror_w_doubled | `tests/faults/mirror_w_doubled.patch`, the discharge outputs twice as wide as the reference in the design record (the netlists are rebuilt, the layout generator refuses unequal widths) | spec:time_gain |
 | pfet_id_sign | `tests/faults/pfet_id_sign.patch`, the look-up gives the pfet drain current a negative sign; pytest applies it to a copy of the package | the comparison with a direct operating point (`tests/test_tables.py`) |
