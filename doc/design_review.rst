@@ -213,7 +213,7 @@ Building the gm/ID, delay and mismatch tables turned up the following. The figur
 Review of the whole-VTC schematic
 ---------------------------------
 
-Drawing the whole VTC with transistors in place of the feasibility decks' ideal switches and bias changed the detector and the output gate. The figures of the first two cases are from one-off ngspice runs of hand-edited netlists with ``benches/ramp.sp`` during this step, which are not kept as scripts. The others are from ``studies/vtc_sizes.py`` (output in ``studies/vtc_sizes.txt``) and from ``signoff run signoff/vtc.toml`` on the commit that carries this section.
+Drawing the whole VTC with transistors in place of the feasibility decks' ideal switches and bias changed the detector and the output gate. The figures are from ``studies/vtc_sizes.py`` (output in ``studies/vtc_sizes.txt``) and from ``signoff run signoff/vtc.toml`` on the commit that carries this section, except those marked as one-off runs, which come from hand-edited netlists run with ``benches/ramp.sp`` during this step and are not kept as scripts.
 
 .. list-table::
    :header-rows: 1
@@ -223,14 +223,18 @@ Drawing the whole VTC with transistors in place of the feasibility decks' ideal 
      - Severity
      - Fix
      - Covered by
-   * - Detector biased from NB. Inverter stages with an NB-biased tail of about 15 µA kick NB through the tails' gate-drain capacitance whenever a stage trips, because the tail leaves saturation. The N side fires first, so the P side's discharge current and its detector threshold move while P still ramps, by an amount that depends on the residue. INL was 0.39 LSB at tt and 27 °C. With the tails fed from an ideal copy of NB it fell to 0.074 LSB, and with that copy behind 25 kΩ (a diode of about 2 µA) it rose to 1.0 LSB, so the stage threshold moves by about ΔI / g_m and the bias would have to hold to well under 0.1 % between auto-zero and crossing.
+   * - Detector biased from NB. Inverter stages with an NB-biased tail of about 15 µA kick NB through the tails' gate-drain capacitance whenever a stage trips, because the tail leaves saturation. The N side fires first, so the P side's discharge current and its detector threshold move while P still ramps, by an amount that depends on the residue. With such tails (2 × 2.25 µm / 2 µm) under the design's stages, INL was 0.21 LSB at tt and 27 °C. With the tails fed from an ideal copy of NB it fell to 0.022 LSB, and with that copy behind 25 kΩ (a diode of about 2 µA) it rose to 0.75 LSB, so the stage threshold moves by about ΔI / g_m and the bias would have to hold to well under 0.1 % between auto-zero and crossing. A one-off run with the feasibility stage sizes gave 0.39, 0.074 and 1.0 LSB.
      - high
      - The detector stages are self-biased low-skew inverters, as in the feasibility decks, and nothing in the signal path shares NB except the two discharge outputs. Their current then follows the corner (44 µA to 121 µA for the whole block), so the stage sizes were cut until ff_hot came to 121 µA.
      - ``signoff run signoff/vtc.toml`` (INL at most 0.076 LSB at 15 corners and three input conditions, supply current at most 120.5 µA); pending vtc:spec:supply_current (the plan's 100 µA target is not met) and the offset study of the next step
-   * - Detector as a pair against VCM. A five-transistor stage (nfet pair, one input at VCM, pfet mirror, NB tail) is immune to its tail current, but its tail sat at 0.14 V at tt and 27 °C and fell out of saturation. With the plates 42 mV below VCM the first stage, saturated during sampling, had not recovered 2 ns after the lift, and OUTN rose at the rise of START (time gain read as 127 ps/mV, INL 12 LSB).
+   * - Detector as a pair against VCM (one-off runs). A five-transistor stage (nfet pair, one input at VCM, pfet mirror, NB tail) is immune to its tail current, but its tail sat at 0.14 V at tt and 27 °C and fell out of saturation. With the plates 42 mV below VCM the first stage, saturated during sampling, had not recovered 2 ns after the lift, and OUTN rose at the rise of START (time gain read as 127 ps/mV, INL 12 LSB).
      - high
      - Not used, as above. The pfet, nfet and tail stack needs about 1.75 V at ss and −40 °C.
      - the ramp bench rows at VCM − 42 mV, through the self-biased stages
+   * - Crossings. The ramp and power benches ran once on the schematic at the four crossings of ``signoff/vtc_crossings.toml`` (``studies/crossings.txt``). The low MIM corner lowers C_S and with it the time gain, to 32.2 ps/mV at ff_hot_rc_low, the least figure of any run at VCM. The least margin was 3.14 ns (ss_cold_rc_high) and the largest current 121.9 µA (ff_hot_rc_high).
+     - medium
+     - None needed on the schematic. The crossings are run again on the extracted netlist once the whole VTC is laid out, and with the top plates 42 mV above VCM, where the time gain is lowest at the locked corners (34.5 ps/mV at ss_cold).
+     - ``studies/crossings.txt`` and pending unbuilt:corners:crossings
    * - Reset switch at mid-rail. A 1 µm + 1 µm transmission gate from S to VCM hardly conducts at 0.9 V at cold slow corners. In a one-off run S was still 33 mV from VCM when RST fell at fs and −40 °C, an error that follows the previous conversion, and INL was 0.41 LSB there (``studies/vtc_sizes.py``).
      - high
      - 4 µm + 4 µm, which brings INL at fs and −40 °C to 0.024 LSB.

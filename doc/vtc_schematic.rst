@@ -1,7 +1,7 @@
 The VTC schematic
 =================
 
-``tisko netlist`` writes the whole VTC as one subcircuit, ``vtc`` in ``build/netlist/vtc.spice``, from the design record ``designs/vtc.toml``. It instantiates the two drawn cells, ``vtc_cap`` (C_S, C_LS and C_PED of both sides) and ``vtc_source`` (the NB mirror and the steering pairs), and adds 122 kit transistors and MIM capacitors around them. Every transistor finger is its own instance with the AD, AS, PD and PS of a plain row, and there is no ideal element, behavioural source or ``m=`` in it (``tests/test_vtc.py``). The whole VTC is not laid out yet, so every figure below is from the schematic.
+``tisko netlist`` writes the whole VTC as one subcircuit, ``vtc`` in ``build/netlist/vtc.spice``, from the design record ``designs/vtc.toml``. It instantiates the two drawn cells, ``vtc_cap`` (C_S, C_LS and C_PED of both sides) and ``vtc_source`` (the NB mirror and the steering pairs), and adds 120 kit transistors and MIM capacitors around them. Every transistor finger is its own instance with the AD, AS, PD and PS of a plain row, and there is no ideal element, behavioural source or ``m=`` in it (``tests/test_vtc.py``). The whole VTC is not laid out yet, so every figure below is from the schematic.
 
 Pins
 ----

@@ -26,6 +26,29 @@ CASES = [
                                              ("second_p", "width", 1.0), ("second_p", "length", 0.15)], "power", "ff", 125, {}),
     ("detector of the design", [], "power", "ff", 125, {}),
 ]
+# the detector stages with an NB-biased tail (2 x 2.25 um / 2 um, about 15 uA) under each inverter's nfet, with NB
+# itself, an ideal copy of it, or that copy behind 25 kOhm
+TAIL = "XMT{stage}{side}{index} T{stage}{side} {bias} VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 AD=0.315 AS=0.6525 PD=2.53 PS=5.08"
+BIAS = {"NB": [], "ideal copy of NB": ["EBIAS NBD VSS IBIAS VSS 1"],
+        "ideal copy of NB behind 25 kOhm": ["EBIAS NBX VSS IBIAS VSS 1", "RBIAS NBX NBD 25k"]}
+
+
+def tailed(folder, bias):
+    path = Path(folder) / "vtc.spice"
+    text = path.read_text()
+    net = "IBIAS" if bias == "NB" else "NBD"
+    added = list(BIAS[bias])
+    for stage in (1, 2):
+        for side in "PN":
+            text, count = re.subn(rf"^(XMI{stage}{side}N0 \S+ \S+) VSS", rf"\1 T{stage}{side}", text, flags=re.M)
+            if count != 1:
+                raise SystemExit(f"no stage {stage} nfet on side {side}")
+            added += [TAIL.format(stage=stage, side=side, index=index, bias=net) for index in range(2)]
+    path.write_text(text.replace(".ends vtc", "\n".join(added) + "\n.ends vtc"))
+    return folder
+
+
+CASES += [(f"detector tails on {bias}", [], "ramp", "tt", 27, {}, bias) for bias in BIAS]
 FIGURES = {"ramp": ("time_gain_ps_per_mv", "inl_lsb", "margin_ns", "missing_edges"), "power": ("supply_current_ua",)}
 
 
@@ -42,9 +65,12 @@ def edited(edits, folder):
 
 
 def case(entry):
-    name, edits, bench, process, temp, params = entry
+    name, edits, bench, process, temp, params, *bias = entry
     with tempfile.TemporaryDirectory() as folder:
-        output = vtc.bench(bench, edited(edits, folder), process, temp, params=params)
+        edited(edits, folder)
+        if bias:
+            tailed(folder, bias[0])
+        output = vtc.bench(bench, folder, process, temp, params=params)
     found = values(output, FIGURES[bench])
     setting = " ".join(f"{key}={value}" for key, value in params.items())
     return f"{name:38} {bench:6} {process} {temp:4} {setting:16} " + " ".join(f"{key} {value:.4g}" for key, value in found.items())
