@@ -86,7 +86,7 @@ Findings
      - The table summed to 46 min against the 45-minute target, counted no model loads, and left out the mismatch table and the pytest offset comparison. One transient noise run took 28 s on a schematic.
      - medium
      - The mismatch table and the offset comparison use many mismatched instances in one process, and the trnoise step comes from the .noise bandwidth. The rebalanced table comes to 49 min, inside the 60-minute limit, and the noise bench is timed on an extracted netlist as soon as one exists.
-     - ``tisko tables`` (exactly 6 model loads, one per ngspice process, printed at the end of every build; wall time on 2 and on 8 cores in ``doc/device_tables.md``, Runs), and pending unbuilt:bench:noise and unbuilt:compare:predicted
+     - ``tisko tables`` (exactly 6 model loads, one per ngspice process, printed at the end of every build; wall time on 2 and on 8 cores in ``doc/device_tables.md``, Runs), the CI time of every closing note (``.ci/run`` on 2 cores took 1368 s at 4e5d2af, of which the ramp and power benches took 745 s in spec and most of the 336 s of faults), and pending unbuilt:bench:noise and unbuilt:compare:predicted
    * - Budgets 5, capacitor mismatch
      - With C_LS 0.11 pF the MIM mismatch gave 0.55 mV at the residue against a share of 0.3 mV.
      - medium

@@ -91,3 +91,10 @@ def test_hand_gain_by_numbers():
     assert found["node_ff"] == pytest.approx(node)
     assert found["time_gain_ps_per_mv"] == pytest.approx(1000 / (1000 + node) * node / 8.0)
     assert vtc.hand_current(point, 7.9) == pytest.approx(63.9)
+
+
+def test_bench_runner_fails_on_a_missing_bench_or_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="no bench"):
+        vtc.bench("nobench", tmp_path, "tt", 27)
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        vtc.bench("power", tmp_path, "tt", 27)

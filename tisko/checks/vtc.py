@@ -65,7 +65,10 @@ def hand_current(point, ibias_ua):
 def bench(name, netlists, process, temp, vdd=1.8, params=None):
     """A bench deck of benches/ run as sign-off would: the kit at one corner, the netlists included, in a
     folder of its own; returns ngspice's output and that of the bench's post script, if any."""
-    text = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.is_file():
+        raise MeasureError(f"there is no bench {path}")
+    text = path.read_text().splitlines()
     extra = [f".param {key}={value}" for key, value in (params or {}).items()]
     deck = [text[0], f".lib {pdk.model_library()} {process}", f".param vdd={vdd:g}", f".temp {temp:g}",
             *includes(netlists), *text[1:3], *extra, *text[3:]]
