@@ -96,5 +96,5 @@ def test_hand_gain_by_numbers():
 def test_bench_runner_fails_on_a_missing_bench_or_netlist(tmp_path):
     with pytest.raises(MeasureError, match="no bench"):
         vtc.bench("nobench", tmp_path, "tt", 27)
-    with pytest.raises(MeasureError, match="ngspice failed"):
+    with pytest.raises(MeasureError, match="ngspice (stopped|failed)"):
         vtc.bench("power", tmp_path, "tt", 27)

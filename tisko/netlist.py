@@ -44,6 +44,12 @@ def fingers(name, kind, drain, gate, source, bulk, part, drawn):
     return lines
 
 
+def plain(name, kind, drain, gate, source, bulk, part):
+    """The fingers of a plain row (sources at both ends), each with its share of the row's diffusion."""
+    drawn = shares(part["width"], devices.plain_columns(part["fingers"]))["drain"]
+    return fingers(name, kind, drain, gate, source, bulk, part, drawn)
+
+
 def vtc_cap(record):
     parts = record["capacitor"]
     lines = [
@@ -65,17 +71,16 @@ def vtc_source(record):
     columns = vtc.mirror_columns(record)
     row, reference = shares(mirror["width"], columns), shares(parts["reference"]["width"], columns)
     dummies = {"width": mirror["width"], "length": mirror["length"], "fingers": 2 * vtc.MIRROR_DUMMIES}
-    switch = shares(steer["width"], devices.plain_columns(1))["drain"]
     lines = ["* reference and discharge mirror"]
     lines += fingers("MB", "nfet", "IBIAS", "IBIAS", "VSS", "VSS", parts["reference"], reference.get("IBIAS", []))
     lines += fingers("MDP", "nfet", "DP", "IBIAS", "VSS", "VSS", mirror, row.get("DP", []))
     lines += fingers("MDN", "nfet", "DN", "IBIAS", "VSS", "VSS", mirror, row.get("DN", []))
     lines += fingers("MX", "nfet", "VSS", "VSS", "VSS", "VSS", dummies, row.get("source", []))
     lines += ["* steering"]
-    lines += fingers("MSP", "nfet", "SP", "STEER", "DP", "VSS", steer, switch)
-    lines += fingers("MUP", "nfet", "DUMP", "STEER_B", "DP", "VSS", steer, switch)
-    lines += fingers("MSN", "nfet", "SN", "STEER", "DN", "VSS", steer, switch)
-    lines += fingers("MUN", "nfet", "DUMP", "STEER_B", "DN", "VSS", steer, switch)
+    lines += plain("MSP", "nfet", "SP", "STEER", "DP", "VSS", steer)
+    lines += plain("MUP", "nfet", "DUMP", "STEER_B", "DP", "VSS", steer)
+    lines += plain("MSN", "nfet", "SN", "STEER", "DN", "VSS", steer)
+    lines += plain("MUN", "nfet", "DUMP", "STEER_B", "DN", "VSS", steer)
     return lines
 
 
@@ -88,8 +93,7 @@ def tisko_devices(record):
         kind = "pfet" if generator is sampler.devices.pfet else "nfet"
         bulk = f"{name}B" if kind == "pfet" else "VSS"
         part = {"width": sizes[0], "length": sizes[1], "fingers": sizes[2]}
-        drawn = shares(sizes[0], devices.plain_columns(sizes[2]))["drain"]
-        lines += fingers(name, kind, f"{name}D", f"{name}G", f"{name}S", bulk, part, drawn)
+        lines += plain(name, kind, f"{name}D", f"{name}G", f"{name}S", bulk, part)
     return lines
 
 
@@ -111,9 +115,7 @@ class Writer:
         part = dict(self.parts[part])
         if count is not None:
             part["fingers"] = count
-        bulk = "VDD" if kind == "pfet" else "VSS"
-        drawn = shares(part["width"], devices.plain_columns(part["fingers"]))["drain"]
-        self.lines += fingers(name, kind, drain, gate, source, bulk, part, drawn)
+        self.lines += plain(name, kind, drain, gate, source, "VDD" if kind == "pfet" else "VSS", part)
 
     def inverter(self, name, output, input_, kind="buffer"):
         self.mos(f"{name}N", "nfet", output, input_, "VSS", f"{kind}_n")

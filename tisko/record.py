@@ -5,14 +5,13 @@ from pathlib import Path
 DEFAULT = Path(__file__).resolve().parent.parent / "designs" / "vtc.toml"
 
 REQUIRED = {
-    "capacitor": {"sample": ("width", "length", "value_ff"), "level_shift": ("width", "length", "value_ff"),
-                  "pedestal": ("width", "length", "value_ff")},
+    "capacitor": {name: ("width", "length", "value_ff") for name in (
+        "sample", "level_shift", "pedestal", "coupling_first", "coupling_second")},
     "transistor": {name: ("width", "length", "fingers") for name in (
         "reference", "discharge", "steer", "sample_n", "sample_p", "reset_n", "reset_p", "zero_n", "zero_p",
         "detector_n", "detector_p", "second_n", "second_p", "buffer_n", "buffer_p", "delay_n", "delay_p",
         "logic_n", "logic_p", "gate_n", "gate_p", "driver_n", "driver_p")},
 }
-REQUIRED["capacitor"].update({name: ("width", "length", "value_ff") for name in ("coupling_first", "coupling_second")})
 
 
 class RecordError(ValueError):

@@ -10,8 +10,9 @@ class MeasureError(RuntimeError):
     pass
 
 
-def run(text, name):
-    """ngspice's output of one deck, run in a folder of its own."""
+def run(text, name, after=None):
+    """ngspice's output of one deck, run in a folder of its own; after(folder), if given, reads what the deck
+    wrote there before the folder goes, and its text is added to the output."""
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / f"{name}.sp"
         path.write_text(text)
@@ -19,10 +20,10 @@ def run(text, name):
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         except FileNotFoundError:
             raise MeasureError("ngspice is not on PATH") from None
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice stopped with exit code {result.returncode} on the {name} deck: "
-                           f"{result.stderr.strip()[-300:]}")
-    return result.stdout
+        if result.returncode != 0:
+            raise MeasureError(f"ngspice stopped with exit code {result.returncode} on the {name} deck: "
+                               f"{result.stderr.strip()[-300:]}")
+        return result.stdout + (after(folder) if after else "")
 
 
 def values(output, names):

@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from tisko import pdk
@@ -62,30 +61,32 @@ def hand_current(point, ibias_ua):
     return ibias_ua + point["vcm_ua"] + point["vdd_ua"]
 
 
+def post_script(vdd):
+    """The ramp bench's post script, run on what the deck wrote in its folder."""
+    def read(folder):
+        environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD=f"{vdd:g}")
+        post = subprocess.run([sys.executable, "-m", "tisko.conversions", "ramp.txt"], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+        if post.returncode != 0:
+            raise MeasureError(f"the ramp post script failed: {post.stderr.strip()[-300:]}")
+        return post.stdout
+    return read
+
+
 def bench(name, netlists, process, temp, vdd=1.8, params=None):
-    """A bench deck of benches/ run as sign-off would: the kit at one corner, the netlists included, in a
-    folder of its own; returns ngspice's output and that of the bench's post script, if any."""
+    """A bench deck of benches/ run as sign-off would: the kit at one corner, the netlists included, the given
+    parameters set after the deck's own; returns ngspice's output and that of the ramp bench's post script."""
     path = ROOT / "benches" / f"{name}.sp"
     if not path.is_file():
         raise MeasureError(f"there is no bench {path}")
     text = path.read_text().splitlines()
+    if ".control" not in text:
+        raise MeasureError(f"{path} has no .control block")
+    control = text.index(".control")
     extra = [f".param {key}={value}" for key, value in (params or {}).items()]
     deck = [text[0], f".lib {pdk.model_library()} {process}", f".param vdd={vdd:g}", f".temp {temp:g}",
-            *includes(netlists), *text[1:3], *extra, *text[3:]]
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, f"{name}.sp").write_text("\n".join(deck) + "\n")
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise MeasureError("ngspice is not on PATH") from None
-        if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.I | re.M):
-            raise MeasureError(f"ngspice failed on the {name} bench: {(result.stderr or result.stdout).strip()[-300:]}")
-        output = result.stdout
-        if name == "ramp":
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD=f"{vdd:g}")
-            post = subprocess.run([sys.executable, "-m", "tisko.conversions", "ramp.txt"], cwd=ROOT, env=environment,
-                                  capture_output=True, text=True)
-            if post.returncode != 0:
-                raise MeasureError(f"the ramp post script failed: {post.stderr.strip()[-300:]}")
-            output += post.stdout
+            *includes(netlists), *text[1:control], *extra, *text[control:]]
+    output = run("\n".join(deck) + "\n", name, post_script(vdd) if name == "ramp" else None)
+    if re.search(r"^\s*error", output, re.I | re.M):
+        raise MeasureError(f"ngspice failed on the {name} bench: {output.strip()[-300:]}")
     return output
