@@ -3,7 +3,7 @@ Design review
 
 The plan of the VTC went to a design review before any design work started. The reviewers had no part in the plan and were given only the specification and the plan. The plan was then fixed, and the table below records each finding, the case that failed, what the plan does now and what covers it.
 
-vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), and its ramp and power benches run at the 15 corners on it, with the planted fault mirror_w_doubled (must fail the time gain row). The mc, tnoise, noise and wake benches are not built yet, so those rows name the pending row that will build what covers them.
+vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), its ramp and power benches run at the 15 corners on it and its mc bench at tt, with the planted faults mirror_w_doubled (must fail the time gain row) and ls_unequal_l (must fail the offset row). The tnoise, noise and wake benches are not built yet, so those rows name the pending row that will build what covers them.
 
 Findings
 --------
@@ -76,22 +76,22 @@ Findings
      - At a 2.5 pF gate net the mirror alone gave 2.0 mV σ of offset, and the 1.0 mV share needed L 20 µm and 290 ns to 505 ns of settling to 0.1 %. Wake-up is read on the 50 ns grid, so the conversion that starts at 150 ns must already be valid and the apparent margin was not there.
      - high
      - The short swing divides the mirror share by about six, and a W 8, L 8 mirror meets 0.5 mV. NB is budgeted to reach the ±0.5 LSB criterion (about 1.3 % of I_D) by 150 ns. The mirror is drawn at that size in vtc_source.
-     - pending vtc:spec (mc bench, offset row, and wake bench, wakeup row), unbuilt:pd:wakeup and unbuilt:sizing:vtc
+     - ``signoff run signoff/vtc.toml`` (mc bench at tt, 40 samples on the schematic: offset mean ± 3σ from −2.59 mV to 2.84 mV) and the discharge-source term of the offset prediction (``tests/test_offset_prediction.py``, ``doc/offset_prediction.rst``); pending vtc:spec:wakeup and unbuilt:pd:wakeup (wake bench), and unbuilt:sizing:vtc
    * - Budgets 3, low-skew inverter too large and slow
      - A small inverter showed 9.55 mV σ of threshold over 40 mismatch samples, 20 mV at the residue. Sizes that met the 1.0 mV share needed 0.52 pF to 0.56 pF of gate and 13.5 ns to 46 ns of delay.
      - high
      - A two-stage auto-zeroed detector whose stages are low-skew inverters. The feasibility circuit of the review gave 1.94 mV σ with two stages and 4.8 mV with one, against a 1.0 mV budget, so the detector sizing is the main task of the offset study.
-     - pending vtc:spec (mc bench, offset row), unbuilt:compare:predicted (offset σ) and unbuilt:sizing:vtc
+     - ``doc/offset_study.rst`` (σ against stage current and input area, 40 samples a point, ``studies/offset_study.py``), ``signoff run signoff/vtc.toml`` (mc bench, offset row on the schematic, σ 0.904 mV) and the detector terms of the offset prediction (``tests/test_offset_prediction.py``); pending unbuilt:sizing:vtc
    * - Budgets 4, CI time
      - The table summed to 46 min against the 45-minute target, counted no model loads, and left out the mismatch table and the pytest offset comparison. One transient noise run took 28 s on a schematic.
      - medium
      - The mismatch table and the offset comparison use many mismatched instances in one process, and the trnoise step comes from the .noise bandwidth. The rebalanced table comes to 49 min, inside the 60-minute limit, and the noise bench is timed on an extracted netlist as soon as one exists.
-     - ``tisko tables`` (exactly 6 model loads, one per ngspice process, printed at the end of every build; wall time on 2 and on 8 cores in ``doc/device_tables.md``, Runs), the CI time of every closing note (``.ci/run`` on 2 cores took 1368 s at 4e5d2af, of which the ramp and power benches took 745 s in spec and most of the 336 s of faults), and pending unbuilt:bench:noise and unbuilt:compare:predicted
+     - ``tisko tables`` (exactly 6 model loads, one per ngspice process, printed at the end of every build; wall time on 2 and on 8 cores in ``doc/device_tables.md``, Runs), the CI time of every closing note (``.ci/run`` on 2 cores took 1368 s at 4e5d2af, of which the ramp and power benches took 745 s in spec and most of the 336 s of faults; the mc bench then added 80 samples to spec, 40 to faults and 40 to pytest, about 11 s of one core each), and pending unbuilt:bench:noise and unbuilt:compare:predicted
    * - Budgets 5, capacitor mismatch
      - With C_LS 0.11 pF the MIM mismatch gave 0.55 mV at the residue against a share of 0.3 mV.
      - medium
      - The short swing needs a far smaller C_LS (about 16 fF for the 70 mV lift), and the capacitor share is 0.2 mV. The pedestal capacitor on P has an equal dummy on N with its bottom plate at VSS, which keeps the parasitics of the two nodes equal. Both are drawn in vtc_cap.
-     - tests/test_capacitance.py (capacitor values against ngspice), pending vtc:spec (mc bench, offset row) and unbuilt:fault:ls_unequal_l
+     - ``tests/test_capacitance.py`` (capacitor values against ngspice), the mc bench in ``signoff run signoff/vtc.toml`` (the kit's MIM mismatch is drawn in every sample), the capacitor terms of the offset prediction (``doc/offset_prediction.rst``) and the fault ls_unequal_l (a 10 % longer C_LS on P, caught by spec:offset/schematic at 6.81 mV to 12.32 mV)
    * - Review of the revised plan 1, N node too close to VCM
      - For a positive residue the N node sits below VCM during sampling and its detector has already tripped. With 31 mV of lift the N ramp lasted about 1.5 ns, shorter than the recovery, and INL reached 0.55 LSB at ss_cold (2.25 LSB at ss and −40 °C with an 8 µA detector).
      - high
@@ -106,12 +106,12 @@ Findings
      - Self-biased inverter stages drew 2.0 to 2.45 times more at ff and 125 °C than at tt and 27 °C, and the output buffers idled at their threshold through RST. With 8 µA detector stages the block drew 77.5 µA at tt and 181 µA at ff and 125 °C, against 150 µA.
      - high
      - The detector stages are biased from the NB mirror, the output gate is a NAND with START, and the current is budgeted at ff and 125 °C (96 µA with the detector always on).
-     - ``signoff run signoff/vtc.toml`` (power bench at 15 corners on the schematic, at most 120.5 µA at ff_hot) and ``tests/test_vtc.py`` (power bench against the branch currents of the reset point within 15 %). The detector stages are self-biased, not biased from NB (Review of the whole-VTC schematic)
+     - ``signoff run signoff/vtc.toml`` (power bench at 15 corners on the schematic, at most 97.4 µA at ff_hot with the detector current of the offset study) and ``tests/test_vtc.py`` (power bench against the branch currents of the reset point within 15 %). The detector stages are self-biased, not biased from NB (Review of the whole-VTC schematic)
    * - Review of the revised plan 4, detector current against offset
      - At 8 µA per stage the feasibility offset was σ 3.27 mV, a mean ± 3σ of about 10 mV against ±6 mV. About 19 µA per stage gave 1.94 mV.
      - high
      - The stages are biased at about 15 µA and the delay mismatch is budgeted at σ ≤ 36 ps. The detector offset study with real switches comes first in the sizing, before the current and timing budgets are frozen.
-     - pending unbuilt:sizing:vtc, vtc:spec (mc bench, offset row) and unbuilt:compare:predicted (offset σ)
+     - ``doc/offset_study.rst``: with real switches σ was 1.57 mV at 6 µA and 0.90 mV at 10 µA a stage 1 (area ×1), and the design takes 10 µA (stage 2 5.7 µA, self-biased, see Review of the whole-VTC schematic), which gives mean ± 3σ from −2.59 mV to 2.84 mV and 97.4 µA at ff_hot in ``signoff run signoff/vtc.toml``; the σ predicted from the contributors in ``tests/test_offset_prediction.py`` (0.983 mV against 0.904 mV measured); pending unbuilt:sizing:vtc
    * - Review of the revised plan 5, outputs tripped outside START
      - For a positive residue OUTN was high before START, fell at START and rose again at the crossing. A TDC that starts on the first rising edge would take the false edge.
      - medium
@@ -226,7 +226,7 @@ Drawing the whole VTC with transistors in place of the feasibility decks' ideal 
    * - Detector biased from NB. Inverter stages with an NB-biased tail of about 15 µA kick NB through the tails' gate-drain capacitance whenever a stage trips, because the tail leaves saturation. The N side fires first, so the P side's discharge current and its detector threshold move while P still ramps, by an amount that depends on the residue. With such tails (2 × 2.25 µm / 2 µm) under the design's stages, INL was 0.21 LSB at tt and 27 °C. With the tails fed from an ideal copy of NB it fell to 0.022 LSB, and with that copy behind 25 kΩ (a diode of about 2 µA) it rose to 0.75 LSB, so the stage threshold moves by about ΔI / g_m and the bias would have to hold to well under 0.1 % between auto-zero and crossing. A one-off run with the feasibility stage sizes gave 0.39, 0.074 and 1.0 LSB.
      - high
      - The detector stages are self-biased low-skew inverters, as in the feasibility decks, and nothing in the signal path shares NB except the two discharge outputs. Their current then follows the corner (44 µA to 121 µA for the whole block), so the stage sizes were cut until ff_hot came to 121 µA.
-     - ``signoff run signoff/vtc.toml`` (INL at most 0.076 LSB at 15 corners and three input conditions, supply current at most 120.5 µA); pending vtc:spec:supply_current (the plan's 100 µA target is not met) and the offset study of the next step
+     - ``signoff run signoff/vtc.toml`` at 4e5d2af (INL at most 0.076 LSB at 15 corners and three input conditions, supply current at most 120.5 µA). The offset study (``doc/offset_study.rst``) then cut stage 1 to 10 µA at tt, and the block draws at most 97.4 µA at ff_hot, under the plan's 100 µA target
    * - Detector as a pair against VCM (one-off runs). A five-transistor stage (nfet pair, one input at VCM, pfet mirror, NB tail) is immune to its tail current, but its tail sat at 0.14 V at tt and 27 °C and fell out of saturation. With the plates 42 mV below VCM the first stage, saturated during sampling, had not recovered 2 ns after the lift, and OUTN rose at the rise of START (time gain read as 127 ps/mV, INL 12 LSB).
      - high
      - Not used, as above. The pfet, nfet and tail stack needs about 1.75 V at ss and −40 °C.
@@ -251,3 +251,58 @@ Drawing the whole VTC with transistors in place of the feasibility decks' ideal 
      - high
      - Stage 1 at 1.5 µm / 0.5 µm and 0.75 µm / 0.15 µm, stage 2 at 1 µm / 0.5 µm and 0.5 µm / 0.15 µm: 120.9 µA. The margin before START falls is 2.87 ns at worst.
      - ``studies/vtc_sizes.py`` and the power bench at 15 corners
+
+Review of the offset study
+--------------------------
+
+The offset study (``doc/offset_study.rst``) and the mc bench turned up the following. The figures are from ``studies/offset_study.py`` (output in ``studies/offset_study.txt``) and from ``signoff run signoff/vtc.toml`` on the commit that carries this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Mismatch seeds outside sign-off. Our ngspice runs had no start-up file, while sign-off's take the kit's (``libs.tech/ngspice/spinit``, HSPICE compatibility). With one seed the two drew different samples, so the mc bench's sample 1 read −0.661 mV in our run and 0.026 mV in sign-off's. A study or a pytest comparison would then have judged other samples than sign-off does.
+     - medium
+     - ``tisko/checks/spice.py`` writes the kit's start-up file into every run folder. Our runner and sign-off now give 0.026 mV for sample 1. The table build has its own runner and still runs without it. The second simulations of ``tests/test_tables.py`` now run with it and still agree with the tables within their tolerances.
+     - ``tests/test_pdk.py`` (our runs report the kit's compatibility mode, a kit without the file is refused)
+   * - The study's rule without the project rows. The least current meeting mean + 3σ ≤ 4.5 mV with the ramp at ss and ff at −40 °C and 125 °C was 6 µA with the ×4 input (3.78 mV). With the plates 42 mV below VCM that point gave 12.1 LSB of INL at sf and −40 °C, and with them 42 mV above VCM a margin of 1.15 ns at ss and −40 °C, because the slower detector has not recovered from sampling when the ramp arrives.
+     - high
+     - The pick also holds every project ramp row at the 15 corners, which gives 10 µA with the ×1 input. No current between 6 µA and 10 µA was run, because the INL at VCM − 42 mV climbs from 0.338 LSB at 10 µA to 12.9 LSB at 6 µA.
+     - ``studies/offset_study.txt`` (rows lines) and the project rows in ``signoff run signoff/vtc.toml`` (inl_cm_low at most 0.338 LSB, margin_cm_high at least 2.53 ns, both at ss_cold)
+   * - Less margin at the cold corners. With the detector at 10 µA the INL at VCM − 42 mV and ss_cold rose from 0.076 LSB to 0.338 LSB, and the margin at VCM + 42 mV fell from 2.87 ns to 2.53 ns. The layout will add capacitance on every detector node.
+     - medium
+     - None on the schematic. Both rows are the first to judge once the whole VTC is laid out. A stage current between 10 µA and 15 µA is the lever if they fail then.
+     - pending vtc:spec:*_cm_low and vtc:spec:*_cm_high
+   * - Offset at 1.25 pF. The pedestal referred to the residue is V_PED,node/α, so a larger top plate lowers it by 2.1 mV, and the row at 1.25 pF is measured against the same V_PED. Its mean is −2.03 mV and mean ± 3σ reaches −4.61 mV, the least margin of any offset figure.
+     - medium
+     - None needed; the row holds with 1.39 mV to spare. A smaller C_PED would shrink the shift in proportion, but V_PED must stay above the 25 mV end of the range plus the offset.
+     - the project row offset_cdac_max in ``signoff run signoff/vtc.toml``
+   * - σ stops falling with current. At ×1 σ was 0.90 mV at 10 µA, 0.75 mV at 15 µA and 0.73 mV at 25 µA, so above 10 µA the detector no longer sets it.
+     - low
+     - None. The offset prediction puts 44 % of the variance on the discharge sources and 21 % on stage 1 (``doc/offset_prediction.rst``).
+     - ``tests/test_offset_prediction.py`` (0.983 mV predicted against 0.904 mV from the 40 samples)
+   * - Steering pair left out of the budget. The 1 µm / 0.15 µm steering switches set the drain of each discharge output, and their threshold mismatch moves the charge that S pays for, about 0.25 mV to 0.29 mV at the residue, as much as all the MIM capacitors together.
+     - low
+     - None needed at this σ. The offset prediction carries the term, and the sizing step can lengthen the pair if the budget tightens.
+     - ``tisko/checks/offset.py`` (steering term, checked by a sensitivity run)
+   * - Mismatch table at one width. The table holds A_VT and A_β at W = 2 µm. The kit's nfet_01v8 model gives narrow, short devices far more mismatch than 1/√(WL) scaling does (55 mV for 0.42 µm / 0.15 µm where the table gives 22 mV), so the hand terms of the narrow NMOS devices (steering pair, auto-zero switches, output gates) are low. The mc bench draws them as the kit has them.
+     - medium
+     - None in this step. The table gains width points when the sizing step needs the narrow devices.
+     - pending unbuilt:sizing:vtc
+   * - Spread of 40 samples. Seeds 1 to 40 gave σ 0.904 mV and seeds 1 to 100 gave 1.020 mV (``python -m tisko.checks.offset --sensitivity --samples 100``), so the 40 samples that sign-off judges read about 11 % low, within the spread of a σ from 40 samples.
+     - low
+     - None. With σ 1.02 mV the row still reads about 3.2 mV, and the study's 4.5 mV criterion was set for this spread.
+     - ``doc/offset_prediction.rst`` (both sample sets)
+   * - Stage 2 is zeroed into sampling. ZERO2 falls about 1.0 ns after RST_I, 0.5 ns after SAMPLE_I rises, so stage 2 stores a level of Y1 that follows the input (0.801 V, 0.819 V and 0.839 V at +20, 0 and −20 mV). That is a small change of gain, which the fit takes up. Moving RST 2 ns earlier in a one-off run on the earlier detector moved the nominal offset by −0.27 mV.
+     - low
+     - None in this step. The sizing step sets the delay chain against SAMPLE as well as RST.
+     - pending unbuilt:sizing:vtc
+   * - Errors in a control block. ngspice writes an error of ``let`` or ``alter`` to stderr and carries on, so a run of ours could end with exit code 0 after a failed line.
+     - medium
+     - ``tisko/checks/spice.py`` fails a run whose stderr holds an error line.
+     - ``tests/test_spice.py`` (a bad ``let`` and a bad ``alter`` fail)
+

@@ -29,7 +29,7 @@ PD is added with the power-down step.
 Operation
 ---------
 
-During RST each S node is tied to VCM and both detector stages of each side are auto-zeroed, the second stage released about 0.5 ns after the first through a delay of two long inverters, so that it takes up the first stage's release step. SAMPLE then shares each top plate with its S node for 6 ns. When SAMPLE falls, the lift latch sets and its drivers step the bottom plates of both C_LS and of the P side's C_PED from VSS to VDD, which lifts S by V_LS, and the P side by the pedestal as well. START rises 2 ns later, the steering pairs move the mirror currents from VCM into S, and S falls at I_D / C_S (about 20 mV/ns). The first detector stage crosses its stored threshold when S returns to VCM, and the output gate raises OUT while START is high.
+During RST each S node is tied to VCM and both detector stages of each side are auto-zeroed, the second stage released about 1 ns after the first (after SAMPLE has risen) through a delay of two long inverters, so that it takes up the first stage's release step. SAMPLE then shares each top plate with its S node for 6 ns. When SAMPLE falls, the lift latch sets and its drivers step the bottom plates of both C_LS and of the P side's C_PED from VSS to VDD, which lifts S by V_LS, and the P side by the pedestal as well. START rises 2 ns later, the steering pairs move the mirror currents from VCM into S, and S falls at I_D / C_S (about 20 mV/ns). The first detector stage crosses its stored threshold when S returns to VCM, and the output gate raises OUT while START is high.
 
 The output gate is a NOR of the second stage's output and STEER_B, followed by two inverters. S falls through the crossing and each detector stage inverts, so the second stage's output falls there, and the NOR gives the rising edge. A NAND with START and an inverter, as the plan draws it, would make the fourth inversion and a falling edge. The NOR's pull-up stack is cut by STEER_B outside START, so no gate idles at its threshold through RST.
 
@@ -50,7 +50,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - 2 × 4 / 8; 2 × 4 / 8 a side; 1 × 1 / 0.15
      - NB mirror at 1:1 and the always-on outputs, steered into S or VCM
    * - C_S, C_LS, C_PED and its N-side dummy (``vtc_cap``)
-     - sample, level_shift, pedestal
+     - sample, level_shift_p and level_shift_n (equal), pedestal
      - 12.7², 2.68², 1.58² µm (330, 16, 6 fF)
      - sampled node, lift and pedestal
    * - sampling switch, each side
@@ -67,12 +67,12 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - S to the first stage, first stage to the second
    * - detector stage 1, each side
      - detector_n, detector_p
-     - 1.5 × 1 / 0.5 and 0.75 × 1 / 0.15
+     - 1.13 × 1 / 0.5 and 0.57 × 1 / 0.15
      - low-skew inverter, auto-zeroed during RST
    * - detector stage 2, each side
      - second_n, second_p
-     - 1 × 1 / 0.5 and 0.5 × 1 / 0.15
-     - low-skew inverter, auto-zeroed until 0.5 ns after RST falls
+     - 0.76 × 1 / 0.5 and 0.42 × 1 / 0.17
+     - low-skew inverter, auto-zeroed until about 1 ns after RST falls
    * - auto-zero switches, four
      - zero_n, zero_p
      - 0.42 × 1 / 0.15 each
@@ -98,7 +98,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - 0.84 × 1 / 0.15 and 1.68 × 1 / 0.15
      - bottom plates LSP, LSN and PED, and OUTP and OUTN
 
-The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. The stage sizes were then cut until the supply current at ff and 125 °C fell to 121 µA, under the 150 µA row and over the plan's 100 µA target. The offset study of the next step sets the detector current.
+The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current, and the offset study (``doc/offset_study.rst``) chose 10 µA for stage 1 at tt and 27 °C (stage 2 draws 5.7 µA), the least current that keeps mean + 3σ of the offset at or under 4.5 mV and every ramp row met. The block then draws at most 97.4 µA, at ff and 125 °C.
 
 Benches
 -------
@@ -114,7 +114,9 @@ Results at 15 corners
 
 .. include:: vtc_corners.rst
 
-The least time gain is 35.2 ps/mV at sf_hot and the largest INL 0.076 LSB, at ss_cold with the plates 42 mV below VCM. The least margin is 2.87 ns at ss_cold with the plates 42 mV above VCM, where S starts highest and the ramp is longest. The supply current runs from 44 µA at ss_cold to 121 µA at ff_hot, because the detector inverters are self-biased. The doubled mirror of the planted fault gives 16.1 ps/mV to 17.2 ps/mV.
+These figures come from ``signoff run signoff/vtc.toml`` on the commit that carries this text (schematic of vtc). The least time gain is 34.2 ps/mV at ss_cold with the plates 42 mV above VCM, and the largest INL 0.338 LSB at ss_cold with the plates 42 mV below VCM. There S starts lowest, and the slower detector of the offset study has the least time to recover from sampling before the ramp. The least margin is 2.53 ns at ss_cold with the plates 42 mV above VCM, where S starts highest and the ramp is longest. The supply current runs from 40 µA at ss_cold to 97.4 µA at ff_hot, because the detector inverters are self-biased. The doubled mirror of the planted fault gives 16.3 ps/mV to 17.2 ps/mV.
+
+The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of 0.125 mV and σ 0.904 mV (−2.59 mV to 2.84 mV for mean ± 3σ). At 1.25 pF the pedestal referred to the residue is 2.1 mV lower, so the project row there reads −4.61 mV to 0.55 mV. The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.81 mV to 12.32 mV.
 
 Second calculations
 -------------------
@@ -130,11 +132,11 @@ Second calculations
      - Bench
    * - time gain
      - α·C_S / I_D, with C_S the capacitors on S and the first stage's C_gg through its coupling capacitor, α = C_D / (C_D + C_S) and I_D half the current dumped into VCM
-     - 33.3 ps/mV (C_S 358 fF, α 0.736, I_D 7.91 µA)
-     - 36.8 ps/mV
+     - 33.2 ps/mV (C_S 356 fF, α 0.737, I_D 7.91 µA)
+     - 36.7 ps/mV
    * - supply current
      - IBIAS plus the VDD and VCM currents of the reset point, which stand for the whole period because the detector inverters never leave their high-current region (S moves only about 100 mV about VCM)
-     - 69.9 µA
-     - 71.0 µA
+     - 55.7 µA
+     - 59.2 µA
 
 Both must agree within 15 %. The calculated gain is 9 % low because it leaves out the junctions and gate overlaps of the switches on S.

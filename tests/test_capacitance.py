@@ -29,7 +29,7 @@ def test_sample_capacitor_against_hand_calculation(measured):
 def test_stated_value_just_past_the_tolerance(design, factor, caught):
     measured = capacitance.expected(design)
     changed = copy.deepcopy(design)
-    changed["capacitor"]["level_shift"]["value_ff"] *= factor
+    changed["capacitor"]["level_shift_p"]["value_ff"] *= factor
     misses = capacitance.compare(changed, measured)
     assert bool(misses) is caught
     if caught:
@@ -38,7 +38,8 @@ def test_stated_value_just_past_the_tolerance(design, factor, caught):
 
 def test_width_in_metres_is_caught(design):
     changed = copy.deepcopy(design)
-    changed["capacitor"]["level_shift"]["width"] = 2.68e-6
+    for side in ("level_shift_p", "level_shift_n"):
+        changed["capacitor"][side]["width"] = 2.68e-6
     misses = capacitance.compare(changed, capacitance.measure(changed))
     assert {line.split(":")[0] for line in misses} == {"level_shift_p", "level_shift_n"}
 

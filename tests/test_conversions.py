@@ -3,7 +3,7 @@ import re
 import numpy
 import pytest
 
-from tisko.conversions import COLUMNS, LSB, WaveformError, conversions, main, ramp_figures, read
+from tisko.conversions import COLUMNS, LSB, WaveformError, conversions, main, offset_figures, ramp_figures, read
 
 VDD = 1.8
 PERIOD = 50000.0  # ps
@@ -148,3 +148,77 @@ def test_too_few_for_a_line(tmp_path):
     assert result["missing_edges"] == 2
     assert "time_gain_ps_per_mv" not in result
     assert "inl_lsb" not in result
+
+
+# mc bench: warm-up at 0 mV, then -20, 0 and +20 mV, with DeltaT = G (V_res + V_PED + offset)
+V_PED = 37.0  # mV
+
+
+def sample(offset, gain=GAIN, pedestal=V_PED, residues=(0.0, -20.0, 0.0, 20.0)):
+    periods = []
+    for residue in residues:
+        half = gain * (residue + pedestal + offset) / 2
+        periods.append((residue, rising(8000 + PEDESTAL + half), rising(8000 + PEDESTAL - half)))
+    return periods
+
+
+def offsets(tmp_path, periods, pedestal=V_PED):
+    return offset_figures(conversions(read(bench(tmp_path / "mc.txt", periods)), VDD), pedestal)
+
+
+@pytest.mark.parametrize("offset", [2.5, -4.0])
+def test_known_offset(tmp_path, offset):
+    result = offsets(tmp_path, sample(offset))
+    assert result["offset_mv"] == pytest.approx(offset, abs=1e-3)
+    assert result["time_gain_ps_per_mv"] == pytest.approx(GAIN, abs=0.01)
+    assert result["missing_edges"] == 0
+
+
+def test_pedestal_sign(tmp_path):
+    # a V_PED added where it must be taken away would give 2 V_PED + offset
+    result = offsets(tmp_path, sample(1.0))
+    assert abs(result["offset_mv"] - 1.0) < 0.01
+    assert abs(result["offset_mv"] - (1.0 + 2 * V_PED)) > 1.0
+
+
+def test_swapped_outputs_fail(tmp_path):
+    swapped = [(residue, outn, outp) for residue, outp, outn in sample(1.0)]
+    with pytest.raises(WaveformError, match="outputs are swapped"):
+        offsets(tmp_path, swapped)
+
+
+def test_gain_from_the_sample_itself(tmp_path):
+    # a sample whose gain is 10 % low keeps its offset in mV
+    result = offsets(tmp_path, sample(-1.5, gain=GAIN * 0.9))
+    assert result["time_gain_ps_per_mv"] == pytest.approx(GAIN * 0.9, abs=0.01)
+    assert result["offset_mv"] == pytest.approx(-1.5, abs=1e-3)
+
+
+def test_missing_edge_fails_the_sample(tmp_path):
+    periods = sample(0.0)
+    periods[2] = (periods[2][0], periods[2][1], None)
+    result = offsets(tmp_path, periods)
+    assert result["missing_edges"] == 1
+    assert "offset_mv" not in result
+
+
+@pytest.mark.parametrize("residues", [(0.0, -20.0, 0.0), (0.0, -20.0, 0.0, 20.0, 25.0), (0.0, -25.0, 0.0, 25.0)])
+def test_other_residues_fail(tmp_path, residues):
+    with pytest.raises(WaveformError, match="not at -20, \\+0, \\+20 mV"):
+        offsets(tmp_path, sample(0.0, residues=residues))
+
+
+def test_main_offset(tmp_path, monkeypatch, capsys):
+    from tisko import record
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    wanted = record.pedestal_mv(record.load())
+    bench(tmp_path / "mc.txt", sample(0.75, pedestal=wanted))
+    assert main(["--offset", "mc.txt"]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"^offset_mv = 0\.75\d*$", printed, re.M), printed
+    assert "missing_edges = 0" in printed
+
+    (tmp_path / "garbled.txt").write_text(HEADER + "\n0 0 0 0 0.9 0.9\n1e-9 0 0 0 0.9x 0.9\n")
+    assert main(["--offset", "garbled.txt"]) != 0
+    assert main(["--offset"]) == 2

@@ -20,7 +20,7 @@ def forms(record, stage, out):
 @pytest.mark.parametrize("stage", ["netlist", "layout"])
 @pytest.mark.parametrize("form", [0, 1])
 def test_record_in_either_place(tmp_path, stage, form):
-    text = Path(record.DEFAULT).read_text().replace("width = 2.68", "width = 2.7", 1)
+    text = Path(record.DEFAULT).read_text().replace("width = 2.68", "width = 2.7")
     path = tmp_path / "vtc.toml"
     path.write_text(text)
     out = tmp_path / "out"
@@ -69,8 +69,35 @@ def test_record_with_a_bad_value(tmp_path, value, words):
 
 
 def test_size_off_the_grid_in_the_record(tmp_path, capsys):
-    text = (Path(record.DEFAULT)).read_text().replace("width = 2.68", "width = 2.683", 1)
+    text = (Path(record.DEFAULT)).read_text().replace("width = 2.68", "width = 2.683")
     path = tmp_path / "vtc.toml"
     path.write_text(text)
     assert cli.main(["--record", str(path), "layout", "--out", str(tmp_path / "gds")]) == 1
     assert "2.683 um is off the 5 nm grid" in capsys.readouterr().err
+
+
+def test_level_shift_pair_is_equal_in_the_record():
+    parts = record.load()["capacitor"]
+    assert parts["level_shift_p"] == parts["level_shift_n"]
+
+
+def test_layout_refuses_an_unequal_level_shift_pair(tmp_path, capsys):
+    text = Path(record.DEFAULT).read_text().replace("[capacitor.level_shift_p]\nwidth = 2.68\nlength = 2.68",
+                                                    "[capacitor.level_shift_p]\nwidth = 2.68\nlength = 2.95")
+    path = tmp_path / "vtc.toml"
+    path.write_text(text)
+    assert cli.main(["--record", str(path), "layout", "--out", str(tmp_path / "gds")]) == 1
+    assert "level-shift pair is drawn as mirror images" in capsys.readouterr().err
+    assert cli.main(["--record", str(path), "netlist", "--out", str(tmp_path / "netlist")]) == 0
+    assert "XCLP SP LSP sky130_fd_pr__cap_mim_m3_1 W=2.68 L=2.95" in (tmp_path / "netlist" / "vtc_cap.spice").read_text()
+
+
+@pytest.mark.parametrize("value", [None, "0.0", "-37.0", "\"high\""])
+def test_record_needs_a_positive_pedestal_constant(tmp_path, value):
+    text = Path(record.DEFAULT).read_text()
+    line = next(line for line in text.splitlines() if line.startswith("pedestal_residue_mv"))
+    text = text.replace(line, "" if value is None else f"pedestal_residue_mv = {value}")
+    path = tmp_path / "vtc.toml"
+    path.write_text(text)
+    with pytest.raises(record.RecordError, match=r"\[constant\] pedestal_residue_mv .* must be a positive number"):
+        record.load(path)

@@ -86,7 +86,7 @@ def test_hand_gain_by_numbers():
     point = {"vdd_ua": 40.0, "vcm_ua": 16.0, "input_ff": 6.0, "threshold": 0.8}
     found = vtc.hand_gain(design, point)
     parts = design["capacitor"]
-    node = (parts["sample"]["value_ff"] + parts["level_shift"]["value_ff"] + parts["pedestal"]["value_ff"]
+    node = (parts["sample"]["value_ff"] + parts["level_shift_p"]["value_ff"] + parts["pedestal"]["value_ff"]
             + 1 / (1 / parts["coupling_first"]["value_ff"] + 1 / 6.0))
     assert found["node_ff"] == pytest.approx(node)
     assert found["time_gain_ps_per_mv"] == pytest.approx(1000 / (1000 + node) * node / 8.0)
@@ -98,3 +98,16 @@ def test_bench_runner_fails_on_a_missing_bench_or_netlist(tmp_path):
         vtc.bench("nobench", tmp_path, "tt", 27)
     with pytest.raises(MeasureError, match="ngspice (stopped|failed)"):
         vtc.bench("power", tmp_path, "tt", 27)
+
+
+@pytest.mark.parametrize("seed", [0, -1, 1.5, True])
+def test_bench_deck_refuses_a_seed_that_draws_no_fixed_sample(tmp_path, seed):
+    with pytest.raises(MeasureError, match="mismatch seed"):
+        vtc.bench_deck("mc", tmp_path, "tt", 27, seed=seed)
+
+
+def test_bench_deck_of_a_mismatch_sample(tmp_path):
+    deck = vtc.bench_deck("mc", tmp_path, "tt", 27, seed=3).splitlines()
+    assert deck[1].endswith(" tt_mm") and deck[2] == ".option seed=3"
+    nominal = vtc.bench_deck("mc", tmp_path, "tt", 27).splitlines()
+    assert nominal[1].endswith(" tt") and not any(line.startswith(".option seed") for line in nominal)

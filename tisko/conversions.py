@@ -1,4 +1,5 @@
-"""Edges of the VTC outputs in each START window of a bench's waveform file, and the figures made from them."""
+"""Edges of the VTC outputs in each START window of a bench's waveform file, and the figures made from them:
+the ramp bench's gain, INL and margin, and the mc bench's offset of one mismatch sample."""
 import math
 import os
 import sys
@@ -6,7 +7,10 @@ from pathlib import Path
 
 import numpy
 
+from tisko import record
+
 LSB = 1.5625e-3  # fine LSB, V
+OFFSET_RESIDUES = (-20e-3, 0.0, 20e-3)  # V, the mc bench's inputs after its warm-up (architecture, Figure definitions)
 COLUMNS = ("time", "v(start)", "v(outp)", "v(outn)", "v(platep)", "v(platen)")
 
 
@@ -14,8 +18,8 @@ class WaveformError(ValueError):
     pass
 
 
-def read(path):
-    """The columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read(path, columns=COLUMNS):
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -24,7 +28,7 @@ def read(path):
     if not lines:
         raise WaveformError(f"{path} is empty")
     names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise WaveformError(f"{path} has no column {', '.join(missing)} (its header: {lines[0].strip()})")
     rows = []
@@ -42,7 +46,7 @@ def read(path):
     table = numpy.array(rows)
     if numpy.any(numpy.diff(table[:, 0]) <= 0):
         raise WaveformError(f"{path}: time does not increase")
-    return {name: table[:, names.index(name)] for name in COLUMNS}
+    return {name: table[:, names.index(name)] for name in columns}
 
 
 def crossings(time, value, level, rising):
@@ -110,17 +114,44 @@ def ramp_figures(found, warmup=1):
     return figures
 
 
+def offset_figures(found, pedestal_mv, warmup=1):
+    """offset_mv = DeltaT(0) / G - V_PED of one mismatch sample, G fitted from its conversions at -20, 0 and
+    +20 mV after the warm-up ones, and DeltaT = t(OUTP) - t(OUTN). A conversion without both edges is
+    counted in missing_edges and leaves the sample without an offset, so that the sample fails."""
+    measured = found[warmup:]
+    residues = [entry["residue"] for entry in measured]
+    if len(residues) != len(OFFSET_RESIDUES) or any(abs(got - wanted) > 0.5e-3
+                                                     for got, wanted in zip(residues, OFFSET_RESIDUES)):
+        wanted = ", ".join(f"{value * 1e3:+.0f}" for value in OFFSET_RESIDUES)
+        got = ", ".join(f"{value * 1e3:+.2f}" for value in residues)
+        raise WaveformError(f"the conversions after the warm-up are at {got or 'nothing'} mV, not at {wanted} mV")
+    complete = [entry for entry in measured if entry["p"] is not None and entry["n"] is not None]
+    figures = {"missing_edges": len(measured) - len(complete)}
+    if figures["missing_edges"]:
+        return figures
+    slope, _, _ = fit(residues, [entry["p"] - entry["n"] for entry in measured])
+    if slope <= 0:
+        raise WaveformError(f"DeltaT falls with the residue ({slope * 1e9:.4g} ps/mV): the outputs are swapped")
+    middle = measured[OFFSET_RESIDUES.index(0.0)]
+    figures["time_gain_ps_per_mv"] = slope * 1e9
+    figures["offset_mv"] = (middle["p"] - middle["n"]) / slope * 1e3 - pedestal_mv
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    offset = argv[:1] == ["--offset"]
+    if offset:
+        argv = argv[1:]
     if len(argv) != 1:
-        print("usage: python -m tisko.conversions FILE (in $SIGNOFF_DIR unless absolute)", file=sys.stderr)
+        print("usage: python -m tisko.conversions [--offset] FILE (in $SIGNOFF_DIR unless absolute)", file=sys.stderr)
         return 2
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / argv[0]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         found = conversions(read(path), vdd)
-        figures = ramp_figures(found)
-    except WaveformError as error:
+        figures = offset_figures(found, record.pedestal_mv(record.load())) if offset else ramp_figures(found)
+    except (WaveformError, record.RecordError) as error:
         print(f"conversions: {error}", file=sys.stderr)
         return 1
     for index, entry in enumerate(found):

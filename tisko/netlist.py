@@ -54,10 +54,10 @@ def vtc_cap(record):
     parts = record["capacitor"]
     lines = [
         capacitor("CSP", "SP", "VSS", parts["sample"]),
-        capacitor("CLP", "SP", "LSP", parts["level_shift"]),
+        capacitor("CLP", "SP", "LSP", parts["level_shift_p"]),
         capacitor("CPP", "SP", "PED", parts["pedestal"]),
         capacitor("CSN", "SN", "VSS", parts["sample"]),
-        capacitor("CLN", "SN", "LSN", parts["level_shift"]),
+        capacitor("CLN", "SN", "LSN", parts["level_shift_n"]),
         "* pedestal dummy, bottom plate at VSS",
         capacitor("CPN", "SN", "VSS", parts["pedestal"]),
     ]

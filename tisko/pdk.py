@@ -159,3 +159,12 @@ def model_library():
     if not library.is_file():
         raise KitError(f"the kit has no model library at {library}")
     return library
+
+
+def spice_init():
+    """The kit's ngspice start-up lines (HSPICE compatibility, no model check). Mismatch samples depend on
+    them: with the same seed, a deck draws other samples without them."""
+    path = pdk_root() / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise KitError(f"the kit has no ngspice start-up file at {path}")
+    return path.read_text()

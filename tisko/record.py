@@ -6,12 +6,13 @@ DEFAULT = Path(__file__).resolve().parent.parent / "designs" / "vtc.toml"
 
 REQUIRED = {
     "capacitor": {name: ("width", "length", "value_ff") for name in (
-        "sample", "level_shift", "pedestal", "coupling_first", "coupling_second")},
+        "sample", "level_shift_p", "level_shift_n", "pedestal", "coupling_first", "coupling_second")},
     "transistor": {name: ("width", "length", "fingers") for name in (
         "reference", "discharge", "steer", "sample_n", "sample_p", "reset_n", "reset_p", "zero_n", "zero_p",
         "detector_n", "detector_p", "second_n", "second_p", "buffer_n", "buffer_p", "delay_n", "delay_p",
         "logic_n", "logic_p", "gate_n", "gate_p", "driver_n", "driver_p")},
 }
+CONSTANTS = ("pedestal_residue_mv",)  # the [constant] table: figures that the benches measure against
 
 
 class RecordError(ValueError):
@@ -39,4 +40,13 @@ def load(path=DEFAULT):
                     raise RecordError(f"[{group}.{part}] {key} in {path} must be a number, not {value!r}")
                 if value <= 0:
                     raise RecordError(f"[{group}.{part}] {key} in {path} must be positive, not {value}")
+    for key in CONSTANTS:
+        value = record.get("constant", {}).get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise RecordError(f"[constant] {key} in {path} must be a positive number, not {value!r}")
     return record
+
+
+def pedestal_mv(record):
+    """V_PED, the pedestal referred to the residue, in mV (architecture, Figure definitions)."""
+    return record["constant"]["pedestal_residue_mv"]

@@ -4,7 +4,12 @@ width = 12.7
 length = 12.7
 value_ff = 330.2
 
-[capacitor.level_shift]
+[capacitor.level_shift_p]
+width = 2.68
+length = 2.68
+value_ff = 16.02
+
+[capacitor.level_shift_n]
 width = 2.68
 length = 2.68
 value_ff = 16.02

@@ -43,11 +43,11 @@ def figures(charges):
 def expected(record):
     parts = {name: part["value_ff"] for name, part in record["capacitor"].items()}
     return {
-        "level_shift_p": parts["level_shift"],
-        "level_shift_n": parts["level_shift"],
+        "level_shift_p": parts["level_shift_p"],
+        "level_shift_n": parts["level_shift_n"],
         "pedestal": parts["pedestal"],
         "sample_p": parts["sample"],
-        "node_n": parts["sample"] + parts["level_shift"] + parts["pedestal"],
+        "node_n": parts["sample"] + parts["level_shift_n"] + parts["pedestal"],
     }
 
 

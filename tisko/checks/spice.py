@@ -5,17 +5,20 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from tisko import pdk
+
 
 class MeasureError(RuntimeError):
     pass
 
 
 def run(text, name, after=None):
-    """ngspice's output of one deck, run in a folder of its own; after(folder), if given, reads what the deck
-    wrote there before the folder goes, and its text is added to the output."""
+    """ngspice's output of one deck, run in a folder of its own with the kit's start-up file; after(folder), if
+    given, reads what the deck wrote there before the folder goes, and its text is added to the output."""
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / f"{name}.sp"
         path.write_text(text)
+        (Path(folder) / ".spiceinit").write_text(pdk.spice_init())
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         except FileNotFoundError:
@@ -23,6 +26,10 @@ def run(text, name, after=None):
         if result.returncode != 0:
             raise MeasureError(f"ngspice stopped with exit code {result.returncode} on the {name} deck: "
                                f"{result.stderr.strip()[-300:]}")
+        # an error in the control block goes to stderr and the run carries on to exit 0
+        errors = re.findall(r"^\s*(?:error|fatal)\b.*$", result.stderr, re.I | re.M)
+        if errors:
+            raise MeasureError(f"ngspice failed on the {name} deck: {'; '.join(errors)[-300:]}")
         return result.stdout + (after(folder) if after else "")
 
 

@@ -41,11 +41,11 @@ def series(first, second):
 
 
 def hand_gain(record, point, cdac_pf=1.0):
-    """G = alpha C_S / I_D in ps/mV, with C_S the capacitors on S and stage one's input through its coupling
-    capacitor, and I_D half the current that the reset point dumps into VCM."""
+    """G = alpha C_S / I_D in ps/mV, with C_S the capacitors on the P side's S and stage one's input through its
+    coupling capacitor, and I_D half the current that the reset point dumps into VCM."""
     parts = record["capacitor"]
     detector = series(parts["coupling_first"]["value_ff"], point["input_ff"])
-    node_ff = parts["sample"]["value_ff"] + parts["level_shift"]["value_ff"] + parts["pedestal"]["value_ff"] + detector
+    node_ff = parts["sample"]["value_ff"] + parts["level_shift_p"]["value_ff"] + parts["pedestal"]["value_ff"] + detector
     alpha = cdac_pf * 1e3 / (cdac_pf * 1e3 + node_ff)
     current_ua = point["vcm_ua"] / 2
     if current_ua <= 0:
@@ -61,32 +61,48 @@ def hand_current(point, ibias_ua):
     return ibias_ua + point["vcm_ua"] + point["vdd_ua"]
 
 
-def post_script(vdd):
-    """The ramp bench's post script, run on what the deck wrote in its folder."""
+# the post scripts of signoff/vtc.toml, as arguments of `python -m tisko.conversions`
+POST = {"ramp": ["ramp.txt"], "mc": ["--offset", "mc.txt"]}
+
+
+def post_script(name, vdd):
+    """A bench's post script, run on what the deck wrote in its folder."""
     def read(folder):
         environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD=f"{vdd:g}")
-        post = subprocess.run([sys.executable, "-m", "tisko.conversions", "ramp.txt"], cwd=ROOT, env=environment,
+        post = subprocess.run([sys.executable, "-m", "tisko.conversions", *POST[name]], cwd=ROOT, env=environment,
                               capture_output=True, text=True)
         if post.returncode != 0:
-            raise MeasureError(f"the ramp post script failed: {post.stderr.strip()[-300:]}")
+            raise MeasureError(f"the {name} post script failed: {post.stderr.strip()[-300:]}")
         return post.stdout
     return read
 
 
-def bench(name, netlists, process, temp, vdd=1.8, params=None):
-    """A bench deck of benches/ run as sign-off would: the kit at one corner, the netlists included, the given
-    parameters set after the deck's own; returns ngspice's output and that of the ramp bench's post script."""
+def bench_deck(name, netlists, process, temp, vdd=1.8, params=None, seed=None, control=None):
+    """A bench deck of benches/ as sign-off would run it: the kit at one corner, the netlists included, the given
+    parameters set after the deck's own. A seed draws one mismatch sample, as sign-off's samples do (the
+    corner's _mm section with that seed). Control lines, if given, replace the deck's own .control block."""
     path = ROOT / "benches" / f"{name}.sp"
     if not path.is_file():
         raise MeasureError(f"there is no bench {path}")
     text = path.read_text().splitlines()
     if ".control" not in text:
         raise MeasureError(f"{path} has no .control block")
-    control = text.index(".control")
+    start = text.index(".control")
     extra = [f".param {key}={value}" for key, value in (params or {}).items()]
-    deck = [text[0], f".lib {pdk.model_library()} {process}", f".param vdd={vdd:g}", f".temp {temp:g}",
-            *includes(netlists), *text[1:control], *extra, *text[control:]]
-    output = run("\n".join(deck) + "\n", name, post_script(vdd) if name == "ramp" else None)
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise MeasureError(f"a mismatch seed is a whole number from 1 (ngspice takes 0 as no seed), not {seed!r}")
+    models = [f".lib {pdk.model_library()} {process}"] if seed is None else \
+        [f".lib {pdk.model_library()} {process}_mm", f".option seed={seed}"]
+    ending = text[start:] if control is None else [".control", "set num_threads=1", *control, ".endc", ".end"]
+    deck = [text[0], *models, f".param vdd={vdd:g}", f".temp {temp:g}", *includes(netlists), *text[1:start], *extra,
+            *ending]
+    return "\n".join(deck) + "\n"
+
+
+def bench(name, netlists, process, temp, vdd=1.8, params=None, seed=None):
+    """A bench of benches/ run as sign-off would; returns ngspice's output and that of the bench's post script."""
+    deck = bench_deck(name, netlists, process, temp, vdd, params, seed)
+    output = run(deck, name, post_script(name, vdd) if name in POST else None)
     if re.search(r"^\s*error", output, re.I | re.M):
         raise MeasureError(f"ngspice failed on the {name} bench: {output.strip()[-300:]}")
     return output

@@ -50,8 +50,18 @@ class Half:
         return drawn.terminals[name][1].moved(x, y)
 
 
-def vtc_cap(record):
+def level_shift(record):
+    """The level-shift capacitor of both sides, which the halves draw as mirror images."""
     parts = record["capacitor"]
+    sides = [(parts[name]["width"], parts[name]["length"]) for name in ("level_shift_p", "level_shift_n")]
+    if sides[0] != sides[1]:
+        raise ValueError(f"the level-shift pair is drawn as mirror images and must be equal; the record gives "
+                         f"P {sides[0][0]:g} x {sides[0][1]:g} um and N {sides[1][0]:g} x {sides[1][1]:g} um")
+    return parts["level_shift_p"]
+
+
+def vtc_cap(record):
+    parts = dict(record["capacitor"], level_shift=level_shift(record))
     sample = devices.cap_mim(parts["sample"]["width"], parts["sample"]["length"])
     shift = devices.cap_mim(parts["level_shift"]["width"], parts["level_shift"]["length"])
     pedestal = devices.cap_mim(parts["pedestal"]["width"], parts["pedestal"]["length"])

@@ -1,0 +1,46 @@
+* VTC offset: one mismatch sample converts -20, 0 and +20 mV after one warm-up conversion at 0 mV
+.param vcm=0.9 ibias_ua=7.9 cdac_pf=1.0 plate_cm_mv=0
+.param t0=30n period=50n edge=100p
+
+* supplies, common mode and the reference current of the design record
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+Ibias 0 ibias {ibias_ua*1u}
+
+* phases as in the ramp bench: SAMPLE 6 ns, lift 2 ns, START 12 ns, RST until 0.3 ns before the next SAMPLE
+Vsample sample 0 PULSE(0 {vdd} {t0} {edge} {edge} {6n-edge} {period})
+Vstart start 0 PULSE(0 {vdd} {t0+8n} {edge} {edge} {12n-edge} {period})
+Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {20.9n-edge} {period})
+
+* CDAC top plates of cdac_pf each, charged during RST and released 1 ns before SAMPLE;
+* the plate sources step to the next residue 15 ns into each conversion, while the switches are open
+.param r0=0m r1=-20m r2=0m r3=20m
+Vplatep platep 0 PWL(0 {vcm+plate_cm_mv*1m+r0/2}
++ 45n {vcm+plate_cm_mv*1m+r0/2} 45.1n {vcm+plate_cm_mv*1m+r1/2}
++ 95n {vcm+plate_cm_mv*1m+r1/2} 95.1n {vcm+plate_cm_mv*1m+r2/2}
++ 145n {vcm+plate_cm_mv*1m+r2/2} 145.1n {vcm+plate_cm_mv*1m+r3/2})
+Vplaten platen 0 PWL(0 {vcm+plate_cm_mv*1m-r0/2}
++ 45n {vcm+plate_cm_mv*1m-r0/2} 45.1n {vcm+plate_cm_mv*1m-r1/2}
++ 95n {vcm+plate_cm_mv*1m-r1/2} 95.1n {vcm+plate_cm_mv*1m-r2/2}
++ 145n {vcm+plate_cm_mv*1m-r2/2} 145.1n {vcm+plate_cm_mv*1m-r3/2})
+Vcharge charge 0 PULSE({vdd} 0 {t0-1n} {edge} {edge} {22n} {period})
+.model plate_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+Splatep platep tp charge 0 plate_switch
+Splaten platen tn charge 0 plate_switch
+Ctp tp 0 {cdac_pf*1p}
+Ctn tn 0 {cdac_pf*1p}
+
+* the block, its outputs loaded as by a TDC input
+Xdut tp tn vcm ibias rst sample start outp outn vdd vss vtc
+Coutp outp 0 10f
+Coutn outn 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 205n
+wrdata mc.txt v(start) v(outp) v(outn) v(platep) v(platen)
+.endc
+.end

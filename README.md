@@ -9,7 +9,7 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, so no row is judged after extraction. On the schematic the least time gain is 35.2 ps/mV (at least 30), the largest INL 0.076 LSB (at most 0.5, with the top plates 42 mV below VCM), and the largest supply current 120.5 µA at ff and 125 °C (at most 150). The offset, noise and wake-up rows have no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, and the mc bench at tt with 40 mismatch samples, so no row is judged after extraction. On the schematic the least time gain is 34.2 ps/mV (at least 30), the largest INL 0.338 LSB (at most 0.5, with the top plates 42 mV below VCM at ss_cold), the largest supply current 97.4 µA at ff and 125 °C (at most 150), and the offset's mean ± 3σ lies between −2.59 mV and 2.84 mV (within ±6 mV). The detector current comes from the offset study (`doc/offset_study.rst`). The noise and wake-up rows have no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
@@ -48,18 +48,21 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/layout/vtc.py` | the VTC cells, drawn as two halves mirrored about x = 0 |
 | `tisko/layout/sampler.py` | the generator sample cell tisko_devices |
 | `tisko/netlist.py` | the schematic netlists, among them the whole VTC (`vtc`) |
-| `benches/` | the ramp and power benches that sign-off runs at every corner |
-| `tisko/conversions.py` | the ramp bench's post script: output edges in each START window, time gain, INL, margin and missing edges |
+| `benches/` | the ramp and power benches that sign-off runs at every corner, and the mc bench of the offset rows (40 mismatch samples at tt, 27 °C) |
+| `tisko/conversions.py` | the post script of the ramp and mc benches: output edges in each START window, time gain, INL, margin and missing edges, and a sample's offset against the record's V_PED |
+| `tisko/offset.py` | mismatch samples of the mc bench for pytest and the studies, their mean and σ, and the offset study's choice of detector current |
 | `tisko/checks/vtc.py` | the time gain and supply current calculated from an operating point of the block in reset, and a bench runner for pytest |
+| `tisko/checks/offset.py` | the offset σ predicted from its contributors, with a sensitivity run of each device group (`python -m tisko.checks.offset`, `doc/offset_prediction.rst`) |
 | `tisko/checks/capacitance.py` | ngspice measurement of each netlisted capacitor against the record |
 | `tisko/checks/junctions.py` | each net's drain and source junction area and perimeter in a netlist against the diffusion drawn in the GDS |
 | `tisko/tables/` | the device table decks (`deck.py`, `grid.py`), their runs (`build.py`), the look-up and snapping (`lookup.py`) and the report (`report.py`) |
-| `tisko/checks/spice.py` | batch ngspice runs of the checks and the values they print |
+| `tisko/checks/spice.py` | batch ngspice runs of the checks and the values they print, with the kit's ngspice start-up file (`spinit`, HSPICE compatibility) as sign-off's runs have it, so that a mismatch seed draws the same sample in pytest, the studies and sign-off |
 | `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, a gate ramp for C_gg and a pair Monte Carlo for A_VT |
 | `designs/vtc.toml` | the design record (a source file until the sizing step writes it) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (deliberate test bugs) |
-| `doc/` | the design review table and reports, among them `device_tables.md` (generated) |
+| `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`) |
+| `doc/` | the design review table and reports, among them `device_tables.md` (generated), `offset_study.rst` and `offset_prediction.rst` |
 
 ## Planted faults
 
@@ -68,4 +71,5 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | poly_spacing | `tests/faults/poly_spacing.patch`, gate-to-gate spacing cut to 0.19 µm | drc |
 | cap_node_short | `tests/faults/cap_node_short.py`, a via stack from the SP lead to the guard ring in the built vtc_cap GDS | lvs |
 | mirror_w_doubled | `tests/faults/mirror_w_doubled.patch`, the discharge outputs twice as wide as the reference in the design record (the netlists are rebuilt, the layout generator refuses unequal widths) | spec:time_gain |
+| ls_unequal_l | `tests/faults/ls_unequal_l.patch`, the P side's level-shift capacitor 10 % longer than the N side's in the design record (the netlists are rebuilt, the layout generator refuses an unequal pair) | spec:offset |
 | pfet_id_sign | `tests/faults/pfet_id_sign.patch`, the look-up gives the pfet drain current a negative sign; pytest applies it to a copy of the package | the comparison with a direct operating point (`tests/test_tables.py`) |
