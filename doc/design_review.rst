@@ -249,7 +249,7 @@ Drawing the whole VTC with transistors in place of the feasibility decks' ideal 
      - ``tests/test_conversions.py`` (only rising edges are taken) and the positive gain of the ramp bench at 15 corners
    * - Self-biased detector current. The feasibility sizes (nfet 2 µm / 0.5 µm, pfet 1 µm / 0.15 µm in both stages) took the block to 166.9 µA at ff and 125 °C, over the 150 µA row.
      - high
-     - Stage 1 at 1.5 µm / 0.5 µm and 0.75 µm / 0.15 µm, stage 2 at 1 µm / 0.5 µm and 0.5 µm / 0.15 µm: 120.9 µA. The margin before START falls is 2.87 ns at worst.
+     - Stage 1 at 1.5 µm / 0.5 µm and 0.75 µm / 0.15 µm, stage 2 at 1 µm / 0.5 µm and 0.5 µm / 0.15 µm: 120.9 µA. The margin before START falls is 2.87 ns at worst. The offset study then cut stage 1 to 1.13 µm / 0.5 µm and 0.57 µm / 0.15 µm (97.4 µA, ``doc/offset_study.rst``).
      - ``studies/vtc_sizes.py`` and the power bench at 15 corners
 
 Review of the offset study

@@ -8,7 +8,7 @@ The offset row requires the mean ± 3σ of 40 fixed-seed mismatch samples at tt 
 Points
 ------
 
-The study variable is the current of stage 1 at tt and 27 °C with the block held in reset. The record's stages draw 14.3 µA (stage 1) and 8.8 µA (stage 2) a side there. Each current is taken at two stage-1 input areas:
+The study variable is the current of stage 1 at tt and 27 °C with the block held in reset. The stages of the whole-VTC schematic (89fc732), from which every point is scaled, draw 14.3 µA (stage 1) and 8.8 µA (stage 2) a side there. Each current is taken at two stage-1 input areas:
 
 * ×1 keeps the present lengths (detector_n 0.5 µm, detector_p 0.15 µm).
 * ×4 doubles both lengths, and the widths are found again for the same current.

@@ -38,7 +38,8 @@ FIGURE = ROOT / "doc" / "figures" / "offset_study.png"
 
 RECORD_TEXT = record.DEFAULT.read_text()
 DESIGN = record.load()
-PRESENT = {part: (DESIGN["transistor"][part]["width"], DESIGN["transistor"][part]["length"]) for part in STAGES}
+# the detector of the whole-VTC schematic (89fc732), which every point scales; the record now holds the pick
+PRESENT = {"detector_n": (1.5, 0.5), "detector_p": (0.75, 0.15), "second_n": (1.0, 0.5), "second_p": (0.5, 0.15)}
 PEDESTAL_MV = record.pedestal_mv(DESIGN)
 
 print_lock = threading.Lock()

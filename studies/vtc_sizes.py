@@ -2,6 +2,7 @@
 """Ramp and power figures of the whole VTC with one size of the design record changed at a time, at the corners
 where each size binds (`make build` first; writes studies/vtc_sizes.txt)."""
 import re
+import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -79,6 +80,7 @@ def case(entry):
 if __name__ == "__main__":
     with ThreadPoolExecutor(max_workers=int(sys.argv[1]) if len(sys.argv) > 1 else 2) as pool:
         lines = list(pool.map(case, CASES))
-    text = "# written by studies/vtc_sizes.py from designs/vtc.toml, one ngspice thread a run\n" + "\n".join(lines) + "\n"
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    text = f"# written by studies/vtc_sizes.py from designs/vtc.toml at {commit}, one ngspice thread a run\n" + "\n".join(lines) + "\n"
     (ROOT / "studies" / "vtc_sizes.txt").write_text(text)
     print(text, end="")

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -58,3 +59,12 @@ def test_pick_refuses_when_none_meets(order):
 def test_pick_refuses_no_points():
     with pytest.raises(ValueError, match="no points"):
         offset.pick([])
+
+
+def test_statistics_agree_with_the_sign_off_figure():
+    path = Path(__file__).parent / "fixtures" / "signoff_offsets.txt"
+    offsets = [float(line) for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert len(offsets) == 40
+    found = offset.statistics(offsets)
+    assert found["mean"] - 3 * found["sigma"] == pytest.approx(-2.5877, abs=1e-4)
+    assert found["mean"] + 3 * found["sigma"] == pytest.approx(2.8386, abs=1e-4)

@@ -60,7 +60,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, a gate ramp for C_gg and a pair Monte Carlo for A_VT |
 | `designs/vtc.toml` | the design record (a source file until the sizing step writes it) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (deliberate test bugs) |
+| `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere, such as sign-off's offsets of one run) and `faults/` (deliberate test bugs) |
 | `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`) |
 | `doc/` | the design review table and reports, among them `device_tables.md` (generated), `offset_study.rst` and `offset_prediction.rst` |
 
