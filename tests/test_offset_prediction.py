@@ -85,7 +85,7 @@ def test_prediction_by_numbers():
     ("transistor", "steer", "width", 1.0, 0.42, "steering"),
     ("transistor", "detector_p", "width", 0.84, 0.42, "detector_first"),
     ("transistor", "second_p", "width", 0.84, 0.42, "detector_second"),
-    ("capacitor", "coupling_first", "width", 12.0, 6.0, "auto_zero"),
+    ("capacitor", "coupling_first", "value_ff", 300.0, 150.0, "auto_zero"),
 ])
 def test_contributor_grows_when_its_device_shrinks(group, part, key, larger, smaller, contributor):
     found = []

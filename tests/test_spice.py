@@ -13,7 +13,7 @@ def test_a_good_run_prints_its_values():
     assert "half = 5.000000e-01" in run(DECK.format(control="let half = v(b)\nprint half"), "good")
 
 
-@pytest.mark.parametrize("control", ["let x = nosuch", "alter r1 resistance=foo"])
+@pytest.mark.parametrize("control", ["let x = nosuch", "alter r1 resistance=foo", "echo Error: on the output stream"])
 def test_an_error_in_the_control_block_fails(control):
     with pytest.raises(MeasureError, match="ngspice failed on the bad deck: Error"):
         run(DECK.format(control=control + "\nprint v(b)"), "bad")

@@ -26,8 +26,8 @@ def run(text, name, after=None):
         if result.returncode != 0:
             raise MeasureError(f"ngspice stopped with exit code {result.returncode} on the {name} deck: "
                                f"{result.stderr.strip()[-300:]}")
-        # an error in the control block goes to stderr and the run carries on to exit 0
-        errors = re.findall(r"^\s*(?:error|fatal)\b.*$", result.stderr, re.I | re.M)
+        # ngspice reports many errors on either stream and carries on to exit 0
+        errors = re.findall(r"^[ \t]*(?:error|fatal)\b.*$", result.stdout + "\n" + result.stderr, re.I | re.M)
         if errors:
             raise MeasureError(f"ngspice failed on the {name} deck: {'; '.join(errors)[-300:]}")
         return result.stdout + (after(folder) if after else "")

@@ -1,7 +1,6 @@
 """Second calculations of the whole VTC's bench figures: the time gain from alpha, C_S and the mirror current,
 and the supply current from the branch currents at the reset operating point."""
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -102,7 +101,4 @@ def bench_deck(name, netlists, process, temp, vdd=1.8, params=None, seed=None, c
 def bench(name, netlists, process, temp, vdd=1.8, params=None, seed=None):
     """A bench of benches/ run as sign-off would; returns ngspice's output and that of the bench's post script."""
     deck = bench_deck(name, netlists, process, temp, vdd, params, seed)
-    output = run(deck, name, post_script(name, vdd) if name in POST else None)
-    if re.search(r"^\s*error", output, re.I | re.M):
-        raise MeasureError(f"ngspice failed on the {name} bench: {output.strip()[-300:]}")
-    return output
+    return run(deck, name, post_script(name, vdd) if name in POST else None)
