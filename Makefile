@@ -1,4 +1,5 @@
-# tisko: `make` builds the device tables and every netlist and layout from source, `make test` runs pytest and sign-off.
+# tisko: `make` builds the device tables and every netlist and layout from source, `make test` runs pytest, sign-off
+# and the comparison of the predicted figures with sign-off's.
 PYTHON := .venv/bin/python
 KIT := $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.tech/combined
 TABLES := build/tables/made
@@ -28,6 +29,7 @@ build: .venv/ready
 test: tables build
 	$(PYTHON) -m pytest -q
 	signoff run signoff/vtc.toml
+	$(PYTHON) -m tisko compare
 
 clean:
 	rm -rf build

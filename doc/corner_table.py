@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/vtc_corners.rst, the 15-corner table of the ramp and power rows, from sign-off's spec/values.csv."""
+"""Writes doc/vtc_corners.rst, the 15-corner table of the ramp, power and noise rows, from sign-off's spec/values.csv."""
 import csv
 import sys
 from pathlib import Path
@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = [("time_gain", "G (ps/mV)", "{:.2f}"), ("inl", "INL (LSB)", "{:.3f}"), ("margin", "margin (ns)", "{:.2f}"),
            ("margin_cm_high", "margin at VCM + 42 mV (ns)", "{:.2f}"), ("inl_cm_low", "INL at VCM − 42 mV (LSB)", "{:.3f}"),
-           ("time_gain_cdac_max", "G at 1.25 pF (ps/mV)", "{:.2f}"), ("supply_current", "current (µA)", "{:.1f}")]
+           ("time_gain_cdac_max", "G at 1.25 pF (ps/mV)", "{:.2f}"), ("supply_current", "current (µA)", "{:.1f}"),
+           ("noise", "noise (mV rms)", "{:.3f}")]
 
 
 def table(values_csv, run):

@@ -3,7 +3,7 @@ Design review
 
 The plan of the VTC went to a design review before any design work started. The reviewers had no part in the plan and were given only the specification and the plan. The plan was then fixed, and the table below records each finding, the case that failed, what the plan does now and what covers it.
 
-vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), its ramp and power benches run at the 15 corners on it and its mc bench at tt, with the planted faults mirror_w_doubled (must fail the time gain row) and ls_unequal_l (must fail the offset row). The tnoise, noise and wake benches are not built yet, so those rows name the pending row that will build what covers them.
+vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), its ramp and power benches run at the 15 corners on it and its mc bench at tt, with the planted faults mirror_w_doubled (must fail the time gain row) and ls_unequal_l (must fail the offset row). The noise and tnoise benches run at the 15 corners on the schematic (``doc/noise.rst``). The wake bench is not built yet, so its rows name the pending row that will build what covers it.
 
 Findings
 --------
@@ -41,7 +41,7 @@ Findings
      - trnoise does not repeat, and 30 conversions spread the estimate by about 13 %. A true 0.52 mV at 125 °C read above the 0.6 mV limit in about 11 % of runs at each hot corner.
      - high
      - The noise bench takes at least 100 conversions, and the design keeps its true noise at or under 0.45 mV at 125 °C.
-     - pending unbuilt:bench:noise and vtc:spec (tnoise bench, noise row)
+     - ``signoff run signoff/vtc.toml`` (tnoise bench at 15 corners on the schematic, 100 conversions at 0 mV, the sources drawn with a fixed seed, so the figure repeats exactly and its 7.1 % spread is that of the estimate, not of the run) and ``doc/noise.rst``. The 0.45 mV target is missed (0.64 mV to 0.67 mV at the hot corners, Review of the noise benches); pending vtc:spec:noise*
    * - Limits 1, mirror switching moves G and wake-up
      - With an enable switch NB jumped from 0.921 V to 1.024 V at every START edge, the ramp current was 18.1 µA instead of 15 µA and G was 8 % low. The first valid conversion came at 283.5 ns even with NB preset.
      - high
@@ -56,7 +56,7 @@ Findings
      - Every term of the 0.45 mV budget was thermal and worked at 27 °C, which gives 0.52 mV at 125 °C. The 30-conversion estimate then crossed 0.6 mV in 10.7 % of runs per hot corner and in 43 % of CI runs over the five hot corners.
      - high
      - As for Ordinary operation 5. The noise budget is now worked at 125 °C (0.44 mV in total).
-     - pending unbuilt:bench:noise, vtc:spec (tnoise bench, noise row) and unbuilt:sizing:vtc
+     - the tnoise bench at 15 corners and the prediction at every corner (``tisko compare`` after ``signoff run``, ``tests/test_noise_prediction.py``); the noise row is missed at the five hot corners by 0.04 mV to 0.07 mV, pending vtc:spec:noise*
    * - Limits 4, ramp overruns START at sf and 125 °C
      - A low-skew inverter had its threshold at 0.457 V at sf and 125 °C. With α 0.5 the P ramp took 29 ns without level shift and 35 ns with 0.1 V of it, and OUTP never fired before START fell at 30 ns.
      - high
@@ -306,3 +306,201 @@ The offset study (``doc/offset_study.rst``) and the mc bench turned up the follo
      - ``tisko/checks/spice.py`` fails a run whose stderr holds an error line.
      - ``tests/test_spice.py`` (a bad ``let`` and a bad ``alter`` fail)
 
+
+Review of the third revision
+----------------------------
+
+The review of the third revision of the plan raised five cases. The first three belong to the noise step and are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1, the noise budget left out the reset of S and underrated the discharge source and stage 1, which came to 0.6 mV to 0.7 mV at 125 °C against 0.6 mV.
+     - high
+     - The prediction (``tisko/checks/noise.py``) carries every term of the reworked budget, with γ = 2 for the kit's ``tnoimod = 1``. The design was mended with the levers that work on noise (Review of the noise benches).
+     - ``tisko compare`` (predicted against the tnoise bench within a factor of 1.4 at tt_room and tt_hot, printed at all 15 corners: ratios 0.97 to 1.13 on the commit that carries this section) and ``tests/test_noise_prediction.py`` (each term against the noise bench's static figure within a factor of 1.5 at 27 °C and 125 °C)
+   * - 2, sources at the pins reach only the sampling term, so a transient bench built that way would read about 0.3 mV for a true 0.6 mV to 0.7 mV.
+     - high
+     - Current sources on the internal nets (discharge drains, IBIAS, both stages' outputs) with the noise bench's densities, and one charge step a conversion on S, X1 and X2 for the sampled switch noise (``doc/noise.rst``).
+     - ``tests/test_noise.py`` (stage 1's density doubled over one noise realisation grows its figure by √2 within 3 %; the steps carry the sampled charges; the source file against its density in ngspice within 10 %)
+   * - 3, CI time would pass 60 minutes once extraction is added.
+     - high
+     - KLU through ``[spice] options`` (``studies/klu.txt``: the ramp, power and mc figures agree at every corner, 6 % to 11 % faster), the tnoise bench at a 50 ps step with ``trtol = 1`` (``doc/noise.rst``: G within 0.09 % and noise within 1.8 % of the 20 ps figures at three corners, 0.57 times the cost), and the pytest rerun of the 40 mc samples replaced by ``tisko compare`` on sign-off's figures.
+     - the CI time of the closing note of the noise step; the extracted netlist's cost is measured in the layout step (pending vtc:spec)
+   * - 4, the comparator's decision window was outside its budget.
+     - medium
+     - The window joins the budget of the comparator and the CDAC's settling.
+     - pending unbuilt:sizing:strongarm_pair
+   * - 5, a factor of 1.3 between the offset prediction and the 40 fixed seeds would fail a correct prediction.
+     - medium
+     - The factor is 1.5 for the 40-sample σ.
+     - ``tisko compare`` (σ from sign-off's mean ± 3σ bounds, 0.941 mV predicted against 1.054 mV); the 100-seed run outside CI in pending unbuilt:compare:predicted
+
+Review of the noise benches
+---------------------------
+
+Building the noise benches and mending the design for noise turned up the following. The figures are from ``signoff run signoff/vtc.toml`` on the commit that carries this section unless a row names a run of its own. The attempts were run with ``tisko.noise`` on netlists written from variant records, at 20 ps with the default solver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Breakpoints of ``trnoise``. A ``trnoise`` source sets a breakpoint at every sample, and with the phases' PULSE edges and a ``trrandom`` step ngspice stopped with "timestep too small" at 147.3 ns, 197.4 ns and 179 ns in three runs. Each stop repeated with a new draw, so it depended on where the breakpoints fall, not on the noise, and a sample step of 90 ps stopped where 80 ps and 100 ps ran.
+     - high
+     - The white sources are fixed-seed samples every 100 ps read by an XSPICE ``filesource``, which sets no breakpoint, and the charge steps are PWL sources of fixed-seed draws. The figure repeats exactly from run to run.
+     - ``tests/test_noise.py`` (the source file repeats with its seed and holds its density in ngspice) and the 15 tnoise runs of sign-off
+   * - Charge on X1 alone. A step put on X1 after the auto-zero opened moved ΔT 1.58 times as far as the sampled error it stood for (0.307 mV against 0.194 mV at tt and 27 °C), because an error held at the release also took the coupling capacitor's share of the charge from S.
+     - medium
+     - The step puts C_X1·σ on X1 and takes C_C·σ from S with the same draw. With it the steps alone read 0.283 mV against 0.287 mV from the noise bench.
+     - ``tests/test_noise.py`` (the S step carries −C_C/C_X1 of the X1 step)
+   * - The lift latch at DC. In the noise bench's static state the latch settled half way at ff and −40 °C (LATCH and LATCH_B at 0.83 V, LIFT at 0.87 V), its drivers put their noise on S through C_LS, and the discharge density read 17.9 pA²/Hz on P and 10.3 on N against 1.86 pA²/Hz. The tnoise figure there was 0.889 mV.
+     - high
+     - A 10 kΩ resistor without noise from LATCH_B to VSS sets the latch at the crossing and is opened for reset and sampling. The noise bench fails when LIFT is below 90 % of VDD at the crossing. ff_cold now reads 0.504 mV.
+     - ``tests/test_noise.py`` (a LIFT of 0.87 V fails the noise bench)
+   * - KLU and ``.noise``. ngspice refuses a noise analysis with ``option KLU``, which ``[spice] options`` puts in every run.
+     - medium
+     - The noise deck sets ``.option sparse`` after the header.
+     - the noise bench run inside each tnoise run of sign-off
+   * - A repeated time in wrdata. A step of a few femtoseconds at a breakpoint printed as two equal times, and the reader stopped the run.
+     - medium
+     - ``tisko.conversions.read`` drops a repeated time and still fails on time that goes back.
+     - ``tests/test_conversions.py``
+   * - Stage 2 through stage 1's gain. The static figure refers stage 2 through stage 1's gain at 1 MHz (about 21), but in the transient its continuous noise and its auto-zero step read 0.067 mV and 0.109 mV at tt and 27 °C against 0.021 mV and 0.016 mV, because stage 1 has not reached that gain when stage 2 trips.
+     - low
+     - None. The tnoise bench is the figure; the prediction's stage 2 term shares the static referral and is named so.
+     - ``doc/noise.rst``
+   * - The noise row. The design of the offset study read 0.697 mV at tt and 27 °C and 0.797 mV at tt and 125 °C, and its prediction 0.82 mV and 0.96 mV.
+     - high
+     - The attempts below, each one lever from that design and then together. The design takes a coupling capacitor of 903 fF (from 300 fF), stage 1 twice as wide (2.26 µm / 0.5 µm and 1.14 µm / 0.15 µm) and 7.6 fF of load on its output. It reads at most 0.583 mV at the ten room and cold corners and 0.642 mV to 0.671 mV at the five hot ones, so the row stays open with its best figure.
+     - ``signoff run signoff/vtc.toml`` (tnoise at 15 corners) and pending vtc:spec:noise*
+   * - Supply current after the mend. Stage 1 twice as wide draws twice the current, and the block takes 138.2 µA at ff and 125 °C against 97.4 µA.
+     - medium
+     - None. The specification's 150 µA holds; the plan's 100 µA target does not. Gating the detector outside RST and START remains the lever (plan, VTC circuit).
+     - ``signoff run signoff/vtc.toml`` (power bench at 15 corners)
+   * - A low-g_m/I_D mirror. Fingers of 0.5 µm at L 8 µm cut the discharge density from 2.07 to 0.90 pA²/Hz and the noise by 0.03 mV, but vtc_source's mirror row needs 1.7 µm fingers for its three drain strips. Fingers of 1.7 µm at L 12 µm drew and gained 0.02 mV at 125 °C, with C_NB / g_m about 1.7 times longer, which the wake-up row cannot spare (design review, budgets 2).
+     - medium
+     - Not taken. The mirror stays at 2 µm × 4 / 8 µm.
+     - the attempts below
+
+The attempts, at tt and 27 °C, tt and 125 °C and ff and 125 °C, with the rows they could break. The margin is the cm_high row's and the INL the cm_low row's, both at ss and −40 °C, and the current is at ff and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 10 10 10 10 10
+
+   * - Design
+     - tt 27 °C (mV)
+     - tt 125 °C (mV)
+     - ff 125 °C (mV)
+     - margin (ns)
+     - INL (LSB)
+     - current (µA)
+   * - design of the offset study
+     - 0.697
+     - 0.797
+     -
+     - 2.53
+     - 0.338
+     - 97.4
+   * - stage 1 load 20 fF
+     - 0.580
+     - 0.683
+     -
+     - 0.02, one edge missing
+     - 10.2
+     - 98.3
+   * - stage 1 load 8 fF
+     - 0.634
+     - 0.724
+     -
+     - 1.19
+     - 8.55
+     - 97.8
+   * - mirror 0.5 µm × 4 / 8 µm
+     - 0.666
+     - 0.763
+     -
+     - 2.51
+     - 0.336
+     - 97.4
+   * - C_S × 1.4, I_D 10 µA for the same G
+     - 0.766
+     - 0.896
+     -
+     - 1.80
+     - 0.059
+     -
+   * - stage 1 twice as wide
+     - 0.633
+     - 0.798
+     -
+     - 3.16
+     - 0.031
+     - 138.2
+   * - coupling capacitor × 2
+     - 0.680
+     - 0.766
+     -
+     - 2.32
+     - 0.108
+     - 97.3
+   * - mirror and coupling × 2
+     - 0.646
+     - 0.732
+     - 0.763
+     - 2.30
+     - 0.107
+     - 97.3
+   * - the same with a load of 3 fF
+     -
+     - 0.701
+     -
+     - 1.68
+     - 0.94
+     -
+   * - mirror, coupling × 2, stage 1 × 2, load 8 fF
+     -
+     - 0.617
+     - 0.620
+     - 2.29
+     - 0.282
+     - 138.2
+   * - mirror, coupling × 3, stage 1 × 2, load 8 fF
+     -
+     - 0.608
+     - 0.608
+     - 2.17
+     - 0.117
+     - 138.1
+   * - the same with a load of 10 fF
+     -
+     - 0.602
+     - 0.593
+     - 1.97
+     - 0.328
+     - 138.2
+   * - mirror 1.7 µm × 4 / 12 µm, coupling × 3, stage 1 × 2, load 8 fF
+     -
+     - 0.625
+     - 0.631
+     - 2.17
+     - 0.110
+     - 138.2
+   * - coupling × 3, stage 1 × 2, load 8 fF (the design)
+     -
+     - 0.646
+     - 0.656
+     - 2.18
+     - 0.118
+     - 138.2
+
+A larger C_S lowers the kT/C terms but lowers α as well, and every detector term is referred through 1/α, so it made the figure worse. A load on stage 1 narrows its noise band but slows its recovery from the lift, and at ss and −40 °C it broke the INL with the plates 42 mV below VCM and the margin with them 42 mV above; doubling stage 1 bought back that speed at twice its current. The coupling capacitor holds the auto-zero's noise and works without a cost on the rows. None of the three levers of the plan (the load, the mirror's g_m/I_D, C_S with I_D) reaches 0.6 mV at the hot corners alone or together within the current and wake-up budgets, so the row stays open with 0.671 mV at ss_hot.

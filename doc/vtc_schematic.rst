@@ -63,11 +63,15 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - transmission gate from S to VCM
    * - coupling capacitors, each side
      - coupling_first, coupling_second
-     - 12.1² and 5.0² µm (300 and 53 fF)
+     - 21.1² and 5.0² µm (903 and 53 fF)
      - S to the first stage, first stage to the second
+   * - load of detector stage 1, each side
+     - first_load
+     - 1.8² µm (7.6 fF)
+     - narrows stage 1's noise band (``doc/noise.rst``)
    * - detector stage 1, each side
      - detector_n, detector_p
-     - 1.13 × 1 / 0.5 and 0.57 × 1 / 0.15
+     - 2.26 × 1 / 0.5 and 1.14 × 1 / 0.15
      - low-skew inverter, auto-zeroed during RST
    * - detector stage 2, each side
      - second_n, second_p
@@ -98,7 +102,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - 0.84 × 1 / 0.15 and 1.68 × 1 / 0.15
      - bottom plates LSP, LSN and PED, and OUTP and OUTN
 
-The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current, and the offset study (``doc/offset_study.rst``) chose 10 µA for stage 1 at tt and 27 °C (stage 2 draws 5.7 µA), the least current that keeps mean + 3σ of the offset at or under 4.5 mV and every ramp row met. The block then draws at most 97.4 µA, at ff and 125 °C.
+The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current. The offset study (``doc/offset_study.rst``) chose 10 µA for stage 1 at tt and 27 °C (stage 2 draws 5.7 µA), the least current that keeps mean + 3σ of the offset at or under 4.5 mV and every ramp row met, and the noise step doubled stage 1's width to carry its load at ss and −40 °C (``doc/noise.rst``, Mending). The block then draws at most 138.2 µA, at ff and 125 °C.
 
 Benches
 -------
@@ -114,9 +118,9 @@ Results at 15 corners
 
 .. include:: vtc_corners.rst
 
-These figures come from ``signoff run signoff/vtc.toml`` on the commit that carries this text (schematic of vtc). The least time gain is 34.2 ps/mV at ss_cold with the plates 42 mV above VCM, and the largest INL 0.338 LSB at ss_cold with the plates 42 mV below VCM. There S starts lowest, and the slower detector of the offset study has the least time to recover from sampling before the ramp. The least margin is 2.53 ns at ss_cold with the plates 42 mV above VCM, where S starts highest and the ramp is longest. The supply current runs from 40 µA at ss_cold to 97.4 µA at ff_hot, because the detector inverters are self-biased. The doubled mirror of the planted fault gives 16.3 ps/mV to 17.2 ps/mV.
+These figures come from ``signoff run signoff/vtc.toml`` on the commit that carries this text (schematic of vtc). The least time gain is 34.6 ps/mV at ss_cold with the plates 42 mV above VCM, and the largest INL 0.182 LSB at fs_cold with the plates 42 mV above VCM (0.160 LSB at ss_room with them 42 mV below). The least margin is 2.18 ns at ss_cold with the plates 42 mV above VCM, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 48 µA at ss_cold to 138.2 µA at ff_hot, because the detector inverters are self-biased. The doubled mirror of the planted fault gives 16.2 ps/mV to 17.4 ps/mV. The noise row of the same run is in ``doc/noise.rst``.
 
-The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of 0.125 mV and σ 0.904 mV (−2.59 mV to 2.84 mV for mean ± 3σ). At 1.25 pF the pedestal referred to the residue is 2.1 mV lower, so the project row there reads −4.61 mV to 0.55 mV. The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.81 mV to 12.32 mV.
+The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of 0.171 mV and σ 1.054 mV (−2.99 mV to 3.33 mV for mean ± 3σ). At 1.25 pF the pedestal referred to the residue is lower, so the project row there reads −4.98 mV to 1.00 mV. The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.34 mV to 12.63 mV.
 
 Second calculations
 -------------------
@@ -132,11 +136,11 @@ Second calculations
      - Bench
    * - time gain
      - α·C_S / I_D, with C_S the capacitors on S and the first stage's C_gg through its coupling capacitor, α = C_D / (C_D + C_S) and I_D half the current dumped into VCM
-     - 33.2 ps/mV (C_S 356 fF, α 0.737, I_D 7.91 µA)
-     - 36.7 ps/mV
+     - 33.5 ps/mV (C_S 361 fF, α 0.735, I_D 7.91 µA)
+     - 37.2 ps/mV
    * - supply current
      - IBIAS plus the VDD and VCM currents of the reset point, which stand for the whole period because the detector inverters never leave their high-current region (S moves only about 100 mV about VCM)
-     - 55.7 µA
-     - 59.2 µA
+     - 78.7 µA
+     - 81.1 µA
 
-Both must agree within 15 %. The calculated gain is 9 % low because it leaves out the junctions and gate overlaps of the switches on S.
+Both must agree within 15 %. The calculated gain is 10 % low because it leaves out the junctions and gate overlaps of the switches on S.

@@ -117,10 +117,12 @@ GOOD = "0 0 0 0 0.9 0.9\n1e-9 0 0 0 0.9 0.9\n"
     "text, message",
     [
         ("", "is empty"),
+        (HEADER + "\n", "fewer than two time points"),
+        (HEADER + "\n0 0 0 0 0.9 0.9\n0 0 0 0 0.9 0.9\n", "fewer than two time points"),
         ("time v(start) v(outp)\n0 0 0\n1e-9 0 0\n", "no column v(outn), v(platep), v(platen)"),
         (HEADER + "\n0 0 0 0 0.9 0.9\n1e-9 0 0 0 0.9x 0.9\n", "not a number"),
         (HEADER + "\n" + GOOD + "2e-9 0 0 0 0.9\n", "values where"),
-        (HEADER + "\n" + GOOD + "0.5e-9 0 0 0 0.9 0.9\n", "time does not increase"),
+        (HEADER + "\n" + GOOD + "0.5e-9 0 0 0 0.9 0.9\n", "time goes back"),
     ],
 )
 def test_bad_file(tmp_path, text, message):
@@ -128,6 +130,14 @@ def test_bad_file(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(WaveformError, match=re.escape(message)):
         read(path)
+
+
+def test_repeated_time_is_dropped(tmp_path):
+    path = tmp_path / "vtc.txt"
+    path.write_text(HEADER + "\n" + GOOD + "1e-9 0 1.8 0 0.9 0.9\n2e-9 0 1.8 0 0.9 0.9\n")
+    waves = read(path)
+    assert list(waves["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(waves["v(outp)"]) == [0.0, 0.0, 1.8]
 
 
 def test_main(tmp_path, monkeypatch, capsys):

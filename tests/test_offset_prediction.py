@@ -1,58 +1,33 @@
 import math
-import os
 
 import numpy
 import pytest
 
-from tisko import netlist, offset, record
+from tisko import netlist, record
 from tisko.checks import offset as prediction
 from tisko.checks.spice import MeasureError
 from tisko.tables import FOLDER, grid
 
-SAMPLES = 40
 FACTOR = 1.4
 
 # a nominal run of the committed design, so that the prediction's own tests need no ngspice
-NOMINAL = {"swing_p_mv": 102.14, "swing_n_mv": 74.75, "slope_mv_per_ns": 19.89, "time_gain_ps_per_mv": 36.75,
-           "offset_mv": 0.0002, "first_ns": 0.657, "second_ns": 0.399, "gates_ns": 0.242}
+NOMINAL = {"swing_p_mv": 100.16, "swing_n_mv": 73.25, "slope_mv_per_ns": 19.52, "time_gain_ps_per_mv": 37.26,
+           "offset_mv": 0.0001, "first_ns": 0.809, "second_ns": 0.384, "gates_ns": 0.246}
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def nominal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
     design = record.load()
     netlist.write(design, folder)
     measured = prediction.nominal(folder, design)
-    offsets = offset.samples(folder, SAMPLES, workers=os.cpu_count())
-    return {"design": design, "nominal": measured, "predicted": prediction.predict(design, measured)["total_mv"],
-            "statistics": offset.statistics(offsets)}
+    return {"design": design, "nominal": measured, "predicted": prediction.predict(design, measured)["total_mv"]}
 
 
-# against the mc bench
+# the 40 mismatch samples are sign-off's; `tisko compare` holds the prediction against them after `signoff run`
 
-def test_prediction_against_the_mc_bench(bench):
-    measured, predicted = bench["statistics"]["sigma"], bench["predicted"]
-    assert prediction.within(measured, predicted, FACTOR), \
-        f"mc bench sigma {measured:.3f} mV over {SAMPLES} samples against {predicted:.3f} mV predicted"
-
-
-@pytest.mark.parametrize("scale", [2.0, 0.5])
-def test_prediction_off_by_two_fails(bench, scale):
-    measured, predicted = bench["statistics"]["sigma"], bench["predicted"] * scale
-    assert not prediction.within(measured, predicted, FACTOR), \
-        f"mc bench sigma {measured:.3f} mV passes against {predicted:.3f} mV, the prediction times {scale:g}"
-
-
-def test_mean_is_near_zero(bench):
-    statistics = bench["statistics"]
-    bound = 3 * statistics["sigma"] / math.sqrt(SAMPLES)
-    assert abs(statistics["mean"]) <= bound, \
-        (f"mean offset {statistics['mean']:+.3f} mV against V_PED {record.pedestal_mv(bench['design']):g} mV "
-         f"is beyond 3 sigma / sqrt({SAMPLES}) = {bound:.3f} mV")
-
-
-def test_nominal_run_is_centred(bench):
-    assert abs(bench["nominal"]["offset_mv"]) <= 0.1 * bench["statistics"]["sigma"], bench["nominal"]
+def test_nominal_run_is_centred(nominal):
+    assert abs(nominal["nominal"]["offset_mv"]) <= 0.1 * nominal["predicted"], nominal
 
 
 # the comparison by numbers

@@ -4,7 +4,7 @@ import os
 import shlex
 import sys
 
-from tisko import netlist, pdk, record
+from tisko import compare, netlist, pdk, record
 from tisko.layout import devices, vtc
 from tisko.tables import FOLDER, TableError, build, grid, lookup, report
 
@@ -41,6 +41,13 @@ def lookup_command(commands):
     lookup.add_argument("--tables", default=str(FOLDER), help="folder of the tables")
 
 
+def compare_command(commands):
+    stage = commands.add_parser("compare", help="predicted offset and noise against sign-off's spec/values.csv")
+    stage.add_argument("--values", default=str(compare.VALUES), help="sign-off's values.csv")
+    stage.add_argument("--netlists", default="build/netlist", help="folder of the netlists for the nominal run")
+    stage.add_argument("--record", dest="record_after", metavar="FILE", help="design record (default: designs/vtc.toml)")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="tisko")
@@ -49,6 +56,7 @@ def main(argv=None):
     stages(commands)
     tables_command(commands)
     lookup_command(commands)
+    compare_command(commands)
     arguments = parser.parse_args(argv)
     if arguments.command in ("tables", "lookup") and arguments.record_before is not None:
         parser.error(f"--record names a design record, which tisko {arguments.command} does not read")
@@ -63,6 +71,8 @@ def main(argv=None):
     source = given[0] if given else str(record.DEFAULT)
     try:
         design = record.load(source)
+        if arguments.command == "compare":
+            return compared(design, arguments)
         if arguments.command == "netlist":
             paths = netlist.write(design, arguments.out)
         else:
@@ -73,6 +83,18 @@ def main(argv=None):
     for path in paths:
         print(f"wrote {path}")
     return 0
+
+
+def compared(design, arguments):
+    try:
+        lines, failures = compare.compare(design, arguments.netlists, arguments.values)
+    except compare.CompareError as error:
+        print(f"tisko compare: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    for failure in failures:
+        print(f"tisko compare: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def tables(arguments, command):

@@ -41,11 +41,16 @@ def read(path, columns=COLUMNS):
         if len(values) != len(names) or not all(math.isfinite(value) for value in values):
             raise WaveformError(f"{path}, line {number}: {len(fields)} values where the header names {len(names)}")
         rows.append(values)
-    if len(rows) < 2:
+    if not rows:
         raise WaveformError(f"{path} holds fewer than two time points")
     table = numpy.array(rows)
-    if numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    steps = numpy.diff(table[:, 0])
+    if numpy.any(steps < 0):
+        raise WaveformError(f"{path}: time goes back")
+    # wrdata prints 9 digits, so a step of a few fs at a breakpoint shows as a repeated time
+    table = table[numpy.concatenate(([True], steps > 0))]
+    if len(table) < 2:
+        raise WaveformError(f"{path} holds fewer than two time points")
     return {name: table[:, names.index(name)] for name in columns}
 
 

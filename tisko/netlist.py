@@ -188,6 +188,8 @@ def vtc_top(record):
             out.capacitor(f"CC{stage}{side}", x, coupled, "coupling_first" if stage == 1 else "coupling_second")
             out.inverter(f"MI{stage}{side}", y, x, kind="detector" if stage == 1 else "second")
             out.gate_pair(f"MZ{stage}{side}", x, y, zero, zero_b, "zero")
+            if stage == 1:
+                out.capacitor(f"CL1{side}", y, "VSS", "first_load")
 
         out.comment(f"{side} side: output gate, high once the detector has fired while START is high")
         out.nor(f"NO{side}", f"G{side}", "STEER_B", f"Y2{side}", kind="gate")

@@ -117,11 +117,12 @@ def nominal(netlists, design, params=None):
 # tables
 
 class Devices:
-    """Figures and mismatch of the record's parts from the device tables at tt and 27 C. A part whose L or finger
+    """Figures and mismatch of the record's parts from the device tables at one corner (tt and 27 C unless given). A part whose L or finger
     width is not a table point is looked up at the nearest one (by ratio), its current and capacitances scaled
     by the width; biases outside the sweep are held at its edge. Each substitution is listed in notes."""
 
-    def __init__(self, design, folder=FOLDER):
+    def __init__(self, design, folder=FOLDER, process=PROCESS, temp=TEMP):
+        self.process, self.temp = process, temp
         self.parts = design.get("transistor", {})
         self.capacitors = design.get("capacitor", {})
         self.folder = folder
@@ -180,7 +181,7 @@ class Devices:
         return a_vt / math.sqrt(2 * area), a_beta / 100 / math.sqrt(2 * area)
 
     def bias(self, device, name, value, axis):
-        low, high = lookup.table(device, PROCESS, self.folder).bias_range(axis)
+        low, high = lookup.table(device, self.process, self.folder).bias_range(axis)
         if value < low or value > high:
             held = min(max(value, low), high)
             self.notes[f"{axis} of {name}"] = (f"{axis.upper()} {value:.3f} V of {name} held at {held:g} V, "
@@ -198,7 +199,8 @@ class Devices:
                                              f"{width:g}/{length:g} um and scaled by the width")
         vgs, vds, vsb = (self.bias(device, name, value, axis) for value, axis in ((vgs, "vgs"), (vds, "vds"), (vsb, "vsb")))
         try:
-            found = lookup.lookup(device, PROCESS, TEMP, length, width, 1, vgs=vgs, vds=vds, vsb=vsb, folder=self.folder)
+            found = lookup.lookup(device, self.process, self.temp, length, width, 1, vgs=vgs, vds=vds, vsb=vsb,
+                                  folder=self.folder)
         except TableError as error:
             raise PredictionError(f"{name}: {error}") from None
         scale = part["width"] / width * part["fingers"]
@@ -207,7 +209,7 @@ class Devices:
     def channel(self, device, name, vgs, vsb, fingers=None):
         """Capacitance (fF) by which the channel charge of a switch changes with its V_T: C_gs + C_gd on, less
         their overlap and fringe part, which is what is left with the gate off."""
-        vds = float(lookup.table(device, PROCESS, self.folder).axes["vds"][1])
+        vds = float(lookup.table(device, self.process, self.folder).axes["vds"][1])
         on, off = (self.figures(device, name, gate, vds, vsb, fingers) for gate in (vgs, 0.0))
         return (on["cgs"] + on["cgd"] - off["cgs"] - off["cgd"]) * 1e15
 

@@ -76,10 +76,11 @@ def post_script(name, vdd):
     return read
 
 
-def bench_deck(name, netlists, process, temp, vdd=1.8, params=None, seed=None, control=None):
+def bench_deck(name, netlists, process, temp, vdd=1.8, params=None, seed=None, control=None, lines=None):
     """A bench deck of benches/ as sign-off would run it: the kit at one corner, the netlists included, the given
-    parameters set after the deck's own. A seed draws one mismatch sample, as sign-off's samples do (the
-    corner's _mm section with that seed). Control lines, if given, replace the deck's own .control block."""
+    parameters set after the deck's own and any extra lines before them. A seed draws one mismatch sample, as
+    sign-off's samples do (the corner's _mm section with that seed). Control lines, if given, replace the deck's
+    own .control block."""
     path = ROOT / "benches" / f"{name}.sp"
     if not path.is_file():
         raise MeasureError(f"there is no bench {path}")
@@ -93,7 +94,7 @@ def bench_deck(name, netlists, process, temp, vdd=1.8, params=None, seed=None, c
     models = [f".lib {pdk.model_library()} {process}"] if seed is None else \
         [f".lib {pdk.model_library()} {process}_mm", f".option seed={seed}"]
     ending = text[start:] if control is None else [".control", "set num_threads=1", *control, ".endc", ".end"]
-    deck = [text[0], *models, f".param vdd={vdd:g}", f".temp {temp:g}", *includes(netlists), *text[1:start], *extra,
+    deck = [text[0], *models, f".param vdd={vdd:g}", f".temp {temp:g}", *includes(netlists), *text[1:start], *(lines or []), *extra,
             *ending]
     return "\n".join(deck) + "\n"
 

@@ -1,0 +1,103 @@
+import pytest
+
+from tisko import compare
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values(tmp_path, offset=(-2.59, 2.84), noise=None, extra=""):
+    noise = {"tt_room": 0.70, "tt_hot": 0.80, "ff_hot": 0.85} if noise is None else noise
+    lines = [f'offset,"tt_room, 3sigma of 40 samples",{bound},mV,schematic' for bound in offset]
+    lines += [f"noise,{corner},{value},mV rms,schematic" for corner, value in noise.items()]
+    lines.append("time_gain,tt_room,36.7,ps/mV,schematic")
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "\n".join(lines) + "\n" + extra)
+    return compare.read_values(path)
+
+
+PREDICTED = {"tt_room": 0.80, "tt_hot": 0.95, "ff_hot": 1.0}
+
+
+def test_offset_from_the_bounds(tmp_path):
+    figures = compare.offset_figures(values(tmp_path))
+    assert figures["mean"] == pytest.approx(0.125)
+    assert figures["sigma"] == pytest.approx((2.84 + 2.59) / 6)
+
+
+@pytest.mark.parametrize("offset, reported", [((-6.01, 2.0), True), ((-2.0, 6.01), True), ((-5.99, 5.99), False)])
+def test_bounds_past_the_limit_are_reported(tmp_path, offset, reported):
+    lines, _ = compare.offset_lines(values(tmp_path, offset), 2.0)
+    assert any("past +-6 mV" in entry for entry in lines) is reported
+
+
+@pytest.mark.parametrize("scale, fails", [(1.49, False), (1.51, True), (1 / 1.49, False), (1 / 1.51, True),
+                                          (2.0, True), (0.5, True)])
+def test_offset_sigma_against_the_prediction(tmp_path, scale, fails):
+    rows = values(tmp_path, (-2.7, 2.7))
+    _, failures = compare.offset_lines(rows, 0.9 * scale)
+    assert any("offset sigma" in failure for failure in failures) is fails
+
+
+@pytest.mark.parametrize("offset, fails", [((-2.4, 3.0), False), ((-2.2, 3.2), True), ((-3.2, 2.2), True)])
+def test_offset_mean_against_the_pedestal(tmp_path, offset, fails):
+    _, failures = compare.offset_lines(values(tmp_path, offset), 0.9)
+    assert any("offset mean" in failure for failure in failures) is fails
+
+
+@pytest.mark.parametrize("corner, scale, fails", [("tt_room", 1.39, False), ("tt_room", 1.41, True),
+                                                  ("tt_room", 1 / 1.41, True), ("tt_hot", 1.41, True),
+                                                  ("tt_hot", 1 / 1.39, False), ("ff_hot", 2.0, False)])
+def test_noise_against_the_prediction(tmp_path, corner, scale, fails):
+    measured = {"tt_room": 0.70, "tt_hot": 0.80, "ff_hot": 0.85}
+    predicted = dict(measured)
+    predicted[corner] = measured[corner] * scale
+    lines, failures = compare.noise_lines(values(tmp_path, noise=measured), predicted)
+    assert bool(failures) is fails
+    assert len(lines) == 3
+
+
+def test_noise_at_a_gated_corner_must_be_there(tmp_path):
+    with pytest.raises(compare.CompareError, match="no noise figure at tt_hot"):
+        compare.noise_lines(values(tmp_path, noise={"tt_room": 0.7}), PREDICTED)
+
+
+def test_noise_without_a_prediction_fails(tmp_path):
+    rows = values(tmp_path, noise={"tt_room": 0.7, "tt_hot": 0.8, "sf_cold": 0.6})
+    with pytest.raises(compare.CompareError, match="no predicted noise at sf_cold"):
+        compare.noise_lines(rows, PREDICTED)
+
+
+def test_noise_under_a_condition_is_left_out(tmp_path):
+    rows = values(tmp_path, extra="noise,tt_room plate_cm_mv=42,0.9,mV rms,schematic\n")
+    assert compare.noise_figures(rows) == {"tt_room": 0.70, "tt_hot": 0.80, "ff_hot": 0.85}
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="cannot read"):
+        compare.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("row,where,value\n", "header"),
+    (HEADER + "noise,tt_room,0.7x,mV rms,schematic\n", "not a number"),
+    (HEADER + "noise,tt_room,0.7,mV rms\n", "4 fields"),
+    (HEADER + "noise,tt_room,nan,mV rms,schematic\n", "value is nan"),
+])
+def test_garbled_values_file_fails(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.read_values(path)
+
+
+def test_offset_needs_both_bounds(tmp_path):
+    rows = values(tmp_path, offset=(2.0,))
+    with pytest.raises(compare.CompareError, match="1 values of the offset row"):
+        compare.offset_figures(rows)
+
+
+def test_noise_row_twice_fails(tmp_path):
+    rows = values(tmp_path, extra="noise,tt_room,0.71,mV rms,schematic\n")
+    with pytest.raises(compare.CompareError, match="twice at tt_room"):
+        compare.noise_figures(rows)

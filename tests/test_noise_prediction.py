@@ -1,0 +1,80 @@
+import math
+
+import pytest
+
+from tisko import netlist, noise, record
+from tisko.checks import noise as prediction
+from tisko.checks import vtc
+from tisko.checks.offset import PredictionError
+
+# the noise bench's static figure that each predicted term stands beside
+PAIRS = {"reset": "reset", "sampling": "sampling", "zero_switch": "zero_first", "zero_stage": "first_stored",
+         "first": "first", "discharge": "discharge"}
+FACTOR = 1.5
+
+
+def test_sampled_terms_by_hand():
+    found = prediction.predict(record.load())
+    kt = prediction.BOLTZMANN * 300.15
+    node, alpha = found["node_ff"] * 1e-15, found["alpha"]
+    assert alpha == pytest.approx(1e-12 / (1e-12 + node))
+    assert found["contributors"]["reset"] == pytest.approx(math.sqrt(2 * kt / node) * 1e3)
+    series = 1e-12 * node / (1e-12 + node)
+    assert found["contributors"]["sampling"] == pytest.approx(math.sqrt(2 * kt / series) * 1e3)
+    assert found["total_mv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in found["contributors"].values())))
+
+
+def test_node_capacitance_is_the_record_and_a_little():
+    design = record.load()
+    found = prediction.predict(design)
+    drawn = sum(design["capacitor"][name]["value_ff"] for name in ("sample", "level_shift_p", "pedestal"))
+    assert drawn < found["node_ff"] < 1.2 * drawn
+
+
+def test_hot_is_noisier_than_room():
+    design = record.load()
+    room, hot = (prediction.predict(design, "tt", temp)["total_mv"] for temp in (27, 125))
+    assert hot > room * math.sqrt(398.15 / 300.15) * 0.95
+
+
+@pytest.mark.parametrize("part, key, larger, smaller, contributor", [
+    ("coupling_first", "value_ff", 600.0, 300.0, "zero_stage"),
+    ("sample", "value_ff", 660.0, 330.0, "reset"),
+])
+def test_term_grows_when_its_capacitor_shrinks(part, key, larger, smaller, contributor):
+    found = []
+    for value in (larger, smaller):
+        design = record.load()
+        design["capacitor"][part][key] = value
+        found.append(prediction.predict(design)["contributors"][contributor])
+    assert found[1] > found[0]
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(PredictionError):
+        prediction.predict(record.load(), folder=tmp_path)
+
+
+def test_missing_part_fails():
+    design = record.load()
+    del design["transistor"]["zero_n"]
+    with pytest.raises(PredictionError, match=r"no \[transistor.zero_n\]"):
+        prediction.predict(design)
+
+
+# against the noise bench's integrated densities, at tt and at 27 and 125 C
+
+@pytest.fixture(scope="module", params=[27.0, 125.0])
+def bench(request, tmp_path_factory):
+    netlists = tmp_path_factory.mktemp("netlist")
+    design = record.load()
+    netlist.write(design, netlists)
+    folder = tmp_path_factory.mktemp("noise")
+    found = noise.noise_run(vtc.bench_deck("noise", netlists, "tt", request.param), design, 1.0, folder)
+    return {"static": found["static"], "predicted": prediction.predict(design, "tt", request.param)["contributors"]}
+
+
+@pytest.mark.parametrize("term", sorted(PAIRS))
+def test_term_against_the_noise_bench(bench, term):
+    predicted, measured = bench["predicted"][term], bench["static"][PAIRS[term]] * 1e3
+    assert 1 / FACTOR <= predicted / measured <= FACTOR, f"{term}: {predicted:.3f} mV against {measured:.3f} mV"

@@ -9,14 +9,16 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, and the mc bench at tt with 40 mismatch samples, so no row is judged after extraction. On the schematic the least time gain is 34.2 ps/mV (at least 30), the largest INL 0.338 LSB (at most 0.5, with the top plates 42 mV below VCM at ss_cold), the largest supply current 97.4 µA at ff and 125 °C (at most 150), and the offset's mean ± 3σ lies between −2.59 mV and 2.84 mV (within ±6 mV). The detector current comes from the offset study (`doc/offset_study.rst`). The noise and wake-up rows have no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The ramp, power and transient noise benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, and the mc bench at tt with 40 mismatch samples, so no row is judged after extraction. On the schematic the least time gain is 34.6 ps/mV (at least 30, with the top plates 42 mV above VCM at ss_cold), the largest INL 0.182 LSB (at most 0.5), the largest supply current 138.2 µA at ff and 125 °C (at most 150), and the offset's mean ± 3σ lies between −2.99 mV and 3.33 mV (within ±6 mV). The noise is at most 0.583 mV rms at the room and cold corners and 0.642 mV to 0.671 mV at the five hot corners, against at most 0.6 mV, so the noise row is not met (`doc/noise.rst`). The detector current comes from the offset study (`doc/offset_study.rst`), and stage 1's width, load and coupling capacitor from the noise step. The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
 ```
 make          # sets up .venv, builds the device tables and every netlist and layout from the embedded design record
-make test     # pytest, then signoff run signoff/vtc.toml
+make test     # pytest, then signoff run signoff/vtc.toml and tisko compare
 ```
+
+`tisko compare` reads sign-off's `spec/values.csv` and holds the predicted offset σ (factor 1.5) and noise (factor 1.4 at tt_room and tt_hot, printed at every corner) against it, and fails past either.
 
 `make` writes `build/tables/{device}_{process}.npz`, `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko tables`, `.venv/bin/tisko netlist`, `.venv/bin/tisko layout`), the last two each with `--record FILE` for another design record, given before or after the stage. The tables are rebuilt only when the kit's models or the table generator change, and `make build` (which the planted faults run) never rebuilds them.
 
@@ -48,7 +50,10 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/layout/vtc.py` | the VTC cells, drawn as two halves mirrored about x = 0 |
 | `tisko/layout/sampler.py` | the generator sample cell tisko_devices |
 | `tisko/netlist.py` | the schematic netlists, among them the whole VTC (`vtc`) |
-| `benches/` | the ramp and power benches that sign-off runs at every corner, and the mc bench of the offset rows (40 mismatch samples at tt, 27 °C) |
+| `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt, 27 °C), and the noise bench whose `.noise` runs give the tnoise bench its sources |
+| `tisko/noise.py` | the noise bench's densities and sampled switch noise from its files, and the tnoise bench (`python -m tisko.noise transient`, a command bench of sign-off) with its sources and post step |
+| `tisko/checks/noise.py` | the noise at the residue predicted from its contributors at any corner (`python -m tisko.checks.noise`) |
+| `tisko/compare.py` | `tisko compare`, the offset and noise predictions against sign-off's figures |
 | `tisko/conversions.py` | the post script of the ramp and mc benches: output edges in each START window, time gain, INL, margin and missing edges, and a sample's offset against the record's V_PED |
 | `tisko/offset.py` | mismatch samples of the mc bench for pytest and the studies, their mean and σ, and the offset study's choice of detector current |
 | `tisko/checks/vtc.py` | the time gain and supply current calculated from an operating point of the block in reset, and a bench runner for pytest |
@@ -62,7 +67,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere, such as sign-off's offsets of one run) and `faults/` (deliberate test bugs) |
 | `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`) |
-| `doc/` | the design review table and reports, among them `device_tables.md` (generated), `offset_study.rst` and `offset_prediction.rst` |
+| `doc/` | the design review table and reports, among them `device_tables.md` (generated), `offset_study.rst`, `offset_prediction.rst` and `noise.rst` |
 
 ## Planted faults
 
