@@ -1,6 +1,6 @@
 import pytest
 
-from tisko import compare
+from tisko import cli, compare
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -101,3 +101,8 @@ def test_noise_row_twice_fails(tmp_path):
     rows = values(tmp_path, extra="noise,tt_room,0.71,mV rms,schematic\n")
     with pytest.raises(compare.CompareError, match="twice at tt_room"):
         compare.noise_figures(rows)
+
+
+def test_command_fails_without_a_values_file(tmp_path, capsys):
+    assert cli.main(["compare", "--values", str(tmp_path / "values.csv")]) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -247,11 +247,11 @@ def amplitudes(found, scale=None):
     if unknown:
         raise NoiseError(f"no noise source named {', '.join(sorted(unknown))}")
     densities = found["densities"]
-    found_rms = {}
+    rms = {}
     for channel in CHANNELS:
         source = channel.rsplit("_", 1)[0] if channel != "reference" else channel
-        found_rms[channel] = math.sqrt(densities[channel] * scale.get(source, 1.0) / (2 * SAMPLE_S))
-    return found_rms
+        rms[channel] = math.sqrt(densities[channel] * scale.get(source, 1.0) / (2 * SAMPLE_S))
+    return rms
 
 
 def write_sources(path, rms, duration, seed):

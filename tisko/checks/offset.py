@@ -117,9 +117,10 @@ def nominal(netlists, design, params=None):
 # tables
 
 class Devices:
-    """Figures and mismatch of the record's parts from the device tables at one corner (tt and 27 C unless given). A part whose L or finger
-    width is not a table point is looked up at the nearest one (by ratio), its current and capacitances scaled
-    by the width; biases outside the sweep are held at its edge. Each substitution is listed in notes."""
+    """Figures and mismatch of the record's parts from the device tables at one corner (tt and 27 C unless
+    given). A part whose L or finger width is not a table point is looked up at the nearest one (by ratio), its
+    current and capacitances scaled by the width; biases outside the sweep are held at its edge. Each
+    substitution is listed in notes."""
 
     def __init__(self, design, folder=FOLDER, process=PROCESS, temp=TEMP):
         self.process, self.temp = process, temp

@@ -94,8 +94,8 @@ def bench_deck(name, netlists, process, temp, vdd=1.8, params=None, seed=None, c
     models = [f".lib {pdk.model_library()} {process}"] if seed is None else \
         [f".lib {pdk.model_library()} {process}_mm", f".option seed={seed}"]
     ending = text[start:] if control is None else [".control", "set num_threads=1", *control, ".endc", ".end"]
-    deck = [text[0], *models, f".param vdd={vdd:g}", f".temp {temp:g}", *includes(netlists), *text[1:start], *(lines or []), *extra,
-            *ending]
+    deck = [text[0], *models, f".param vdd={vdd:g}", f".temp {temp:g}", *includes(netlists), *text[1:start],
+            *(lines or []), *extra, *ending]
     return "\n".join(deck) + "\n"
 
 
