@@ -344,7 +344,7 @@ The review of the third revision of the plan raised five cases. The first three 
 Review of the noise benches
 ---------------------------
 
-Building the noise benches and mending the design for noise turned up the following. The figures are from ``signoff run signoff/vtc.toml`` on the commit that carries this section unless a row names a run of its own. The attempts were run with ``tisko.noise`` on netlists written from variant records, at 20 ps with the default solver.
+Building the noise benches and mending the design for noise turned up the following. The figures are from ``signoff run signoff/vtc.toml`` on the commit that carries this section unless a row names a run of its own. The attempts were one-off runs of ``tisko.noise`` and the bench runner on netlists written from variant records, at 20 ps with the default solver, and their script is not kept.
 
 .. list-table::
    :header-rows: 1

@@ -84,7 +84,7 @@ The white sources are samples every 100 ps, drawn with a fixed seed and read by 
 
 Two choices differ from the plan, and the review table gives the cases. The plan's ``trnoise`` sources set a breakpoint at every sample, and together with the PULSE edges of the phases they stopped ngspice with "timestep too small" at times that depended only on the sample step (147.3 ns, 179 ns and 197.4 ns in three of our runs). The file source sets no breakpoint and adds no time points. A charge put on X1 alone after the auto-zero opens acts as if it were 1.7 times larger than the same error held at the release, because the coupling capacitor's share of that charge must also leave S, so the stage 1 step takes that share from S.
 
-The transient bench runs with a 50 ps step and ``trtol = 1`` with KLU. Over one noise realisation, the 20 ps step gave these figures:
+The transient bench runs with a 50 ps step and ``trtol = 1`` with KLU. Over one noise realisation, one-off runs of ``tisko.noise.transient`` with either setting (their script is not kept) gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ The sources and probes reach these nets by their hierarchical names, so the layo
 Contributors
 ------------
 
-Each source of the transient bench was run alone over the same realisation, and the shares add in power to within 3 % of the whole figure. The static figure is the noise bench's, the prediction ``python -m tisko.checks.noise``'s. The transient runs were made with ``tisko.noise.transient`` at a 50 ps step with KLU on the design of this step, the whole figures by ``signoff run signoff/vtc.toml``.
+Each source of the transient bench was run alone over the same realisation by ``studies/noise_shares.py`` (output in ``studies/noise_shares.txt``), and the shares add in power to within 3 % of the whole figure. The whole figures are from ``signoff run signoff/vtc.toml``, the static figures from the noise bench inside it and the prediction from ``python -m tisko.checks.noise``.
 
 .. list-table::
    :header-rows: 1

@@ -66,7 +66,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `designs/vtc.toml` | the design record (a source file until the sizing step writes it) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere, such as sign-off's offsets of one run) and `faults/` (deliberate test bugs) |
-| `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`) |
+| `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`) and the noise shares (`noise_shares.py`), and the KLU comparison (`klu.txt`) |
 | `doc/` | the design review table and reports, among them `device_tables.md` (generated), `offset_study.rst`, `offset_prediction.rst` and `noise.rst` |
 
 ## Planted faults
