@@ -86,7 +86,7 @@ Findings
      - The table summed to 46 min against the 45-minute target, counted no model loads, and left out the mismatch table and the pytest offset comparison. One transient noise run took 28 s on a schematic.
      - medium
      - The mismatch table and the offset comparison use many mismatched instances in one process, and the trnoise step comes from the .noise bandwidth. The rebalanced table comes to 49 min, inside the 60-minute limit, and the noise bench is timed on an extracted netlist as soon as one exists.
-     - ``tisko tables`` (exactly 6 model loads, one per ngspice process, printed at the end of every build; wall time on 2 and on 8 cores in ``doc/device_tables.md``, Runs), the CI time of every closing note (``.ci/run`` on 2 cores took 1368 s at 4e5d2af, of which the ramp and power benches took 745 s in spec and most of the 336 s of faults; the mc bench then added 80 samples to spec, 40 to faults and 40 to pytest, about 11 s of one core each). With the noise benches, ``.ci/run`` on a clean clone at 4251856 with an empty HOME on 2 cores took 2784 s, over the 45-minute target and inside the 60-minute limit: pytest 178 s (the mc rerun gone), spec 2016 s, of which the tnoise bench took about 1270 s at 15 corners, and faults 349 s. Counted in conversions that is about 3,075 (ramp 720, power 60, mc 320, tnoise 1,635, faults 340) against the plan's 3,550 with the wake bench
+     - ``tisko tables`` (exactly 6 model loads, one per ngspice process, printed at the end of every build; wall time on 2 and on 8 cores in ``doc/device_tables.md``, Runs), the CI time of every closing note (``.ci/run`` on 2 cores took 1368 s at 4e5d2af, of which the ramp and power benches took 745 s in spec and most of the 336 s of faults; the mc bench then added 80 samples to spec, 40 to faults and 40 to pytest, about 11 s of one core each). With the noise benches, ``.ci/run`` on a clean clone at 2faee91 with an empty HOME on 2 cores of an otherwise idle machine took 2363 s, inside the 45-minute target: pytest 160 s (the mc rerun gone), spec 1707 s, of which the tnoise bench took about 1100 s at 15 corners, and faults 300 s. At 4251856, with another sign-off run on the machine's other six cores, the same took 2784 s. Counted in conversions that is about 3,075 (ramp 720, power 60, mc 320, tnoise 1,635, faults 340) against the plan's 3,550 with the wake bench
    * - Budgets 5, capacitor mismatch
      - With C_LS 0.11 pF the MIM mismatch gave 0.55 mV at the residue against a share of 0.3 mV.
      - medium
