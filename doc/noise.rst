@@ -165,10 +165,10 @@ Each source of the transient bench was run alone over the same realisation by ``
    * - stage 2
      - 0.064
      - 0.029
-     - 0.023
+     - 0.035
      - 0.091
      - 0.040
-     - 0.034
+     - 0.051
    * - M_B
      - 0.032
      - (in the discharge figure)
@@ -182,7 +182,7 @@ Each source of the transient bench was run alone over the same realisation by ``
      - 0.599
      - 0.642
      - 0.720
-     - 0.680
+     - 0.681
 
 All figures are in mV rms at the residue. Stage 1 is still the largest share, then the discharge outputs and the switches' kT/C, each of which no longer stands far behind. The prediction's stage 1 and discharge terms follow the transient runs, and it takes the stored part of stage 1 lower than the noise bench because the bench integrates the stage's flicker noise from 10 kHz, which the auto-zero cancels.
 
@@ -200,23 +200,23 @@ Results at 15 corners
      - ratio
    * - tt_cold / tt_room / tt_hot
      - 0.517 / 0.566 / 0.642
-     - 0.544 / 0.599 / 0.680
+     - 0.544 / 0.599 / 0.681
      - 1.05 / 1.06 / 1.06
    * - ff_cold / ff_room / ff_hot
      - 0.504 / 0.553 / 0.654
-     - 0.565 / 0.624 / 0.710
+     - 0.566 / 0.625 / 0.712
      - 1.12 / 1.13 / 1.09
    * - ss_cold / ss_room / ss_hot
      - 0.492 / 0.570 / 0.671
-     - 0.524 / 0.575 / 0.652
+     - 0.525 / 0.576 / 0.653
      - 1.07 / 1.01 / 0.97
    * - sf_cold / sf_room / sf_hot
      - 0.504 / 0.567 / 0.643
-     - 0.548 / 0.602 / 0.682
+     - 0.549 / 0.603 / 0.683
      - 1.09 / 1.06 / 1.06
    * - fs_cold / fs_room / fs_hot
      - 0.544 / 0.583 / 0.646
-     - 0.539 / 0.595 / 0.679
+     - 0.540 / 0.596 / 0.680
      - 0.99 / 1.02 / 1.05
 
 Each figure has a spread of 7.1 % (one σ of a σ from 100 conversions). The row holds at the ten room and cold corners and is missed at the five hot ones, worst at ss_hot with 0.671 mV. The prediction at 125 °C is 0.65 mV to 0.71 mV, well above the plan's 0.45 mV target. ``tisko compare`` gates the ratio at tt_room and tt_hot to a factor of 1.4, five times the spread, so a prediction twice or half the figure fails there; ``tests/test_compare.py`` holds the gate at its limits in both directions.

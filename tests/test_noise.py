@@ -124,7 +124,7 @@ def charges(lines, name):
 
 
 def test_steps_carry_the_sampled_charges():
-    lines = noise.steps(FOUND, 2000, seed=5)
+    lines = noise.steps(FOUND, 2000, 5, 30e-9, 50e-9)
     node, first, second = (charges(lines, name) for name in ("sp", "x1p", "x2p"))
     assert numpy.std(first) == pytest.approx(90e-6 * 310e-15, rel=0.05)
     assert numpy.std(second) == pytest.approx(200e-6 * 55e-15, rel=0.05)
@@ -135,8 +135,8 @@ def test_steps_carry_the_sampled_charges():
 
 
 def test_steps_repeat_with_the_seed():
-    assert noise.steps(FOUND, 10, seed=5) == noise.steps(FOUND, 10, seed=5)
-    assert noise.steps(FOUND, 10, seed=5) != noise.steps(FOUND, 10, seed=6)
+    assert noise.steps(FOUND, 10, 5, 30e-9, 50e-9) == noise.steps(FOUND, 10, 5, 30e-9, 50e-9)
+    assert noise.steps(FOUND, 10, 5, 30e-9, 50e-9) != noise.steps(FOUND, 10, 6, 30e-9, 50e-9)
 
 
 def test_source_file_repeats(tmp_path):
@@ -191,10 +191,27 @@ def test_corner_from_the_environment():
         noise.corner({"SIGNOFF_SEED": "x"})
 
 
-def test_stop_time():
-    assert noise.stop_time("tran 20p 5455n\n") == pytest.approx(5455e-9)
-    with pytest.raises(noise.NoiseError, match="no tran line"):
-        noise.stop_time("op\n")
+def test_timing_of_the_deck():
+    text = ".param vcm=0.9\n.param t0=30n period=50n edge=100p\n.control\ntran 50p 5455n\n"
+    assert noise.timing(text) == pytest.approx((30e-9, 50e-9, 5455e-9))
+    assert noise.timing(open(noise.ROOT / "benches" / "tnoise.sp").read()) == pytest.approx((30e-9, 50e-9, 5455e-9))
+
+
+@pytest.mark.parametrize("text, message", [(".param t0=30n period=50n\nop\n", "no stop"),
+                                           (".param period=50n\ntran 50p 1u\n", "no t0"),
+                                           (".param t0=30x period=50n\ntran 50p 1u\n", "not a time")])
+def test_timing_refuses_a_deck_without_it(text, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.timing(text)
+
+
+@pytest.mark.parametrize("argv, message", [(["transient", "--scal", "first=2"], "unknown argument"),
+                                           (["bench", "--scale", "first=2"], "takes no arguments"),
+                                           (["transient", "--scale", "first"], "NAME=FACTOR")])
+def test_command_refuses_garbled_words(tmp_path, monkeypatch, capsys, argv, message):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(argv) == 1
+    assert message in capsys.readouterr().err
 
 
 # the noise bench, run once at tt and 27 C

@@ -9,6 +9,7 @@ import numpy
 
 from tisko import conversions, record
 from tisko.checks.spice import MeasureError, run
+from tisko.checks.vtc import assemble, bench_text
 from tisko.tables import raw
 
 BOLTZMANN = 1.380649e-23
@@ -265,9 +266,9 @@ def write_sources(path, rms, duration, seed):
     numpy.savetxt(path, table, fmt="%.5e")
 
 
-def steps(found, conversions_count, seed, t0=30e-9, period=50e-9, scale=None):
+def steps(found, conversions_count, seed, t0, period, scale=None):
     """PWL current sources of the per-conversion steps, one fixed-seed normal draw for each term, side and
-    conversion, so that they repeat. After the sampling switch opens, S takes the sampled noise of its reset
+    conversion (the first SAMPLE rising at t0), so that they repeat. After the sampling switch opens, S takes the sampled noise of its reset
     (as the charge sharing leaves it) and of its sampling. The auto-zero of stage 1 left X1 off its threshold
     while S was held, so its step puts C_X1 times that error on X1 and takes C_C times it from S, which is
     where the coupling capacitor's charge went; stage 2's step goes on X2 alone, since Y1 is driven."""
@@ -333,19 +334,17 @@ def corner(environment=None):
         raise NoiseError("SIGNOFF_CDAC_PF or SIGNOFF_SEED is not a number") from None
 
 
-def signoff_deck(name, environment, params=None, lines=None):
-    """A bench deck of benches/ for a command bench of sign-off: its header and netlist included, the corner's
-    parameters (SIGNOFF_<NAME> for each .param of the deck) and ours set before .control."""
-    path = ROOT / "benches" / f"{name}.sp"
-    text = path.read_text().splitlines()
-    if ".control" not in text:
-        raise NoiseError(f"{path} has no .control block")
-    start = text.index(".control")
+def signoff_deck(name, environment, lines=None):
+    """A bench deck of benches/ for a command bench of sign-off: its header and netlist included, and the
+    corner's parameters (SIGNOFF_<NAME> for each .param of the deck) set before .control."""
+    try:
+        text, start = bench_text(name)
+    except MeasureError as error:
+        raise NoiseError(str(error)) from None
     names = [word.split("=")[0] for line in text[1:start] if line.startswith(".param") for word in line.split()[1:]]
     given = {key: environment[f"SIGNOFF_{key.upper()}"] for key in names if f"SIGNOFF_{key.upper()}" in environment}
-    extra = [f".param {key}={value}" for key, value in {**given, **(params or {})}.items()]
     head = [f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}"]
-    return "\n".join([text[0], *head, *text[1:start], *(lines or []), *extra, *text[start:]]) + "\n"
+    return assemble(name, head, given, lines)
 
 
 def noise_run(deck, design, cdac_pf, folder=None):
@@ -362,18 +361,32 @@ def noise_run(deck, design, cdac_pf, folder=None):
     return kept["found"]
 
 
-def stop_time(deck_text):
-    """The stop time in s of the deck's tran line."""
+def seconds(text, what):
+    """A SPICE time such as 5455n or 30n in s."""
+    units = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    word = text.lower()
+    try:
+        return float(word[:-1]) * units[word[-1]] if word[-1:] in units else float(word)
+    except ValueError:
+        raise NoiseError(f"the {what} {text!r} is not a time") from None
+
+
+def timing(deck_text):
+    """t0, period and stop time in s of the transient bench: its .param t0 and period and its tran line."""
+    found = {}
     for line in deck_text.splitlines():
         words = line.split()
-        if words[:1] == ["tran"] and len(words) >= 3:
-            text = words[2].lower()
-            units = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
-            try:
-                return float(text[:-1]) * units[text[-1]] if text[-1] in units else float(text)
-            except ValueError:
-                raise NoiseError(f"the tran line's stop time {words[2]!r} is not a number") from None
-    raise NoiseError("the transient bench has no tran line")
+        if words[:1] == [".param"]:
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                if key in ("t0", "period"):
+                    found[key] = seconds(value, f".param {key}")
+        elif words[:1] == ["tran"] and len(words) >= 3:
+            found["stop"] = seconds(words[2], "tran line's stop time")
+    missing = [key for key in ("t0", "period", "stop") if key not in found]
+    if missing:
+        raise NoiseError(f"the transient bench gives no {', '.join(missing)} (.param t0, .param period, tran)")
+    return found["t0"], found["period"], found["stop"]
 
 
 def transient_file(path, vdd, minimum=ZERO_CONVERSIONS):
@@ -382,11 +395,12 @@ def transient_file(path, vdd, minimum=ZERO_CONVERSIONS):
     return transient_figures(found, minimum=minimum), found
 
 
-def transient(found, deck, vdd, seed, folder=None, scale=None, t0=30e-9, period=50e-9, minimum=ZERO_CONVERSIONS):
+def transient(found, deck, vdd, seed, folder=None, scale=None, minimum=ZERO_CONVERSIONS):
     """figures() of the transient bench, whose deck(lines) returns the deck text with the given extra lines;
     its sources come from found, the noise bench's analyse(), scaled by scale."""
-    duration = stop_time(deck([]))
-    count = int(round((duration - t0) / period)) + 1
+    t0, period, duration = timing(deck([]))
+    # one step a period from t0 until past the stop time, the last of them after it
+    count = math.ceil((duration - t0) / period) + 1
     text = deck(steps(found, count, seed, t0, period, scale))
     rms = amplitudes(found, scale)
     kept = {}
@@ -432,13 +446,17 @@ def main(argv=None):
     try:
         cdac_pf, seed = corner(environment)
         design = record.load()
-        scale = parse_scale(argv[2:]) if argv[1:2] == ["--scale"] else {}
+        if argv[0] == "bench" and argv[1:]:
+            raise NoiseError(f"the bench step takes no arguments, not {' '.join(argv[1:])}")
+        if argv[1:] and argv[1] != "--scale":
+            raise NoiseError(f"unknown argument {argv[1]!r}; transient takes --scale NAME=FACTOR ...")
+        scale = parse_scale(argv[2:]) if argv[1:] else {}
         if argv[0] == "bench":
             figures = bench_figures(analyse(folder, design, cdac_pf))
         else:
             vdd = float(environment.get("SIGNOFF_VDD", "1.8"))
             found = noise_run(signoff_deck("noise", environment), design, cdac_pf, folder / "noise")
-            figures, _ = transient(found, lambda lines: signoff_deck("tnoise", environment, lines=lines), vdd, seed,
+            figures, _ = transient(found, lambda lines: signoff_deck("tnoise", environment, lines), vdd, seed,
                                    folder, scale)
             # sign-off runs no bench without a row, so the noise bench's figures are printed here too
             figures = {**figures, **bench_figures(found)}

@@ -80,7 +80,10 @@ def predict(design, process="tt", temp=27.0, cdac_pf=1.0, folder=FOLDER):
         found["first"] = residue(math.sqrt(GAMMA * kt / (first["gain"] * load * 1e-15)) * first_node / coupling)
 
         # stage 2 the same way, through stage 1's gain
-        load_second = (n_second["cdd"] + p_second["cdd"]) * 1e15 + 4.0
+        # stage 2 drives the output gate's NMOS and series PMOS at its threshold
+        nor_n = parts.figures("nfet_01v8", "gate_n", second["threshold"], vdd / 2, 0.0)
+        nor_p = parts.figures("pfet_01v8", "gate_p", vdd - second["threshold"], vdd / 2, 0.0)
+        load_second = (n_second["cdd"] + p_second["cdd"] + nor_n["cgg"] + nor_p["cgg"]) * 1e15
         found["second"] = residue(math.sqrt(GAMMA * kt / (second["gain"] * load_second * 1e-15)) / first["gain"]
                                   * first_node / coupling)
 

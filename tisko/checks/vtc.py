@@ -76,27 +76,38 @@ def post_script(name, vdd):
     return read
 
 
-def bench_deck(name, netlists, process, temp, vdd=1.8, params=None, seed=None, control=None, lines=None):
-    """A bench deck of benches/ as sign-off would run it: the kit at one corner, the netlists included, the given
-    parameters set after the deck's own and any extra lines before them. A seed draws one mismatch sample, as
-    sign-off's samples do (the corner's _mm section with that seed). Control lines, if given, replace the deck's
-    own .control block."""
+def bench_text(name):
+    """The lines of a bench deck of benches/ and the index of its .control line."""
     path = ROOT / "benches" / f"{name}.sp"
     if not path.is_file():
         raise MeasureError(f"there is no bench {path}")
     text = path.read_text().splitlines()
     if ".control" not in text:
         raise MeasureError(f"{path} has no .control block")
-    start = text.index(".control")
+    return text, text.index(".control")
+
+
+def assemble(name, head, params=None, lines=None, control=None):
+    """A bench deck with head (models, corner, netlists) after its title, extra lines and .param lines before its
+    .control block, which control lines replace if given."""
+    text, start = bench_text(name)
     extra = [f".param {key}={value}" for key, value in (params or {}).items()]
+    ending = text[start:] if control is None else [".control", "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join([text[0], *head, *text[1:start], *(lines or []), *extra, *ending]) + "\n"
+
+
+def bench_deck(name, netlists, process, temp, vdd=1.8, params=None, seed=None, control=None, lines=None):
+    """A bench deck of benches/ as sign-off would run it: the kit at one corner, the netlists included, the given
+    parameters set after the deck's own and any extra lines before them. A seed draws one mismatch sample, as
+    sign-off's samples do (the corner's _mm section with that seed). Control lines, if given, replace the deck's
+    own .control block."""
+    bench_text(name)
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
         raise MeasureError(f"a mismatch seed is a whole number from 1 (ngspice takes 0 as no seed), not {seed!r}")
     models = [f".lib {pdk.model_library()} {process}"] if seed is None else \
         [f".lib {pdk.model_library()} {process}_mm", f".option seed={seed}"]
-    ending = text[start:] if control is None else [".control", "set num_threads=1", *control, ".endc", ".end"]
-    deck = [text[0], *models, f".param vdd={vdd:g}", f".temp {temp:g}", *includes(netlists), *text[1:start],
-            *(lines or []), *extra, *ending]
-    return "\n".join(deck) + "\n"
+    head = [*models, f".param vdd={vdd:g}", f".temp {temp:g}", *includes(netlists)]
+    return assemble(name, head, params, lines, control)
 
 
 def bench(name, netlists, process, temp, vdd=1.8, params=None, seed=None):
