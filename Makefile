@@ -6,9 +6,9 @@ TABLES := build/tables/made
 TABLE_SOURCES := $(addprefix tisko/tables/,deck.py grid.py raw.py build.py) \
 	$(wildcard $(KIT)/sky130.lib.spice $(KIT)/continuous/*.spice)
 
-.PHONY: all build tables test clean
+.PHONY: all build size tables test clean
 
-all: tables build
+all: tables size build
 
 .venv/ready: pyproject.toml
 	python3 -m venv .venv
@@ -22,11 +22,15 @@ $(TABLES): $(TABLE_SOURCES) | .venv/ready
 	$(PYTHON) -m tisko tables
 	touch $@
 
+# the sizing writes build/size/vtc.toml, which sign-off holds equal to the committed designs/vtc.toml
+size: $(TABLES)
+	$(PYTHON) -m tisko size
+
 build: .venv/ready
 	$(PYTHON) -m tisko netlist
 	$(PYTHON) -m tisko layout
 
-test: tables build
+test: tables size build
 	$(PYTHON) -m pytest -q
 	signoff run signoff/vtc.toml
 	$(PYTHON) -m tisko compare

@@ -1,5 +1,5 @@
 * VTC noise: .noise of the block held at the crossing, and of its switches in reset and in sampling
-.param vcm=0.9 ibias_ua=7.9 cdac_pf=1.0 plate_cm_mv=0
+.param vcm=0.9 ibias_ua=7.8 cdac_pf=1.0 plate_cm_mv=0
 
 * supplies, common mode and the reference current of the design record
 Vdd vdd 0 {vdd}
@@ -16,8 +16,11 @@ Vstart start 0 {vdd}
 Vplate plate 0 {vcm+plate_cm_mv*1m}
 Rplatep plate tp 1e9 noisy=0
 Rplaten plate tn 1e9 noisy=0
-Ctp tp 0 {cdac_pf*1p}
-Ctn tn 0 {cdac_pf*1p}
+* each plate a kit MIM of cdac_pf at the typical cap corner (2 fF/um2 over W + 0.15 um by L + 0.15 um),
+* so that a cap corner moves it as it moves the CDAC
+.param plate_side={sqrt(cdac_pf*500)-0.15}
+Xtp tp 0 sky130_fd_pr__cap_mim_m3_1 W={plate_side} L={plate_side}
+Xtn tn 0 sky130_fd_pr__cap_mim_m3_1 W={plate_side} L={plate_side}
 
 Xdut tp tn vcm ibias rst sample start outp outn vdd vss vtc
 Coutp outp 0 10f

@@ -1,5 +1,5 @@
 * VTC power: mean current from VDD, VCM and IBIAS over one 50 ns period in steady state at V_res = 0
-.param vcm=0.9 ibias_ua=7.9 cdac_pf=1.0 plate_cm_mv=0
+.param vcm=0.9 ibias_ua=7.8 cdac_pf=1.0 plate_cm_mv=0
 .param t0=30n period=50n edge=100p
 
 * supplies, common mode and the reference current of the design record, each through its own ammeter
@@ -11,8 +11,8 @@ Vibias ibias_source ibias 0
 
 * phases as in the ramp bench
 Vsample sample 0 PULSE(0 {vdd} {t0} {edge} {edge} {6n-edge} {period})
-Vstart start 0 PULSE(0 {vdd} {t0+8n} {edge} {edge} {12n-edge} {period})
-Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {20.9n-edge} {period})
+Vstart start 0 PULSE(0 {vdd} {t0+8n} {edge} {edge} {14n-edge} {period})
+Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {22.9n-edge} {period})
 
 * CDAC top plates at VCM, charged during RST and released 1 ns before SAMPLE
 Vplate plate 0 {vcm+plate_cm_mv*1m}
@@ -20,8 +20,11 @@ Vcharge charge 0 PULSE({vdd} 0 {t0-1n} {edge} {edge} {22n} {period})
 .model plate_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 Splatep plate tp charge 0 plate_switch
 Splaten plate tn charge 0 plate_switch
-Ctp tp 0 {cdac_pf*1p}
-Ctn tn 0 {cdac_pf*1p}
+* each plate a kit MIM of cdac_pf at the typical cap corner (2 fF/um2 over W + 0.15 um by L + 0.15 um),
+* so that a cap corner moves it as it moves the CDAC
+.param plate_side={sqrt(cdac_pf*500)-0.15}
+Xtp tp 0 sky130_fd_pr__cap_mim_m3_1 W={plate_side} L={plate_side}
+Xtn tn 0 sky130_fd_pr__cap_mim_m3_1 W={plate_side} L={plate_side}
 
 Xdut tp tn vcm ibias rst sample start outp outn vdd vss vtc
 Coutp outp 0 10f

@@ -1,5 +1,5 @@
 * VTC ramp: 11 residues from -25 to +25 mV as successive 50 ns conversions after one warm-up conversion at 0 mV
-.param vcm=0.9 ibias_ua=7.9 cdac_pf=1.0 plate_cm_mv=0
+.param vcm=0.9 ibias_ua=7.8 cdac_pf=1.0 plate_cm_mv=0
 .param t0=30n period=50n edge=100p
 
 * supplies, common mode and the reference current of the design record
@@ -8,10 +8,10 @@ Vss vss 0 0
 Vcm vcm 0 {vcm}
 Ibias 0 ibias {ibias_ua*1u}
 
-* phases: SAMPLE 6 ns, lift 2 ns, START 12 ns, gap 0.5 ns, RST until 0.3 ns before the next SAMPLE
+* phases: SAMPLE 6 ns, lift 2 ns, START 14 ns, gap 0.5 ns, RST until 0.3 ns before the next SAMPLE
 Vsample sample 0 PULSE(0 {vdd} {t0} {edge} {edge} {6n-edge} {period})
-Vstart start 0 PULSE(0 {vdd} {t0+8n} {edge} {edge} {12n-edge} {period})
-Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {20.9n-edge} {period})
+Vstart start 0 PULSE(0 {vdd} {t0+8n} {edge} {edge} {14n-edge} {period})
+Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {22.9n-edge} {period})
 
 * CDAC top plates of cdac_pf each, charged during RST and released 1 ns before SAMPLE;
 * the plate sources step to the next residue 15 ns into each conversion, while the switches are open
@@ -44,8 +44,11 @@ Vcharge charge 0 PULSE({vdd} 0 {t0-1n} {edge} {edge} {22n} {period})
 .model plate_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 Splatep platep tp charge 0 plate_switch
 Splaten platen tn charge 0 plate_switch
-Ctp tp 0 {cdac_pf*1p}
-Ctn tn 0 {cdac_pf*1p}
+* each plate a kit MIM of cdac_pf at the typical cap corner (2 fF/um2 over W + 0.15 um by L + 0.15 um),
+* so that a cap corner moves it as it moves the CDAC
+.param plate_side={sqrt(cdac_pf*500)-0.15}
+Xtp tp 0 sky130_fd_pr__cap_mim_m3_1 W={plate_side} L={plate_side}
+Xtn tn 0 sky130_fd_pr__cap_mim_m3_1 W={plate_side} L={plate_side}
 
 * the block, its outputs loaded as by a TDC input
 Xdut tp tn vcm ibias rst sample start outp outn vdd vss vtc

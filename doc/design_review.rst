@@ -504,3 +504,62 @@ The attempts, at tt and 27 °C, tt and 125 °C and ff and 125 °C, with the rows
      - 138.2
 
 A larger C_S lowers the kT/C terms but lowers α as well, and every detector term is referred through 1/α, so it made the figure worse. A load on stage 1 narrows its noise band but slows its recovery from the lift, and at ss and −40 °C it broke the INL with the plates 42 mV below VCM and the margin with them 42 mV above; doubling stage 1 bought back that speed at twice its current. The coupling capacitor holds the auto-zero's noise and works without a cost on the rows. None of the three levers of the plan (the load, the mirror's g_m/I_D, C_S with I_D) reaches 0.6 mV at the hot corners alone or together within the current and wake-up budgets, so the row stays open with 0.671 mV at ss_hot.
+
+Review of the sizing step
+-------------------------
+
+Writing the signal path's sizing equations (``tisko size``, ``doc/sizing.rst``) and running the interface ends together turned up the following. The figures are from ``signoff run signoff/vtc.toml`` on the commit that carries this section, from ``tisko compare`` after it, and from ``signoff sim signoff/vtc_crossings.toml ramp --schematic`` at the four crossings with the plates at VCM − 42, 0 and + 42 mV and 1.0 and 1.25 pF (``studies/crossings.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Ideal plate capacitors. The benches' top plates were ideal capacitors, so a cap corner moved C_S but not C_D, and the crossings judged a CDAC that does not follow the process.
+     - medium
+     - Each plate is a kit cap_mim_m3_1 sized for ``cdac_pf`` at the nominal cap corner (side √(500·cdac_pf) − 0.15 µm), in all five benches.
+     - every bench run of sign-off and of the crossings
+   * - Margin at the high cap crossing. With the plates 42 mV above VCM at ss, −40 °C and the high cap corner, the later edge came 0.68 ns (1.0 pF) and 0.59 ns (1.25 pF) before START fell, against our 2 ns rule. No lift serves both ends, because the N ramp at the low cap crossing with the plates 42 mV below VCM already had only about 1.4 ns (INL 0.39 LSB at 1.25 pF).
+     - high
+     - START lasts 14 ns and RST 27.5 ns (was 12 ns and 29.5 ns). The time gain at tt and 27 °C and at ss and −40 °C moved by less than 0.2 % with the shorter RST, so the auto-zero settles in it. The sized lift is then the least that gives the N ramp 1.45 ns there, with a detector delay of 3.8 ns taken from the crossing run.
+     - the project rows ``*_cm_high_cdac_max`` and ``*_cm_low_cdac_max`` (15 corners) and the crossing runs
+   * - A lift search that started high. The first version of the lift equation stepped C_LS up from its starting value and stopped at once, so it wrote 17.6 fF where 16.2 fF met the recovery target. That record read 1.97 ns and 1.88 ns of margin at the high cap crossing, and up to 0.710 mV of noise at ff and 125 °C.
+     - medium
+     - The search starts from the lift that only covers the residue's common mode, and the detector delay of the input was raised from 3.0 ns to the 3.8 ns that the crossing run showed. The record now holds 16.25 fF. The least crossing margin is 2.23 ns and the largest crossing INL 0.307 LSB.
+     - ``tests/test_sizing.py`` (infeasible inputs) and the crossing runs (``studies/crossings.txt``)
+   * - Supply current predicted high at ff and −40 °C. The stage-current model of ``tisko size`` (each stage at its threshold while auto-zeroed, stage 1 pushed by the lift and stage 2 off for the rest, and the gates' switched charge) reads 82.8 µA against 74.0 µA, a ratio of 1.12, past the 10 % of the comparison. The other corners read 1.01 to 1.09.
+     - medium
+     - None yet. The comparison prints it as a listed miss and ``unbuilt:compare:predicted`` stays open.
+     - ``tisko compare`` and ``tests/test_compare.py``
+   * - Time gain predicted low. The prediction reads 3 % to 7 % under the ramp bench at every corner (0.93 at the cold corners), so the least measured gain is 36.9 ps/mV against the 35.5 ps/mV target.
+     - low
+     - None. The margin to the 30 ps/mV row is on the safe side; the detector equations of the next step are expected to account for the rest of C_S.
+     - ``tisko compare``
+   * - Noise of the sized design. The sized record (I_D 7.8 µA, ten NMOS fingers in the sampling switch, C_LS 16.25 fF, START 14 ns) reads at most 0.663 mV at ss and 125 °C and 0.584 mV at the room and cold corners.
+     - high
+     - None in this step. The row stays open with the figure in ``signoff/pending``.
+     - ``signoff run signoff/vtc.toml`` (tnoise at 15 corners), pending vtc:spec:noise*
+
+The earlier findings are now covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Finding
+     - Covered by
+   * - Ordinary operation 2, enable switch kicks S and NB
+     - ``tisko compare``: the predicted time gain α·C_S/I_D (mirror current from the tables with the steered drain) against the ramp bench at 15 corners within 10 %, ratios 0.93 to 0.97
+   * - Budgets 1, level shift, time gain and ramp together
+     - the T_N and T_P equations of ``tisko size``, which stop with the binding row when the ramp cannot end the margin before START falls (``tests/cases/sizing_gain_past_start.toml``)
+   * - Revised plan 1, N node too close to VCM at ss and −40 °C
+     - the lift sized for a 1.45 ns N ramp at the low cap crossing, the rows ``*_cm_low`` and ``*_cm_low_cdac_max`` at 15 corners and the crossing runs
+   * - Revised plan 2, sampling switch settling and injection
+     - the settling equation of ``tisko size`` at ss and −40 °C with the plates 42 mV above VCM at 1.25 pF (10.6 % of α unsettled against 12 %), and the time gain in ``tisko compare``; the injection step is not predicted (V_PED predicted 36.2 mV against 33.9 mV measured)
+   * - Second review 1, common mode of the top plates
+     - the rows at VCM ± 42 mV, alone and with 1.25 pF, at 15 corners
+   * - Second review 2, CDAC capacitance above 1.0 pF
+     - the rows at 1.25 pF, alone and with either common mode, and the crossing runs with MIM plates

@@ -5,6 +5,8 @@ import shlex
 import sys
 
 from tisko import compare, netlist, pdk, record
+from tisko.checks.offset import PredictionError
+from tisko.sizing import equations, size as sizing
 from tisko.layout import devices, vtc
 from tisko.tables import FOLDER, TableError, build, grid, lookup, report
 
@@ -42,10 +44,36 @@ def lookup_command(commands):
 
 
 def compare_command(commands):
-    stage = commands.add_parser("compare", help="predicted offset and noise against sign-off's spec/values.csv")
+    stage = commands.add_parser("compare", help="predicted offset, noise, time gain and supply current against "
+                                                "sign-off's spec/values.csv")
     stage.add_argument("--values", default=str(compare.VALUES), help="sign-off's values.csv")
+    stage.add_argument("--predicted", default=str(compare.PREDICTED), metavar="FILE",
+                       help="time gain and supply current at the 15 corners, from tisko size")
     stage.add_argument("--netlists", default="build/netlist", help="folder of the netlists for the nominal run")
     stage.add_argument("--record", dest="record_after", metavar="FILE", help="design record (default: designs/vtc.toml)")
+
+
+def size_command(commands):
+    stage = commands.add_parser("size", help="size the signal path and write the design record and its predictions")
+    stage.add_argument("--spec", default=str(sizing.SPEC), help="specification input (default: the embedded one)")
+    stage.add_argument("--out", default=str(sizing.RECORD), help="design record to write (default: build/size/vtc.toml)")
+    stage.add_argument("--predicted", default=str(sizing.PREDICTED))
+    stage.add_argument("--netlists", default="build/netlist", help="folder for the netlists of the written record")
+
+
+def sized(arguments):
+    try:
+        paths, _, _, _ = sizing.run(arguments.spec, arguments.out, arguments.predicted,
+                                    say=lambda line: print(line, flush=True))
+        design = record.load(paths[0])
+        paths += netlist.write(design, arguments.netlists)
+    except (sizing.SpecError, equations.Infeasible, PredictionError, TableError, pdk.KitError, record.RecordError,
+            ValueError) as error:
+        print(f"tisko size: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
 
 
 def main(argv=None):
@@ -57,7 +85,12 @@ def main(argv=None):
     tables_command(commands)
     lookup_command(commands)
     compare_command(commands)
+    size_command(commands)
     arguments = parser.parse_args(argv)
+    if arguments.command == "size":
+        if arguments.record_before is not None:
+            parser.error("--record names a design record, which tisko size writes with --out")
+        return sized(arguments)
     if arguments.command in ("tables", "lookup") and arguments.record_before is not None:
         parser.error(f"--record names a design record, which tisko {arguments.command} does not read")
     if arguments.command == "tables":
@@ -87,7 +120,7 @@ def main(argv=None):
 
 def compared(design, arguments):
     try:
-        lines, failures = compare.compare(design, arguments.netlists, arguments.values)
+        lines, failures = compare.compare(design, arguments.netlists, arguments.values, arguments.predicted)
     except compare.CompareError as error:
         print(f"tisko compare: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,8 @@
-"""Predicted figures against sign-off's: the offset sigma from the mc bench's mean +- 3 sigma bounds, and the
-noise at the residue from the transient noise bench, read from spec/values.csv after `signoff run`."""
+"""Predicted figures against sign-off's spec/values.csv: the offset, the noise, and tisko size's time gain and
+supply current at every corner."""
 import csv
 import math
+import tomllib
 from pathlib import Path
 
 from tisko.checks import noise as noise_prediction
@@ -14,6 +15,19 @@ NOISE_FACTOR = 1.4  # five times the 7 % spread of a sigma from 100 conversions
 OFFSET_LIMIT_MV = 6.0
 NOISE_CORNERS = ("tt_room", "tt_hot")  # gated; every corner is printed
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+PREDICTED = Path("build/size/predicted.toml")
+CORNER_TOLERANCE = 0.10
+# predictions that miss and are printed as misses without failing; signoff/pending keeps unbuilt:compare:predicted
+# open while any stands here
+LISTED_MISSES = {
+    ("supply_current_ua", "ff_cold"): "the stage-current model of tisko size reads 11 % high at ff and -40 C",
+}
+# predicted.toml table: figure name, values.csv row, unit
+CORNER_FIGURES = {
+    "time_gain_ps_per_mv": ("time gain", "time_gain", "ps/mV"),
+    "supply_current_ua": ("supply current", "supply_current", "uA"),
+}
 
 
 class CompareError(ValueError):
@@ -59,8 +73,8 @@ def offset_figures(rows, row="offset"):
     return {"lower": lower, "upper": upper, "mean": (lower + upper) / 2, "sigma": (upper - lower) / 6}
 
 
-def noise_figures(rows, row="noise"):
-    """noise_mv_rms of the row at each corner, at the locked conditions (a place without parameters)."""
+def corner_figures(rows, row):
+    """The row's value at each bare corner, the locked conditions (a place without parameters)."""
     found = {}
     for entry in rows:
         if entry["row"] != row:
@@ -118,7 +132,7 @@ def offset_lines(rows, predicted_sigma, samples=40):
 
 def noise_lines(rows, predicted):
     """Table lines and failures of the noise at every corner that sign-off ran; the gated corners must be there."""
-    measured = noise_figures(rows)
+    measured = corner_figures(rows, "noise")
     lines, failures = [], []
     for corner in NOISE_CORNERS:
         if corner not in measured:
@@ -136,9 +150,91 @@ def noise_lines(rows, predicted):
     return lines, failures
 
 
-def compare(design, netlists, path=VALUES):
-    """Lines of the comparison table and the failures; the predictions are worked here."""
+# tables of tisko size that no bench measures yet
+PRINTED_ONLY = ("nb_settling_ns", "mirror_inl_lsb", "nominal")
+
+
+def read_predicted(path=PREDICTED):
+    """tisko size's predictions, {table: {corner: value}}, one table for each figure of CORNER_FIGURES."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CompareError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        tables = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CompareError(f"{path} is not TOML: {error}") from None
+
+    for key in tables:
+        if key not in CORNER_FIGURES and key not in PRINTED_ONLY:
+            raise CompareError(f"{path}: unknown key {key!r}, expected the tables {', '.join(CORNER_FIGURES)}")
+    predicted = {}
+    for table in CORNER_FIGURES:
+        entries = tables.get(table)
+        if not isinstance(entries, dict):
+            raise CompareError(f"{path} has no table [{table}]")
+        predicted[table] = {}
+        for corner, value in entries.items():
+            if corner not in noise_prediction.CORNERS:
+                raise CompareError(f"{path}: [{table}] has the key {corner!r}, which is not one of the 15 corners")
+            # bool is a subclass of int, so a TOML true would pass as 1 without the first test
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise CompareError(f"{path}: [{table}] {corner} = {value!r} is not a number")
+            predicted[table][corner] = float(value)
+    return predicted
+
+
+def corner_line(figure, corner, value, reference, unit, ratio, state):
+    predicted, measured = f"{value:.2f} {unit}", f"{reference:.2f} {unit}"
+    return f"{figure:15s} {corner:9s} {predicted:>11s} {measured:>11s} {ratio:>6s}  {state}"
+
+
+def corner_lines(rows, predicted):
+    """Table lines and failures of the time gain and supply current at the 15 corners, each held to
+    CORNER_TOLERANCE of sign-off's figure."""
+    lines, failures = [], []
+    for table, (figure, row, unit) in CORNER_FIGURES.items():
+        measured = corner_figures(rows, row)
+        for place in measured:
+            if place not in noise_prediction.CORNERS:
+                raise CompareError(f"values.csv holds {row} at {place!r}, which is not one of the 15 corners")
+        expected = predicted.get(table, {})
+
+        for corner in noise_prediction.CORNERS:
+            if corner not in measured:
+                raise CompareError(f"values.csv holds no {row} figure at {corner}")
+            if corner not in expected:
+                raise CompareError(f"no predicted {figure} at {corner}")
+            value, reference = expected[corner], measured[corner]
+            if not math.isfinite(value) or value <= 0:
+                raise CompareError(f"predicted {figure} at {corner} is {value}, not a positive finite number")
+
+            if reference <= 0:
+                if row == "time_gain":
+                    problem = "the sign is swapped (gain taken as N minus P, or a swapped edge)"
+                else:
+                    problem = "a current must be above zero"
+                lines.append(corner_line(figure, corner, value, reference, unit, "--", "FAIL"))
+                failures.append(f"{figure} at {corner}: sign-off measured {reference:g} {unit}, {problem}")
+                continue
+
+            ratio = value / reference
+            inside = abs(ratio - 1) <= CORNER_TOLERANCE
+            listed = LISTED_MISSES.get((table, corner))
+            state = "ok" if inside else (f"FAIL, listed miss: {listed}" if listed else "FAIL")
+            lines.append(corner_line(figure, corner, value, reference, unit, f"{ratio:.3f}", state))
+            if not inside and not listed:
+                failures.append(f"{figure} at {corner}: predicted {value:.2f} {unit} against {reference:.2f} {unit}, "
+                                f"a ratio of {ratio:.3f}, past +-{CORNER_TOLERANCE:.0%}")
+    return lines, failures
+
+
+def compare(design, netlists, path=VALUES, predictions=PREDICTED):
+    """Lines of the comparison table and the failures. The offset and noise are predicted here, and the time
+    gain and supply current are read from tisko size's predictions."""
     rows = read_values(path)
+    sized = read_predicted(predictions)
     try:
         nominal = offset_prediction.nominal(netlists, design)
         sigma = offset_prediction.predict(design, nominal)["total_mv"]
@@ -149,4 +245,6 @@ def compare(design, netlists, path=VALUES):
     lines = ["figure          corner    predicted    measured   ratio"]
     offset, offset_failures = offset_lines(rows, sigma)
     noise, noise_failures = noise_lines(rows, predicted)
-    return lines + offset + noise, offset_failures + noise_failures
+    corners, corner_failures = corner_lines(rows, sized)
+    return lines + offset + noise + corners, offset_failures + noise_failures + corner_failures
+

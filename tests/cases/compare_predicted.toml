@@ -1,0 +1,35 @@
+# predictions 2 % above the figures of tests/fixtures/compare_values.csv
+
+[time_gain_ps_per_mv]
+tt_room = 37.91
+tt_cold = 38.03
+tt_hot = 36.68
+ff_room = 37.62
+ff_cold = 38.01
+ff_hot = 36.48
+ss_room = 38.06
+ss_cold = 37.72
+ss_hot = 36.42
+sf_room = 37.39
+sf_cold = 37.9
+sf_hot = 36.39
+fs_room = 37.86
+fs_cold = 37.61
+fs_hot = 36.81
+
+[supply_current_ua]
+tt_room = 82.71
+tt_cold = 60.21
+tt_hot = 115.82
+ff_room = 103.32
+ff_cold = 77.2
+ff_hot = 140.93
+ss_room = 66.83
+ss_cold = 48.9
+ss_hot = 95.52
+sf_room = 73.13
+sf_cold = 52.24
+sf_hot = 105.81
+fs_room = 92.59
+fs_cold = 69.73
+fs_hot = 125.77

@@ -1,0 +1,549 @@
+"""tisko size: the VTC's signal path sized from the specification input, snapped to the drawn grid, looked up
+again and written as the design record with its predicted figures."""
+import math
+import tempfile
+import tomllib
+from pathlib import Path
+
+import sympy as sp
+
+from tisko import netlist
+from tisko.checks import offset as offset_check
+from tisko.checks.offset import PredictionError
+from tisko.checks.spice import MeasureError
+from tisko.sizing import equations as eq
+from tisko.tables import TableError, grid, lookup
+
+SPEC = Path(__file__).with_name("vtc.toml")
+RECORD = Path("build/size/vtc.toml")
+PREDICTED = Path("build/size/predicted.toml")
+ROWS = ("time_gain", "inl", "offset", "noise", "supply_current", "wakeup", "pd_leakage", "area")
+PHASES = ("sample_ns", "lift_ns", "start_ns", "gap_ns", "rst_ns")
+TARGETS = ("time_gain_ps_per_mv", "noise_sampling_mv", "noise_reset_mv", "recovery_ns", "margin_ns", "pedestal_mv",
+           "settling", "mirror_offset_mv", "mirror_gm_id")
+FIXED_CAPACITORS = ("coupling_first", "coupling_second", "first_load")
+FIXED_TRANSISTORS = ("steer", "reset_n", "reset_p", "zero_n", "zero_p", "detector_n", "detector_p", "second_n",
+                     "second_p", "buffer_n", "buffer_p", "delay_n", "delay_p", "logic_n", "logic_p", "gate_n", "gate_p",
+                     "driver_n", "driver_p")
+EDGE_NS = 0.1
+CURRENT_STEP_UA = 0.1
+# gate nets that never swing rail to rail, or that the bench drives (RST, SAMPLE, START)
+STILL = {"IBIAS", "VSS", "VDD", "X1P", "X1N", "X2P", "X2N", "SP", "SN", "RST", "SAMPLE", "START"}
+OUTPUT_LOAD_FF = 10.0  # each output's load in the benches
+
+
+class SpecError(ValueError):
+    pass
+
+
+# specification input
+
+def positive(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SpecError(f"{where} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where} must be a number, not {value!r}")
+    return float(value)
+
+
+def table(source, key, where):
+    value = source.get(key)
+    if not isinstance(value, dict):
+        raise SpecError(f"the specification input has no [{where}{key}]")
+    return value
+
+
+def pair(value, where):
+    if not isinstance(value, list) or len(value) != 2:
+        raise SpecError(f"{where} must be a list of its least and greatest value, not {value!r}")
+    low, high = (finite(item, where) for item in value)
+    if low >= high:
+        raise SpecError(f"{where} lists {low:g} before {high:g}; give the least first")
+    return low, high
+
+
+def load_spec(path=SPEC):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"cannot read the specification input {path}: {error.strerror}") from None
+    try:
+        spec = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"the specification input {path} is not valid TOML: {error}") from None
+
+    conditions = table(spec, "conditions", "")
+    for key in ("vdd", "vcm", "period_ns", "lsb_mv", "range_mv"):
+        positive(conditions.get(key), f"[conditions] {key}")
+    rows = table(spec, "rows", "")
+    for name in ROWS:
+        row = rows.get(name)
+        if not isinstance(row, dict) or not isinstance(row.get("figure"), str):
+            raise SpecError(f"[rows] {name} must give its figure and limit")
+        if "min" not in row and "max" not in row:
+            raise SpecError(f"[rows] {name} has no limit")
+        for bound in ("min", "max"):
+            if bound in row:
+                finite(row[bound], f"[rows] {name} {bound}")
+    interface = table(spec, "interface", "")
+    pair(interface.get("cdac_pf"), "[interface] cdac_pf")
+    pair(interface.get("plate_cm_mv"), "[interface] plate_cm_mv")
+    corners = table(interface, "cap_corners", "interface.")
+    for key in ("low", "high"):
+        positive(corners.get(key), f"[interface.cap_corners] {key}")
+    phases = table(spec, "phases", "")
+    for key in PHASES:
+        positive(phases.get(key), f"[phases] {key}")
+    total = sum(phases[key] for key in PHASES)
+    if abs(total - conditions["period_ns"]) > 1e-6:
+        raise SpecError(f"the phases add up to {total:g} ns, not the period of {conditions['period_ns']:g} ns")
+    targets = table(spec, "targets", "")
+    for key in TARGETS:
+        target = table(targets, key, "targets.")
+        positive(target.get("value"), f"[targets.{key}] value")
+        if target.get("row") not in list(ROWS) + ["margin"] or not isinstance(target.get("reason"), str):
+            raise SpecError(f"[targets.{key}] must name its row and give its reason")
+    fixed = table(spec, "fixed", "")
+    positive(table(fixed, "detector", "fixed.").get("delay_ns"), "[fixed.detector] delay_ns")
+    for key in ("width", "length", "pmos_share"):
+        positive(table(fixed, "switch", "fixed.").get(key), f"[fixed.switch] {key}")
+    positive(table(fixed, "mirror", "fixed.").get("fingers"), "[fixed.mirror] fingers")
+    for name in FIXED_CAPACITORS:
+        part = table(table(fixed, "capacitor", "fixed."), name, "fixed.capacitor.")
+        for key in ("width", "length"):
+            positive(part.get(key), f"[fixed.capacitor.{name}] {key}")
+    parts = table(fixed, "transistor", "fixed.")
+    for name in FIXED_TRANSISTORS:
+        part = table(parts, name, "fixed.transistor.")
+        for key in ("width", "length", "fingers"):
+            positive(part.get(key), f"[fixed.transistor.{name}] {key}")
+    return spec
+
+
+def target(spec, key):
+    return spec["targets"][key]["value"]
+
+
+# the record being sized
+
+class Sizing:
+    """The record under sizing: the fixed parts of the input and the signal path's parts as they are sized."""
+
+    def __init__(self, spec):
+        self.spec = spec
+        self.density, self.growth = eq.mim_density()
+        conditions = spec["conditions"]
+        self.vdd, self.vcm = conditions["vdd"], conditions["vcm"]
+        self.capacitors = {name: self.mim(dict(part)) for name, part in spec["fixed"]["capacitor"].items()}
+        self.transistors = {name: dict(part) for name, part in spec["fixed"]["transistor"].items()}
+        self.current_ua = 7.9
+        self.lines = []  # wanted against drawn
+
+    @classmethod
+    def from_record(cls, spec, design):
+        """A Sizing that holds a written record's sizes, to predict its figures again."""
+        sizing = cls(spec)
+        sizing.capacitors = {name: dict(part) for name, part in design["capacitor"].items()}
+        sizing.transistors = {name: dict(part) for name, part in design["transistor"].items()}
+        sizing.current_ua = design["budget"]["discharge_current_ua"]
+        return sizing
+
+    def mim(self, part):
+        part["value_ff"] = round(eq.mim_value_ff(part["width"], self.density, self.growth), 2)
+        return part
+
+    def square(self, name, value_ff, up=True):
+        wanted, side = eq.mim_side(value_ff, self.density, self.growth, up)
+        self.capacitors[name] = self.mim({"width": side, "length": side})
+        self.lines.append(f"capacitor.{name}: wanted {value_ff:.2f} fF (side {wanted:.4f} um), drawn side {side:g} um, "
+                          f"{self.capacitors[name]['value_ff']:.2f} fF")
+
+    def design(self, pedestal_mv=1.0):
+        return {"conditions": {"vdd": self.vdd, "vcm": self.vcm, "period_ns": self.spec["conditions"]["period_ns"],
+                               "cdac_pf": self.spec["interface"]["cdac_pf"][0]},
+                "budget": {"discharge_current_ua": self.current_ua},
+                "constant": {"pedestal_residue_mv": pedestal_mv},
+                "capacitor": self.capacitors, "transistor": self.transistors}
+
+    def parts(self, process="tt", temp=27.0):
+        return eq.devices(self.design(), process, temp)
+
+
+def kt(temp):
+    return eq.BOLTZMANN * (temp + 273.15)
+
+
+def sampling_capacitor(sizing):
+    """Least C_S (fF) from the two kT/C shares at 125 C, and the row that binds."""
+    spec = sizing.spec
+    least_top = spec["interface"]["cdac_pf"][0] * 1e-12
+    found = {}
+    for key, expression in (("noise_sampling_mv", eq.SAMPLING), ("noise_reset_mv", eq.RESET)):
+        share = target(spec, key) * 1e-3
+        solved = sp.solve(sp.Eq(expression.subs({eq.k: eq.BOLTZMANN, eq.T: eq.HOT + 273.15, eq.C_D: least_top}), share),
+                          eq.C_S)
+        if not solved:
+            raise eq.Infeasible("noise", key, f"no C_S gives {share * 1e3:g} mV")
+        found[key] = float(solved[0]) * 1e15
+    binding = max(found, key=found.get)
+
+    # the two sampling capacitors alone must fit the area row
+    side = math.sqrt(found[binding] / (sizing.density * 1e15))
+    area = 2 * side * side
+    limit = spec["rows"]["area"]["max"]
+    if area > limit:
+        raise eq.Infeasible("area", "v_reset" if binding == "noise_reset_mv" else "v_samp",
+                            f"{target(spec, binding):g} mV needs C_S = {found[binding] / 1e3:.2f} pF, whose two "
+                            f"capacitors alone take {area:.0f} um2 against {limit:g} um2")
+    return found[binding], binding, found
+
+
+def node_at(sizing, process, temp, mim_scale=1.0):
+    parts = sizing.parts(process, temp)
+    return eq.node_ff(sizing.design(), parts, sizing.vdd, sizing.vcm, mim_scale), parts
+
+
+def sample_share(sizing, process, temp, level, top_pf, node_ff):
+    """Share of alpha left unsettled at the end of SAMPLE."""
+    parts = sizing.parts(process, temp)
+    resistance = eq.switch_resistance(parts, sizing.vdd, level)
+    return eq.evaluate(eq.UNSETTLED, t_s=(sizing.spec["phases"]["sample_ns"] - EDGE_NS) * 1e-9, R_on=resistance,
+                       C_D=top_pf * 1e-12, C_S=node_ff * 1e-15)
+
+
+def gain_at(sizing, process, temp, top_pf=None, plate_mv=0.0):
+    top_pf = sizing.spec["interface"]["cdac_pf"][0] if top_pf is None else top_pf
+    node, parts = node_at(sizing, process, temp)
+    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    settled = 1 - sample_share(sizing, process, temp, sizing.vcm + plate_mv * 1e-3, top_pf, node)
+    ideal = eq.evaluate(eq.GAIN, C_D=top_pf * 1e-12, C_S=node * 1e-15, I_D=mirror["current_ua"] * 1e-6) * 1e9
+    return ideal * settled, {"node_ff": node, "current_ua": mirror["current_ua"], "settled": settled}
+
+
+def size_current(sizing):
+    """Reference current from the time-gain target at the least of the 15 corners, on a 0.1 uA step below."""
+    wanted = target(sizing.spec, "time_gain_ps_per_mv")
+    gains = {name: gain_at(sizing, *corner)[0] for name, corner in eq.CORNERS.items()}
+    corner, least = lookup.pick(gains)
+    current = sizing.current_ua * least / wanted
+    drawn = math.floor(current / CURRENT_STEP_UA + 1e-9) * CURRENT_STEP_UA
+    sizing.lines.append(f"reference current: wanted {current:.3f} uA (least gain {least:.2f} ps/mV at {corner} with "
+                        f"{sizing.current_ua:g} uA), drawn {drawn:.1f} uA")
+    sizing.current_ua = round(drawn, 1)
+    return corner
+
+
+def slow_node(sizing, scale):
+    node, parts = node_at(sizing, *eq.SLOW, mim_scale=scale)
+    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    return node, mirror["current_ua"]
+
+
+def ramps(sizing):
+    """N ramp at the top of the range at the lowest common mode, largest C_D and low cap corner, and the P ramp
+    with the detector delay at the highest common mode, largest C_D and high cap corner, both at ss and -40 C."""
+    spec = sizing.spec
+    corners, top = spec["interface"]["cap_corners"], spec["interface"]["cdac_pf"][1]
+    low_cm, high_cm = spec["interface"]["plate_cm_mv"]
+    found = {}
+    for key, scale, plate, expression in (("T_N", corners["low"], -low_cm, eq.RAMP_N),
+                                          ("T_P", corners["high"], high_cm, eq.RAMP_P)):
+        node, current = slow_node(sizing, scale)
+        found[key] = eq.evaluate(
+            expression, V_DD=sizing.vdd, C_LS=sizing.capacitors["level_shift_p"]["value_ff"] * scale * 1e-15,
+            C_PED=sizing.capacitors["pedestal"]["value_ff"] * scale * 1e-15, C_S=node * 1e-15,
+            C_D=top * scale * 1e-12, I_D=current * 1e-6, V_cm=plate * 1e-3, V_res=spec["conditions"]["range_mv"] * 1e-3,
+            V_inj=1e-12, t_det=spec["fixed"]["detector"]["delay_ns"] * 1e-9) * 1e9
+    return found
+
+
+def size_lift(sizing):
+    """Least C_LS whose N ramp lasts the recovery target; the P ramp must then end the margin before START falls."""
+    spec = sizing.spec
+    recovery, margin = target(spec, "recovery_ns"), target(spec, "margin_ns")
+    latest = spec["phases"]["start_ns"] - margin
+    node, _ = slow_node(sizing, spec["interface"]["cap_corners"]["low"])
+
+    # start from a lift that only just covers the residue's common mode, and step up
+    low_cm, _ = spec["interface"]["plate_cm_mv"]
+    value = (-low_cm + spec["conditions"]["range_mv"] / 2) * 1e-3 * node / sizing.vdd
+    for _ in range(40):
+        sizing.square("level_shift_p", value)
+        sizing.lines.pop()
+        found = ramps(sizing)
+        if found["T_N"] >= recovery:
+            break
+        # dT_N / dC_LS = V_DD / I_D, so step by the missing time
+        value += max((recovery - found["T_N"]) * 1e-9 * sizing.current_ua * 1e-6 / sizing.vdd * 1e15, 0.01)
+    else:
+        raise eq.Infeasible("inl", "T_N", f"no C_LS gives an N ramp of {recovery:g} ns")
+    sizing.square("level_shift_p", value)
+    sizing.capacitors["level_shift_n"] = dict(sizing.capacitors["level_shift_p"])
+    if found["T_P"] > latest:
+        raise eq.Infeasible("margin", "T_P", f"the N ramp needs C_LS = {value:.2f} fF, and with it the P ramp and the "
+                            f"detector end {found['T_P']:.2f} ns after START rises, past {latest:g} ns "
+                            f"({spec['phases']['start_ns']:g} ns of START less the {margin:g} ns margin)")
+    return found
+
+
+def size_pedestal(sizing):
+    """C_PED for the pedestal target at the residue at the largest alpha (largest C_D), where it is least."""
+    node, _ = node_at(sizing, "tt", 27.0)
+    top = sizing.spec["interface"]["cdac_pf"][1] * 1e-12
+    alpha = eq.evaluate(eq.ALPHA, C_D=top, C_S=node * 1e-15)
+    value = target(sizing.spec, "pedestal_mv") * 1e-3 * alpha * node / sizing.vdd
+    sizing.square("pedestal", value)
+
+
+def size_switch(sizing):
+    """Fewest even NMOS fingers that leave at most the settling target of alpha at ss and -40 C, with the plates
+    at the highest common mode and the largest C_D; the PMOS is its share of the NMOS, at least two fingers."""
+    spec = sizing.spec
+    switch = spec["fixed"]["switch"]
+    wanted = target(spec, "settling")
+    level = sizing.vcm + spec["interface"]["plate_cm_mv"][1] * 1e-3
+    for fingers in range(2, 41, 2):
+        pmos = max(2, 2 * round(fingers * switch["pmos_share"] / 2))
+        sizing.transistors["sample_n"] = {"width": switch["width"], "length": switch["length"], "fingers": fingers}
+        sizing.transistors["sample_p"] = {"width": switch["width"], "length": switch["length"], "fingers": pmos}
+        node, _ = node_at(sizing, *eq.SLOW)
+        share = sample_share(sizing, *eq.SLOW, level, spec["interface"]["cdac_pf"][1], node)
+        if share <= wanted:
+            sizing.lines.append(f"sampling switch: {fingers} NMOS and {pmos} PMOS fingers of {switch['width']:g}/"
+                                f"{switch['length']:g} um leave {share * 100:.2f} % of alpha (at most {wanted * 100:g} %)")
+            return share
+    raise eq.Infeasible("time_gain", "epsilon", f"40 fingers still leave {share * 100:.1f} % of alpha unsettled")
+
+
+def mirror_offset(sizing, parts, node):
+    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node
+    pedestal = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node
+    lengths = sorted(length for device, length in parts.mismatch if device == "nfet_01v8")
+    a_vt, a_beta = parts.mismatch[("nfet_01v8", lookup.nearest_length(sizing.transistors["discharge"]["length"], lengths))]
+    part = sizing.transistors["discharge"]
+    # A_VT in mV um, A_beta in % um, so the beta term is taken to mV per volt of swing
+    return eq.evaluate(eq.MIRROR_OFFSET, swing=(lift + pedestal / 2), C_D=1e-12, C_S=node * 1e-15,
+                       **{"g_m/I_D": mirror["output"]["gm_id"]}, A_VT=a_vt, A_beta=a_beta * 10,
+                       W=part["width"] * part["fingers"], L=part["length"])
+
+
+def size_mirror(sizing):
+    """The mirror at the tables' longest L and the layout's four fingers, with the narrowest table finger width that
+    keeps it in moderate inversion (g_m/I_D target) at tt and 27 C; it must then meet its offset share."""
+    spec = sizing.spec
+    wanted, least = target(spec, "mirror_offset_mv"), target(spec, "mirror_gm_id")
+    fingers = int(spec["fixed"]["mirror"]["fingers"])
+    length = grid.LENGTHS[-1]
+    for width in grid.WIDTHS:
+        part = {"width": width, "length": length, "fingers": fingers}
+        sizing.transistors["reference"], sizing.transistors["discharge"] = dict(part), dict(part)
+        node, parts = node_at(sizing, "tt", 27.0)
+        gm_id = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)["output"]["gm_id"]
+        if gm_id < least:
+            continue
+        found = mirror_offset(sizing, parts, node)
+        if found > wanted:
+            raise eq.Infeasible("offset", "sigma_D", f"the mirror at {width:g}/{length:g} um leaves {found:.3f} mV "
+                                f"against its share of {wanted:g} mV")
+        sizing.lines.append(f"mirror: {fingers} fingers of {width:g}/{length:g} um, g_m/I_D {gm_id:.2f} /V (at least "
+                            f"{least:g}), offset share {found:.3f} mV (at most {wanted:g})")
+        return found
+    raise eq.Infeasible("inl", "g_m/I_D", f"no table finger width keeps the mirror at g_m/I_D {least:g} /V")
+
+
+def size(spec):
+    """The sized record (without V_PED) and its Sizing."""
+    sizing = Sizing(spec)
+    least, binding, _ = sampling_capacitor(sizing)
+    sizing.transistors.update({"reference": {"width": 2.0, "length": 8.0, "fingers": 4},
+                               "discharge": {"width": 2.0, "length": 8.0, "fingers": 4},
+                               "sample_n": {"width": 2.0, "length": 0.15, "fingers": 8},
+                               "sample_p": {"width": 2.0, "length": 0.15, "fingers": 2}})
+    sizing.square("sample", least * 0.9)
+    sizing.square("level_shift_p", 0.045 * least)
+    sizing.capacitors["level_shift_n"] = dict(sizing.capacitors["level_shift_p"])
+    sizing.square("pedestal", 0.016 * least)
+
+    # parasitics, current and lift move each other, so the steps run until the drawn sizes repeat
+    previous = None
+    for _ in range(6):
+        sizing.lines = []
+        node, _ = node_at(sizing, "tt", 27.0)
+        parasitic = node - sizing.capacitors["sample"]["value_ff"]
+        sizing.square("sample", least - parasitic)
+        sizing.lines[-1] += f" (C_S at least {least:.1f} fF from {binding}, {parasitic:.1f} fF of it parasitic)"
+        size_switch(sizing)
+        size_mirror(sizing)
+        corner = size_current(sizing)
+        size_lift(sizing)
+        size_pedestal(sizing)
+        drawn = repr((sizing.capacitors, sizing.transistors, sizing.current_ua))
+        if drawn == previous:
+            break
+        previous = drawn
+    else:
+        raise eq.Infeasible("time_gain", "G", "the sizes did not settle in six passes")
+    sizing.binding = {"C_S": binding, "I_D": corner}
+    return sizing
+
+
+# predictions
+
+def supply_current(sizing, process, temp):
+    spec = sizing.spec
+    node, parts = node_at(sizing, process, temp)
+    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    lift_mv = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node * 1e3
+    share = spec["phases"]["rst_ns"] / spec["conditions"]["period_ns"]
+    stages, _, _ = eq.stage_currents(parts, sizing.vdd, lift_mv, sizing.capacitors["coupling_first"]["value_ff"],
+                                     eq.first_input_ff(parts, sizing.vdd), share)
+    lines = netlist.vtc_top(sizing.design())
+    switched = eq.switched_ff(parts, sizing.vdd, lines, STILL)
+    driven = (2 * sizing.capacitors["level_shift_p"]["value_ff"] + sizing.capacitors["pedestal"]["value_ff"]
+              + 2 * sizing.capacitors["first_load"]["value_ff"] + 2 * OUTPUT_LOAD_FF)
+    dynamic = (switched + driven) * sizing.vdd / spec["conditions"]["period_ns"]  # fF V / ns = uA
+    return sizing.current_ua + 2 * mirror["current_ua"] + 2 * stages + dynamic
+
+
+def gains(sizing):
+    return {name: round(gain_at(sizing, process, temp)[0], 3) for name, (process, temp) in eq.CORNERS.items()}
+
+
+def predict(sizing):
+    spec = sizing.spec
+    figures = {"time_gain_ps_per_mv": {}, "supply_current_ua": {}, "nb_settling_ns": {}, "mirror_inl_lsb": {}}
+    for name, (process, temp) in eq.CORNERS.items():
+        gain, found = gain_at(sizing, process, temp)
+        figures["time_gain_ps_per_mv"][name] = round(gain, 3)
+        figures["supply_current_ua"][name] = round(supply_current(sizing, process, temp), 2)
+        parts = sizing.parts(process, temp)
+        mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+        gate = (mirror["reference"]["cgg"] + 2 * parts.figures("nfet_01v8", "discharge", mirror["gate"],
+                                                                mirror["drain"], 0.0)["cgg"])
+        figures["nb_settling_ns"][name] = round(eq.evaluate(eq.SETTLING_NB, C_NB=gate, g_m=mirror["reference"]["gm"]) * 1e9, 3)
+        steer = mirror["steer"]
+        follow = steer["gds"] / (steer["gm"] + steer["gmb"] + steer["gds"])
+        swing = spec["conditions"]["range_mv"] * 1e-3 * eq.evaluate(
+            eq.ALPHA, C_D=spec["interface"]["cdac_pf"][0] * 1e-12, C_S=found["node_ff"] * 1e-15)
+        bow = eq.evaluate(eq.MIRROR_INL, g_ds=mirror["output"]["gds"], dV_S=swing * follow,
+                          I_D=mirror["current_ua"] * 1e-6)
+        figures["mirror_inl_lsb"][name] = round(bow * 2 * spec["conditions"]["range_mv"] / spec["conditions"]["lsb_mv"], 5)
+
+    node, parts = node_at(sizing, "tt", 27.0)
+    top = spec["interface"]["cdac_pf"][0] * 1e-12
+    hot, _ = node_at(sizing, "tt", eq.HOT)
+    single = {
+        "node_ff": round(node, 2),
+        "alpha": round(eq.evaluate(eq.ALPHA, C_D=top, C_S=node * 1e-15), 4),
+        "pedestal_residue_mv": round(eq.evaluate(eq.PEDESTAL, V_DD=sizing.vdd, C_D=top, C_S=node * 1e-15,
+                                                 C_PED=sizing.capacitors["pedestal"]["value_ff"] * 1e-15) * 1e3, 3),
+        "lift_mv": round(eq.evaluate(eq.LIFT, V_DD=sizing.vdd, C_S=node * 1e-15,
+                                     C_LS=sizing.capacitors["level_shift_p"]["value_ff"] * 1e-15) * 1e3, 2),
+        "slope_mv_per_ns": round(eq.evaluate(eq.SLOPE, I_D=sizing.current_ua * 1e-6, C_S=node * 1e-15) * 1e-6, 3),
+        "noise_sampling_mv": round(eq.evaluate(eq.SAMPLING, k=eq.BOLTZMANN, T=eq.HOT + 273.15, C_D=top,
+                                               C_S=hot * 1e-15) * 1e3, 4),
+        "noise_reset_mv": round(eq.evaluate(eq.RESET, k=eq.BOLTZMANN, T=eq.HOT + 273.15, C_S=hot * 1e-15) * 1e3, 4),
+        "mirror_offset_mv": round(mirror_offset(sizing, parts, node), 4),
+        "unsettled_slow_high": round(sample_share(sizing, *eq.SLOW, sizing.vcm + spec["interface"]["plate_cm_mv"][1] * 1e-3,
+                                                  spec["interface"]["cdac_pf"][1], node_at(sizing, *eq.SLOW)[0]), 5),
+    }
+    window = ramps(sizing)
+    single["ramp_n_slow_ns"] = round(window["T_N"], 3)
+    single["ramp_p_slow_ns"] = round(window["T_P"], 3)
+    single["margin_slow_ns"] = round(spec["phases"]["start_ns"] - window["T_P"], 3)
+    return figures, single
+
+
+# writing
+
+def part_lines(group, name, part):
+    keys = ("width", "length", "value_ff") if group == "capacitor" else ("width", "length", "fingers")
+    return [f"[{group}.{name}]", *(f"{key} = {part[key]!r}" for key in keys), ""]
+
+
+SIZED_CAPACITORS = ("sample", "level_shift_p", "level_shift_n", "pedestal")
+SIZED_TRANSISTORS = ("reference", "discharge", "sample_n", "sample_p")
+
+
+def record_text(sizing, pedestal_mv, source):
+    spec = sizing.spec
+    node, _ = node_at(sizing, "tt", 27.0)
+    top = spec["interface"]["cdac_pf"][0]
+    alpha = top * 1e3 / (top * 1e3 + node)
+    lines = [f"# Design record of the VTC, written by `tisko size` from {source}; do not edit, change the input and",
+             "# run it again (doc/sizing.rst).", "",
+             "[conditions]", f"vdd = {sizing.vdd!r}", f"vcm = {sizing.vcm!r}",
+             f"period_ns = {spec['conditions']['period_ns']!r}", f"cdac_pf = {top!r}", "",
+             "[budget]", f"node_capacitance_ff = {round(node, 1)!r}", f"alpha = {round(alpha, 3)!r}",
+             f"time_gain_ps_per_mv = {target(spec, 'time_gain_ps_per_mv')!r}",
+             f"discharge_current_ua = {sizing.current_ua!r}",
+             f"level_shift_mv = {round(sizing.vdd * sizing.capacitors['level_shift_p']['value_ff'] / node * 1e3, 1)!r}",
+             f"pedestal_mv = {round(sizing.vdd * sizing.capacitors['pedestal']['value_ff'] / node * 1e3, 1)!r}", "",
+             "# V_PED, the pedestal referred to the residue: DeltaT(0) / G of the mc bench without mismatch at tt, 27 C on",
+             "# the schematic, measured by tisko size on the record it writes",
+             "[constant]", f"pedestal_residue_mv = {pedestal_mv!r}", "",
+             "# sized by the signal-path equations; cap_mim_m3_1 sizes in um, value at the nominal cap corner"]
+    for name in SIZED_CAPACITORS:
+        lines += part_lines("capacitor", name, sizing.capacitors[name])
+    lines.append("# nfet_01v8 and pfet_01v8, width per finger and length in um")
+    for name in SIZED_TRANSISTORS:
+        lines += part_lines("transistor", name, sizing.transistors[name])
+    lines.append("# taken from the specification input as they are until the detector and bias equations size them")
+    for name in FIXED_CAPACITORS:
+        lines += part_lines("capacitor", name, sizing.capacitors[name])
+    for name in FIXED_TRANSISTORS:
+        lines += part_lines("transistor", name, sizing.transistors[name])
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def predicted_text(figures, single, source):
+    lines = [f"# written by tisko size from {source}; figures predicted at the 15 corners", ""]
+    for key, values in figures.items():
+        lines.append(f"[{key}]")
+        lines += [f"{corner} = {value!r}" for corner, value in values.items()]
+        lines.append("")
+    lines.append("[nominal]")
+    lines += [f"{key} = {value!r}" for key, value in single.items()]
+    return "\n".join(lines) + "\n"
+
+
+def measure_pedestal(sizing, folder):
+    """V_PED of the sized record from the nominal mc-bench run."""
+    netlists = Path(folder) / "netlist"
+    netlist.write(sizing.design(), netlists)
+    try:
+        found = offset_check.nominal(netlists, sizing.design(1.0))
+    except MeasureError as error:
+        raise PredictionError(f"the nominal run for V_PED: {error}") from None
+    return round(found["offset_mv"] + 1.0, 3), found
+
+
+def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print):
+    spec = load_spec(spec_path)
+    source = "the embedded specification input" if Path(spec_path) == SPEC else f"{spec_path}"
+    say("sizing")
+    sizing = size(spec)
+    for line in sizing.lines:
+        say(f"  {line}")
+    say("predicting at the 15 corners")
+    figures, single = predict(sizing)
+    say("measuring V_PED on the sized record (mc bench without mismatch, tt, 27 C)")
+    with tempfile.TemporaryDirectory(prefix="tisko-size-") as folder:
+        pedestal, nominal = measure_pedestal(sizing, folder)
+    single["pedestal_measured_mv"] = pedestal
+    single["lift_measured_mv"] = round(nominal["swing_n_mv"], 3)
+    say(f"  V_PED {pedestal:.3f} mV measured, {single['pedestal_residue_mv']:.3f} mV predicted")
+    text = record_text(sizing, pedestal, source)
+    paths = []
+    for path, content in ((record_path, text), (predicted_path, predicted_text(figures, single, source))):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(content)
+        paths.append(path)
+    return paths, sizing, figures, single
