@@ -234,7 +234,7 @@ def test_noise_bench_figures(noise_bench):
     # the switch and its dummies on S against the charge sharing: alpha kT / C_S
     assert found["sampled"]["sampling"] == pytest.approx(math.sqrt(found["alpha"] * kt / found["capacitance"]["node"]),
                                                          rel=0.15)
-    assert found["current"] == pytest.approx(7.9e-6, rel=0.01)
+    assert found["current"] == pytest.approx(noise_bench["design"]["budget"]["discharge_current_ua"] * 1e-6, rel=0.01)
     assert all(value > 0 for value in noise.bench_figures(found).values())
 
 

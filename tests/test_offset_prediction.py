@@ -52,7 +52,8 @@ def test_prediction_by_numbers():
     assert all(value > 0 for value in found["contributors"].values())
     assert found["total_mv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in found["contributors"].values())))
     assert found["alpha"] == pytest.approx(NOMINAL["time_gain_ps_per_mv"] * NOMINAL["slope_mv_per_ns"] / 1e3)
-    assert found["node_ff"] == pytest.approx(7.9 / NOMINAL["slope_mv_per_ns"] * 1e3)
+    current = record.load()["budget"]["discharge_current_ua"]
+    assert found["node_ff"] == pytest.approx(current / NOMINAL["slope_mv_per_ns"] * 1e3)
 
 
 @pytest.mark.parametrize("group, part, key, larger, smaller, contributor", [
@@ -224,7 +225,8 @@ def test_groups_cover_both_sides(tmp_path):
     labels = {(contributor, label): references for contributor, label, references, *_ in found}
     assert set(contributor for contributor, _ in labels) == set(prediction.CONTRIBUTORS)
     assert len(labels[("discharge", "MDP")]) == len(labels[("discharge", "MDN")]) == 4
-    assert len(labels[("sampling", "MSNN")]) == 8 and len(labels[("sampling", "MSNDN")]) == 4
+    fingers = record.load()["transistor"]["sample_n"]["fingers"]
+    assert len(labels[("sampling", "MSNN")]) == fingers and len(labels[("sampling", "MSNDN")]) == fingers // 2
     assert labels[("steering", "MUP")] == ["@m.xdut.xsrc.xmup0.msky130_fd_pr__nfet_01v8[delvto]"]
     assert labels[("capacitors", "CLN")] == ["@c.xdut.xcap.xcln.c1[capacitance]"]
 

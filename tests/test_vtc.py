@@ -43,8 +43,8 @@ def test_instance_names_are_unique(netlists):
 
 
 def test_sampling_dummies_need_even_fingers(tmp_path):
-    text = Path(record.DEFAULT).read_text().replace("[transistor.sample_n]\nwidth = 2.0\nlength = 0.15\nfingers = 8",
-                                                    "[transistor.sample_n]\nwidth = 2.0\nlength = 0.15\nfingers = 7")
+    text = Path(record.DEFAULT).read_text().replace("[transistor.sample_n]\nwidth = 2.0\nlength = 0.15\nfingers = 10",
+                                                    "[transistor.sample_n]\nwidth = 2.0\nlength = 0.15\nfingers = 9")
     path = tmp_path / "vtc.toml"
     path.write_text(text)
     with pytest.raises(ValueError, match="even finger count"):
