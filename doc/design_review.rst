@@ -288,12 +288,12 @@ The offset study (``doc/offset_study.rst``) and the mc bench turned up the follo
    * - Steering pair left out of the budget. The 1 µm / 0.15 µm steering switches set the drain of each discharge output, and their threshold mismatch moves the charge that S pays for, about 0.25 mV to 0.29 mV at the residue, as much as all the MIM capacitors together.
      - low
      - None needed at this σ. The offset prediction carries the term, and the sizing step can lengthen the pair if the budget tightens.
-     - ``tisko/checks/offset.py`` (steering term, checked by a sensitivity run)
+     - ``tisko/sizing/offset.py`` (steering term, checked by a sensitivity run)
    * - Mismatch table at one width. The table holds A_VT and A_β at W = 2 µm. The kit's nfet_01v8 model gives narrow, short devices far more mismatch than 1/√(WL) scaling does (55 mV for 0.42 µm / 0.15 µm where the table gives 22 mV), so the hand terms of the narrow NMOS devices (steering pair, auto-zero switches, output gates) are low. The mc bench draws them as the kit has them.
      - medium
      - None in this step. The table gains width points when the sizing step needs the narrow devices.
      - pending unbuilt:sizing:vtc
-   * - Spread of 40 samples. Seeds 1 to 40 gave σ 0.904 mV and seeds 1 to 100 gave 1.020 mV (``python -m tisko.checks.offset --sensitivity --samples 100``), so the 40 samples that sign-off judges read about 11 % low, within the spread of a σ from 40 samples.
+   * - Spread of 40 samples. Seeds 1 to 40 gave σ 0.904 mV and seeds 1 to 100 gave 1.020 mV (``python -m tisko.sizing.offset --sensitivity --samples 100``), so the 40 samples that sign-off judges read about 11 % low, within the spread of a σ from 40 samples.
      - low
      - None. With σ 1.02 mV the row still reads about 3.2 mV, and the study's 4.5 mV criterion was set for this spread.
      - ``doc/offset_prediction.rst`` (both sample sets)
@@ -322,7 +322,7 @@ The review of the third revision of the plan raised five cases. The first three 
      - Covered by
    * - 1, the noise budget left out the reset of S and underrated the discharge source and stage 1, which came to 0.6 mV to 0.7 mV at 125 °C against 0.6 mV.
      - high
-     - The prediction (``tisko/checks/noise.py``) carries every term of the reworked budget, with γ = 2 for the kit's ``tnoimod = 1``. The design was mended with the levers that work on noise (Review of the noise benches).
+     - The prediction (``tisko/sizing/noise.py``) carries every term of the reworked budget, with γ = 2 for the kit's ``tnoimod = 1``. The design was mended with the levers that work on noise (Review of the noise benches).
      - ``tisko compare`` (predicted against the tnoise bench within a factor of 1.4 at tt_room and tt_hot, printed at all 15 corners: ratios 0.97 to 1.13 on the commit that carries this section) and ``tests/test_noise_prediction.py`` (each term against the noise bench's static figure within a factor of 1.5 at 27 °C and 125 °C)
    * - 2, sources at the pins reach only the sampling term, so a transient bench built that way would read about 0.3 mV for a true 0.6 mV to 0.7 mV.
      - high

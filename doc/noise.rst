@@ -37,7 +37,7 @@ Each side contributes the same terms, and the two sides add in power. Referred t
      - the output device's drain current noise over each side's ramp, and M_B's over the part of the ramp that only the P side has
      - √(S_I (T_P + T_N)/2 + S_B (T_P − T_N)/2) / (C_S α)
 
-The kit's BSIM4 cards use ``tnoimod = 1``, whose drain current density is 4kT·V_dseff·g_m²/I_D. In saturation V_dseff·g_m/I_D is about 2, so the hand calculation takes γ = 2 for every transistor (``tisko/checks/noise.py``).
+The kit's BSIM4 cards use ``tnoimod = 1``, whose drain current density is 4kT·V_dseff·g_m²/I_D. In saturation V_dseff·g_m/I_D is about 2, so the hand calculation takes γ = 2 for every transistor (``tisko/sizing/noise.py``).
 
 The noise bench
 ---------------
@@ -128,7 +128,7 @@ The sources and probes reach these nets by their hierarchical names, so the layo
 Contributors
 ------------
 
-Each source of the transient bench was run alone over the same realisation by ``studies/noise_shares.py`` (output in ``studies/noise_shares.txt``), and the shares add in power to within 3 % of the whole figure. The whole figures are from ``signoff run signoff/vtc.toml``, the static figures from the noise bench inside it and the prediction from ``python -m tisko.checks.noise``.
+Each source of the transient bench was run alone over the same realisation by ``studies/noise_shares.py`` (output in ``studies/noise_shares.txt``), and the shares add in power to within 3 % of the whole figure. The whole figures are from ``signoff run signoff/vtc.toml``, the static figures from the noise bench inside it and the prediction from ``python -m tisko.sizing.noise``.
 
 .. list-table::
    :header-rows: 1

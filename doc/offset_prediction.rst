@@ -1,7 +1,7 @@
 Offset prediction
 =================
 
-The offset of the VTC is the residue at which OUTP and OUTN rise together, less the design pedestal V_PED (37.04 mV, ``[constant] pedestal_residue_mv``). Each mismatch sample's offset is the sum of many small device errors, and each of them moves the edge of one side. ``tisko/checks/offset.py`` predicts the offset's σ by hand from the design record, the device and mismatch tables and one nominal run of the mc bench, at tt, 27 °C and cdac_pf = 1.0 pF. ``tests/test_offset_prediction.py`` holds the prediction against the σ of the mc bench's 40 samples.
+The offset of the VTC is the residue at which OUTP and OUTN rise together, less the design pedestal V_PED (37.04 mV, ``[constant] pedestal_residue_mv``). Each mismatch sample's offset is the sum of many small device errors, and each of them moves the edge of one side. ``tisko/sizing/offset.py`` predicts the offset's σ by hand from the design record, the device and mismatch tables and one nominal run of the mc bench, at tt, 27 °C and cdac_pf = 1.0 pF. ``tests/test_offset_prediction.py`` holds the prediction against the σ of the mc bench's 40 samples.
 
 From a device error to offset
 -----------------------------
@@ -21,7 +21,7 @@ The two sides are independent, so a term taken for one side is multiplied by √
 Inputs
 ------
 
-``tisko.checks.offset.nominal()`` runs the mc bench without mismatch, with S, the stage outputs Y1 and Y2 and the late auto-zero phase ZERO2 probed, and takes these figures at zero residue:
+``tisko.sizing.offset.nominal()`` runs the mc bench without mismatch, with S, the stage outputs Y1 and Y2 and the late auto-zero phase ZERO2 probed, and takes these figures at zero residue:
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ The test passes when the measured σ of seeds 1 to 40 is within a factor of 1.4 
 Checks of the hand terms
 ------------------------
 
-``python -m tisko.checks.offset --sensitivity`` shifts each device group of each side by −1σ and +1σ in the nominal mc bench (delvto of every finger of the group through ngspice's ``alter``, or the capacitance of a MIM capacitor), reads each change back, and takes half of the offset change as that group's σ. The groups of one contributor add in squares. These runs use the same table σ as the hand terms, so they test the models and not the mismatch data.
+``python -m tisko.sizing.offset --sensitivity`` shifts each device group of each side by −1σ and +1σ in the nominal mc bench (delvto of every finger of the group through ngspice's ``alter``, or the capacitance of a MIM capacitor), reads each change back, and takes half of the offset change as that group's σ. The groups of one contributor add in squares. These runs use the same table σ as the hand terms, so they test the models and not the mismatch data.
 
 * The discharge source and the capacitors agree within 2 %.
 * The sampling switches are 10 % low by hand, even with each device's whole channel-charge change put on S. A threshold error of the main NMOS also moves the instant at which it cuts off during the fall of its gate. In a probe of S and the top plate made while this was written (with the record's earlier detector, and not kept), S took up 1.35 times the change of that device's channel charge and the top plate gave up the difference. No split of the channel charge gives that, so this term is an estimate and not a bound.
@@ -178,10 +178,10 @@ Every figure above was made on the working tree based on commit 89fc732, with th
    * - Command
      - Runs
      - Figures
-   * - ``python -m tisko.checks.offset --sensitivity --samples 100 --workers 2``
+   * - ``python -m tisko.sizing.offset --sensitivity --samples 100 --workers 2``
      - 1 nominal, 112 shifted (56 groups, −1σ and +1σ), seeds 1 to 100
      - inputs, hand and shifted σ, seeds 1 to 100
-   * - ``python -m tisko.checks.offset --samples 40 --workers 2``
+   * - ``python -m tisko.sizing.offset --samples 40 --workers 2``
      - 1 nominal, seeds 1 to 40
      - seeds 1 to 40
    * - ``pytest tests/test_offset_prediction.py``

@@ -3,9 +3,9 @@ import math
 import pytest
 
 from tisko import netlist, noise, record
-from tisko.checks import noise as prediction
+from tisko.sizing import noise as prediction
 from tisko.checks import vtc
-from tisko.checks.offset import PredictionError
+from tisko.sizing.offset import PredictionError
 
 # the noise bench's static figure that each predicted term stands beside
 PAIRS = {"reset": "reset", "sampling": "sampling", "zero_switch": "zero_first", "zero_stage": "first_stored",

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from tisko import netlist, record
-from tisko.checks import offset as prediction
+from tisko.sizing import offset as prediction
 from tisko.checks.spice import MeasureError
 from tisko.tables import FOLDER, grid
 

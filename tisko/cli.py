@@ -5,7 +5,7 @@ import shlex
 import sys
 
 from tisko import compare, netlist, pdk, record
-from tisko.checks.offset import PredictionError
+from tisko.sizing.offset import PredictionError
 from tisko.sizing import equations, size as sizing
 from tisko.layout import devices, vtc
 from tisko.tables import FOLDER, TableError, build, grid, lookup, report

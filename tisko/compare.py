@@ -5,8 +5,8 @@ import math
 import tomllib
 from pathlib import Path
 
-from tisko.checks import noise as noise_prediction
-from tisko.checks import offset as offset_prediction
+from tisko.sizing import noise as noise_prediction
+from tisko.sizing import offset as offset_prediction
 from tisko.checks.spice import MeasureError
 
 VALUES = Path("build/signoff/vtc/spec/values.csv")

@@ -5,8 +5,8 @@ import re
 import sympy as sp
 
 from tisko import pdk
-from tisko.checks.noise import node_capacitance
-from tisko.checks.offset import Devices, PredictionError
+from tisko.sizing.noise import node_capacitance
+from tisko.sizing.offset import Devices, PredictionError
 from tisko.tables import TableError, grid, lookup
 
 k, T, C_D, C_S, I_D, V_DD = sp.symbols("k T C_D C_S I_D V_DD", positive=True)

@@ -8,8 +8,8 @@ from pathlib import Path
 import sympy as sp
 
 from tisko import netlist
-from tisko.checks import offset as offset_check
-from tisko.checks.offset import PredictionError
+from tisko.sizing import offset as offset_check
+from tisko.sizing.offset import PredictionError
 from tisko.checks.spice import MeasureError
 from tisko.sizing import equations as eq
 from tisko.tables import TableError, grid, lookup

@@ -5,7 +5,7 @@ import math
 import sys
 
 from tisko import record
-from tisko.checks.offset import Devices, PredictionError, number, rss
+from tisko.sizing.offset import Devices, PredictionError, number, rss
 from tisko.tables import FOLDER, TableError, grid
 
 BOLTZMANN = 1.380649e-23
@@ -109,7 +109,7 @@ def predict(design, process="tt", temp=27.0, cdac_pf=1.0, folder=FOLDER):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tisko.checks.noise",
+    parser = argparse.ArgumentParser(prog="python -m tisko.sizing.noise",
                                      description="noise at the residue predicted from its contributors")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: all 15")
     parser.add_argument("--cdac-pf", type=float, default=1.0)

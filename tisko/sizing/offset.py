@@ -448,7 +448,7 @@ def sensitivity(netlists, design, folder=FOLDER, workers=2):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tisko.checks.offset",
+    parser = argparse.ArgumentParser(prog="python -m tisko.sizing.offset",
                                      description="offset sigma of the VTC by hand, against ngspice")
     parser.add_argument("--record", default=str(record.DEFAULT))
     parser.add_argument("--sensitivity", action="store_true", help="also shift each device group by one sigma")

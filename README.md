@@ -54,12 +54,12 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/netlist.py` | the schematic netlists, among them the whole VTC (`vtc`) |
 | `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt, 27 °C), and the noise bench whose `.noise` runs give the tnoise bench its sources |
 | `tisko/noise.py` | the noise bench's densities and sampled switch noise from its files, and the tnoise bench (`python -m tisko.noise transient`, a command bench of sign-off) with its sources and post step |
-| `tisko/checks/noise.py` | the noise at the residue predicted from its contributors at any corner (`python -m tisko.checks.noise`) |
+| `tisko/sizing/noise.py` | the noise at the residue predicted from its contributors at any corner (`python -m tisko.sizing.noise`) |
 | `tisko/compare.py` | `tisko compare`, the offset and noise predictions against sign-off's figures |
 | `tisko/conversions.py` | the post script of the ramp and mc benches: output edges in each START window, time gain, INL, margin and missing edges, and a sample's offset against the record's V_PED |
 | `tisko/offset.py` | mismatch samples of the mc bench for pytest and the studies, their mean and σ, and the offset study's choice of detector current |
 | `tisko/checks/vtc.py` | the time gain and supply current calculated from an operating point of the block in reset, and a bench runner for pytest |
-| `tisko/checks/offset.py` | the offset σ predicted from its contributors, with a sensitivity run of each device group (`python -m tisko.checks.offset`, `doc/offset_prediction.rst`) |
+| `tisko/sizing/offset.py` | the offset σ predicted from its contributors, with a sensitivity run of each device group (`python -m tisko.sizing.offset`, `doc/offset_prediction.rst`) |
 | `tisko/checks/capacitance.py` | ngspice measurement of each netlisted capacitor against the record |
 | `tisko/checks/junctions.py` | each net's drain and source junction area and perimeter in a netlist against the diffusion drawn in the GDS |
 | `tisko/tables/` | the device table decks (`deck.py`, `grid.py`), their runs (`build.py`), the look-up and snapping (`lookup.py`) and the report (`report.py`) |
