@@ -43,6 +43,11 @@ def test_charge_of_a_linear_capacitance():
     assert bias.charge_pc(lambda level: 100.0 + 1000.0 * level, 0.8) == pytest.approx(0.4)
 
 
+def test_current_at_s_while_nb_charges_by_hand():
+    # 7 uA less 40 % of 300 fF times the 1.8 uA left over for 1000 fF
+    assert bias.delivered_ua(7.0, 300.0, 7.8, 6.0, 1000.0) == pytest.approx(7.0 - 0.4 * 300 * 1.8 / 1000)
+
+
 def test_drained_time_of_a_diode_with_a_knee():
     # 1 pF, IBIAS 10 uA, a diode that turns on at 0.5 V with 100 uS: 50 ns of slew, then 10 ns times ln(1 / 0.013)
     def diode(level):

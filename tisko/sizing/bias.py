@@ -26,7 +26,7 @@ C_gg_B, C_dd_B, C_gd_B, C_gs_B, C_gg_D, C_gs_D = (
     sp.Symbol(name, positive=True) for name in ("C_gg,B", "C_dd,B", "C_gd,B", "C_gs,B", "C_gg,D", "C_gs,D"))
 x_D, g_m, g_ds, C_NB, e_0, epsilon, I_BIAS, Q_NB, V, V_G, V_eps = (
     sp.Symbol(name, positive=True) for name in ("x_D", "g_m", "g_ds", "C_NB", "e_0", "epsilon", "I_BIAS", "Q_NB",
-                                                "V", "V_G", "V_epsilon"))
+                                                "V", "V_G", "V_ε"))
 C_of_V, I_B, I_D, C_gs_of_V = sp.Function("C_NB"), sp.Function("I_B"), sp.Function("I_D"), sp.Function("C_gs,D")
 
 # M_B's gate and drain are one net, so its C_gd is taken out of both C_gg and C_dd, and the drain's share of
@@ -40,18 +40,18 @@ SETTLE = TAU * sp.log(LAG * e_0 / epsilon)
 CHARGE = sp.Integral(C_of_V(V), (V, 0, V_G))
 SLEW = Q_NB / I_BIAS
 DRAINED = sp.Integral(C_of_V(V) / (I_BIAS - I_B(V)), (V, 0, V_eps))
-END = sp.Eq(I_D(V_eps) - x_D * C_gs_of_V(V_eps) * (I_BIAS - I_B(V_eps)) / C_of_V(V_eps), (1 - epsilon) * I_D(V_G))
+DELIVERED = I_D(V) - x_D * C_gs_of_V(V) * (I_BIAS - I_B(V)) / C_of_V(V)
 
 # printed by doc/sizing.rst, in this order
 EQUATIONS = (
     ("C_NB", "capacitance on NB at the operating point", NET),
     ("tau_NB", "time constant of NB", TAU),
     ("k_NB", "lag of the current at S behind NB's current factor", LAG),
-    ("t_NB", "small-signal settling of NB from an error e_0 to epsilon", SETTLE),
+    ("t_NB", "small-signal settling of NB from an error e_0 to ε", SETTLE),
     ("Q_NB", "charge on NB from VSS to M_B's gate voltage", CHARGE),
     ("t_slew", "slew of a drained NB with IBIAS alone", SLEW),
-    ("V_epsilon", "NB's voltage when the current at S is within epsilon", END),
-    ("t_drained", "settling of a drained NB to epsilon", DRAINED),
+    ("I_S", "current at S while a drained NB charges, within ε of its final value at V_ε", DELIVERED),
+    ("t_drained", "settling of a drained NB to ε", DRAINED),
 )
 
 
@@ -62,6 +62,12 @@ def net_ff(parts, gate, drain):
     output = parts.figures("nfet_01v8", "discharge", gate, drain, 0.0)
     return eq.evaluate(NET, **{"C_gg,B": reference["cgg"], "C_dd,B": reference["cdd"], "C_gd,B": reference["cgd"],
                                "C_gs,B": reference["cgs"], "C_gg,D": output["cgg"]}, x_D=DRAIN_SHARE) * 1e15
+
+
+def delivered_ua(output_ua, cgs_ff, bias_ua, diode_ua, total_ff):
+    """Current at S from one output while NB charges, its drain current less the lag of its drain charge."""
+    return float(DELIVERED.subs({I_D(V): output_ua, C_gs_of_V(V): cgs_ff, I_B(V): diode_ua, C_of_V(V): total_ff,
+                                 I_BIAS: bias_ua, x_D: DRAIN_SHARE}))
 
 
 def diode_ua(parts, level):
@@ -86,13 +92,13 @@ def charge_time(capacitance_ff, current_ua, bias_ua, top, gate, points=48):
         if room <= 0:
             raise PredictionError(f"M_B sinks all of IBIAS at {level:.4f} V, below the {top:.4f} V asked for")
         total += weight * capacitance_ff(level) / room * offset
-    return total * (high - low) / 2  # fF V / uA = ns
+    return float(total * (high - low) / 2)  # fF V / uA = ns
 
 
 def charge_pc(capacitance_ff, top, points=32):
     """Charge on NB in pC from VSS to `top`."""
     nodes, weights = numpy.polynomial.legendre.leggauss(points)
-    return sum(weight * capacitance_ff((node + 1) / 2 * top) for node, weight in zip(nodes, weights)) * top / 2 * 1e-3
+    return float(sum(weight * capacitance_ff((node + 1) / 2 * top) for node, weight in zip(nodes, weights)) * top / 2e3)
 
 
 def from_vss(parts, mirror, bias_ua, criterion):
@@ -103,8 +109,9 @@ def from_vss(parts, mirror, bias_ua, criterion):
 
     def delivered(level):
         output = parts.figures("nfet_01v8", "discharge", level, drain, 0.0)
-        lag = DRAIN_SHARE * output["cgs"] * 1e15 * (bias_ua - diode_ua(parts, level)) / net_ff(parts, level, drain)
-        return (output["id"] * 1e6 - lag) / final - (1 - criterion)
+        found = delivered_ua(output["id"] * 1e6, output["cgs"] * 1e15, bias_ua, diode_ua(parts, level),
+                             net_ff(parts, level, drain))
+        return found / final - (1 - criterion)
 
     top = parts.solve(delivered, FLOOR_V, gate, f"NB within {criterion:g} of its current")
     time = charge_time(lambda level: net_ff(parts, level, drain), lambda level: diode_ua(parts, level), bias_ua, top,
