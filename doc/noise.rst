@@ -219,7 +219,7 @@ Results at 15 corners
      - 0.540 / 0.596 / 0.680
      - 0.99 / 1.02 / 1.05
 
-Each figure has a spread of 7.1 % (one σ of a σ from 100 conversions). The row holds at the ten room and cold corners and is missed at the five hot ones, worst at ss_hot with 0.671 mV. The prediction at 125 °C is 0.65 mV to 0.71 mV, well above the plan's 0.45 mV target. ``tisko compare`` gates the ratio at tt_room and tt_hot to a factor of 1.4, five times the spread, so a prediction twice or half the figure fails there; ``tests/test_compare.py`` holds the gate at its limits in both directions.
+Each figure has a spread of 7.1 % (one σ of a σ from 100 conversions). The row holds at the ten room and cold corners and is missed at the five hot ones, worst at ss_hot with 0.671 mV. The prediction at 125 °C is 0.65 mV to 0.71 mV, well above the plan's 0.45 mV target. ``tisko compare`` gates the ratio at each of the 15 corners to a factor of 1.4, five times the spread, so a prediction twice or half the figure fails; ``tests/test_compare.py`` holds the gate at its limits in both directions.
 
 Mending
 -------

@@ -68,3 +68,15 @@ def test_statistics_agree_with_the_sign_off_figure():
     found = offset.statistics(offsets)
     assert found["mean"] - 3 * found["sigma"] == pytest.approx(-2.5877, abs=1e-4)
     assert found["mean"] + 3 * found["sigma"] == pytest.approx(2.8386, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, seeds", [(1, [1, 2, 3]), (101, [101, 102, 103])])
+def test_samples_run_the_seeds_from_the_first(monkeypatch, first, seeds):
+    monkeypatch.setattr(offset, "sample", lambda netlists, seed, params: {"offset_mv": float(seed)})
+    assert offset.samples("netlists", 3, workers=1, first=first) == seeds
+
+
+@pytest.mark.parametrize("first", [0, -1, 1.0, True])
+def test_samples_refuse_a_first_seed_below_one(first):
+    with pytest.raises(ValueError, match="first seed"):
+        offset.samples("netlists", 3, workers=1, first=first)

@@ -47,9 +47,12 @@ def compare_command(commands):
     stage = commands.add_parser("compare", help="predicted offset, noise, time gain and supply current against "
                                                 "sign-off's spec/values.csv")
     stage.add_argument("--values", default=str(compare.VALUES), help="sign-off's values.csv")
-    stage.add_argument("--predicted", default=str(compare.PREDICTED), metavar="FILE",
-                       help="time gain and supply current at the 15 corners, from tisko size")
-    stage.add_argument("--netlists", default="build/netlist", help="folder of the netlists for the nominal run")
+    stage.add_argument("--predicted", default=str(compare.PREDICTED), metavar="FILE", help="predictions of tisko size")
+    stage.add_argument("--seeds", default=str(compare.SEEDS), metavar="FILE",
+                       help=f"offset of seeds {compare.SEEDS_FIRST} to {compare.SEEDS_FIRST + compare.SEEDS_COUNT - 1}, "
+                            "from python -m tisko.sizing.offset --seeds-out")
+    stage.add_argument("--workers", type=int, default=compare.SHIFT_WORKERS,
+                       help="ngspice processes of the detector's shift runs")
     stage.add_argument("--record", dest="record_after", metavar="FILE", help="design record (default: designs/vtc.toml)")
 
 
@@ -105,7 +108,7 @@ def main(argv=None):
     try:
         design = record.load(source)
         if arguments.command == "compare":
-            return compared(design, arguments)
+            return compared(design, source, arguments)
         if arguments.command == "netlist":
             paths = netlist.write(design, arguments.out)
         else:
@@ -118,9 +121,13 @@ def main(argv=None):
     return 0
 
 
-def compared(design, arguments):
+def compared(design, source, arguments):
+    if arguments.workers < 1:
+        print("tisko compare: --workers must be at least 1", file=sys.stderr)
+        return 2
     try:
-        lines, failures = compare.compare(design, arguments.netlists, arguments.values, arguments.predicted)
+        lines, failures = compare.compare(design, arguments.values, arguments.predicted, arguments.seeds, source,
+                                          arguments.workers)
     except compare.CompareError as error:
         print(f"tisko compare: {error}", file=sys.stderr)
         return 1

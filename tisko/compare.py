@@ -1,20 +1,30 @@
-"""Predicted figures against sign-off's spec/values.csv: the offset, the noise, and tisko size's time gain and
-supply current at every corner."""
+"""tisko size's predictions against sign-off's spec/values.csv: offset, noise, time gain and supply current."""
 import csv
 import math
+import re
+import tempfile
 import tomllib
 from pathlib import Path
 
+from tisko import netlist, record
 from tisko.sizing import noise as noise_prediction
 from tisko.sizing import offset as offset_prediction
 from tisko.checks.spice import MeasureError
+from tisko.tables import TableError
 
 VALUES = Path("build/signoff/vtc/spec/values.csv")
+SEEDS = Path("studies/offset_seeds.toml")
 OFFSET_FACTOR = 1.5  # sigma of 40 samples spreads by about 11 % (design review, third revision, 5)
+MEAN_TOLERANCE_MV = 1.0
 NOISE_FACTOR = 1.4  # five times the 7 % spread of a sigma from 100 conversions
 OFFSET_LIMIT_MV = 6.0
-NOISE_CORNERS = ("tt_room", "tt_hot")  # gated; every corner is printed
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+# the run of other seeds, made outside CI
+SEEDS_FIRST, SEEDS_COUNT = 101, 100
+# the detector's share of the offset, shifted by one sigma in CI
+DETECTOR = ("detector_first", "detector_second", "output_gates")
+SHIFT_WORKERS = 2
 
 PREDICTED = Path("build/size/predicted.toml")
 CORNER_TOLERANCE = 0.10
@@ -101,50 +111,89 @@ def line(figure, corner, predicted, measured, factor, state):
     return f"{figure:15s} {corner:9s} {predicted:8.3f} mV {measured:8.3f} mV {factor:6.2f}  {state}"
 
 
-def offset_lines(rows, predicted_sigma, samples=40):
-    """Table lines and failures of the offset: its sigma against the prediction, its mean within 3 sigma /
+def offset_lines(rows, predicted, seeds, samples=40):
+    """Table lines and failures of the offset: sigma of sign-off's 40 samples and of the run of other seeds
+    against the prediction, the means at 1.0 and 1.25 pF against theirs, the 1.0 pF mean within 3 sigma /
     sqrt(samples) of V_PED, and each bound beside the specification's limit (sign-off judges that row)."""
     lines, failures = [], []
+    found = {}
     for row in ("offset", "offset_cdac_max"):
         if not any(entry["row"] == row for entry in rows):
-            if row == "offset":
-                raise CompareError("values.csv holds no offset row")
-            continue
-        figures = offset_figures(rows, row)
+            raise CompareError(f"values.csv holds no {row} row")
+        found[row] = offset_figures(rows, row)
         for name, sign in (("lower", "-"), ("upper", "+")):
-            if abs(figures[name]) > OFFSET_LIMIT_MV:
-                lines.append(f"{row}: mean {sign} 3 sigma is {figures[name]:+.3f} mV, past +-{OFFSET_LIMIT_MV:g} mV")
-        if row != "offset":
-            continue
-        factor, inside = verdict(figures["sigma"], predicted_sigma, OFFSET_FACTOR, "offset sigma")
-        lines.append(line("offset sigma", "tt_room", predicted_sigma, figures["sigma"], factor, "ok" if inside else "FAIL"))
+            if abs(found[row][name]) > OFFSET_LIMIT_MV:
+                lines.append(f"{row}: mean {sign} 3 sigma is {found[row][name]:+.3f} mV, past +-{OFFSET_LIMIT_MV:g} mV")
+
+    # sigma
+    for place, measured, source in (("40 seeds", found["offset"]["sigma"], "sign-off's bounds"),
+                                    (f"{seeds['samples']} seeds", seeds["sigma_mv"],
+                                     f"seeds {seeds['first_seed']} to {seeds['first_seed'] + seeds['samples'] - 1}")):
+        factor, inside = verdict(measured, predicted["sigma_mv"], OFFSET_FACTOR, f"offset sigma of {place}")
+        lines.append(line("offset sigma", place, predicted["sigma_mv"], measured, factor, "ok" if inside else "FAIL"))
         if not inside:
-            failures.append(f"offset sigma: predicted {predicted_sigma:.3f} mV against {figures['sigma']:.3f} mV from "
-                            f"sign-off's bounds, past a factor of {OFFSET_FACTOR:g}")
-        bound = 3 * figures["sigma"] / math.sqrt(samples)
-        centred = abs(figures["mean"]) <= bound
-        lines.append(f"offset mean     tt_room   {figures['mean']:+.3f} mV against V_PED, within +-{bound:.3f} mV: "
-                     f"{'ok' if centred else 'FAIL'}")
-        if not centred:
-            failures.append(f"offset mean: {figures['mean']:+.3f} mV, beyond 3 sigma / sqrt({samples}) = {bound:.3f} mV")
+            failures.append(f"offset sigma: predicted {predicted['sigma_mv']:.3f} mV against {measured:.3f} mV from "
+                            f"{source}, past a factor of {OFFSET_FACTOR:g}")
+
+    # mean
+    for place, row, key in (("1.0 pF", "offset", "mean_mv"), ("1.25 pF", "offset_cdac_max", "mean_cdac_max_mv")):
+        measured, expected = found[row]["mean"], predicted[key]
+        difference = measured - expected
+        inside = abs(difference) <= MEAN_TOLERANCE_MV
+        lines.append(f"{'offset mean':15s} {place:9s} {expected:+8.3f} mV {measured:+8.3f} mV {difference:+6.2f}  "
+                     f"{'ok' if inside else 'FAIL'} (difference, within +-{MEAN_TOLERANCE_MV:g} mV)")
+        if not inside:
+            failures.append(f"offset mean at {place}: {measured:+.3f} mV from the {row} row against {expected:+.3f} mV "
+                            f"predicted, {difference:+.3f} mV apart, past +-{MEAN_TOLERANCE_MV:g} mV")
+    mean = found["offset"]["mean"]
+    bound = 3 * found["offset"]["sigma"] / math.sqrt(samples)
+    centred = abs(mean) <= bound
+    lines.append(f"{'offset mean':15s} {'1.0 pF':9s} {'V_PED':>8s}    {mean:+8.3f} mV {'':6s}  "
+                 f"{'ok' if centred else 'FAIL'} (within +-{bound:.3f} mV, 3 sigma / sqrt({samples}))")
+    if not centred:
+        failures.append(f"offset mean: {mean:+.3f} mV, beyond 3 sigma / sqrt({samples}) = {bound:.3f} mV")
     return lines, failures
 
 
+def detector_lines(shifted, predicted_sigma):
+    """The table line and failures of the detector's offset: the root sum of squares of the shifted sigma of
+    the DETECTOR contributors against the prediction."""
+    missing = [name for name in DETECTOR if name not in shifted]
+    if missing:
+        raise CompareError(f"the shifted runs give no sigma of {', '.join(missing)}")
+    measured = offset_prediction.rss(*(shifted[name] for name in DETECTOR))
+    factor, inside = verdict(measured, predicted_sigma, OFFSET_FACTOR, "detector offset")
+    shares = ", ".join(f"{name} {shifted[name]:.3f}" for name in DETECTOR)
+    lines = [line("offset detector", "shifted", predicted_sigma, measured, factor, "ok" if inside else "FAIL"),
+             f"                (shifted by one sigma, mV: {shares})"]
+    failures = []
+    if not inside:
+        failures.append(f"detector offset: predicted {predicted_sigma:.3f} mV against {measured:.3f} mV from the "
+                        f"shifted runs of {', '.join(DETECTOR)}, past a factor of {OFFSET_FACTOR:g}")
+    return lines, failures
+
+
+def contributor_line(contributors):
+    shares = ", ".join(f"{name} {contributors[name]:.3f}" for name in offset_prediction.CONTRIBUTORS
+                       if name in contributors)
+    return f"offset shares   predicted, mV (printed): {shares}"
+
+
 def noise_lines(rows, predicted):
-    """Table lines and failures of the noise at every corner that sign-off ran; the gated corners must be there."""
+    """Table lines and failures of the noise, gated at each of the 15 corners, all of which sign-off must hold."""
     measured = corner_figures(rows, "noise")
+    for place in measured:
+        if place not in noise_prediction.CORNERS:
+            raise CompareError(f"values.csv holds noise at {place!r}, which is not one of the 15 corners")
     lines, failures = [], []
-    for corner in NOISE_CORNERS:
+    for corner in noise_prediction.CORNERS:
         if corner not in measured:
             raise CompareError(f"values.csv holds no noise figure at {corner}")
-    for corner in sorted(measured):
         if corner not in predicted:
             raise CompareError(f"no predicted noise at {corner}, where sign-off measured it")
         factor, inside = verdict(measured[corner], predicted[corner], NOISE_FACTOR, f"noise at {corner}")
-        gated = corner in NOISE_CORNERS
-        lines.append(line("noise", corner, predicted[corner], measured[corner], factor,
-                          ("ok" if inside else "FAIL") if gated else "(printed)"))
-        if gated and not inside:
+        lines.append(line("noise", corner, predicted[corner], measured[corner], factor, "ok" if inside else "FAIL"))
+        if not inside:
             failures.append(f"noise at {corner}: predicted {predicted[corner]:.3f} mV against {measured[corner]:.3f} mV, "
                             f"past a factor of {NOISE_FACTOR:g}")
     return lines, failures
@@ -154,8 +203,30 @@ def noise_lines(rows, predicted):
 PRINTED_ONLY = ("nb_settling_ns", "mirror_inl_lsb", "nominal")
 
 
+OFFSET_KEYS = ("sigma_mv", "mean_mv", "mean_cdac_max_mv", "detector_sigma_mv")
+SIGNED = ("mean_mv", "mean_cdac_max_mv")
+
+
+def number(where, value, least=None):
+    """A finite TOML number; least "zero" or "positive" bounds it from below."""
+    # bool is a subclass of int, so a TOML true would pass as 1 without the first test
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CompareError(f"{where} = {value!r} is not a number")
+    if (least == "zero" and value < 0) or (least == "positive" and value <= 0):
+        raise CompareError(f"{where} = {value!r} must be {'at least zero' if least == 'zero' else 'above zero'}")
+    return float(value)
+
+
+def table_of(path, tables, table):
+    entries = tables.get(table)
+    if not isinstance(entries, dict):
+        raise CompareError(f"{path} has no table [{table}]")
+    return entries
+
+
 def read_predicted(path=PREDICTED):
-    """tisko size's predictions, {table: {corner: value}}, one table for each figure of CORNER_FIGURES."""
+    """tisko size's predictions: {table: {corner: value}} for each CORNER_FIGURES table and noise_mv_rms (all 15
+    corners), the offset table and its contributors."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -166,23 +237,83 @@ def read_predicted(path=PREDICTED):
     except tomllib.TOMLDecodeError as error:
         raise CompareError(f"{path} is not TOML: {error}") from None
 
+    known = (*CORNER_FIGURES, "noise_mv_rms", "offset", "offset_contributors")
     for key in tables:
-        if key not in CORNER_FIGURES and key not in PRINTED_ONLY:
-            raise CompareError(f"{path}: unknown key {key!r}, expected the tables {', '.join(CORNER_FIGURES)}")
+        if key not in known and key not in PRINTED_ONLY:
+            raise CompareError(f"{path}: unknown key {key!r}, expected the tables {', '.join(known)}")
     predicted = {}
-    for table in CORNER_FIGURES:
-        entries = tables.get(table)
-        if not isinstance(entries, dict):
-            raise CompareError(f"{path} has no table [{table}]")
-        predicted[table] = {}
-        for corner, value in entries.items():
+    for table in (*CORNER_FIGURES, "noise_mv_rms"):
+        entries = table_of(path, tables, table)
+        for corner in entries:
             if corner not in noise_prediction.CORNERS:
                 raise CompareError(f"{path}: [{table}] has the key {corner!r}, which is not one of the 15 corners")
-            # bool is a subclass of int, so a TOML true would pass as 1 without the first test
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise CompareError(f"{path}: [{table}] {corner} = {value!r} is not a number")
-            predicted[table][corner] = float(value)
+        # the time gain and current are refused at or below zero by corner_lines, with the sign's cause
+        least = "positive" if table == "noise_mv_rms" else None
+        predicted[table] = {corner: number(f"{path}: [{table}] {corner}", value, least)
+                            for corner, value in entries.items()}
+    for corner in noise_prediction.CORNERS:
+        if corner not in predicted["noise_mv_rms"]:
+            raise CompareError(f"{path}: [noise_mv_rms] has no {corner}")
+
+    # offset
+    entries = table_of(path, tables, "offset")
+    for key in entries:
+        if key not in OFFSET_KEYS:
+            raise CompareError(f"{path}: [offset] has the unknown key {key!r}, expected {', '.join(OFFSET_KEYS)}")
+    for key in OFFSET_KEYS:
+        if key not in entries:
+            raise CompareError(f"{path}: [offset] has no {key}")
+    predicted["offset"] = {key: number(f"{path}: [offset] {key}", entries[key], None if key in SIGNED else "positive")
+                           for key in OFFSET_KEYS}
+    entries = table_of(path, tables, "offset_contributors")
+    for key in entries:
+        if key not in offset_prediction.CONTRIBUTORS:
+            raise CompareError(f"{path}: [offset_contributors] has the key {key!r}, which is not one of "
+                               f"{', '.join(offset_prediction.CONTRIBUTORS)}")
+    predicted["offset_contributors"] = {key: number(f"{path}: [offset_contributors] {key}", value, "zero")
+                                        for key, value in entries.items()}
     return predicted
+
+
+def seeds_command(path, record_path):
+    return (f"python -m tisko.sizing.offset --record {record_path} --samples {SEEDS_COUNT} --first-seed {SEEDS_FIRST} "
+            f"--seeds-out {path} --workers 2")
+
+
+def read_seeds(path, record_path):
+    """The mean and sigma of the run of other seeds (offset_prediction.write_seeds), which must be seeds SEEDS_FIRST
+    on of the record being compared."""
+    path = Path(path)
+    rerun = f"; make it with `{seeds_command(path, record_path)}`"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CompareError(f"cannot read {path}: {error.strerror}{rerun}") from None
+    try:
+        entries = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CompareError(f"{path} is not TOML: {error}{rerun}") from None
+    keys = offset_prediction.SEED_KEYS
+    if set(entries) != set(keys):
+        raise CompareError(f"{path} holds the keys {', '.join(sorted(entries)) or 'none'}, not {', '.join(keys)}{rerun}")
+    digest = entries["record_sha256"]
+    if not isinstance(digest, str) or not re.fullmatch(r"[0-9a-f]{64}", digest):
+        raise CompareError(f"{path}: record_sha256 = {digest!r} is not a sha256 digest{rerun}")
+    for key in ("first_seed", "samples"):
+        if isinstance(entries[key], bool) or not isinstance(entries[key], int):
+            raise CompareError(f"{path}: {key} = {entries[key]!r} is not a whole number{rerun}")
+    if (entries["first_seed"], entries["samples"]) != (SEEDS_FIRST, SEEDS_COUNT):
+        raise CompareError(f"{path} holds {entries['samples']} samples from seed {entries['first_seed']}, not "
+                           f"{SEEDS_COUNT} from seed {SEEDS_FIRST}{rerun}")
+    try:
+        found = {"mean_mv": number(f"{path}: mean_mv", entries["mean_mv"]),
+                 "sigma_mv": number(f"{path}: sigma_mv", entries["sigma_mv"], "positive")}
+    except CompareError as error:
+        raise CompareError(f"{error}{rerun}") from None
+    if digest != offset_prediction.record_digest(record_path):
+        raise CompareError(f"{path} is stale: it was made from another design record than {record_path}; rerun "
+                           f"`{seeds_command(path, record_path)}`")
+    return {**found, "first_seed": entries["first_seed"], "samples": entries["samples"]}
 
 
 def corner_line(figure, corner, value, reference, unit, ratio, state):
@@ -230,21 +361,28 @@ def corner_lines(rows, predicted):
     return lines, failures
 
 
-def compare(design, netlists, path=VALUES, predictions=PREDICTED):
-    """Lines of the comparison table and the failures. The offset and noise are predicted here, and the time
-    gain and supply current are read from tisko size's predictions."""
+def shifted_detector(design, workers=SHIFT_WORKERS):
+    """Shifted sigma (mV) of each DETECTOR contributor, from the sensitivity runs on the record's netlists."""
+    try:
+        with tempfile.TemporaryDirectory() as netlists:
+            netlist.write(design, netlists)
+            found = offset_prediction.sensitivity(netlists, design, workers=workers, contributors=DETECTOR)
+    except (offset_prediction.PredictionError, MeasureError, TableError) as error:
+        raise CompareError(f"detector shift runs: {error}") from None
+    return {name: entry["sigma_mv"] for name, entry in found.items()}
+
+
+def compare(design, path=VALUES, predictions=PREDICTED, seeds=SEEDS, record_path=record.DEFAULT,
+            workers=SHIFT_WORKERS):
+    """Lines of the comparison table and the failures. Every file is read and checked before the detector's
+    shift runs start."""
     rows = read_values(path)
     sized = read_predicted(predictions)
-    try:
-        nominal = offset_prediction.nominal(netlists, design)
-        sigma = offset_prediction.predict(design, nominal)["total_mv"]
-        predicted = {corner: noise_prediction.predict(design, process, temp)["total_mv"]
-                     for corner, (process, temp) in noise_prediction.CORNERS.items()}
-    except (offset_prediction.PredictionError, MeasureError) as error:
-        raise CompareError(f"prediction: {error}") from None
-    lines = ["figure          corner    predicted    measured   ratio"]
-    offset, offset_failures = offset_lines(rows, sigma)
-    noise, noise_failures = noise_lines(rows, predicted)
+    other = read_seeds(seeds, record_path)
+    offset, offset_failures = offset_lines(rows, sized["offset"], other)
+    noise, noise_failures = noise_lines(rows, sized["noise_mv_rms"])
     corners, corner_failures = corner_lines(rows, sized)
-    return lines + offset + noise + corners, offset_failures + noise_failures + corner_failures
-
+    detector, detector_failures = detector_lines(shifted_detector(design, workers), sized["offset"]["detector_sigma_mv"])
+    lines = ["figure          corner    predicted    measured   ratio"]
+    lines += offset + [contributor_line(sized["offset_contributors"])] + detector + noise + corners
+    return lines, offset_failures + detector_failures + noise_failures + corner_failures

@@ -20,10 +20,13 @@ def sample(netlists, seed, params=None):
     return values(output, ["offset_mv", "time_gain_ps_per_mv"])
 
 
-def samples(netlists, count=40, params=None, workers=None):
-    """The offsets of seeds 1 to count, run over `workers` ngspice processes (default: the core count)."""
+def samples(netlists, count=40, params=None, workers=None, first=1):
+    """The offsets of seeds first to first + count - 1, run over `workers` ngspice processes (default: the core
+    count)."""
+    if isinstance(first, bool) or not isinstance(first, int) or first < 1:
+        raise ValueError(f"the first seed is a whole number from 1, not {first!r}")
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
-        found = list(pool.map(lambda seed: sample(netlists, seed, params), range(1, count + 1)))
+        found = list(pool.map(lambda seed: sample(netlists, seed, params), range(first, first + count)))
     return [entry["offset_mv"] for entry in found]
 
 

@@ -1,4 +1,5 @@
-# predictions 2 % above the figures of tests/fixtures/compare_values.csv
+# time gain and supply current 2 % above the figures of tests/fixtures/compare_values.csv; the offset and noise
+# tables are set by hand near the predictions of tisko size
 
 [time_gain_ps_per_mv]
 tt_room = 37.91
@@ -33,3 +34,37 @@ sf_hot = 105.81
 fs_room = 92.59
 fs_cold = 69.73
 fs_hot = 125.77
+
+[offset]
+sigma_mv = 0.94
+mean_mv = 0.0
+mean_cdac_max_mv = -1.9
+detector_sigma_mv = 0.42
+
+[offset_contributors]
+discharge = 0.72
+capacitors = 0.18
+sampling = 0.22
+steering = 0.05
+reset = 0.12
+auto_zero = 0.31
+detector_first = 0.33
+detector_second = 0.15
+output_gates = 0.21
+
+[noise_mv_rms]
+tt_cold = 0.544
+tt_room = 0.599
+tt_hot = 0.681
+ff_cold = 0.566
+ff_room = 0.625
+ff_hot = 0.713
+ss_cold = 0.524
+ss_room = 0.575
+ss_hot = 0.653
+sf_cold = 0.548
+sf_room = 0.603
+sf_hot = 0.683
+fs_cold = 0.54
+fs_room = 0.596
+fs_hot = 0.68

@@ -18,7 +18,23 @@ make          # sets up .venv, builds the device tables, runs tisko size on the 
 make test     # pytest, then signoff run signoff/vtc.toml and tisko compare
 ```
 
-`tisko compare` reads sign-off's `spec/values.csv` and holds the predicted offset σ (factor 1.5) and noise (factor 1.4 at tt_room and tt_hot, printed at every corner) against it, and the time gain and supply current of `build/size/predicted.toml` within 10 % at the 15 corners, and fails past any of them. The supply current at ff and −40 °C is predicted 11 % high and printed as a listed miss (`doc/design_review.rst`, Review of the sizing step).
+`tisko compare` holds the predictions that `tisko size` writes to `build/size/predicted.toml` against sign-off's `spec/values.csv` and fails past any of the limits below. The supply current at ff and −40 °C is predicted 11 % high and printed as a listed miss (`doc/design_review.rst`, Review of the sizing step).
+
+| Figure | Measured by | Limit |
+|---|---|---|
+| Offset σ at 1.0 pF | sign-off's 40 samples (from the mean ± 3σ bounds of row `offset`), and seeds 101 to 200 (`studies/offset_seeds.toml`) | a factor of 1.5 either way, for each |
+| Offset mean at 1.0 pF and 1.25 pF | the midpoint of the bounds of rows `offset` and `offset_cdac_max` | within 1 mV of the prediction, and at 1.0 pF within 3σ/√40 of V_PED |
+| Detector offset (detector_first, detector_second, output_gates) | one-σ delvto shifts of their device groups in the nominal mc bench, run by `tisko compare` | a factor of 1.5 either way on the root sum of squares |
+| Noise | the tnoise bench at the 15 corners | a factor of 1.4 either way at every corner |
+| Time gain and supply current | the ramp and power benches at the 15 corners | 10 % |
+
+The detector's shift runs are 48 runs of ngspice (24 device groups at −1σ and +1σ), which took 6.8 minutes on two cores.
+
+The 100 samples of other seeds take about 10 minutes on two cores, so they are run outside CI and kept in `studies/offset_seeds.toml` with the sha256 of the design record they were drawn on. `tisko compare` refuses the file when the record has changed since, so the run is repeated and the file committed with every new `designs/vtc.toml`:
+
+```
+.venv/bin/python -m tisko.sizing.offset --samples 100 --first-seed 101 --seeds-out studies/offset_seeds.toml --workers 2
+```
 
 `tisko size` (`--spec FILE` for another input, `--out FILE` for the record) reads the specification input embedded in `tisko/sizing/vtc.toml` (conditions, the locked rows, the interface ranges of C_D and of the plates' common mode, the phases, and the targets tighter than the rows with their reasons), the device tables and the kit's MIM density. It sizes C_S, the reference current, the sampling switch, the mirror, C_LS and C_PED, prints each size as wanted and drawn, measures V_PED on the written record with one run of the mc bench, and writes `build/size/vtc.toml` and `build/size/predicted.toml`. Sign-off's `[[rebuilt]]` check holds the committed `designs/vtc.toml` equal to the built one, so the record is changed only by running `tisko size --out designs/vtc.toml`. An input that no design meets stops it with the binding row and equation, and nothing is written. `python -m tisko.sizing.report` writes `doc/sizing.rst` with the equations. The detector, the switches of reset and auto-zero, the steering pair and the logic are still fixed parts of the input.
 
@@ -55,7 +71,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt, 27 °C), and the noise bench whose `.noise` runs give the tnoise bench its sources |
 | `tisko/noise.py` | the noise bench's densities and sampled switch noise from its files, and the tnoise bench (`python -m tisko.noise transient`, a command bench of sign-off) with its sources and post step |
 | `tisko/sizing/noise.py` | the noise at the residue predicted from its contributors at any corner (`python -m tisko.sizing.noise`) |
-| `tisko/compare.py` | `tisko compare`, the offset and noise predictions against sign-off's figures |
+| `tisko/compare.py` | `tisko compare`, the predictions of `tisko size` against sign-off's figures |
 | `tisko/conversions.py` | the post script of the ramp and mc benches: output edges in each START window, time gain, INL, margin and missing edges, and a sample's offset against the record's V_PED |
 | `tisko/offset.py` | mismatch samples of the mc bench for pytest and the studies, their mean and σ, and the offset study's choice of detector current |
 | `tisko/checks/vtc.py` | the time gain and supply current calculated from an operating point of the block in reset, and a bench runner for pytest |
@@ -69,7 +85,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `designs/vtc.toml` | the design record, written by `tisko size` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere, such as sign-off's offsets of one run) and `faults/` (deliberate test bugs) |
-| `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`) and the noise shares (`noise_shares.py`), and the KLU comparison (`klu.txt`) |
+| `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`), the noise shares (`noise_shares.py`), the offset of seeds 101 to 200 (`offset_seeds.toml`) and the KLU comparison (`klu.txt`) |
 | `doc/` | the design review table and reports, among them `device_tables.md` (generated), `offset_study.rst`, `offset_prediction.rst` and `noise.rst` |
 
 ## Planted faults
