@@ -1,0 +1,115 @@
+import math
+
+import numpy
+import pytest
+
+from tisko import record
+from tisko.sizing import stages
+from tisko.sizing.offset import Devices, PredictionError
+
+# offset.figures() of the mc bench without mismatch at tt, 27 C on the committed record (python -m
+# tisko.sizing.stages --check)
+NGSPICE_NS = {"first_ns": 0.850, "second_ns": 0.376, "gates_ns": 0.247}
+
+
+class Conductance:
+    """A device whose current is fixed plus a conductance times V_DS, as (current, g_ds, g_m) of one case."""
+
+    def __init__(self, current=0.0, conductance=0.0):
+        self.current, self.conductance = current, conductance
+
+    def __call__(self, vgs, vds):
+        vds = numpy.atleast_1d(numpy.asarray(vds, float))
+        return numpy.stack([self.current + self.conductance * vds, numpy.full(vds.shape, self.conductance),
+                            numpy.zeros(vds.shape)])
+
+
+@pytest.fixture(scope="module")
+def design():
+    return record.load()
+
+
+@pytest.fixture(scope="module")
+def tt(design):
+    return stages.analyse(design)
+
+
+# each equation at one point
+
+def test_constant_current_slews_its_load():
+    # 10 uA into 10 fF for 0.5 ns is 0.5 V
+    output = numpy.array([0.2])
+    for _ in range(100):
+        output = stages.settle(Conductance(), Conductance(10e-6), 0.0, output, 10e-15, 5e-12, 1.8)
+    assert output[0] == pytest.approx(0.7, rel=1e-9)
+
+
+def test_conductance_discharges_its_load_as_rc():
+    # 10 uS on 10 fF is tau = 1 ns, so 1 V falls to exp(-1) V after 1 ns
+    output = numpy.array([1.0])
+    for _ in range(1000):
+        output = stages.settle(Conductance(0.0, 10e-6), Conductance(), 1.0, output, 10e-15, 1e-12, 1.8)
+    assert output[0] == pytest.approx(math.exp(-1), rel=1e-3)
+
+
+def test_crossing_is_interpolated_after_its_start():
+    times = numpy.linspace(0, 1e-9, 11)
+    values = numpy.column_stack([numpy.linspace(0, 1, 11), numpy.linspace(1, 0, 11)])
+    rising = stages.crossing(times, values[:, :1], 0.25, True, numpy.zeros(1))
+    falling = stages.crossing(times, values[:, 1:], 0.25, False, numpy.full(1, 0.5e-9))
+    assert rising[0] == pytest.approx(0.25e-9)
+    assert falling[0] == pytest.approx(0.75e-9)
+
+
+def test_missing_crossing_fails():
+    times = numpy.linspace(0, 1e-9, 11)
+    with pytest.raises(PredictionError, match="no crossing"):
+        stages.crossing(times, numpy.zeros((11, 1)), 0.9, True, numpy.zeros(1))
+
+
+def test_current_follows_the_tables(design):
+    parts = Devices(design)
+    current = stages.Current(parts, "nfet_01v8", "detector_n")
+    found = current(numpy.array([0.8]), numpy.array([0.8]))
+    table = parts.figures("nfet_01v8", "detector_n", 0.8, 0.8, 0.0)
+    assert found[0, 0] == pytest.approx(table["id"], rel=0.01)
+    assert found[2, 0] == pytest.approx(table["gm"], rel=0.02)
+
+
+def test_threshold_shift_moves_the_gate_drive(design):
+    current = stages.Current(Devices(design), "pfet_01v8", "detector_p")
+    shifted = stages.Batch(current, numpy.array([1e-3]), numpy.array([0.01]))
+    expected = 1.01 * current(numpy.array([0.979]), numpy.array([0.98]))[0, 0]
+    assert shifted(numpy.array([0.98]), numpy.array([0.98]))[0, 0] == pytest.approx(expected, rel=1e-3)
+
+
+# the model on the tables at tt, 27 C
+
+def test_delays_at_tt_against_ngspice(tt):
+    for key, measured in NGSPICE_NS.items():
+        assert tt["delays"][key] == pytest.approx(measured, rel=0.2), key
+
+
+def test_offset_groups_at_tt(tt):
+    found = tt["offset_mv"]
+    assert found["detector_first"] > found["detector_second"] > found["output_gates"] > 0
+    assert found["total"] == pytest.approx(math.sqrt(sum(found[group] ** 2 for group in stages.GROUPS)))
+    first = tt["sensitivity"]["MI1P"]["vt_ps_per_mv"]
+    assert first[0] > 0 and abs(first[1]) < first[0] and tt["sensitivity"]["MI2N"]["vt_ps_per_mv"][0] == 0
+
+
+def test_zeroed_level_delays_stage_one(design):
+    # S zeroed 10 mV below VCM must fall 10 mV further, 0.5 ns at 20 mV/ns
+    plain = stages.delays(design, slope=20.0)
+    lower = stages.delays(design, slope=20.0, zeroed=-10.0)
+    assert lower["first_ns"] - plain["first_ns"] == pytest.approx(0.5, rel=0.05)
+
+
+def test_ramp_that_never_reaches_vcm_fails(design):
+    with pytest.raises(PredictionError, match="zeroed level"):
+        stages.delays(design, slope=0.5)
+
+
+def test_missing_tables_fail(design, tmp_path):
+    with pytest.raises(PredictionError):
+        stages.analyse(design, folder=tmp_path)
