@@ -4,7 +4,8 @@ import numpy
 import pytest
 
 from tisko import record
-from tisko.sizing import stages
+from tisko.checks.spice import MeasureError
+from tisko.sizing import delvto, stages
 from tisko.sizing.offset import Devices, PredictionError
 
 # offset.figures() of the mc bench without mismatch at tt, 27 C on the committed record (python -m
@@ -81,6 +82,40 @@ def test_threshold_shift_moves_the_gate_drive(design):
     shifted = stages.Batch(current, numpy.array([1e-3]), numpy.array([0.01]))
     expected = 1.01 * current(numpy.array([0.979]), numpy.array([0.98]))[0, 0]
     assert shifted(numpy.array([0.98]), numpy.array([0.98]))[0, 0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_efficacy_scales_the_shift(design):
+    current = stages.Current(Devices(design), "pfet_01v8", "detector_p")
+    shifted = stages.Batch(current, numpy.array([1e-3]), numpy.array([0.0]), lambda vgs, vds: 0.8)
+    expected = current(numpy.array([0.9792]), numpy.array([0.98]))[0, 0]
+    assert shifted(numpy.array([0.98]), numpy.array([0.98]))[0, 0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_efficacy_is_bilinear_and_held_at_the_ends():
+    table = delvto.Efficacy((0.6, 1.8), (0.1, 1.7), [[1.0, 2.0], [3.0, 4.0]])
+    assert table(1.2, 0.9) == pytest.approx(2.5)
+    found = table(numpy.array([0.0, 2.0, 1.2]), numpy.array([0.9, 0.1, 3.0]))
+    assert found == pytest.approx([1.5, 3.0, 3.0])
+    assert table(numpy.array([0.6, 1.8]), 0.1) == pytest.approx([1.0, 3.0])
+
+
+# delvto against g_m in ngspice: the nfet moves the full gate drive, the pfet clearly less, both with
+# |V_DS| at 1.5 V and V_GS near the detector's threshold
+
+def test_efficacy_of_each_device_type():
+    assert delvto.efficacy("nfet_01v8", 2.26, 0.5, 0.85, 1.5) == pytest.approx(1.0, abs=0.05)
+    assert 0.6 < delvto.efficacy("pfet_01v8", 1.14, 0.15, 0.95, 1.5) < 0.9
+
+
+@pytest.mark.parametrize("output, message", [("up0 = 1.2e-05\ndown0 = 1.1e-05\nshift0 = 0.01\n", "0 values of gm0"),
+                                             ("up0 = 1.2e-05\ndown0 = 1.1e-05\ngm0 = 1.0e-0?\nshift0 = 0.01\n",
+                                              "no number"),
+                                             ("up0 = 1.2e-05\ndown0 = 1.1e-05\ngm0 = 1e-4\nshift0 = 0\n",
+                                              "delvto step")])
+def test_garbled_efficacy_run_fails(monkeypatch, output, message):
+    monkeypatch.setattr(delvto, "run", lambda text, name: output)
+    with pytest.raises(MeasureError, match=message):
+        delvto.efficacy("nfet_01v8", 0.42, 0.15, 0.9, 1.5)
 
 
 # the model on the tables at tt, 27 C

@@ -13,8 +13,8 @@ from scipy.interpolate import RectBivariateSpline
 from tisko import netlist, record
 from tisko.layout import devices
 from tisko.checks import vtc
-from tisko.checks.spice import run
-from tisko.sizing import offset
+from tisko.checks.spice import MeasureError, run
+from tisko.sizing import delvto, offset
 from tisko.sizing.offset import Devices, PredictionError, number, rss
 from tisko.tables import FOLDER, TableError, grid, lookup
 
@@ -153,6 +153,7 @@ class Detector:
         def logic(device, name):
             return self.figures(device, name, half, half)
 
+        self.levels = first["threshold"], second["threshold"]
         one, two = stage("detector_n", "detector_p", first["threshold"]), stage("second_n", "second_p", second["threshold"])
         nor_n, nor_p = logic("nfet_01v8", "gate_n"), logic("pfet_01v8", "gate_p")
         driver_n, driver_p = logic("nfet_01v8", "driver_n"), logic("pfet_01v8", "driver_p")
@@ -195,6 +196,22 @@ class Detector:
         found["cdd"] += (ratio - 1) * (off["cdd"] - off["cgd"])
         return found
 
+    def efficacies(self):
+        """delvto.Efficacy of each PATH device, the detector devices at their self-biased V_GS and the output
+        gates over the whole gate drive."""
+        drives = {"MI1N": self.levels[0], "MI1P": self.vdd - self.levels[0],
+                  "MI2N": self.levels[1], "MI2P": self.vdd - self.levels[1]}
+        entries = {}
+        for label, device, name in PATH:
+            part = self.parts.part(name)
+            gates = (drives[label],) if label in drives else delvto.GATES_V
+            entries[label] = (device, part["width"], part["length"], gates)
+        try:
+            found = delvto.tables(entries.values(), self.parts.process, self.parts.temp)
+        except MeasureError as error:
+            raise PredictionError(f"delvto efficacy: {error}") from None
+        return {label: found[entry] for label, entry in entries.items()}
+
     # defaults from the record
 
     def slope(self):
@@ -222,14 +239,17 @@ class Detector:
             raise PredictionError("no self-biased level of a detector stage inside the supply")
         return level
 
-    def run(self, shifts_vt, shifts_beta, swings, slope, held=0.0, zeroed=0.0):
+    def run(self, shifts_vt, shifts_beta, swings, slope, held=0.0, zeroed=0.0, efficacy=None):
         """Delays in s of each case (rows of the shift arrays, in V and as fractions, one column per PATH
         device), for the swing of S at START of each case and a ramp slope in V/s. Stage 1 is zeroed with S at
-        VCM + zeroed, and stage 2 with Y1 held above its self-biased level by held (V)."""
+        VCM + zeroed, and stage 2 with Y1 held above its self-biased level by held (V). efficacy, from
+        efficacies(), scales each V_T shift; without it a shift moves the full gate drive."""
         count = len(swings)
+        efficacy = efficacy or {}
         batch = {}
         for column, label in enumerate(LABELS):
-            batch[label] = Batch(self.currents[label], shifts_vt[:, column], shifts_beta[:, column])
+            batch[label] = Batch(self.currents[label], shifts_vt[:, column], shifts_beta[:, column],
+                                 efficacy.get(label))
         vdd, vcm = self.vdd, self.vcm
         stored_first = self.threshold(batch["MI1N"], batch["MI1P"])
         stored_second = self.threshold(batch["MI2N"], batch["MI2P"])
@@ -324,15 +344,17 @@ class Detector:
 class Batch:
     """One PATH device in every case, each with its own V_T and beta shift. The V_T shift is applied through
     g_m, to first order, because a shift of a few millivolts inside one cell of the resampled grid would
-    otherwise see a piecewise linear current."""
+    otherwise see a piecewise linear current. It is scaled by the device's delvto efficacy at each step, so
+    that it moves the current as the kit's delvto does."""
 
-    def __init__(self, current, vt, beta):
-        self.table, self.vt, self.scale = current, vt, 1 + beta
+    def __init__(self, current, vt, beta, efficacy=None):
+        self.table, self.vt, self.scale, self.efficacy = current, vt, 1 + beta, efficacy
         self.count = len(vt)
 
     def __call__(self, vgs, vds):
         found = self.table(vgs, vds)
-        found[0] -= self.vt * found[2]
+        share = 1.0 if self.efficacy is None else self.efficacy(vgs, vds)
+        found[0] -= self.vt * share * found[2]
         return self.scale * found
 
 
@@ -361,13 +383,14 @@ def cases(parts, swings):
 
 
 def analyse(design, process=offset.PROCESS, temp=offset.TEMP, slope=None, lifts=None, gain=None, held=0.0, zeroed=0.0,
-            folder=FOLDER):
+            folder=FOLDER, efficacy=True):
     """Delays of both detector stages and the output gates at one corner, their sensitivity to each PATH
     device's V_T and beta, and the sigma of the two sides' delay difference per offset contributor.
 
     slope is the ramp of S in mV/ns (I_D / C_S of the record unless given), lifts the swings of S above VCM at
     START in mV on the P and N side (V_LS + V_PED,node and V_LS of the record), gain the time gain in ps/mV
-    that refers a delay to the residue (the record's budget), held and zeroed in mV as in Detector.run()."""
+    that refers a delay to the residue (the record's budget), held and zeroed in mV as in Detector.run().
+    With efficacy false, a V_T shift moves the full gate drive and no ngspice run is made."""
     model = Detector(design, process, temp, folder)
     slope = model.slope() if slope is None else number({"slope": slope}, "slope", "the") * 1e6
     swings = model.lifts() if lifts is None else tuple(number({"lift": lift}, "lift", "the") / 1e3 for lift in lifts)
@@ -376,7 +399,8 @@ def analyse(design, process=offset.PROCESS, temp=offset.TEMP, slope=None, lifts=
     gain = number(design.get("budget", {}), "time_gain_ps_per_mv", "[budget]") if gain is None else \
         number({"gain": gain}, "gain", "the time")
     vt, beta, where, single, sigmas = cases(model.parts, swings)
-    found = model.run(vt, beta, where, slope, held / 1e3, zeroed / 1e3)
+    shares = model.efficacies() if efficacy else {}
+    found = model.run(vt, beta, where, slope, held / 1e3, zeroed / 1e3, shares)
     delays = numpy.stack([found["first"], found["second"], found["gates"]]) * 1e12
     delays = delays.reshape(3, len(swings), single)
 
@@ -408,6 +432,7 @@ def analyse(design, process=offset.PROCESS, temp=offset.TEMP, slope=None, lifts=
             "sensitivity": sensitivity, "sigma_ps": sigma_ps, "sigma_vt_ps": sigma_vt_ps,
             "offset_mv": {group: value / gain for group, value in sigma_ps.items()},
             "offset_vt_mv": {group: value / gain for group, value in sigma_vt_ps.items()},
+            "efficacy": shares,
             "notes": sorted(model.parts.notes.values())}
 
 
@@ -478,6 +503,7 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true",
                         help="also run the mc bench without mismatch at each corner, and the shifted groups at tt/27")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--plain", action="store_true", help="shift the full gate drive, without the delvto efficacy")
     arguments = parser.parse_args(argv)
     design = record.load(arguments.record)
     corners = arguments.corner or [(offset.PROCESS, offset.TEMP)]
@@ -486,7 +512,8 @@ def main(argv=None):
             netlist.write(design, netlists)
         for process, temp in corners:
             begun = time.perf_counter()
-            found = analyse(design, process, temp, arguments.slope, arguments.lifts, arguments.gain)
+            found = analyse(design, process, temp, arguments.slope, arguments.lifts, arguments.gain,
+                            efficacy=not arguments.plain)
             took = time.perf_counter() - begun
             print(f"[{process} {temp}]")
             print(f"model_s = {took:.2f}")
@@ -502,6 +529,15 @@ def main(argv=None):
                 print(f"* {label} ({entry['part']}, sigma {entry['sigma_vt_mv']:.3g} mV, {100 * entry['sigma_beta']:.3g} %): "
                       "dt/dV_T " + " ".join(f"{value:+.4f}" for value in entry["vt_ps_per_mv"]) + " ps/mV, dt/(dbeta/beta) "
                       + " ".join(f"{value:+.1f}" for value in entry["beta_ps"]) + " ps")
+            shown = set()
+            for label, table in found["efficacy"].items():
+                if id(table) in shown:
+                    continue
+                shown.add(id(table))
+                for gate, row in zip(table.gates, table.grid):
+                    drains = ", ".join(f"{drain:g}" for drain in table.drains)
+                    print(f"* delvto efficacy of {label} at V_GS {gate:.3f} V, V_DS {drains} V: "
+                          + " ".join(f"{value:.3f}" for value in row))
             checked = shifted(netlists, design, workers=arguments.workers) \
                 if arguments.check and (process, temp) == (offset.PROCESS, offset.TEMP) else {}
             for group in (*GROUPS, "total"):

@@ -61,6 +61,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/checks/vtc.py` | the time gain and supply current calculated from an operating point of the block in reset, and a bench runner for pytest |
 | `tisko/sizing/offset.py` | the offset σ predicted from its contributors, with a sensitivity run of each device group (`python -m tisko.sizing.offset`, `doc/offset_prediction.rst`) |
 | `tisko/sizing/stages.py` | the large-signal delays of the detector stages and output gates at any corner, integrated on the device tables, and each device's share of the offset through them (`python -m tisko.sizing.stages`, `doc/stage_delays.rst`) |
+| `tisko/sizing/delvto.py` | how far a `delvto` shift moves a finger's drain current against g_m·ΔV_T, from ngspice operating points, for the stage model (`doc/stage_delays.rst`) |
 | `tisko/checks/capacitance.py` | ngspice measurement of each netlisted capacitor against the record |
 | `tisko/checks/junctions.py` | each net's drain and source junction area and perimeter in a netlist against the diffusion drawn in the GDS |
 | `tisko/tables/` | the device table decks (`deck.py`, `grid.py`), their runs (`build.py`), the look-up and snapping (`lookup.py`) and the report (`report.py`) |
