@@ -76,7 +76,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
    * - detector stage 2, each side
      - second_n, second_p
      - 0.76 × 1 / 0.5 and 0.42 × 1 / 0.17
-     - low-skew inverter, auto-zeroed until about 1 ns after RST falls
+     - low-skew inverter, auto-zeroed until about 0.17 ns after RST_I falls, before SAMPLE_I rises
    * - auto-zero switches, four
      - zero_n, zero_p
      - 0.42 × 1 / 0.15 each
@@ -87,7 +87,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - true and complementary phases, STEER and STEER_B
    * - RST delay
      - delay_n, delay_p
-     - 0.42 × 1 / 1 each
+     - 0.42 × 1 / 0.3 each
      - the late auto-zero phase ZERO2 of the second stages
    * - lift latch, three NOR2
      - logic_n, logic_p
