@@ -297,10 +297,10 @@ The offset study (``doc/offset_study.rst``) and the mc bench turned up the follo
      - low
      - None. With σ 1.02 mV the row still reads about 3.2 mV, and the study's 4.5 mV criterion was set for this spread.
      - ``doc/offset_prediction.rst`` (both sample sets)
-   * - Stage 2 is zeroed into sampling. ZERO2 falls about 1.0 ns after RST_I, 0.5 ns after SAMPLE_I rises, so stage 2 stores a level of Y1 that follows the input (0.801 V, 0.819 V and 0.839 V at +20, 0 and −20 mV). That is a small change of gain, which the fit takes up. Moving RST 2 ns earlier in a one-off run on the earlier detector moved the nominal offset by −0.27 mV.
+   * - Stage 2 was zeroed into sampling. With the RST delay at 0.42/1 µm, ZERO2 fell 0.83 ns to 1.33 ns after RST_I and 0.33 ns to 0.80 ns after SAMPLE_I rose, so stage 2 stored a level of Y1 that followed the input (0.886 V, 0.862 V and 0.838 V at −20, 0 and +20 mV at tt and 125 °C). That took up to 1.6 ps/mV of time gain at the hot corners and about 0.02 mV rms of noise at 125 °C.
      - low
-     - None in this step. The sizing step sets the delay chain against SAMPLE as well as RST.
-     - pending unbuilt:sizing:vtc
+     - RST delay at 0.42/0.3 µm. ZERO2 now falls 0.15 ns to 0.21 ns after RST_I and at least 0.23 ns before SAMPLE_I rises when RST falls only 0.3 ns ahead of SAMPLE, at the 15 corners. Seed by seed the offset moves by 0.04 mV (σ 0.08 mV), the largest INL by up to 0.03 LSB either way and the margin by less than 0.1 ns, and the gain no longer drops at 125 °C. The table rule overstates the release margin by up to 0.04 ns for this chain and 0.24 ns for the old one, so the margin is taken from the runs.
+     - ``studies/zero_release.txt``
    * - Errors in a control block. ngspice writes an error of ``let`` or ``alter`` to stderr and carries on, so a run of ours could end with exit code 0 after a failed line.
      - medium
      - ``tisko/checks/spice.py`` fails a run whose stderr holds an error line.
