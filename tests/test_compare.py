@@ -142,7 +142,7 @@ def test_noise_under_a_condition_is_left_out(tmp_path):
 
 
 # the detector's shift runs
-SHIFTED = {"detector_first": 0.3, "detector_second": 0.4, "output_gates": 0.0}
+SHIFTED = {"detector_first": 0.3, "detector_second": 0.4}
 
 
 @pytest.mark.parametrize("scale, fails", [(1.49, False), (1.51, True), (1 / 1.49, False), (1 / 1.51, True)])
@@ -157,15 +157,15 @@ def test_detector_against_the_shifted_runs(scale, fails, predicted):
 
 
 def test_detector_without_a_group_fails():
-    with pytest.raises(compare.CompareError, match="no sigma of output_gates"):
-        compare.detector_lines({"detector_first": 0.3, "detector_second": 0.4}, 0.5)
+    with pytest.raises(compare.CompareError, match="no sigma of detector_second"):
+        compare.detector_lines({"detector_first": 0.3}, 0.5)
 
 
 def test_detector_groups_only(tmp_path):
     netlist.write(record.load(), tmp_path)
     found = offset_prediction.groups(tmp_path, offset_prediction.Devices(record.load()), compare.DETECTOR)
     assert {contributor for contributor, *_ in found} == set(compare.DETECTOR)
-    assert len(found) == 24
+    assert len(found) == 8
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -61,7 +61,6 @@ def test_settling_mirror_and_nb_by_hand():
                          A_beta=10.0, W=8.0, L=8.0)
     assert offset == pytest.approx(0.085 * 1.4 * math.sqrt(2) * math.hypot(7.3 * 5.5, 10.0) / math.sqrt(128))
     assert eq.evaluate(eq.MIRROR_INL, g_ds=1e-8, dV_S=0.01, I_D=8e-6) == pytest.approx(1e-8 * 0.01 / 8e-6 / 8)
-    assert eq.evaluate(eq.SETTLING_NB, C_NB=1e-12, g_m=5e-5) == pytest.approx(20e-9)
 
 
 def test_evaluate_refuses_a_missing_value():

@@ -23,7 +23,9 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 # the run of other seeds, made outside CI
 SEEDS_FIRST, SEEDS_COUNT = 101, 100
 # the detector's share of the offset, shifted by one sigma in CI
-DETECTOR = ("detector_first", "detector_second", "output_gates")
+# the detector stages' share, held against one-sigma shift runs in CI; the output gates' 16 groups would add
+# about 4.5 minutes on 2 cores for 0.1 mV, so they are printed with the other contributors only
+DETECTOR = ("detector_first", "detector_second")
 SHIFT_WORKERS = 2
 
 PREDICTED = Path("build/size/predicted.toml")
@@ -200,7 +202,9 @@ def noise_lines(rows, predicted):
 
 
 # tables of tisko size that no bench measures yet
-PRINTED_ONLY = ("nb_settling_ns", "mirror_inl_lsb", "nominal")
+PRINTED_ONLY = ("mirror_inl_lsb", "nominal", "nb_gate_v", "nb_gm_us", "nb_c_ff", "nb_tau_ns", "nb_settle_ns",
+                "nb_slew_ns", "nb_drained_ns", "first_threshold_v", "second_threshold_v", "first_correction_mv",
+                "second_correction_mv", "zero_tau_ns", "zero_left_mv", "second_share", "detector_delay_ns")
 
 
 OFFSET_KEYS = ("sigma_mv", "mean_mv", "mean_cdac_max_mv", "detector_sigma_mv")

@@ -28,7 +28,6 @@ RAMP_P = (LIFT + PEDESTAL_NODE + ALPHA * (V_cm + V_res / 2) - V_inj) / SLOPE + t
 UNSETTLED = sp.exp(-t_s / (R_on * C_D * C_S / (C_D + C_S)))
 MIRROR_OFFSET = swing / ALPHA * sp.sqrt(2) * sp.sqrt((gm_id * A_VT) ** 2 + A_beta ** 2) / sp.sqrt(2 * W * L)
 MIRROR_INL = g_ds * dV / I_D / 8
-SETTLING_NB = C_NB / g_m
 
 # printed by doc/sizing.rst, in this order
 EQUATIONS = (
@@ -37,8 +36,7 @@ EQUATIONS = (
     ("V_PED", "pedestal at the residue", PEDESTAL), ("T_N", "N ramp at the top of the range", RAMP_N),
     ("T_P", "P ramp and detector delay at the top of the range", RAMP_P),
     ("epsilon", "share of alpha unsettled after SAMPLE", UNSETTLED),
-    ("sigma_D", "discharge sources' offset", MIRROR_OFFSET), ("INL_D", "mirror bow over the swing", MIRROR_INL),
-    ("tau_NB", "small-signal settling of NB", SETTLING_NB))
+    ("sigma_D", "discharge sources' offset", MIRROR_OFFSET), ("INL_D", "mirror bow over the swing", MIRROR_INL))
 
 BOLTZMANN = 1.380649e-23
 HOT = 125.0
@@ -146,21 +144,44 @@ def switch_resistance(parts, vdd, level):
     return 1 / (n["gds"] + p["gds"])
 
 
-def stage_currents(parts, vdd, lift_mv, coupling_ff, input_ff, rst_share):
-    """Mean current of one side's two detector stages over a period: each at its threshold while auto-zeroed,
-    stage 1 pushed by the lift through its coupling capacitor for the rest, and stage 2 switched off by it."""
+def stage_currents(parts, vdd, lift_mv, pedestal_mv, coupling_ff, input_ff, phases, slope_mv_per_ns, steps=40):
+    """Mean current of both sides' two detector stages over a period, at zero residue. Each stage sits at its
+    threshold through RST and SAMPLE. From the lift to its crossing stage 1 is pushed up by the lift through its
+    coupling capacitor, and after the crossing S keeps falling until START ends, so stage 1 draws what its NMOS
+    still passes with Y1 at VDD. Stage 2 is driven to a rail by Y1 outside RST and SAMPLE and draws nothing."""
     first = parts.inverter("detector_n", "detector_p", vdd)
     second = parts.inverter("second_n", "second_p", vdd)
-    level = first["threshold"] + lift_mv * 1e-3 * coupling_ff / (coupling_ff + input_ff)
+    share = coupling_ff / (coupling_ff + input_ff)
 
-    def balance(output):
-        return (parts.figures("nfet_01v8", "detector_n", level, output, 0.0)["id"]
-                - parts.figures("pfet_01v8", "detector_p", vdd - level, vdd - output, 0.0)["id"])
-    low = float(grid.VDS[1])
-    output = parts.solve(balance, low, vdd - low, "output of stage 1 after the lift")
-    pushed = parts.figures("nfet_01v8", "detector_n", level, output, 0.0)["id"]
-    mean = rst_share * (first["current"] + second["current"]) + (1 - rst_share) * pushed
-    return mean * 1e6, first, second
+    def pushed(level):
+        def balance(output):
+            return (parts.figures("nfet_01v8", "detector_n", level, output, 0.0)["id"]
+                    - parts.figures("pfet_01v8", "detector_p", vdd - level, vdd - output, 0.0)["id"])
+        low = float(grid.VDS[1])
+        if balance(low) > 0:
+            # the output sits below the table's first V_DS, where the PMOS alone sets the current
+            return parts.figures("pfet_01v8", "detector_p", vdd - level, vdd - low, 0.0)["id"]
+        output = parts.solve(balance, low, vdd - low, "output of stage 1 after the lift")
+        return parts.figures("nfet_01v8", "detector_n", level, output, 0.0)["id"]
+
+    period = sum(phases.values())
+    held = phases["rst_ns"] + phases["sample_ns"]
+    total = 0.0
+    for swing_mv in (lift_mv, lift_mv + pedestal_mv):
+        ramp = swing_mv / slope_mv_per_ns
+        after = max(phases["start_ns"] - ramp, 0.0)
+        lifted = pushed(first["threshold"] + swing_mv * 1e-3 * share)
+        # the NMOS current decays as S falls below VCM; the gap holds S where START left it
+        drops = [(index + 0.5) / steps * after for index in range(steps)]
+        falling = sum(parts.figures("nfet_01v8", "detector_n",
+                                    max(first["threshold"] - slope_mv_per_ns * 1e-3 * time * share, 0.0), vdd, 0.0)["id"]
+                      for time in drops) / steps
+        gap = parts.figures("nfet_01v8", "detector_n", max(first["threshold"] - slope_mv_per_ns * 1e-3 * after * share,
+                                                           0.0), vdd, 0.0)["id"]
+        charge = (held * (first["current"] + second["current"]) + (phases["lift_ns"] + ramp) * lifted
+                  + after * falling + phases["gap_ns"] * gap)
+        total += charge / period
+    return total * 1e6, first, second
 
 
 def switched_ff(parts, vdd, lines, still):

@@ -319,23 +319,13 @@ def predict(design, measured, folder=FOLDER):
         terms.append(rss(*charges) / parts.value(coupling) / divisor / alpha)
     found["auto_zero"] = math.sqrt(2) * rss(*terms)
 
-    # detector stages, each integrating its input ramp, so a stage's delay goes as its g_m to the -1/2
-    for key, stage, n_name, p_name, delay in (("detector_first", first, "detector_n", "detector_p", measured["first_ns"]),
-                                              ("detector_second", second, "second_n", "second_p", measured["second_ns"])):
-        (vt_n, beta_n), (vt_p, beta_p) = parts.sigmas("nfet_01v8", n_name), parts.sigmas("pfet_01v8", p_name)
-        gm_n, gm_p = stage["gm_n"], stage["gm_p"]
-        kappa = gm_n * gm_p / (gm_n + gm_p) / stage["current"]
-        current = math.hypot(kappa * math.hypot(vt_n, vt_p) / 1e3, math.hypot(gm_p * beta_n, gm_n * beta_p) / (gm_n + gm_p))
-        found[key] = math.sqrt(2) * delay * 1e3 * stage["exponent"] / 2 * current / gain
-
-    # output gates: NOR (two PMOS in series pull G up), then two inverters, a third of the delay each
-    share = measured["gates_ns"] * 1e3 / 3
-    terms = []
-    for device, name, weight in (("pfet_01v8", "gate_p", 0.5), ("pfet_01v8", "gate_p", 0.5),
-                                 ("nfet_01v8", "driver_n", 1.0), ("pfet_01v8", "driver_p", 1.0)):
-        drive = parts.figures(device, name, vdd, vdd / 2, 0.0)["gm_id"]
-        terms.append(share * weight * drive * parts.sigmas(device, name)[0] / 1e3)
-    found["output_gates"] = math.sqrt(2) * rss(*terms) / gain
+    # detector stages and output gates, from the large-signal model of their edges with each device shifted
+    from tisko.sizing import stages
+    detector = stages.analyse(design, slope=slope, lifts=(measured["swing_p_mv"], measured["swing_n_mv"]), gain=gain,
+                              folder=folder)
+    for key in ("detector_first", "detector_second", "output_gates"):
+        found[key] = detector["offset_mv"][key]
+    parts.notes.update({f"stage model {index}": note for index, note in enumerate(detector["notes"])})
 
     return {"contributors": found, "total_mv": rss(*found.values()), "alpha": alpha, "node_ff": node_ff,
             "notes": sorted(parts.notes.values())}

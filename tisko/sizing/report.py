@@ -7,6 +7,7 @@ from pathlib import Path
 import sympy as sp
 
 from tisko import record
+from tisko.sizing import bias, detector
 from tisko.sizing import equations as eq
 from tisko.sizing import size
 
@@ -24,9 +25,48 @@ VALUES = {
     "epsilon": ("unsettled_slow_high", "", "ss, -40 C, plates 42 mV above VCM, 1.25 pF; sets the switch"),
     "sigma_D": ("mirror_offset_mv", "mV", "tt, 27 C, against the 0.7 mV share"),
     "INL_D": (None, "LSB", "largest of the 15 corners (mirror_inl_lsb)"),
-    "tau_NB": (None, "ns", "largest of the 15 corners (nb_settling_ns)"),
+    "A_k": ("first_gain", "", "stage 1 at tt and 27 C against its least gain; stage 2 sits at its threshold at VCM"),
+    "v_1": ("noise_first_mv", "mV", "tt, 125 C; this share sets stage 1's load capacitor"),
+    "v_Z": ("noise_zero_mv", "mV", "tt, 125 C; this share sets C_C1"),
+    "a_2": (None, "", "least of the 15 corners; this share sets C_C2"),
+    "tau_Z": (None, "ns", "largest of the 15 corners, stage 1"),
+    "V_Z": (None, "mV", "largest of the 15 corners, at X1"),
+    "C_NB": (None, "fF", "largest of the 15 corners"),
+    "tau_NB": (None, "ns", "largest of the 15 corners"),
+    "k_NB": None,
+    "t_NB": (None, "ns", "largest of the 15 corners, from a 10 % error to 1.3 %"),
+    "Q_NB": None,
+    "t_slew": (None, "ns", "largest of the 15 corners"),
+    "I_S": None,
+    "t_drained": (None, "ns", "largest of the 15 corners, from VSS to 1.3 %"),
 }
-CORNER_TABLES = {"G": ("time_gain_ps_per_mv", min), "INL_D": ("mirror_inl_lsb", max), "tau_NB": ("nb_settling_ns", max)}
+CORNER_TABLES = {"G": ("time_gain_ps_per_mv", min), "INL_D": ("mirror_inl_lsb", max), "a_2": ("second_share", min),
+                 "tau_Z": ("zero_tau_ns", max), "V_Z": ("zero_left_mv", max), "C_NB": ("nb_c_ff", max),
+                 "tau_NB": ("nb_tau_ns", max), "t_NB": ("nb_settle_ns", max), "t_slew": ("nb_slew_ns", max),
+                 "t_drained": ("nb_drained_ns", max)}
+GROUPS = (("Signal path", eq.EQUATIONS), ("Detector", detector.EQUATIONS), ("Bias", bias.EQUATIONS))
+
+
+def equation_lines(key, title, expression, predicted, nominal):
+    lines = [f"**{title}** ({key})", "", ".. code-block:: text", ""]
+    lines += [f"   {row}" for row in sp.pretty(sp.Eq(sp.Symbol(key), expression), use_unicode=True).splitlines()]
+    lines.append("")
+    if VALUES[key] is None:
+        return lines
+    field, unit, where = VALUES[key]
+    if key in CORNER_TABLES:
+        table, pick = CORNER_TABLES[key]
+        values = predicted[table]
+        corner = pick(values, key=values.get)
+        lines.append(f"At tt and 27 C: {values['tt_room']:g} {unit}. Binding: {values[corner]:g} {unit} at {corner} "
+                     f"({where}).")
+    else:
+        value = nominal[field]
+        condition = "tt and 125 C" if key in ("v_samp", "v_reset", "v_1", "v_Z") else "tt and 27 C"
+        if key in ("T_N", "T_P", "epsilon"):
+            condition = "the binding corner"
+        lines.append(f"At {condition}: {value:g} {unit}. Binding corner: {where}.".replace(" .", "."))
+    return lines + [""]
 
 
 def text(design, predicted, command):
@@ -42,24 +82,10 @@ def text(design, predicted, command):
              "``signoff run signoff/vtc.toml`` at the 15 corners, and the crossing runs of the sizing step are kept in "
              "``studies/crossings.txt``.", "",
              "Equations", "---------", ""]
-    for key, title, expression in eq.EQUATIONS:
-        field, unit, where = VALUES[key]
-        lines += [f"**{title}** ({key})", "", ".. code-block:: text", ""]
-        lines += [f"   {row}" for row in sp.pretty(sp.Eq(sp.Symbol(key), expression), use_unicode=True).splitlines()]
-        lines.append("")
-        if key in CORNER_TABLES:
-            table, pick = CORNER_TABLES[key]
-            values = predicted[table]
-            corner = pick(values, key=values.get)
-            lines.append(f"At tt and 27 C: {values['tt_room']:g} {unit}. Binding: {values[corner]:g} {unit} at {corner} "
-                         f"({where}).")
-        else:
-            value = nominal[field]
-            condition = "tt and 125 C" if key in ("v_samp", "v_reset") else "tt and 27 C"
-            if key in ("T_N", "T_P", "epsilon"):
-                condition = "the binding corner"
-            lines.append(f"At {condition}: {value:g} {unit}. Binding corner: {where}.".replace(" .", "."))
-        lines.append("")
+    for group, equations in GROUPS:
+        lines += [group, "~" * len(group), ""]
+        for key, title, expression in equations:
+            lines += equation_lines(key, title, expression, predicted, nominal)
     lines += ["Sizes", "-----", "", ".. list-table::", "   :header-rows: 1", "", "   * - part", "     - W (um)",
               "     - L (um)", "     - fingers or value"]
     for name in size.SIZED_CAPACITORS:

@@ -11,6 +11,10 @@ from tisko import netlist
 from tisko.sizing import offset as offset_check
 from tisko.sizing.offset import PredictionError
 from tisko.checks.spice import MeasureError
+from tisko.sizing import bias
+from tisko.sizing import detector as det
+from tisko.sizing import noise as noise_prediction
+from tisko.sizing import stages
 from tisko.sizing import equations as eq
 from tisko.tables import TableError, grid, lookup
 
@@ -20,11 +24,10 @@ PREDICTED = Path("build/size/predicted.toml")
 ROWS = ("time_gain", "inl", "offset", "noise", "supply_current", "wakeup", "pd_leakage", "area")
 PHASES = ("sample_ns", "lift_ns", "start_ns", "gap_ns", "rst_ns")
 TARGETS = ("time_gain_ps_per_mv", "noise_sampling_mv", "noise_reset_mv", "recovery_ns", "margin_ns", "pedestal_mv",
-           "settling", "mirror_offset_mv", "mirror_gm_id")
-FIXED_CAPACITORS = ("coupling_first", "coupling_second", "first_load")
-FIXED_TRANSISTORS = ("steer", "reset_n", "reset_p", "zero_n", "zero_p", "detector_n", "detector_p", "second_n",
-                     "second_p", "buffer_n", "buffer_p", "delay_n", "delay_p", "logic_n", "logic_p", "gate_n", "gate_p",
-                     "driver_n", "driver_p")
+           "settling", "mirror_offset_mv", "mirror_gm_id", "first_gain", "noise_first_mv", "noise_zero_mv",
+           "coupling_second_share", "detector_sigma_ps", "first_sigma_ps", "first_delay_ns")
+FIXED_TRANSISTORS = ("steer", "reset_n", "reset_p", "buffer_n", "buffer_p", "delay_n", "delay_p", "logic_n", "logic_p",
+                     "gate_n", "gate_p", "driver_n", "driver_p")
 EDGE_NS = 0.1
 CURRENT_STEP_UA = 0.1
 # gate nets that never swing rail to rail, or that the bench drives (RST, SAMPLE, START)
@@ -64,6 +67,12 @@ def pair(value, where):
     if low >= high:
         raise SpecError(f"{where} lists {low:g} before {high:g}; give the least first")
     return low, high
+
+
+def pair_of_lengths(value, where):
+    if not isinstance(value, list) or len(value) != 2:
+        raise SpecError(f"{where} must give the NMOS and the PMOS length, not {value!r}")
+    return value
 
 
 def load_spec(path=SPEC):
@@ -109,14 +118,14 @@ def load_spec(path=SPEC):
         if target.get("row") not in list(ROWS) + ["margin"] or not isinstance(target.get("reason"), str):
             raise SpecError(f"[targets.{key}] must name its row and give its reason")
     fixed = table(spec, "fixed", "")
-    positive(table(fixed, "detector", "fixed.").get("delay_ns"), "[fixed.detector] delay_ns")
+    detector = table(fixed, "detector", "fixed.")
+    positive(detector.get("delay_ns"), "[fixed.detector] delay_ns")
+    for key in ("first_lengths", "second_lengths"):
+        for length in pair_of_lengths(detector.get(key), f"[fixed.detector] {key}"):
+            positive(length, f"[fixed.detector] {key}")
     for key in ("width", "length", "pmos_share"):
         positive(table(fixed, "switch", "fixed.").get(key), f"[fixed.switch] {key}")
     positive(table(fixed, "mirror", "fixed.").get("fingers"), "[fixed.mirror] fingers")
-    for name in FIXED_CAPACITORS:
-        part = table(table(fixed, "capacitor", "fixed."), name, "fixed.capacitor.")
-        for key in ("width", "length"):
-            positive(part.get(key), f"[fixed.capacitor.{name}] {key}")
     parts = table(fixed, "transistor", "fixed.")
     for name in FIXED_TRANSISTORS:
         part = table(parts, name, "fixed.transistor.")
@@ -139,7 +148,7 @@ class Sizing:
         self.density, self.growth = eq.mim_density()
         conditions = spec["conditions"]
         self.vdd, self.vcm = conditions["vdd"], conditions["vcm"]
-        self.capacitors = {name: self.mim(dict(part)) for name, part in spec["fixed"]["capacitor"].items()}
+        self.capacitors = {}
         self.transistors = {name: dict(part) for name, part in spec["fixed"]["transistor"].items()}
         self.current_ua = 7.9
         self.lines = []  # wanted against drawn
@@ -357,6 +366,119 @@ def size_mirror(sizing):
     raise eq.Infeasible("inl", "g_m/I_D", f"no table finger width keeps the mirror at g_m/I_D {least:g} /V")
 
 
+def size_detector(sizing):
+    """Stage 2 at the least width with its threshold at VCM, stage 1 at the widest PMOS its gain target allows and
+    the current its offset and margin need, the auto-zero switches at the least size, and the coupling
+    capacitors and stage 1's load from their noise and drive targets."""
+    spec = sizing.spec
+    lengths = spec["fixed"]["detector"]
+    least = det.LEAST_WIDTH
+    for name in ("zero_n", "zero_p"):
+        sizing.transistors[name] = {"width": least, "length": 0.15, "fingers": 1}
+
+    ratio = det.ratio_by_threshold(sizing, det.SECOND, lengths["second_lengths"], least)
+    det.set_stage(sizing, det.SECOND, lengths["second_lengths"], least, ratio)
+    second = det.point(sizing, det.SECOND)
+    sizing.lines.append(f"detector stage 2: {describe(sizing, det.SECOND)}, threshold {second['threshold']:.3f} V at "
+                        f"tt and 27 C, {second['current'] * 1e6:.2f} uA, gain {second['gain']:.1f}")
+
+    wanted = target(spec, "first_gain")
+    _, binding = first_current(sizing, wanted)
+    first = det.point(sizing, det.FIRST)
+    sizing.lines.append(f"detector stage 1: {describe(sizing, det.FIRST)}, threshold {first['threshold']:.3f} V, "
+                        f"{first['current'] * 1e6:.2f} uA ({binding}), gain {first['gain']:.1f} (at least {wanted:g})")
+
+    node, _ = node_at(sizing, "tt", eq.HOT)
+    top = spec["interface"]["cdac_pf"][0] * 1e3
+    alpha = top / (top + node)
+    sizing.square("coupling_first", det.coupling_first_ff(sizing, alpha, target(spec, "noise_zero_mv")))
+    sizing.square("coupling_second", det.coupling_second_ff(sizing, target(spec, "coupling_second_share")))
+    sizing.square("first_load", max(det.first_load_ff(sizing, alpha, target(spec, "noise_first_mv")), 0.0))
+
+
+def describe(sizing, names):
+    return " and ".join(f"{sizing.transistors[name]['width']:g}/{sizing.transistors[name]['length']:g} um"
+                        for name in names)
+
+
+def ramp_inputs(sizing, process, temp):
+    """The ramp of S (mV/ns) and its swings above VCM at START (mV, P and N) at zero residue, for the stage model."""
+    node, parts = node_at(sizing, process, temp)
+    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node * 1e3
+    pedestal = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node * 1e3
+    return {"slope": mirror["current_ua"] / node * 1e3, "lifts": (lift + pedestal, lift)}
+
+
+def least_current(check, low, high, what, steps=8):
+    """Least stage 1 current (uA) between low and high for which check(current) holds, on a geometric search."""
+    if not check(high):
+        raise eq.Infeasible("offset" if "offset" in what else "margin", "I_1", f"no stage 1 current up to {high:g} uA "
+                            f"gives {what}")
+    if check(low):
+        return low
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        low, high = (low, middle) if check(middle) else (middle, high)
+    return high
+
+
+def first_current(sizing, wanted):
+    """Stage 1 at the widest PMOS that keeps its gain, and the least current whose delay at ss and -40 C, with
+    its noise load on Y1, meets the delay target. The ratio is found again at the new width, since the gain
+    moves a little with the table width the look-up scales from."""
+    spec = sizing.spec
+    lengths = spec["fixed"]["detector"]["first_lengths"]
+    limit = target(spec, "first_delay_ns")
+    slow = ramp_inputs(sizing, *eq.SLOW)
+
+    def delay(current):
+        det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
+        return stages.delays(sizing.design(), *eq.SLOW, **slow)["first_ns"]
+
+    # a later pass searches near the current it found before
+    previous = getattr(sizing, "first_current_ua", None)
+    for _ in range(2):
+        ratio = det.ratio_by_gain(sizing, det.FIRST, lengths, wanted, sizing.transistors["detector_n"]["width"])
+        low, high, steps = (4.0, 80.0, 8) if previous is None else (previous * 0.9, previous * 1.1, 4)
+        if not delay(high) <= limit or delay(low) <= limit:
+            low, high, steps = 4.0, 80.0, 8
+        current = least_current(lambda current: delay(current) <= limit, low, high,
+                                f"a stage 1 delay of {limit:g} ns at ss and -40 C", steps)
+        det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
+        previous = current
+    sizing.first_current_ua = current
+    return current, f"its delay at ss and -40 C is {delay(current):.3f} ns, at most {limit:g} ns"
+
+
+def offset_current(sizing):
+    """Stage 1's current at tt and 27 C (uA) that the offset share alone asks for: the least whose delay mismatch
+    meets its share without a load on Y1, at the record's PMOS to NMOS ratio. It is a check point against the
+    offset study, and the record's current is what the delay target sets."""
+    spec = sizing.spec
+    lengths = spec["fixed"]["detector"]["first_lengths"]
+    share, gain = target(spec, "first_sigma_ps"), target(spec, "time_gain_ps_per_mv")
+    kept = {name: dict(sizing.transistors[name]) for name in det.FIRST}
+    load = dict(sizing.capacitors["first_load"])
+    ratio = kept["detector_p"]["width"] / kept["detector_n"]["width"]
+    room = ramp_inputs(sizing, "tt", 27.0)
+
+    def sigma(current):
+        det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
+        sizing.capacitors["first_load"] = {**load, "value_ff": 0.0}
+        found = stages.analyse(sizing.design(), gain=gain, **room)["sigma_ps"]["detector_first"]
+        sizing.capacitors["first_load"] = load
+        return found
+
+    try:
+        found = least_current(lambda current: sigma(current) <= share, 2.0, 40.0, f"{share:g} ps of stage 1 delay "
+                              "mismatch", steps=7)
+    finally:
+        sizing.transistors.update(kept)
+        sizing.capacitors["first_load"] = load
+    return found
+
+
 def size(spec):
     """The sized record (without V_PED) and its Sizing."""
     sizing = Sizing(spec)
@@ -364,7 +486,16 @@ def size(spec):
     sizing.transistors.update({"reference": {"width": 2.0, "length": 8.0, "fingers": 4},
                                "discharge": {"width": 2.0, "length": 8.0, "fingers": 4},
                                "sample_n": {"width": 2.0, "length": 0.15, "fingers": 8},
-                               "sample_p": {"width": 2.0, "length": 0.15, "fingers": 2}})
+                               "sample_p": {"width": 2.0, "length": 0.15, "fingers": 2},
+                               "detector_n": {"width": 2.26, "length": 0.5, "fingers": 1},
+                               "detector_p": {"width": 1.14, "length": 0.15, "fingers": 1},
+                               "second_n": {"width": 0.42, "length": 0.5, "fingers": 1},
+                               "second_p": {"width": 0.6, "length": 0.17, "fingers": 1},
+                               "zero_n": {"width": 0.42, "length": 0.15, "fingers": 1},
+                               "zero_p": {"width": 0.42, "length": 0.15, "fingers": 1}})
+    sizing.square("coupling_first", 900.0)
+    sizing.square("coupling_second", 53.0)
+    sizing.square("first_load", 7.6)
     sizing.square("sample", least * 0.9)
     sizing.square("level_shift_p", 0.045 * least)
     sizing.capacitors["level_shift_n"] = dict(sizing.capacitors["level_shift_p"])
@@ -378,6 +509,7 @@ def size(spec):
         parasitic = node - sizing.capacitors["sample"]["value_ff"]
         sizing.square("sample", least - parasitic)
         sizing.lines[-1] += f" (C_S at least {least:.1f} fF from {binding}, {parasitic:.1f} fF of it parasitic)"
+        size_detector(sizing)
         size_switch(sizing)
         size_mirror(sizing)
         corner = size_current(sizing)
@@ -390,6 +522,9 @@ def size(spec):
     else:
         raise eq.Infeasible("time_gain", "G", "the sizes did not settle in six passes")
     sizing.binding = {"C_S": binding, "I_D": corner}
+    sizing.offset_current_ua = offset_current(sizing)
+    sizing.lines.append(f"detector stage 1: the offset share alone asks for {sizing.offset_current_ua:.2f} uA at tt "
+                        f"and 27 C without a load on Y1")
     return sizing
 
 
@@ -400,33 +535,41 @@ def supply_current(sizing, process, temp):
     node, parts = node_at(sizing, process, temp)
     mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
     lift_mv = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node * 1e3
-    share = spec["phases"]["rst_ns"] / spec["conditions"]["period_ns"]
-    stages, _, _ = eq.stage_currents(parts, sizing.vdd, lift_mv, sizing.capacitors["coupling_first"]["value_ff"],
-                                     eq.first_input_ff(parts, sizing.vdd), share)
+    pedestal_mv = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node * 1e3
+    stages, _, _ = eq.stage_currents(parts, sizing.vdd, lift_mv, pedestal_mv,
+                                     sizing.capacitors["coupling_first"]["value_ff"],
+                                     eq.first_input_ff(parts, sizing.vdd), spec["phases"],
+                                     mirror["current_ua"] / node * 1e3)
     lines = netlist.vtc_top(sizing.design())
     switched = eq.switched_ff(parts, sizing.vdd, lines, STILL)
     driven = (2 * sizing.capacitors["level_shift_p"]["value_ff"] + sizing.capacitors["pedestal"]["value_ff"]
               + 2 * sizing.capacitors["first_load"]["value_ff"] + 2 * OUTPUT_LOAD_FF)
     dynamic = (switched + driven) * sizing.vdd / spec["conditions"]["period_ns"]  # fF V / ns = uA
-    return sizing.current_ua + 2 * mirror["current_ua"] + 2 * stages + dynamic
+    return sizing.current_ua + 2 * mirror["current_ua"] + stages + dynamic
 
 
 def gains(sizing):
     return {name: round(gain_at(sizing, process, temp)[0], 3) for name, (process, temp) in eq.CORNERS.items()}
 
 
+# NB's bias at each corner, the inputs of the power-down step
+BIAS_TABLES = {"nb_gate_v": "gate_v", "nb_gm_us": "gm_us", "nb_c_ff": "c_nb_ff", "nb_tau_ns": "tau_ns",
+               "nb_settle_ns": "settle_ns", "nb_slew_ns": "slew_ns", "nb_drained_ns": "drained_ns"}
+
+
 def predict(sizing):
     spec = sizing.spec
-    figures = {"time_gain_ps_per_mv": {}, "supply_current_ua": {}, "nb_settling_ns": {}, "mirror_inl_lsb": {}}
+    figures = {"time_gain_ps_per_mv": {}, "supply_current_ua": {}, "mirror_inl_lsb": {}}
+    figures.update({table: {} for table in BIAS_TABLES})
     for name, (process, temp) in eq.CORNERS.items():
         gain, found = gain_at(sizing, process, temp)
         figures["time_gain_ps_per_mv"][name] = round(gain, 3)
         figures["supply_current_ua"][name] = round(supply_current(sizing, process, temp), 2)
         parts = sizing.parts(process, temp)
         mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
-        gate = (mirror["reference"]["cgg"] + 2 * parts.figures("nfet_01v8", "discharge", mirror["gate"],
-                                                                mirror["drain"], 0.0)["cgg"])
-        figures["nb_settling_ns"][name] = round(eq.evaluate(eq.SETTLING_NB, C_NB=gate, g_m=mirror["reference"]["gm"]) * 1e9, 3)
+        settling = bias.predict(sizing, process, temp)
+        for table, key in BIAS_TABLES.items():
+            figures[table][name] = round(settling[key], 4)
         steer = mirror["steer"]
         follow = steer["gds"] / (steer["gm"] + steer["gmb"] + steer["gds"])
         swing = spec["conditions"]["range_mv"] * 1e-3 * eq.evaluate(
@@ -453,6 +596,13 @@ def predict(sizing):
         "unsettled_slow_high": round(sample_share(sizing, *eq.SLOW, sizing.vcm + spec["interface"]["plate_cm_mv"][1] * 1e-3,
                                                   spec["interface"]["cdac_pf"][1], node_at(sizing, *eq.SLOW)[0]), 5),
     }
+    tables, detector = det.figures(sizing, eq.evaluate(eq.ALPHA, C_D=top, C_S=hot * 1e-15))
+    figures.update(tables)
+    figures["detector_delay_ns"] = {}
+    for name, (process, temp) in eq.CORNERS.items():
+        delays = stages.delays(sizing.design(), process, temp, **ramp_inputs(sizing, process, temp))
+        figures["detector_delay_ns"][name] = round(sum(delays.values()), 4)
+    single.update(detector)
     window = ramps(sizing)
     single["ramp_n_slow_ns"] = round(window["T_N"], 3)
     single["ramp_p_slow_ns"] = round(window["T_P"], 3)
@@ -467,8 +617,10 @@ def part_lines(group, name, part):
     return [f"[{group}.{name}]", *(f"{key} = {part[key]!r}" for key in keys), ""]
 
 
-SIZED_CAPACITORS = ("sample", "level_shift_p", "level_shift_n", "pedestal")
-SIZED_TRANSISTORS = ("reference", "discharge", "sample_n", "sample_p")
+SIZED_CAPACITORS = ("sample", "level_shift_p", "level_shift_n", "pedestal", "coupling_first", "coupling_second",
+                    "first_load")
+SIZED_TRANSISTORS = ("reference", "discharge", "sample_n", "sample_p", "detector_n", "detector_p", "second_n",
+                     "second_p", "zero_n", "zero_p")
 
 
 def record_text(sizing, pedestal_mv, source):
@@ -488,18 +640,50 @@ def record_text(sizing, pedestal_mv, source):
              "# V_PED, the pedestal referred to the residue: DeltaT(0) / G of the mc bench without mismatch at tt, 27 C on",
              "# the schematic, measured by tisko size on the record it writes",
              "[constant]", f"pedestal_residue_mv = {pedestal_mv!r}", "",
-             "# sized by the signal-path equations; cap_mim_m3_1 sizes in um, value at the nominal cap corner"]
+             "# sized by the equations; cap_mim_m3_1 sizes in um, value at the nominal cap corner"]
     for name in SIZED_CAPACITORS:
         lines += part_lines("capacitor", name, sizing.capacitors[name])
     lines.append("# nfet_01v8 and pfet_01v8, width per finger and length in um")
     for name in SIZED_TRANSISTORS:
         lines += part_lines("transistor", name, sizing.transistors[name])
-    lines.append("# taken from the specification input as they are until the detector and bias equations size them")
-    for name in FIXED_CAPACITORS:
-        lines += part_lines("capacitor", name, sizing.capacitors[name])
+    lines.append("# taken from the specification input as they are")
     for name in FIXED_TRANSISTORS:
         lines += part_lines("transistor", name, sizing.transistors[name])
     return "\n".join(lines).rstrip() + "\n"
+
+
+def settled_alpha(sizing, top_pf):
+    _, found = gain_at(sizing, "tt", 27.0, top_pf)
+    return eq.evaluate(eq.ALPHA, C_D=top_pf * 1e-12, C_S=found["node_ff"] * 1e-15) * found["settled"]
+
+
+def offset_inputs(sizing, delays):
+    """What the offset prediction takes from a nominal run, here from the equations at tt and 27 C: the swings
+    of S at START, the ramp slope, the time gain and the detector's stage delays."""
+    node, _ = node_at(sizing, "tt", 27.0)
+    lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node * 1e3
+    pedestal = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node * 1e3
+    return {"swing_p_mv": lift + pedestal, "swing_n_mv": lift, "slope_mv_per_ns": sizing.current_ua / node * 1e3,
+            "time_gain_ps_per_mv": gain_at(sizing, "tt", 27.0)[0], "first_ns": delays["first_ns"],
+            "second_ns": delays["second_ns"], "gates_ns": delays["gates_ns"]}
+
+
+def predict_offset(sizing, design, delays):
+    """[offset] and [offset_contributors] of predicted.toml: sigma at tt and 27 C, and the mean against the
+    record's V_PED at both ends of the interface range, where V_PED at the residue goes as 1/alpha."""
+    found = offset_check.predict(design, offset_inputs(sizing, delays))
+    least, most = sizing.spec["interface"]["cdac_pf"]
+    pedestal = design["constant"]["pedestal_residue_mv"]
+    shift = pedestal * (settled_alpha(sizing, least) / settled_alpha(sizing, most) - 1)
+    detector = offset_check.rss(*(found["contributors"][name] for name in ("detector_first", "detector_second")))
+    offset = {"sigma_mv": round(found["total_mv"], 4), "mean_mv": 0.0, "mean_cdac_max_mv": round(shift, 3),
+              "detector_sigma_mv": round(detector, 4)}
+    return offset, {name: round(value, 4) for name, value in found["contributors"].items()}
+
+
+def predict_noise(design):
+    return {corner: round(noise_prediction.predict(design, process, temp)["total_mv"], 4)
+            for corner, (process, temp) in eq.CORNERS.items()}
 
 
 def predicted_text(figures, single, source):
@@ -540,6 +724,13 @@ def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print)
     single["lift_measured_mv"] = round(nominal["swing_n_mv"], 3)
     say(f"  V_PED {pedestal:.3f} mV measured, {single['pedestal_residue_mv']:.3f} mV predicted")
     text = record_text(sizing, pedestal, source)
+    design = tomllib.loads(text)
+    say("predicting the offset at tt and 27 C and the noise at the 15 corners")
+    delays = stages.delays(design, "tt", 27.0, **ramp_inputs(sizing, "tt", 27.0))
+    figures["offset"], figures["offset_contributors"] = predict_offset(sizing, design, delays)
+    figures["noise_mv_rms"] = predict_noise(design)
+    say(f"  offset sigma {figures['offset']['sigma_mv']:.3f} mV, noise {max(figures['noise_mv_rms'].values()):.3f} mV "
+        "at most")
     paths = []
     for path, content in ((record_path, text), (predicted_path, predicted_text(figures, single, source))):
         path = Path(path)

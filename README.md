@@ -24,7 +24,7 @@ make test     # pytest, then signoff run signoff/vtc.toml and tisko compare
 |---|---|---|
 | Offset σ at 1.0 pF | sign-off's 40 samples (from the mean ± 3σ bounds of row `offset`), and seeds 101 to 200 (`studies/offset_seeds.toml`) | a factor of 1.5 either way, for each |
 | Offset mean at 1.0 pF and 1.25 pF | the midpoint of the bounds of rows `offset` and `offset_cdac_max` | within 1 mV of the prediction, and at 1.0 pF within 3σ/√40 of V_PED |
-| Detector offset (detector_first, detector_second, output_gates) | one-σ delvto shifts of their device groups in the nominal mc bench, run by `tisko compare` | a factor of 1.5 either way on the root sum of squares |
+| Detector offset (detector_first, detector_second) | one-σ delvto shifts of their device groups in the nominal mc bench, run by `tisko compare` | a factor of 1.5 either way on the root sum of squares |
 | Noise | the tnoise bench at the 15 corners | a factor of 1.4 either way at every corner |
 | Time gain and supply current | the ramp and power benches at the 15 corners | 10 % |
 
