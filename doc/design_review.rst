@@ -192,7 +192,11 @@ Building the gm/ID, delay and mismatch tables turned up the following. The figur
    * - Gate capacitance. ngspice's ``cgg``, ``cgs`` and ``cgd`` of a BSIM4 device leave out the overlap capacitances (``cgso``, ``cgdo``, ``cgbo``), about 15 % of C_gg for an nfet of W 1 µm and L 0.5 µm in saturation.
      - high
      - The tables add the overlaps to C_gg, C_gs and C_gd, and the gate-drain overlap and the drain junction to C_dd.
-     - ``tests/test_tables.py``: C_gg of the table against the gate current under a slow gate ramp, within 5 %
+     - ``tests/test_tables.py``: C_gg of the table against an AC drive of the gate
+   * - Series resistance. The kit gives every finger nrd = nrs = 0.14/W squares of its rsh, and ngspice puts these resistances between the terminals and BSIM4's internal nodes, where ``cgg``, ``cgs``, ``cgd`` and ``cdd`` are taken. In strong inversion the channel current moves the internal source against the driven gate, so the sum of the parts read C_gg high against an AC drive of the gate: 4.1 % for a pfet of W 0.42 µm and L 0.15 µm at 1.4 V (218 Ω at each side of the nfet, 783 Ω of the pfet), 2.1 % for the nfet, and up to 17 % in C_dd in triode.
+     - medium
+     - The tables take C_gg, C_gs, C_gd and C_dd at the terminals from the internal capacitances, g_m, g_ds, g_mb and the two resistances, which the sweep reads from each instance once. They agree with an AC drive of each terminal within 0.01 % in C_gg, C_gs and C_gd, and within 0.3 % in C_dd.
+     - ``tests/test_tables.py``: C_gg against an AC drive of the gate at 1 MHz, within 1 %, at a weak- and a strong-inversion point of each device
    * - Interpolation. scipy's cubic fit on the grid solves to an absolute tolerance and returned zero for every capacitance, and the coarse V_SB steps gave 2 % to 3 % error in I_D and g_m near threshold.
      - high
      - Each slice is scaled to order one before the fit, and a line of values that stays positive is interpolated along V_SB in its logarithm. The look-up now agrees with a direct operating point within 0.7 % in I_D, g_m, g_ds and C_gg at the ten biases tried.

@@ -70,7 +70,7 @@ def test_every_deck_loads_the_models_once_on_one_thread():
         assert "set num_threads=1" in text
     # option numthreads is not an ngspice option and left two threads running
     others = [check.op_deck("nfet_01v8", "tt", 27, 0.5, 1.0, 2, 0.9, 0.9, 0.0),
-              check.ramp_deck("nfet_01v8", "tt", 27, 0.5, 1.0, 0.9, 0.9, 0.0),
+              check.gate_deck("nfet_01v8", "tt", 27, 0.5, 1.0, 0.9, 0.9, 0.0),
               check.pair_deck("nfet_01v8", 0.5, 2.0, 10, 1e-5), capacitance.deck(record.load())]
     for text in others:
         assert "set num_threads=1" in text and "numthreads" not in text
@@ -92,7 +92,6 @@ def test_grid_is_on_the_drawn_grid_and_holds_the_required_points():
     assert {0.42, 1, 2, 5} <= set(grid.WIDTHS)
     assert {0.15, 0.5, 2, 8} <= set(grid.MISMATCH_LENGTHS) and grid.MISMATCH_SAMPLES >= 200
 
-
 def test_uncovered_bins_are_named():
     bins = {"m.1": (0.15, 0.18, 0.42, 0.55), "m.2": (0.18, 0.25, 0.42, 0.55), "m.3": (8.0, 20.2, 0.42, 0.55)}
     assert grid.uncovered(bins, ["m.1"], lengths=(0.15, 8.0), widths=(0.42, 5.0)) == ["m.2"]
@@ -103,6 +102,50 @@ def test_kit_bins_are_read():
     bins = grid.kit_bins("nfet_01v8")
     assert len(bins) == 48
     assert (0.25, 0.5, 0.55, 1.0) in bins.values()
+
+
+# terminal capacitances
+
+SERIES_LOG = """
+ BSIM4v5 models (Berkeley Short Channel IGFET Model-4)
+      model   xn0:nshort_model.48
+
+       lmin               1.5e-07
+        rsh               655.643
+
+@m.xn0.msky130_fd_pr__nfet_01v8[nrd] = 3.333333e-01
+@m.xn0.msky130_fd_pr__nfet_01v8[nrs] = 3.333333e-01
+@m.xn0.msky130_fd_pr__nfet_01v8[cgbo] = 1.302420e-20
+"""
+
+# ngspice's own figures of nfet_01v8, L 0.15 um, W 0.42 um, at 1.4 V, 0.9 V, tt and 27 C (F and S)
+STRONG = {"gm": 1.89689e-4, "gds": 2.06947e-5, "gmbs": 3.9505e-5, "cgg": 3.53875e-16, "cgs": -2.89602e-16,
+          "cgd": -4.32066e-19, "cdd": 7.28231e-19, "cds": 1.37638e-16, "csd": 1.76095e-19, "css": 2.06386e-16,
+          "cgso": 1.03452e-16, "cgdo": 1.03452e-16, "capbd": 1.25599e-16}
+
+
+def test_series_resistance_and_gate_bulk_overlap_are_read_from_the_log():
+    found = build.constants(SERIES_LOG)["xn0"]
+    assert (found["drain_ohm"], found["source_ohm"], found["cgbo"]) == pytest.approx((218.548, 218.548, 1.30242e-20), rel=1e-5)
+    for garbled in (SERIES_LOG.replace("[nrs]", "[nrx]"), SERIES_LOG.replace("655.643", "abc"),
+                    SERIES_LOG.replace("1.302420e-20", "-1.302420e-20")):
+        with pytest.raises(TableError, match="xn0"):
+            build.constants(garbled)
+
+
+def test_terminal_capacitance_without_series_resistance_is_the_sum_of_its_parts():
+    found = build.terminal({**STRONG, "cgbo": 1.30242e-20}, 0.0, 0.0)
+    assert found["cgg"] == pytest.approx(STRONG["cgg"] + STRONG["cgso"] + STRONG["cgdo"] + 1.30242e-20, rel=1e-12)
+    assert found["cgs"] == pytest.approx(STRONG["cgso"] - STRONG["cgs"], rel=1e-12)
+    assert found["cgd"] == pytest.approx(STRONG["cgdo"] - STRONG["cgd"], rel=1e-12)
+    assert found["cdd"] == pytest.approx(STRONG["cdd"] + STRONG["cgdo"] + STRONG["capbd"], rel=1e-12)
+
+
+def test_terminal_capacitance_against_an_ac_drive_of_each_terminal():
+    # imag(I) / omega at 1 MHz of the same device in ngspice, with 218.5 ohm at drain and source
+    found = build.terminal({**STRONG, "cgbo": 1.30242e-20}, 218.548, 218.548)
+    for name, driven in (("cgg", 5.4947e-16), ("cgs", 3.7814e-16), ("cgd", 1.0512e-16), ("cdd", 2.2858e-16)):
+        assert found[name] == pytest.approx(driven, rel=1e-3), name
 
 
 # mismatch arithmetic
@@ -274,9 +317,26 @@ def test_lookup_agrees_with_a_direct_operating_point(tables, device):
     assert check.misses(table, direct, 0.01) == {}
 
 
-def test_gate_capacitance_agrees_with_a_gate_ramp(tables):
-    table = lookup.lookup("nfet_01v8", "tt", 27, 1.0, 2.0, vgs=0.7125, vds=0.9, vsb=0.0)
-    assert check.ramp_cgg("nfet_01v8", "tt", 27, 1.0, 2.0, 0.7125, 0.9, 0.0) == pytest.approx(table["cgg"], rel=0.05)
+# (device, L, W, V_GS, least g_m/I_D of a weak-inversion point, or minus the most of a strong one). The
+# pfet at L 0.15 um never reaches 20 /V, so its weak point is at L 1 um.
+GATE_POINTS = [("nfet_01v8", 0.15, 0.42, 1.4, -10), ("pfet_01v8", 0.15, 0.42, 1.4, -10), ("pfet_01v8", 0.15, 2.0, 0.9, -10),
+               ("nfet_01v8", 1.0, 2.0, 0.5125, 20), ("pfet_01v8", 1.0, 2.0, 0.5625, 20)]
+
+
+@pytest.mark.parametrize("device, length, width, vgs, gm_id", GATE_POINTS)
+def test_gate_capacitance_agrees_with_an_ac_drive(tables, device, length, width, vgs, gm_id):
+    table = lookup.lookup(device, "tt", 27, length, width, vgs=vgs, vds=0.9, vsb=0.0)
+    assert table["gm_id"] >= gm_id if gm_id > 0 else table["gm_id"] <= -gm_id
+    driven = check.gate_cgg(device, "tt", 27, length, width, vgs, 0.9, 0.0)
+    assert check.misses({"cgg": table["cgg"]}, {"cgg": driven}, 0.01) == {}
+
+
+@pytest.mark.parametrize("output, message", [("", "0 values"), ("cgg = 1e-16\ncgg = 1e-16\n", "2 values"),
+                                             ("cgg = garbled\n", "no number"), ("cgg = -4.5e-16\n", "gave C_gg")])
+def test_gate_drive_without_one_good_value_fails(monkeypatch, output, message):
+    monkeypatch.setattr(check, "run", lambda text, name: output)
+    with pytest.raises(check.MeasureError, match=message):
+        check.gate_cgg("nfet_01v8", "tt", 27, 0.15, 0.42, 1.4, 0.9, 0.0)
 
 
 def weak_inversion_peak(device, temp):
@@ -405,10 +465,10 @@ def test_report_refuses_a_garbled_build_history(tables, tmp_path):
 
 def test_sweep_raw_off_the_planned_sweep_fails(tmp_path):
     with pytest.raises(raw.RawError, match="cannot read"):
-        build.sweep_arrays(tmp_path)
+        build.sweep_arrays(tmp_path, {})
     raw_file(tmp_path / deck.raw_name(0, 0, 0), ["v(g)", "v(d)", "v(b)"], [[0.0, 0.0, 0.0]])
     with pytest.raises(TableError, match="does not run over the planned sweep"):
-        build.sweep_arrays(tmp_path)
+        build.sweep_arrays(tmp_path, {})
 
 
 def test_ngspice_error_fails_the_run(tmp_path):

@@ -1,5 +1,5 @@
-"""Second simulations of what the device tables hold: a direct operating point, the gate current
-under a slow gate ramp, and a pair Monte Carlo of the threshold mismatch."""
+"""Second simulations of what the device tables hold: a direct operating point, an AC drive of the gate,
+and a pair Monte Carlo of the threshold mismatch."""
 import math
 
 from tisko import pdk
@@ -7,7 +7,7 @@ from tisko.checks.spice import MeasureError, run, values
 from tisko.tables import deck
 
 SIGN = {"nfet_01v8": 1, "pfet_01v8": -1}
-OP_FIGURES = ("id", "gm", "gds", "cgg")
+OP_FIGURES = ("id", "gm", "gds")
 
 
 def terminals(device, vgs, vds, vsb):
@@ -22,42 +22,39 @@ def op_deck(device, process, temp, length, width, fingers, vgs, vds, vsb):
              f".temp {temp:g}", f"vg g 0 {gate:g}", *sources, "vm d dm 0"]
     lines += [f"x{index} dm g 0 b {deck.finger(device, width, length)}" for index in range(fingers)]
     lines += [".control", "set num_threads=1", "op", f"let id = {SIGN[device]} * i(vm)"]
-    parts = {"gm": ["gm"], "gds": ["gds"], "cgg": ["cgg", "cgso", "cgdo", "cgbo"]}
-    for figure, names in parts.items():
-        terms = [f"@m.x{index}.msky130_fd_pr__{device}[{name}]" for index in range(fingers) for name in names]
+    for figure in ("gm", "gds"):
+        terms = [f"@m.x{index}.msky130_fd_pr__{device}[{figure}]" for index in range(fingers)]
         lines.append(f"let {figure} = " + " + ".join(terms))
     lines += [f"print {figure}" for figure in OP_FIGURES] + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def operating_point(device, process, temp, length, width, fingers, vgs, vds, vsb):
-    """I_D, g_m, g_ds and C_gg (with overlaps) of `fingers` fingers from ngspice's own operating point."""
+    """I_D, g_m and g_ds of `fingers` fingers from ngspice's own operating point."""
     text = op_deck(device, process, temp, length, width, fingers, vgs, vds, vsb)
     return values(run(text, "op"), OP_FIGURES)
 
 
-RAMP_SPAN = 0.05
-RAMP_NS = 100
+AC_HZ = 1e6
 
 
-def ramp_deck(device, process, temp, length, width, vgs, vds, vsb):
-    """The gate ramps through V_GS at 1 V/us with the drain, source and bulk held, so the gate current is
-    C_gg times the slope."""
-    sources, _ = terminals(device, vgs, vds, vsb)
-    sign = SIGN[device]
-    low, high = sign * (vgs - RAMP_SPAN), sign * (vgs + RAMP_SPAN)
-    lines = [f"* gate current of {device} under a slow gate ramp", f".lib {pdk.model_library()} {process}",
-             f".temp {temp:g}", f"vg g 0 PWL(0 {low:g} {RAMP_NS}n {high:g})", *sources,
-             f"x0 d g 0 b {deck.finger(device, width, length)}",
-             ".control", "set num_threads=1", f"tran 0.1n {RAMP_NS}n",
-             f"meas tran gate_current find i(vg) when v(g)={sign * vgs:g}",
-             f"let cgg = abs(gate_current) * {RAMP_NS * 1e-9 / (2 * RAMP_SPAN):g}", "print cgg", ".endc", ".end", ""]
-    return "\n".join(lines)
+def gate_deck(device, process, temp, length, width, vgs, vds, vsb):
+    """A 1 V AC source on the gate of one table finger at its operating point, with drain, source and bulk
+    held by DC sources."""
+    sources, gate = terminals(device, vgs, vds, vsb)
+    return "\n".join([
+        f"* gate capacitance of {device} from an AC drive of the gate", f".lib {pdk.model_library()} {process}",
+        f".temp {temp:g}", f"vg g 0 dc {gate:g} ac 1", *sources, f"x0 d g 0 b {deck.finger(device, width, length)}",
+        ".control", "set num_threads=1", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        f"let cgg = -imag(i(vg)) / (2 * pi * {AC_HZ:g})", "print cgg", ".endc", ".end", ""])
 
 
-def ramp_cgg(device, process, temp, length, width, vgs, vds, vsb):
-    """C_gg of one finger from its gate current."""
-    return values(run(ramp_deck(device, process, temp, length, width, vgs, vds, vsb), "ramp"), ["cgg"])["cgg"]
+def gate_cgg(device, process, temp, length, width, vgs, vds, vsb):
+    """C_gg of one finger, imag(I_G) / omega at 1 MHz."""
+    found = values(run(gate_deck(device, process, temp, length, width, vgs, vds, vsb), "gate"), ["cgg"])["cgg"]
+    if not found > 0:
+        raise MeasureError(f"the AC drive of the gate gave C_gg = {found:g} F")
+    return found
 
 
 def pair_deck(device, length, width, seeds, current):

@@ -21,9 +21,12 @@ GENERATOR = ("deck.py", "grid.py", "raw.py", "build.py")
 CONVENTIONS = (
     "Magnitudes for the pfet (V_GS, V_DS, V_SB, I_D). Each point is one finger, whose source and drain "
     "columns are both shared with a neighbour (AD = AS = 0.14 um * W), so figures of N fingers are N times "
-    "these. I_D is the drain terminal current. C_gg, C_gs and C_gd include the overlap capacitances; C_dd "
-    "is the intrinsic drain capacitance plus the gate-drain overlap and the drain junction. Arrays are "
-    "indexed [length, width, temperature, vsb, vds, vgs].")
+    "these. I_D is the drain terminal current. C_gg, C_gs, C_gd and C_dd are seen at the terminals, as an AC "
+    "drive of one terminal with the others held finds them: overlaps and the drain junction included, and "
+    "the kit's source and drain resistances (rsh times nrs and nrd, series_ohm in this header) taken into "
+    "account. C_gs and C_gd are the gate charge lost per volt raised at the source or drain. g_m, g_ds and g_mb "
+    "are BSIM4's own, at the nodes inside those resistances. Arrays are indexed [length, width, temperature, "
+    "vsb, vds, vgs].")
 MISMATCH_CONVENTIONS = (
     "A_VT in mV um and A_beta in % um, pair convention: sigma(dV_T) = A_VT / sqrt(W L) for two devices of "
     "W by L. dbeta/beta of one instance is dI_D/I_D + (g_m/I_D) dV_T at the bias stated. The MIM "
@@ -75,6 +78,54 @@ def bins(log):
     return dict(re.findall(r"^\s*model\s+(x[np]\d+):(\S+)", log, re.M))
 
 
+def constants(log):
+    """Drain and source series resistance (ohm, rsh times nrd and nrs) and gate-bulk overlap (F) of each
+    instance, from the sweep deck's log."""
+    sheets = dict(re.findall(r"^\s*model\s+(x[np]\d+):\S+\s+lmin\s+\S+\s+rsh\s+(\S+)\s*$", log, re.M))
+    printed = {(name, key): value for name, key, value in
+               re.findall(r"^@m\.(x[np]\d+)\.\S+\[(\w+)\]\s*=\s*(\S+)\s*$", log, re.M)}
+    found = {}
+    for name, sheet in sheets.items():
+        try:
+            values = {"drain_ohm": float(sheet) * float(printed[(name, "nrd")]),
+                      "source_ohm": float(sheet) * float(printed[(name, "nrs")]), "cgbo": float(printed[(name, "cgbo")])}
+        except (KeyError, ValueError):
+            raise TableError(f"the sweep log gives no readable rsh, {', '.join(deck.CONSTANT)} of {name}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in values.values()):
+            raise TableError(f"the sweep log gives {name} {values}")
+        found[name] = values
+    return found
+
+
+def terminal(value, drain_ohm, source_ohm):
+    """C_gg, C_gs, C_gd and C_dd at the terminals from BSIM4's capacitances at its internal drain and source
+    nodes. ngspice puts rsh times nrd and nrs in series with them, and the channel current through those
+    resistances moves the internal nodes against a terminal that is driven, by gm R_S / (1 + gm R_S) at the
+    source in strong inversion. Left out, C_gg of a 0.42 um pfet at L 0.15 um reads 4 % high. The source
+    junction is left out of C_dd, which it moves by 0.3 % at most (deep triode), to save a vector."""
+    gm, gds, gmb = value["gm"], value["gds"], value["gmbs"]
+    total = gm + gds + gmb
+    denominator = 1 + total * source_ohm + gds * drain_ohm
+
+    # gate charge against the gate, internal drain and internal source
+    gate = value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"]
+    gate_drain = value["cgd"] - value["cgdo"]
+    gate_source = value["cgs"] - value["cgso"]
+
+    # internal node movement per volt at each terminal
+    by_gate = (-drain_ohm * gm / denominator, source_ohm * gm / denominator)
+    by_source = (drain_ohm * total / denominator, (1 + gds * drain_ohm) / denominator)
+    by_drain = (1 - drain_ohm * gds / denominator, source_ohm * gds / denominator)
+
+    # the drain charge also moves the channel current through the resistances
+    drain_charge = (value["cdd"] + value["cgdo"] + value["capbd"]) * by_drain[0] + value["cds"] * by_drain[1]
+    source_charge = value["csd"] * by_drain[0] + (value["css"] + value["cgso"]) * by_drain[1]
+    return {"cgg": gate + gate_drain * by_gate[0] + gate_source * by_gate[1],
+            "cgs": -(gate_drain * by_source[0] + gate_source * by_source[1]),
+            "cgd": -(gate_drain * by_drain[0] + gate_source * by_drain[1]),
+            "cdd": drain_charge * (1 - gds * drain_ohm / denominator) + total * source_ohm * source_charge / denominator}
+
+
 def header(device, process, simulator, command, extra):
     return {**kit(), "device": device, "process": process, "simulator": simulator, "command": command, "commit": commit(),
             "made": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
@@ -95,8 +146,9 @@ def expect(vectors, name, values, where):
         raise TableError(f"{where}: {name} does not run over the planned sweep")
 
 
-def sweep_arrays(folder):
-    """The sweep deck's raw files as {device: {quantity: array}}, each raw file removed once read."""
+def sweep_arrays(folder, fixed):
+    """The sweep deck's raw files as {device: {quantity: array}}, each raw file removed once read.
+    fixed holds constants() of each instance by its name."""
     geometries = deck.geometries()
     shape = (len(grid.LENGTHS), len(grid.WIDTHS), len(grid.TEMPERATURES), len(grid.VSB), len(grid.VDS), len(grid.VGS))
     arrays = {device: {name: np.empty(shape, np.float32) for name in QUANTITIES} for device in grid.DEVICES}
@@ -119,13 +171,12 @@ def sweep_arrays(folder):
                         try:
                             value = {name: vectors[deck.parameter(device, index, name)] for name in deck.SAVED}
                             current = sign * vectors[f"i({deck.ammeter(device, index)})"]
+                            known = fixed[deck.instance(device, index)]
                         except KeyError as error:
                             raise TableError(f"{path} has no vector {error}") from None
-                        figures = {
-                            "id": current, "gm": value["gm"], "gds": value["gds"], "gmb": value["gmbs"],
-                            "cgg": value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"],
-                            "cgs": value["cgso"] - value["cgs"], "cgd": value["cgdo"] - value["cgd"],
-                            "cdd": value["cdd"] + value["cgdo"] + value["capbd"], "vth": value["vth"]}
+                        value["cgbo"] = known["cgbo"]
+                        figures = {"id": current, "gm": value["gm"], "gds": value["gds"], "gmb": value["gmbs"],
+                                   **terminal(value, known["drain_ohm"], known["source_ohm"]), "vth": value["vth"]}
                         for name, values in figures.items():
                             if not np.all(np.isfinite(values)):
                                 raise TableError(f"{path}: {name} of {device} at L {length} W {width} is not finite")
@@ -138,19 +189,26 @@ def sweep_arrays(folder):
 def sweep(process, out, command):
     folder = out / "run" / process
     stats, log = ngspice(deck.sweep(process), folder)
-    used = bins(log)
-    arrays, simulator = sweep_arrays(folder)
+    used, fixed = bins(log), constants(log)
+    missing = [deck.instance(device, index) for device in grid.DEVICES for index in range(len(deck.geometries()))
+               if deck.instance(device, index) not in fixed]
+    if missing:
+        raise TableError(f"the {process} log gives no series resistance of {len(missing)} instances, the first {missing[0]}")
+    arrays, simulator = sweep_arrays(folder, fixed)
     for device in grid.DEVICES:
         prefix = deck.PREFIX[device]
         chosen = {f"{length:g}x{width:g}": used.get(f"x{prefix}{index}")
                   for index, (length, width) in enumerate(deck.geometries())}
         if None in chosen.values():
             raise TableError(f"the {process} log names no model bin for some {device} instances")
+        ohms = {f"{length:g}x{width:g}": [fixed[deck.instance(device, index)][key] for key in ("drain_ohm", "source_ohm")]
+                for index, (length, width) in enumerate(deck.geometries())}
         missing = grid.uncovered(grid.kit_bins(device), chosen.values())
         if missing:
             raise TableError(f"the {device} grid leaves the model bins {', '.join(missing)} without a device")
         head = header(device, process, simulator, command, {
-            "units": {**QUANTITIES, **AXES}, "conventions": CONVENTIONS, "bins": chosen, "vdd": grid.VDD})
+            "units": {**QUANTITIES, **AXES}, "conventions": CONVENTIONS, "bins": chosen, "series_ohm": ohms,
+            "vdd": grid.VDD})
         axes = {"lengths": grid.LENGTHS, "widths": grid.WIDTHS, "temperatures": grid.TEMPERATURES,
                 "vsb": grid.VSB, "vds": grid.VDS, "vgs": grid.VGS}
         path = out / f"{device}_{process}.npz"

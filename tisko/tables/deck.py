@@ -6,7 +6,9 @@ from tisko.layout import devices
 from tisko.netlist import number
 from tisko.tables import grid
 
-SAVED = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "vth")
+SAVED = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cds", "csd", "css", "cgso", "cgdo", "capbd", "vth")
+# the same at every bias and temperature, so printed once from the first operating point
+CONSTANT = ("nrd", "nrs", "cgbo")
 MISMATCH_SAVED = ("vth", "id", "gm")
 PREFIX = {"nfet_01v8": "n", "pfet_01v8": "p"}
 
@@ -45,7 +47,9 @@ def raw_name(temp_index, vsb_index, part):
 
 def sweep(process):
     """Both device types at every grid geometry. The nfet terminals sit on g, d and b with the source at
-    ground; the pfet's on their negatives, so one sweep gives both in magnitudes."""
+    ground; the pfet's on their negatives, so one sweep gives both in magnitudes. The first operating point
+    logs each instance's model bin, the sheet resistance and squares of its source and drain, and its
+    gate-bulk overlap. Every saved vector costs about 3 % of the run time."""
     lines = [f"* device tables, nfet_01v8 and pfet_01v8, process {process}",
              f".lib {pdk.model_library()} {process}",
              "vg g 0 0", "vd d 0 0", "vb b 0 0",
@@ -62,7 +66,8 @@ def sweep(process):
     lines += [".control", "set num_threads=1", "set filetype=binary", "op"]
     for device in grid.DEVICES:
         for index in range(len(geometries())):
-            lines.append(f"showmod m.{instance(device, index)}.msky130_fd_pr__{device} : lmin")
+            lines.append(f"showmod m.{instance(device, index)}.msky130_fd_pr__{device} : lmin rsh")
+            lines += [f"print {parameter(device, index, name)}" for name in CONSTANT]
     lines.append("destroy all")
     for temp_index, temp in enumerate(grid.TEMPERATURES):
         lines.append(f"option temp={temp}")

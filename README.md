@@ -64,7 +64,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/checks/junctions.py` | each net's drain and source junction area and perimeter in a netlist against the diffusion drawn in the GDS |
 | `tisko/tables/` | the device table decks (`deck.py`, `grid.py`), their runs (`build.py`), the look-up and snapping (`lookup.py`) and the report (`report.py`) |
 | `tisko/checks/spice.py` | batch ngspice runs of the checks and the values they print, with the kit's ngspice start-up file (`spinit`, HSPICE compatibility) as sign-off's runs have it, so that a mismatch seed draws the same sample in pytest, the studies and sign-off |
-| `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, a gate ramp for C_gg and a pair Monte Carlo for A_VT |
+| `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, an AC drive of the gate for C_gg and a pair Monte Carlo for A_VT |
 | `tisko/sizing/` | `tisko size`: the specification input (`vtc.toml`), the sizing equations in sympy (`equations.py`), the sizing and prediction (`size.py`) and `doc/sizing.rst` (`report.py`) |
 | `designs/vtc.toml` | the design record, written by `tisko size` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
