@@ -80,6 +80,17 @@ def test_length_off_the_mismatch_table_is_noted():
     assert any("L 0.5 um for L 0.3 um" in note for note in notes), notes
 
 
+def test_narrow_parts_take_their_own_mismatch_row():
+    parts = prediction.Devices(record.load())
+    for name in ("zero_n", "steer", "second_n"):
+        part = parts.part(name)
+        sigma = parts.sigmas("nfet_01v8", name)[0]
+        row = min((row for row in parts.rows if row["device"] == "nfet_01v8"),
+                  key=lambda row: abs(math.log(row["length"] / part["length"])) + abs(math.log(row["width"] / part["width"])))
+        assert sigma == pytest.approx(row["a_vt"] / math.sqrt(2 * part["width"] * part["length"] * part["fingers"]))
+    assert sorted(parts.notes.values()) == ["A_VT and A_beta of nfet_01v8 at W 1 um for W 0.76 um"]
+
+
 @pytest.mark.parametrize("group, part", [("transistor", "steer"), ("transistor", "zero_p"),
                                          ("capacitor", "coupling_second")])
 def test_missing_part_fails(group, part):

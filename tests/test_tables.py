@@ -75,7 +75,7 @@ def test_every_deck_loads_the_models_once_on_one_thread():
     for text in others:
         assert "set num_threads=1" in text and "numthreads" not in text
     assert f".option seed={grid.MISMATCH_SEED}" in deck.mismatch() and grid.MISMATCH_SEED >= 1
-    assert deck.mismatch().count(" sky130_fd_pr__nfet_01v8 ") == grid.MISMATCH_SAMPLES * len(grid.MISMATCH_LENGTHS) * len(grid.MISMATCH_WIDTHS)
+    assert deck.mismatch().count(" sky130_fd_pr__nfet_01v8 ") == grid.MISMATCH_SAMPLES * len(grid.MISMATCH_POINTS)
 
 
 def test_table_finger_carries_the_diffusion_of_a_finger_inside_a_row():
@@ -90,7 +90,11 @@ def test_grid_is_on_the_drawn_grid_and_holds_the_required_points():
         devices.check_mos(width, min(grid.LENGTHS), 1)
     assert {0.15, 0.5, 1, 2, 4, 8} <= set(grid.LENGTHS)
     assert {0.42, 1, 2, 5} <= set(grid.WIDTHS)
-    assert {0.15, 0.5, 2, 8} <= set(grid.MISMATCH_LENGTHS) and grid.MISMATCH_SAMPLES >= 200
+    for length, width in grid.MISMATCH_POINTS:
+        devices.check_mos(width, length, 1)
+    assert {0.15, 0.5, 2, 8} <= {length for length, _ in grid.MISMATCH_POINTS} and grid.MISMATCH_SAMPLES >= 200
+    assert {0.42, 1, 2} <= {width for length, width in grid.MISMATCH_POINTS if length == 0.15}
+
 
 def test_uncovered_bins_are_named():
     bins = {"m.1": (0.15, 0.18, 0.42, 0.55), "m.2": (0.18, 0.25, 0.42, 0.55), "m.3": (8.0, 20.2, 0.42, 0.55)}
@@ -209,6 +213,27 @@ def test_nearest_length_in_both_orders():
         assert lookup.nearest_length(0.36, lengths) == 0.3
         # equally near by ratio: the longer
         assert lookup.nearest_length(math.sqrt(0.5), lengths) == 1.0
+
+
+def test_mismatch_row_is_nearest_in_length_and_width_in_both_orders():
+    rows = [{"device": "nfet_01v8", "length": length, "width": width}
+            for length, width in ((0.15, 0.42), (0.15, 1.0), (0.15, 2.0), (0.5, 1.0), (0.5, 2.0), (8.0, 2.0))]
+    rows.append({"device": "pfet_01v8", "length": 8.0, "width": 2.0})
+    for given in (rows, rows[::-1]):
+        def pick(length, width):
+            row = lookup.mismatch_row(given, "nfet_01v8", length, width)
+            return row["length"], row["width"]
+        assert pick(0.17, 0.42) == (0.15, 0.42)
+        assert pick(0.15, 1.14) == (0.15, 1.0)
+        assert pick(0.15, 1.68) == (0.15, 2.0)
+        assert pick(0.5, 0.76) == (0.5, 1.0)
+        assert pick(0.5, 2.26) == (0.5, 2.0)
+        assert pick(8.0, 0.42) == (8.0, 2.0)
+        # as near to both: the smaller device
+        assert pick(0.15, math.sqrt(0.42)) == (0.15, 0.42)
+        assert lookup.mismatch_row(given, "pfet_01v8", 0.15, 0.42)["length"] == 8.0
+    with pytest.raises(TableError, match="no row of"):
+        lookup.mismatch_row(rows[:3], "pfet_01v8", 0.15, 0.42)
 
 
 def test_finger_split_in_both_orders():
@@ -357,12 +382,14 @@ def test_weak_inversion_gm_id_against_the_thermal_voltage(tables, device):
     assert cold * 233.15 / (hot * 398.15) == pytest.approx(1.0, abs=0.15)
 
 
-def test_avt_agrees_with_a_pair_monte_carlo(tables):
+@pytest.mark.parametrize("length, width", [(0.5, 2.0), (0.15, 0.42)])
+def test_avt_agrees_with_a_pair_monte_carlo(tables, length, width):
     # 200 single devices in the table and 200 pairs here each give sigma to about 5 %, so the two agree
     # within 21 % (three times 7 %), which a factor of sqrt(2) or 2 passes
     rows = lookup.mismatch()[1]
-    table = next(row["a_vt"] for row in rows if row["device"] == "nfet_01v8" and row["length"] == 0.5 and row["width"] == 2.0)
-    assert check.pair_avt("nfet_01v8", 0.5, 2.0, seeds=200) == pytest.approx(table, rel=0.21)
+    table = next(row["a_vt"] for row in rows
+                 if row["device"] == "nfet_01v8" and row["length"] == length and row["width"] == width)
+    assert check.pair_avt("nfet_01v8", length, width, seeds=200) == pytest.approx(table, rel=0.21)
 
 
 def test_grid_devices_use_every_model_bin_between_the_ends(tables):

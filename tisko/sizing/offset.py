@@ -134,13 +134,12 @@ class Devices:
             raise PredictionError(f"mismatch table: {error}") from None
         if not (isinstance(self.mim_single, float) and math.isfinite(self.mim_single) and self.mim_single > 0):
             raise PredictionError(f"mismatch table: the MIM coefficient is {self.mim_single}, not a positive number")
-        self.mismatch = {}
         for row in rows:
-            if not all(math.isfinite(row[key]) for key in ("length", "a_vt", "a_beta")) or row["a_vt"] <= 0 \
-                    or row["a_beta"] < 0 or row["length"] <= 0:
-                raise PredictionError(f"mismatch table: the row of {row['device']} at L {row['length']} holds "
-                                      f"A_VT {row['a_vt']} and A_beta {row['a_beta']}")
-            self.mismatch[(row["device"], row["length"])] = (row["a_vt"], row["a_beta"])
+            if not all(math.isfinite(row[key]) for key in ("length", "width", "a_vt", "a_beta")) or row["a_vt"] <= 0 \
+                    or row["a_beta"] < 0 or row["length"] <= 0 or row["width"] <= 0:
+                raise PredictionError(f"mismatch table: the row of {row['device']} at L {row['length']} W {row['width']} "
+                                      f"holds A_VT {row['a_vt']} and A_beta {row['a_beta']}")
+        self.rows = rows
 
     # the record's numbers were checked by record.load
     def part(self, name, fingers=None):
@@ -168,18 +167,19 @@ class Devices:
         return self.mim_single / 100 / math.sqrt(self.area(name))
 
     def sigmas(self, device, name, fingers=None):
-        """sigma of V_T (mV) and of beta (fraction) of all the part's fingers together as one device."""
+        """sigma of V_T (mV) and of beta (fraction) of all the part's fingers together as one device, from the
+        mismatch row nearest its L and finger width."""
         part = self.part(name, fingers)
-        lengths = sorted(length for kind, length in self.mismatch if kind == device)
-        if not lengths:
-            raise PredictionError(f"mismatch table: no row of {device}")
-        length = lookup.nearest_length(part["length"], lengths)
-        if abs(length - part["length"]) > 1e-9:
-            self.notes[f"mismatch of {name}"] = (f"A_VT and A_beta of {device} at L {length:g} um "
-                                                 f"for L {part['length']:g} um")
-        a_vt, a_beta = self.mismatch[(device, length)]
+        try:
+            row = lookup.mismatch_row(self.rows, device, part["length"], part["width"])
+        except TableError as error:
+            raise PredictionError(f"mismatch table: {error}") from None
+        changed = [f"{label} {row[key]:g} um for {label} {part[key]:g} um"
+                   for key, label in (("length", "L"), ("width", "W")) if abs(row[key] - part[key]) > 1e-9]
+        if changed:
+            self.notes[f"mismatch of {name}"] = f"A_VT and A_beta of {device} at {' and '.join(changed)}"
         area = part["width"] * part["length"] * part["fingers"]
-        return a_vt / math.sqrt(2 * area), a_beta / 100 / math.sqrt(2 * area)
+        return row["a_vt"] / math.sqrt(2 * area), row["a_beta"] / 100 / math.sqrt(2 * area)
 
     def bias(self, device, name, value, axis):
         low, high = lookup.table(device, self.process, self.folder).bias_range(axis)

@@ -324,9 +324,9 @@ def mirror_offset(sizing, parts, node):
     mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
     lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node
     pedestal = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node
-    lengths = sorted(length for device, length in parts.mismatch if device == "nfet_01v8")
-    a_vt, a_beta = parts.mismatch[("nfet_01v8", lookup.nearest_length(sizing.transistors["discharge"]["length"], lengths))]
     part = sizing.transistors["discharge"]
+    row = lookup.mismatch_row(parts.rows, "nfet_01v8", part["length"], part["width"])
+    a_vt, a_beta = row["a_vt"], row["a_beta"]
     # A_VT in mV um, A_beta in % um, so the beta term is taken to mV per volt of swing
     return eq.evaluate(eq.MIRROR_OFFSET, swing=(lift + pedestal / 2), C_D=1e-12, C_S=node * 1e-15,
                        **{"g_m/I_D": mirror["output"]["gm_id"]}, A_VT=a_vt, A_beta=a_beta * 10,

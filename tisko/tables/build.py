@@ -47,13 +47,14 @@ def kit():
     return {"kit": library.parents[2].name, "library": str(library)}
 
 
-def ngspice(text, folder):
-    """Run one deck in its own folder on one thread; returns ({seconds, peak memory in kB, model loads},
-    log text)."""
+def ngspice(text, folder, start=""):
+    """Run one deck in its own folder on one thread, with `start` as its .spiceinit; returns ({seconds,
+    peak memory in kB, model loads}, log text)."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.raw"):
         old.unlink()
     (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(start)
     start = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
         try:
@@ -253,8 +254,14 @@ def mismatch_figures(vectors, where):
 
 
 def mismatch(out, command):
+    """The mismatch deck runs with the kit's start-up file, as the checks and sign-off do, so that its samples
+    come from the same generator. It also loads the instances about four times faster with it."""
     folder = out / "run" / "mismatch"
-    stats, _ = ngspice(deck.mismatch(), folder)
+    try:
+        start = pdk.spice_init()
+    except pdk.KitError as error:
+        raise TableError(str(error)) from None
+    stats, _ = ngspice(deck.mismatch(), folder, start)
     path = folder / "mismatch.raw"
     fields, vectors = raw.read(path)
     rows = mismatch_figures(vectors, path)

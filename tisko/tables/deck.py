@@ -81,7 +81,7 @@ def sweep(process):
 
 
 def mismatch_points():
-    return list(itertools.product(grid.DEVICES, grid.MISMATCH_LENGTHS, grid.MISMATCH_WIDTHS))
+    return [(device, length, width) for device in grid.DEVICES for length, width in grid.MISMATCH_POINTS]
 
 
 def mismatch():

@@ -28,10 +28,10 @@ def axis(start, stop, step):
 VGS = axis(0.0, VDD, VGS_STEP)
 VDS = np.concatenate([axis(*part) for part in VDS_PARTS])
 
-# mismatch table, tt_mm at 27 C
+# mismatch table, tt_mm at 27 C. (L, finger width) in um: the narrow short fingers that the design
+# uses, where the kit's sigma_VT grows well past 1/sqrt(W L), and the trend in L at W = 2 um.
 MISMATCH_PROCESS = "tt_mm"
-MISMATCH_LENGTHS = (0.15, 0.5, 2.0, 8.0)
-MISMATCH_WIDTHS = (2.0,)
+MISMATCH_POINTS = ((0.15, 0.42), (0.15, 1.0), (0.15, 2.0), (0.5, 1.0), (0.5, 2.0), (2.0, 2.0), (8.0, 2.0))
 MISMATCH_SAMPLES = 200
 MISMATCH_SEED = 1
 MISMATCH_VGS = 1.5

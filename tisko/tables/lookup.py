@@ -268,6 +268,21 @@ def extreme(device, figure, length, width, fingers=1, greatest=False, folder=FOL
     return pick(corner_values(device, figure, length, width, fingers, folder, **bias), greatest)
 
 
+def mismatch_row(rows, device, length, width):
+    """The mismatch row of a device nearest a wanted L and finger width, by the ratio of both together. Of two
+    rows as near, the smaller device, whose A_VT is the larger in this kit."""
+    if not (length > 0 and width > 0):
+        raise TableError(f"a mismatch look-up needs a positive L and width, not {length} and {width}")
+    candidates = [row for row in rows if row["device"] == device]
+    if not candidates:
+        raise TableError(f"the mismatch table has no row of {device}")
+
+    def distance(row):
+        return round(math.hypot(math.log(row["length"] / length), math.log(row["width"] / width)), 9)
+
+    return min(candidates, key=lambda row: (distance(row), row["length"] * row["width"], row["length"]))
+
+
 def mismatch(folder=FOLDER):
     """The mismatch table as (header, rows, MIM coefficient of one capacitor, of a pair)."""
     path = Path(folder) / f"mismatch_{grid.MISMATCH_PROCESS}.npz"

@@ -98,6 +98,14 @@ def budget(builds):
     return f", and the build on 2 cores took {wall:.0f} s, {abs(BUDGET_S - wall):.0f} s {'inside' if wall <= BUDGET_S else 'over'} it"
 
 
+def sweep_seconds(builds):
+    two = [run for run in builds if run["cores"] == 2]
+    sweeps = [stat["seconds"] for name, stat in two[-1].get("processes", {}).items() if name in grid.PROCESSES] if two else []
+    if not sweeps:
+        return ""
+    return f", {min(sweeps):.0f} s to {max(sweeps):.0f} s each in that build"
+
+
 def text(heads, delays, mismatch, builds, command):
     mismatch_head, rows, mim_single, mim_pair = mismatch
     vds = ", ".join(f"{start:g} to {stop:g} V in {step * 1000:g} mV steps" for start, stop, step in grid.VDS_PARTS)
@@ -124,8 +132,11 @@ def text(heads, delays, mismatch, builds, command):
         "",
         "Each point is one finger whose source and drain are both shared with a neighbour, as inside a row of our "
         "layout, so N fingers carry N times its currents, conductances and capacitances. The pfet is tabulated in "
-        "magnitudes. C_gg includes the overlap capacitances, which ngspice's `cgg` leaves out, and the intrinsic "
-        "delay is C_gg V_DD / I_D with V_DD = 1.8 V. Every L and W bin of the kit's models between the grid's ends "
+        "magnitudes. C_gg, C_gs, C_gd and C_dd are what an AC drive of one terminal sees with the others held, "
+        "overlaps included. The kit puts rsh times nrd and nrs in series with the drain and source, and ngspice's "
+        "`cgg`, `cgs`, `cgd` and `cdd` are taken at the nodes inside them, so the tables refer them to the "
+        "terminals. g_m, g_ds and g_mb are BSIM4's own. The intrinsic delay is C_gg V_DD / I_D with V_DD = 1.8 V. "
+        "Every L and W bin of the kit's models between the grid's ends "
         "holds at least one grid device; the bin of each is written in the table's header.",
         "",
         "## g_m/I_D and intrinsic delay",
@@ -150,7 +161,13 @@ def text(heads, delays, mismatch, builds, command):
         f"{mismatch_head['bias']['vgs']} V, |V_DS| = {mismatch_head['bias']['vds']} V. A_VT follows the pair "
         "convention, sigma(dV_T) = A_VT / sqrt(W L) for two devices of W by L. A_beta is the pair spread of the "
         "current factor left once each instance's threshold shift is taken out of its current. The kit varies "
-        "V_T only, so A_beta stays near zero. Its spread from 200 samples is about 5 % of sigma.",
+        "V_T only, so A_beta stays near zero. Its spread from 200 samples is about 5 % of sigma. The deck runs "
+        "with the kit's ngspice start-up file, as the checks and sign-off do.",
+        "",
+        "The points are the finger sizes that the design uses most, and the trend in L at W = 2 um. A part takes "
+        "the row nearest its L and finger width, by ratio, and scales it by 1/sqrt(W L) of all its fingers. Note "
+        "that the kit gives narrow, short fingers far more mismatch than that scaling does, which is why the "
+        "rows at L = 0.15 um differ so much in A_VT.",
         "",
         "| Device | L (um) | W (um) | sigma(V_T) (mV) | A_VT (mV um) | A_beta (% um) |",
         "|---|---|---|---|---|---|",
@@ -170,9 +187,9 @@ def text(heads, delays, mismatch, builds, command):
           for name, head in heads],
         "",
         f"Builds of the tables on this machine, the latest for each job and core count. The plan gives the tables "
-        f"{BUDGET_S // 60} minutes on 2 cores with 6 model loads{budget(builds)}. The wall time is set by the five sweep processes, "
-        "each about 50 s of one core, and by the mismatch process, whose 1,600 instances each carry their own copy "
-        "of the kit's 48 model bins (about 1 MB an instance).",
+        f"{BUDGET_S // 60} minutes on 2 cores with 6 model loads{budget(builds)}. The wall time is set by the five sweep processes"
+        f"{sweep_seconds(builds)}, and by the mismatch process, whose {len(rows) * int(rows[0]['samples']):,} instances "
+        "each carry their own copy of the kit's 48 model bins (about 0.8 MB an instance).",
         "",
         "| Made (UTC) | Command | Commit | Jobs | Cores | Wall (s) | Peak ngspice memory (MB) | build/tables (MB) | Model loads |",
         "|---|---|---|---|---|---|---|---|---|",
