@@ -47,7 +47,7 @@ Inputs
 
 The swings are within 3 mV of V_LS = VDD·C_LS/C_S (72.6 mV) and of V_LS plus the pedestal's 27.1 mV, so the sampling switch leaves little net charge on S.
 
-Mismatch comes from ``lookup.mismatch()`` (tt_mm, W = 2 µm, L = 0.15, 0.5, 2 and 8 µm). Its A_VT and A_β are pair coefficients, so a group of fingers of total area WL has σ_VT = A_VT/√(2WL) and σ_β = A_β/√(2WL). The row of the nearest table length is used, so second_p (L = 0.17 µm) takes the 0.15 µm row. A part that is not a table width is looked up at the nearest table width and scaled by its width. A MIM capacitor has σ_C = 0.47 %·µm/√((W + 0.15 µm)(L + 0.15 µm)), as the kit draws it.
+Mismatch comes from ``lookup.mismatch()`` (tt_mm, finger widths of 0.42, 1 and 2 µm at L = 0.15 µm, 1 and 2 µm at L = 0.5 µm, and 2 µm at L = 2 and 8 µm). Its A_VT and A_β are pair coefficients, so a group of fingers of total area WL has σ_VT = A_VT/√(2WL) and σ_β = A_β/√(2WL). The row nearest the part's L and finger width, by ratio, is used, so second_p (0.42 / 0.17 µm) takes the 0.42 / 0.15 µm row and second_n (0.76 / 0.5 µm) the 1 / 0.5 µm row. A part that is not a table width is looked up at the nearest table width and scaled by its width. A MIM capacitor has σ_C = 0.47 %·µm/√((W + 0.15 µm)(L + 0.15 µm)), as the kit draws it.
 
 Contributors
 ------------
@@ -165,7 +165,7 @@ Checks of the hand terms
 
 The errors of stage 1 and stage 2 partly cancel in the total, which is 9 % under the shifted runs. The shifted total in turn is 6 % over the 100 samples, about what one-sided nonlinearity and the spread of 100 samples allow.
 
-Note that the mismatch table is measured at W = 2 µm only. The kit's nfet_01v8 model raises σ_VT of narrow and short devices beyond 1/√(WL), so for 0.42 / 0.15 µm it draws 55 mV where the table gives 22 mV, and for 1 / 0.15 µm 20 mV where the table gives 14 mV. The terms of the narrow NMOS devices (the steering pair, the auto-zero switches and the output gates) are therefore low by both the hand model and the shifted runs. On the mc bench they are drawn as the kit has them.
+Note that the kit's nfet_01v8 model raises σ_VT of narrow and short devices well beyond 1/√(WL), so for 0.42 / 0.15 µm it draws about 55 mV where scaling the 2 µm row would give 22 mV. The mismatch table therefore holds the 0.42 µm and 1 µm fingers at L = 0.15 µm, and the terms of the narrow NMOS devices (the steering pair, the auto-zero switches and the output gates) take those rows. Finger widths between the rows (0.84 µm and 1.14 µm take the 1 µm row, 1.68 µm the 2 µm row) are still scaled by 1/√(WL) from the row, which by the kit's own width and area terms leaves their σ_VT between about 9 % low (0.84 µm) and 6 % high (1.14 µm).
 
 Runs
 ----

@@ -56,9 +56,10 @@ def ngspice(text, folder, start=""):
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(start)
     start = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
+    # model check warnings go to stderr unbuffered and would land inside the showmod lines of the log
+    with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as err:
         try:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err,
                                        env={**os.environ, "OMP_NUM_THREADS": "1"})
         except FileNotFoundError:
             raise TableError("ngspice is not on PATH") from None
@@ -66,9 +67,10 @@ def ngspice(text, folder, start=""):
         process.returncode = os.waitstatus_to_exitcode(status)
     seconds = time.monotonic() - start
     output = (folder / "ngspice.log").read_text(errors="replace")
+    warnings = (folder / "ngspice.err").read_text(errors="replace")
     if process.returncode != 0:
-        raise TableError(f"ngspice stopped with exit code {process.returncode} in {folder}; see ngspice.log there")
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+        raise TableError(f"ngspice stopped with exit code {process.returncode} in {folder}; see ngspice.log and ngspice.err there")
+    errors = [line for line in (output + "\n" + warnings).splitlines() if line.lower().startswith("error")]
     if errors:
         raise TableError(f"ngspice reported {len(errors)} errors in {folder}, the first: {errors[0]}")
     return {"seconds": round(seconds, 1), "peak_kb": usage.ru_maxrss, "loads": text.count("\n.lib ")}, output
