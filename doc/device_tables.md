@@ -14,7 +14,7 @@ The sizing equations read their device figures from tables that ngspice makes of
 | process | tt, ff, ss, sf, fs |
 | temperature (C) | -40, 27, 125 |
 
-Each point is one finger whose source and drain are both shared with a neighbour, as inside a row of our layout, so N fingers carry N times its currents, conductances and capacitances. The pfet is tabulated in magnitudes. C_gg includes the overlap capacitances, which ngspice's `cgg` leaves out, and the intrinsic delay is C_gg V_DD / I_D with V_DD = 1.8 V. Every L and W bin of the kit's models between the grid's ends holds at least one grid device; the bin of each is written in the table's header.
+Each point is one finger whose source and drain are both shared with a neighbour, as inside a row of our layout, so N fingers carry N times its currents, conductances and capacitances. The pfet is tabulated in magnitudes. C_gg, C_gs, C_gd and C_dd are what an AC drive of one terminal sees with the others held, overlaps included. The kit puts rsh times nrd and nrs in series with the drain and source, and ngspice's `cgg`, `cgs`, `cgd` and `cdd` are taken at the nodes inside them, so the tables refer them to the terminals. g_m, g_ds and g_mb are BSIM4's own. The intrinsic delay is C_gg V_DD / I_D with V_DD = 1.8 V. Every L and W bin of the kit's models between the grid's ends holds at least one grid device; the bin of each is written in the table's header.
 
 ## g_m/I_D and intrinsic delay
 
@@ -26,29 +26,37 @@ The table gives I_D/W (uA/um) and the intrinsic delay (ps) at four values of g_m
 
 | Device | L (um) | g_m/I_D = 5 /V | g_m/I_D = 10 /V | g_m/I_D = 15 /V | g_m/I_D = 20 /V |
 |---|---|---|---|---|---|
-| nfet_01v8 | 0.15 | 81.3 / 28.7 | 25.1 / 89.1 | 7.1 / 298 | 1.17 / 1.67e+03 |
-| nfet_01v8 | 0.5 | 31 / 196 | 8.43 / 688 | 2.81 / 1.96e+03 | 0.641 / 7.97e+03 |
-| nfet_01v8 | 2 | 8.09 / 2.7e+03 | 2.22 / 9.38e+03 | 0.792 / 2.5e+04 | 0.215 / 8.62e+04 |
-| nfet_01v8 | 8 | 2 / 4.2e+04 | 0.531 / 1.5e+05 | 0.188 / 4.02e+05 | 0.0516 / 1.37e+06 |
-| pfet_01v8 | 0.15 | 22.5 / 90 | 4.6 / 412 | 0.443 / 3.75e+03 | 0.000146 / 8.28e+06 |
-| pfet_01v8 | 0.5 | 9.43 / 582 | 2.13 / 2.34e+03 | 0.507 / 8.67e+03 | 0.00253 / 9.34e+05 |
-| pfet_01v8 | 2 | 2.5 / 8.1e+03 | 0.556 / 3.31e+04 | 0.134 / 1.21e+05 | 0.000866 / 1.04e+07 |
+| nfet_01v8 | 0.15 | 81.3 / 28.4 | 25.1 / 88.4 | 7.1 / 297 | 1.17 / 1.67e+03 |
+| nfet_01v8 | 0.5 | 31 / 195 | 8.43 / 685 | 2.81 / 1.96e+03 | 0.641 / 7.96e+03 |
+| nfet_01v8 | 2 | 8.09 / 2.7e+03 | 2.22 / 9.37e+03 | 0.792 / 2.5e+04 | 0.215 / 8.62e+04 |
+| nfet_01v8 | 8 | 2 / 4.19e+04 | 0.531 / 1.5e+05 | 0.188 / 4.02e+05 | 0.0516 / 1.37e+06 |
+| pfet_01v8 | 0.15 | 22.5 / 88.4 | 4.6 / 409 | 0.443 / 3.75e+03 | 0.000146 / 8.28e+06 |
+| pfet_01v8 | 0.5 | 9.43 / 576 | 2.13 / 2.33e+03 | 0.507 / 8.66e+03 | 0.00253 / 9.34e+05 |
+| pfet_01v8 | 2 | 2.5 / 8.08e+03 | 0.556 / 3.31e+04 | 0.134 / 1.21e+05 | 0.000866 / 1.04e+07 |
 | pfet_01v8 | 8 | 0.607 / 1.29e+05 | 0.133 / 5.31e+05 | 0.0308 / 2e+06 | 0.000157 / 2.02e+08 |
 
 ## Mismatch
 
-200 instances of each device at each point, all drawn in one model load of tt_mm with seed 1, at 27 C and |V_GS| = 1.5 V, |V_DS| = 0.9 V. A_VT follows the pair convention, sigma(dV_T) = A_VT / sqrt(W L) for two devices of W by L. A_beta is the pair spread of the current factor left once each instance's threshold shift is taken out of its current. The kit varies V_T only, so A_beta stays near zero. Its spread from 200 samples is about 5 % of sigma.
+200 instances of each device at each point, all drawn in one model load of tt_mm with seed 1, at 27 C and |V_GS| = 1.5 V, |V_DS| = 0.9 V. A_VT follows the pair convention, sigma(dV_T) = A_VT / sqrt(W L) for two devices of W by L. A_beta is the pair spread of the current factor left once each instance's threshold shift is taken out of its current. The kit varies V_T only, so A_beta stays near zero. Its spread from 200 samples is about 5 % of sigma. The deck runs with the kit's ngspice start-up file, as the checks and sign-off do.
+
+The points are the finger sizes that the design uses most, and the trend in L at W = 2 um. A part takes the row nearest its L and finger width, by ratio, and scales it by 1/sqrt(W L) of all its fingers. Note that the kit gives narrow, short fingers far more mismatch than that scaling does, which is why the rows at L = 0.15 um differ so much in A_VT.
 
 | Device | L (um) | W (um) | sigma(V_T) (mV) | A_VT (mV um) | A_beta (% um) |
 |---|---|---|---|---|---|
-| nfet_01v8 | 0.15 | 2 | 10.21 | 7.91 | 0.111 |
-| nfet_01v8 | 0.5 | 2 | 4.41 | 6.24 | 0.163 |
-| nfet_01v8 | 2 | 2 | 1.71 | 4.82 | 0.159 |
-| nfet_01v8 | 8 | 2 | 0.97 | 5.50 | 0.195 |
-| pfet_01v8 | 0.15 | 2 | 10.14 | 7.86 | 0.199 |
-| pfet_01v8 | 0.5 | 2 | 5.80 | 8.20 | 0.107 |
-| pfet_01v8 | 2 | 2 | 2.58 | 7.29 | 0.145 |
-| pfet_01v8 | 8 | 2 | 1.54 | 8.69 | 0.223 |
+| nfet_01v8 | 0.15 | 0.42 | 58.40 | 20.73 | 0.728 |
+| nfet_01v8 | 0.15 | 1 | 21.75 | 11.91 | 0.181 |
+| nfet_01v8 | 0.15 | 2 | 11.41 | 8.84 | 0.123 |
+| nfet_01v8 | 0.5 | 1 | 6.50 | 6.50 | 0.140 |
+| nfet_01v8 | 0.5 | 2 | 4.49 | 6.36 | 0.163 |
+| nfet_01v8 | 2 | 2 | 2.09 | 5.90 | 0.195 |
+| nfet_01v8 | 8 | 2 | 0.88 | 4.96 | 0.176 |
+| pfet_01v8 | 0.15 | 0.42 | 24.11 | 8.56 | 0.213 |
+| pfet_01v8 | 0.15 | 1 | 15.57 | 8.53 | 0.266 |
+| pfet_01v8 | 0.15 | 2 | 10.19 | 7.90 | 0.206 |
+| pfet_01v8 | 0.5 | 1 | 8.20 | 8.20 | 0.107 |
+| pfet_01v8 | 0.5 | 2 | 5.64 | 7.98 | 0.107 |
+| pfet_01v8 | 2 | 2 | 2.84 | 8.02 | 0.163 |
+| pfet_01v8 | 8 | 2 | 1.49 | 8.41 | 0.213 |
 
 The MIM capacitor's matching is read from the kit's models (sw_mm_cmim in models_global.spice): sigma(dC/C) of one cap_mim_m3_1 is 0.47 % um / sqrt(area), or 0.665 % um for a pair.
 
@@ -58,21 +66,20 @@ Every figure above comes from these table files.
 
 | File | Made (UTC) | Command | Commit | Simulator |
 |---|---|---|---|---|
-| nfet_01v8_tt.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| nfet_01v8_ff.npz | 2026-12-22T18:30:23+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| nfet_01v8_ss.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| nfet_01v8_sf.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| nfet_01v8_fs.npz | 2026-12-22T18:30:15+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| pfet_01v8_tt.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| pfet_01v8_ff.npz | 2026-12-22T18:30:23+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| pfet_01v8_ss.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| pfet_01v8_sf.npz | 2026-12-22T18:30:24+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| pfet_01v8_fs.npz | 2026-12-22T18:30:16+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
-| mismatch_tt_mm.npz | 2026-12-22T18:29:54+00:00 | `tisko tables` | 8573d5b | ngspice-45 |
+| nfet_01v8_tt.npz | 2026-12-23T16:57:53+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| nfet_01v8_ff.npz | 2026-12-23T16:58:19+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| nfet_01v8_ss.npz | 2026-12-23T16:59:14+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| nfet_01v8_sf.npz | 2026-12-23T16:59:34+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| nfet_01v8_fs.npz | 2026-12-23T17:00:17+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| pfet_01v8_tt.npz | 2026-12-23T16:57:53+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| pfet_01v8_ff.npz | 2026-12-23T16:58:19+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| pfet_01v8_ss.npz | 2026-12-23T16:59:14+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| pfet_01v8_sf.npz | 2026-12-23T16:59:34+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| pfet_01v8_fs.npz | 2026-12-23T17:00:17+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
+| mismatch_tt_mm.npz | 2026-12-23T16:57:12+00:00 | `tisko tables --jobs 2` | 84779e6 | ngspice-45 |
 
-Builds of the tables on this machine, the latest for each job and core count. The plan gives the tables 3 minutes on 2 cores with 6 model loads, and the build on 2 cores took 151 s, 29 s inside it. The wall time is set by the five sweep processes, each about 50 s of one core, and by the mismatch process, whose 1,600 instances each carry their own copy of the kit's 48 model bins (about 1 MB an instance).
+Builds of the tables on this machine, the latest for each job and core count. The plan gives the tables 3 minutes on 2 cores with 6 model loads, and no build on 2 cores is recorded here. The wall time is set by the five sweep processes, and by the mismatch process, whose 2,800 instances each carry their own copy of the kit's 48 model bins (about 0.8 MB an instance).
 
 | Made (UTC) | Command | Commit | Jobs | Cores | Wall (s) | Peak ngspice memory (MB) | build/tables (MB) | Model loads |
 |---|---|---|---|---|---|---|---|---|
-| 2026-12-22T18:29:26+00:00 | `tisko tables` | 8573d5b | 2 | 2 | 151 | 1634 | 710 | 6 |
-| 2026-12-22T18:30:25+00:00 | `tisko tables` | 8573d5b | 8 | 8 | 58 | 1634 | 710 | 6 |
+| 2026-12-23T17:00:17+00:00 | `tisko tables --jobs 2` | 84779e6 | 2 | 8 | 204 | 2226 | 710 | 6 |
