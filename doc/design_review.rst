@@ -567,3 +567,74 @@ The earlier findings are now covered as follows.
      - the rows at VCM ± 42 mV, alone and with 1.25 pF, at 15 corners
    * - Second review 2, CDAC capacitance above 1.0 pF
      - the rows at 1.25 pF, alone and with either common mode, and the crossing runs with MIM plates
+
+Review of the detector and bias equations
+-----------------------------------------
+
+Writing the detector and bias equations, moving the offset and noise predictions into ``tisko size`` and holding all four predicted figures against sign-off turned up the following. The figures are from ``signoff run signoff/vtc.toml`` on the commit that carries this section (8 cores), from ``tisko compare`` after it, from ``studies/detector_shifted.py``, from the 100 samples of seeds 101 to 200 in ``studies/offset_seeds.toml`` and from the crossing run in ``studies/crossings.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Threshold at VCM against stage 1's gain. A stage 1 whose threshold sits at VCM at tt and 27 °C needs about three times the PMOS-to-NMOS ratio of the record, which takes its gain from 19.6 to 14 and its noise term at the crossing up by about 18 %, on a row that is already missed.
+     - medium
+     - Stage 1 takes the widest PMOS that keeps a gain of 19.5, and its threshold (0.82 V at tt and 27 °C) is as near VCM as that allows. Stage 2's noise is referred through stage 1's gain, so stage 2 sits at the least NMOS width with its threshold at VCM (0.900 V at tt, gain 16). Both trip points are printed at the 15 corners.
+     - ``tests/test_detector.py`` (both thresholds against an ngspice operating point at tt_room and ss_cold) and ``doc/sizing.rst``
+   * - Stage 1's current against the offset study. The offset share alone (30 ps of stage 1 delay mismatch, no load on Y1) asks for 10.3 µA at tt and 27 °C, close to the study's 10 µA. The noise share puts 8.86 fF on Y1, and at 10 µA that load slows stage 1 at ss and −40 °C past the timing budget.
+     - low
+     - Stage 1's current is the least that keeps its delay at ss and −40 °C within 1.5 ns with the load on Y1, 21.6 µA. The 10.3 µA of the offset share is printed beside it.
+     - ``tisko size`` and the margin and INL rows at 15 corners and at the crossings
+   * - A delay model that cannot see the reset residue. At ss and −40 °C S is still about 10 mV below VCM when RST ends, which adds about 0.55 ns to every edge. The stage model reads stage 1 31 % short there (``doc/stage_delays.rst``).
+     - medium
+     - The P ramp's margin check keeps the 3.8 ns detector delay that the crossing run measured. The model's delays are printed at the 15 corners and used for the stage currents and the offset terms, where both sides carry the same residue.
+     - the crossing runs (least margin 2.19 ns against our 2 ns rule)
+   * - The shift runs understate the PMOS. A ``delvto`` shift moves the kit's pfet_01v8 current by only 0.75 to 0.87 of g_m·ΔV_T, against 0.98 for the nfet, so a model that shifts the gate drive read the detector groups 1.37 to 1.62 times the shifted runs.
+     - medium
+     - The stage model scales each shift by the efficacy measured by ngspice operating points of each device over V_DS (``tisko/sizing/delvto.py``), not by a fit to the VTC runs. The detector stages now read 1.06 times their shifted runs (0.629 mV against 0.594 mV). Stage 2 alone is still high (1.34 in the helper comparison on the earlier record), which is not explained.
+     - ``tisko compare`` (detector share against 16 shift runs in CI), ``tests/test_sizing.py`` with ``tests/fixtures/detector_shifted.toml`` and ``tests/faults/detector_offset_halved.patch``
+   * - Stage-current model high at the fast cold corners. The model that held stage 1 pushed by the lift for the whole time outside RST read the supply current 11 % high at ff and −40 °C.
+     - medium
+     - Stage 1 is pushed only until its crossing. After it, S keeps falling until START ends and stage 1 draws only what its NMOS still passes with Y1 at VDD, and each stage sits at its threshold through SAMPLE as well as RST. The prediction is within 3 % at every corner, so the listed miss is gone.
+     - ``tisko compare`` (supply current within 10 % at 15 corners)
+   * - Sizing time. ``tisko size`` took 9 minutes on one core with the stage model inside the iteration, because every V_SB off the table grid fits a new spline.
+     - low
+     - Look-ups are cached by bias, and the detector sizes are frozen after the fourth pass, when they only chatter by a grid step.
+     - the CI time of ``.ci/run``
+   * - Crossing INL. With stage 2 at its threshold and released before SAMPLE, the INL at ss, −40 °C, the low cap corner and the plates 42 mV below VCM at 1.25 pF rose from 0.307 LSB to 0.410 LSB.
+     - medium
+     - None in this step. It is under the 0.5 LSB row, and the case stays in the crossing runs.
+     - ``studies/crossings.txt``
+   * - Drained NB against the wake-up budget. The bias equation gives a drained NB 143 ns to 148 ns to 1.3 % of I_D at the hot corners, against the 150 ns budget, and ngspice gave 149.4 ns at ss and 125 °C. Wiring on NB after layout adds to C_NB.
+     - high
+     - None in this step; it is the first input of the power-down step.
+     - ``tests/test_bias.py`` (tt against ``studies/nb_settling.txt``), ``doc/sizing.rst`` (per corner), pending unbuilt:pd:wakeup
+   * - Noise of the fully sized design. The hot corners read 0.623 mV to 0.658 mV (ff_hot) against 0.6 mV, and the room and cold corners at most 0.583 mV.
+     - high
+     - None in this step. The earlier release of stage 2 took about 0.02 mV off (``studies/zero_release.txt``).
+     - ``signoff run signoff/vtc.toml`` (tnoise at 15 corners), pending vtc:spec:noise*
+
+The earlier findings are now covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Finding
+     - Covered by
+   * - Ordinary operation 3, NB settling at the offset size
+     - the bias equations of ``tisko size`` (``tisko/sizing/bias.py``): C_NB, τ, the small-signal settling from a 10 % error and the settling of a drained NB at the 15 corners (``doc/sizing.rst``), held against an ngspice step and release of vtc_source at tt and 27 °C within 1.3 % (``studies/nb_settling.txt``, ``tests/test_bias.py``); the wake bench in pending unbuilt:pd:wakeup
+   * - Limits 2, the NB remedies do not shorten settling
+     - the same bias equations, which take the settling as C_NB/(g_m + g_ds) of M_B with the outputs' lag and a drained NB as the charge integral over the tables' C_gg with IBIAS less M_B's current; the wake bench in pending unbuilt:pd:wakeup
+   * - Budgets 2, mirror offset against NB wake-up
+     - the mirror's offset share in ``tisko size`` (0.560 mV against 0.7 mV) and NB's settling at the same size (small-signal at most 43.5 ns, drained at most 148 ns at the 15 corners), both printed in ``doc/sizing.rst``
+   * - Budgets 3, low-skew inverter too large and slow
+     - the detector equations: the offset share alone asks 10.3 µA of stage 1, and the stage model gives the σ of the two sides' delay difference (``tisko compare`` holds the detector share against its shift runs); the offset row over 40 samples
+   * - Revised plan 4, detector current against the current budget
+     - the same detector equations and the supply current predicted within 3 % at the 15 corners (``tisko compare``), most 137.6 µA at ff and 125 °C against 150 µA
+   * - Third revision 5, factor of the offset comparison
+     - ``tisko compare``: the predicted σ against the 40 fixed seeds and against seeds 101 to 200 (``studies/offset_seeds.toml``, tied to the record by its sha256), each within a factor of 1.5, and the mean within 1 mV at 1.0 pF and 1.25 pF

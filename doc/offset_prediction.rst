@@ -1,7 +1,7 @@
 Offset prediction
 =================
 
-The offset of the VTC is the residue at which OUTP and OUTN rise together, less the design pedestal V_PED (37.04 mV, ``[constant] pedestal_residue_mv``). Each mismatch sample's offset is the sum of many small device errors, and each of them moves the edge of one side. ``tisko/sizing/offset.py`` predicts the offset's σ by hand from the design record, the device and mismatch tables and one nominal run of the mc bench, at tt, 27 °C and cdac_pf = 1.0 pF. ``tests/test_offset_prediction.py`` holds the prediction against the σ of the mc bench's 40 samples.
+The offset of the VTC is the residue at which OUTP and OUTN rise together, less the design pedestal V_PED (33.574 mV, ``[constant] pedestal_residue_mv``). Each mismatch sample's offset is the sum of many small device errors, and each of them moves the edge of one side. ``tisko/sizing/offset.py`` predicts the offset's σ from the design record and the device and mismatch tables at tt, 27 °C and cdac_pf = 1.0 pF. ``tisko size`` takes its inputs (the swings of S, the ramp slope, the time gain and the detector's stage delays) from its own equations and the stage model and writes the result to ``build/size/predicted.toml``. ``python -m tisko.sizing.offset`` takes the same inputs from one nominal run of the mc bench instead. ``tisko compare`` holds the prediction against sign-off's 40 samples and the 100 samples of ``studies/offset_seeds.toml``.
 
 From a device error to offset
 -----------------------------
@@ -21,33 +21,36 @@ The two sides are independent, so a term taken for one side is multiplied by √
 Inputs
 ------
 
-``tisko.sizing.offset.nominal()`` runs the mc bench without mismatch, with S, the stage outputs Y1 and Y2 and the late auto-zero phase ZERO2 probed, and takes these figures at zero residue:
+``tisko size`` takes the inputs from its equations at zero residue: the swings V_LS + V_PED,node and V_LS, the slope I_D/C_S, the predicted G, and the stage delays of the stage model. ``tisko.sizing.offset.nominal()`` measures the same figures in one run of the mc bench without mismatch, with S, Y1, Y2 and ZERO2 probed (``python -m tisko.sizing.offset --samples 100 --first-seed 101`` on the committed record):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - From the equations
+     - Nominal run
    * - swing of S above VCM at START, P and N
-     - 102.1 mV, 74.7 mV
-   * - ramp slope s, from 1 ns after START to the VCM crossing
-     - 19.89 mV/ns
+     - 101.0 mV, 75.1 mV
+     - 98.8 mV, 73.8 mV
+   * - ramp slope s
+     - 20.02 mV/ns
+     - 19.10 mV/ns
    * - time gain G
-     - 36.75 ps/mV
-   * - α = G·s and C_S = I_D / s
-     - 0.731 and 397 fF
+     - 35.92 ps/mV
+     - 38.54 ps/mV
    * - stage 1 delay t_1, from S through VCM to Y1 through the level it held when ZERO2 fell
-     - 0.657 ns
+     - 0.824 ns
+     - 0.821 ns
    * - stage 2 delay t_2, from there to Y2 through VDD/2
-     - 0.399 ns
+     - 0.289 ns
+     - 0.316 ns
    * - output gates t_3, from there to OUT through VDD/2
      - 0.242 ns
-   * - offset without mismatch
-     - 0.0002 mV
+     - 0.259 ns
 
-The swings are within 3 mV of V_LS = VDD·C_LS/C_S (72.6 mV) and of V_LS plus the pedestal's 27.1 mV, so the sampling switch leaves little net charge on S.
+The measured swings are about 2 mV under the equations' because of the sampling switch's injection step, which the equations leave out.
 
-Mismatch comes from ``lookup.mismatch()`` (tt_mm, finger widths of 0.42, 1 and 2 µm at L = 0.15 µm, 1 and 2 µm at L = 0.5 µm, and 2 µm at L = 2 and 8 µm). Its A_VT and A_β are pair coefficients, so a group of fingers of total area WL has σ_VT = A_VT/√(2WL) and σ_β = A_β/√(2WL). The row nearest the part's L and finger width, by ratio, is used, so second_p (0.42 / 0.17 µm) takes the 0.42 / 0.15 µm row and second_n (0.76 / 0.5 µm) the 1 / 0.5 µm row. A part that is not a table width is looked up at the nearest table width and scaled by its width. A MIM capacitor has σ_C = 0.47 %·µm/√((W + 0.15 µm)(L + 0.15 µm)), as the kit draws it.
+Mismatch comes from ``lookup.mismatch()`` (tt_mm, finger widths of 0.42, 1 and 2 µm at L = 0.15 µm, 1 and 2 µm at L = 0.5 µm, and 2 µm at L = 2 and 8 µm). Its A_VT and A_β are pair coefficients, so a group of fingers of total area WL has σ_VT = A_VT/√(2WL) and σ_β = A_β/√(2WL). The row nearest the part's L and finger width, by ratio, is used, so second_p (0.64 / 0.15 µm) takes the 0.42 / 0.15 µm row and second_n (0.42 / 0.5 µm) the 1 / 0.5 µm row. A part that is not a table width is looked up at the nearest table width and scaled by its width. A MIM capacitor has σ_C = 0.47 %·µm/√((W + 0.15 µm)(L + 0.15 µm)), as the kit draws it.
 
 Contributors
 ------------
@@ -72,105 +75,89 @@ The s·t_1/2 term is there because stage 1 integrates its input ramp. Its delay 
 
 **Auto-zero switches.** A charge error δQ of MZ1 on X1 moves the trip level of S by δQ/CC1. That of MZ2 lands on X2 and is referred to Y1 by CC2 and to S by stage 1's gain, A_1 = (g_mn + g_mp)/(g_dsn + g_dsp) = 21.0. The channel charge is taken from the tables at each stage's own threshold. Note that the PMOS of each auto-zero switch sits at V_SB = 0.98 V, beyond the sweep, and is looked up at 0.9 V.
 
-**Detector stages.** An auto-zeroed inverter takes up its own threshold error but not the change of its bias current,
-
-   δI/I = −κ·(δV_Tn + δV_Tp) + (g_mp·δβ_n + g_mn·δβ_p)/(g_mn + g_mp),   κ = g_mn·g_mp / ((g_mn + g_mp)·I)
-
-A stage that integrates its input ramp has a delay that goes as g_m^(−1/2), so δt_k = −(t_k·m_k/2)·δI/I with m = d ln g_m / d ln I_D. The tables put stage 1 at 11.0 µA (κ = 3.42 /V, m = 0.53) and stage 2 at 7.0 µA (κ = 3.73 /V, m = 0.53) at their self-biased points.
-
-**Output gates.** The NOR and the two inverters each take a third of t_3, and a gate's delay moves by (t_3/3)·(g_m/I_D)·δV_T of the device that pulls its output, with g_m/I_D at V_GS = VDD and V_DS = VDD/2 (about 1.2 /V). The NOR's two series PMOS count half each.
+**Detector stages and output gates.** An auto-zeroed stage takes up its own threshold error, but its edge is made far from the threshold, where the error no longer cancels. ``tisko/sizing/stages.py`` integrates each stage's output and the output gates on the tables with every device shifted by ±1σ of V_T and of β on either side (``doc/stage_delays.rst``). Each shift is scaled by how far a threshold shift of that device really moves its current, which ngspice operating points give per device over V_DS (0.98 for the NMOS, 0.75 to 0.87 for the PMOS). The σ of the two sides' delay difference divided by G is the term of each group.
 
 Results
 -------
 
-.. list-table::
+.. list-table:: tt, 27 °C, cdac_pf = 1.0 pF, inputs from the equations of ``tisko size``
    :header-rows: 1
 
    * - Contributor
-     - σ by hand (mV)
+     - σ predicted (mV)
      - Share of the variance
      - σ from one-sigma shifts (mV)
    * - discharge source
-     - 0.655
-     - 44.3 %
-     - 0.656
+     - 0.613
+     - 31.7 %
+     - not run on this record
    * - C_LS, C_PED and C_S
-     - 0.254
-     - 6.7 %
-     - 0.251
+     - 0.264
+     - 5.9 %
+     - not run on this record
    * - sampling switches
-     - 0.244
-     - 6.2 %
-     - 0.271
+     - 0.307
+     - 7.9 %
+     - not run on this record
    * - steering pair
-     - 0.289
-     - 8.6 %
-     - 0.250
+     - 0.448
+     - 16.9 %
+     - not run on this record
    * - reset switches
-     - 0.032
-     - 0.1 %
-     - 0.019
+     - 0.046
+     - 0.2 %
+     - not run on this record
    * - auto-zero switches
-     - 0.057
+     - 0.058
      - 0.3 %
-     - 0.041
+     - not run on this record
    * - detector stage 1
-     - 0.454
-     - 21.3 %
-     - 0.688
+     - 0.549
+     - 25.4 %
+     - 0.520
    * - detector stage 2
-     - 0.336
-     - 11.7 %
-     - 0.232
+     - 0.307
+     - 7.9 %
+     - 0.287
    * - output gates
-     - 0.083
-     - 0.7 %
-     - 0.120
+     - 0.211
+     - 3.8 %
+     - not run on this record
    * - root sum of squares
-     - 0.983
+     - 1.089
      -
-     - 1.083
+     -
 
-.. list-table:: mc bench, tt, 27 °C, cdac_pf = 1.0 pF
+.. list-table:: mc bench, tt, 27 °C
    :header-rows: 1
 
-   * - Seeds
+   * - Samples
      - Mean (mV)
      - σ (mV)
-     - σ measured / predicted
-   * - 1 to 40 (as sign-off draws them)
-     - 0.125
-     - 0.904
-     - 0.92
-   * - 1 to 100
-     - −0.031
-     - 1.020
-     - 1.04
+     - predicted / measured σ
+   * - seeds 1 to 40 (sign-off), 1.0 pF
+     - 0.148
+     - 1.229
+     - 0.89
+   * - seeds 101 to 200, 1.0 pF
+     - −0.138
+     - 1.147
+     - 0.95
+   * - seeds 1 to 40 (sign-off), 1.25 pF
+     - −1.858
+     - 1.159
+     -
 
-The hand prediction of 0.98 mV is within 8 % of the 40 samples and within 4 % of the 100. A σ from 40 samples has a relative spread of about 11 % (1/√78), so the two measured figures agree with each other as well. The discharge source is 44 % of the variance, and the detector's first stage is the next largest share. Its PMOS (0.57 / 0.15 µm, σ_VT = 19 mV) alone gives about 0.45 mV on each side in the shifted runs.
+The prediction is 11 % under the 40 samples and 5 % under the 100, and a σ from 40 samples spreads by about 11 % (1/√78). ``tisko compare`` fails past a factor of 1.5 either way for each. At 1.25 pF the pedestal at the residue goes as 1/α, so the mean against the record's V_PED is predicted at V_PED·(α(1.0 pF)/α(1.25 pF) − 1) = −1.883 mV, against −1.858 mV measured, and ``tisko compare`` holds both means within 1 mV. The discharge source and detector stage 1 are the largest shares. The steering pair grew from 0.29 mV to 0.45 mV when the mismatch table gained its 1 µm row at L = 0.15 µm, since the kit draws narrow short NMOS devices with far more threshold spread than 1/√(WL) from a 2 µm row.
 
-The test passes when the measured σ of seeds 1 to 40 is within a factor of 1.4 of the prediction, either way. A prediction off by a factor of two in either direction cannot pass from any ratio that does. The mean of the same samples must lie within 3σ/√40 of zero (0.43 mV here), which also catches a stale V_PED in the record.
-
-Checks of the hand terms
-------------------------
-
-``python -m tisko.sizing.offset --sensitivity`` shifts each device group of each side by −1σ and +1σ in the nominal mc bench (delvto of every finger of the group through ngspice's ``alter``, or the capacitance of a MIM capacitor), reads each change back, and takes half of the offset change as that group's σ. The groups of one contributor add in squares. These runs use the same table σ as the hand terms, so they test the models and not the mismatch data.
-
-* The discharge source and the capacitors agree within 2 %.
-* The sampling switches are 10 % low by hand, even with each device's whole channel-charge change put on S. A threshold error of the main NMOS also moves the instant at which it cuts off during the fall of its gate. In a probe of S and the top plate made while this was written (with the record's earlier detector, and not kept), S took up 1.35 times the change of that device's channel charge and the top plate gave up the difference. No split of the channel charge gives that, so this term is an estimate and not a bound.
-* The steering pair is 16 % high by hand. The reset and auto-zero terms, with the whole channel change on the node, are upper bounds, and the shifts give 30 % to 45 % less. Both are below 0.1 mV.
-* Detector stage 1 is 34 % low by hand. Y1 starts near VSS when S crosses VCM, and the PMOS pulls it up at a current that scales with the bias, so part of the delay goes as 1/I and not as g_m^(−1/2). The shifts give δt_1/t_1 between −0.4·δI/I (PMOS) and −0.6·δI/I (NMOS), where the integrating model gives −0.26·δI/I. This stage carries the largest error of the prediction.
-* Detector stage 2 is 45 % high by hand. Its input is Y1's steep edge, so it leaves its small-signal region early and its delay depends less on its bias current.
-* The output gates are 30 % low by hand. The NOR sees Y2's slow edge, so its switching threshold counts as much as its drive.
-
-The errors of stage 1 and stage 2 partly cancel in the total, which is 9 % under the shifted runs. The shifted total in turn is 6 % over the 100 samples, about what one-sided nonlinearity and the spread of 100 samples allow.
+The detector stages are held against their shift runs in CI: ``tisko compare`` reruns the 16 runs of their 8 device groups and fails past a factor of 1.5 on their root sum of squares (0.629 mV predicted against 0.594 mV). ``tests/faults/detector_offset_halved.patch`` halves both terms in a copy of the package and must fail that comparison.
 
 Note that the kit's nfet_01v8 model raises σ_VT of narrow and short devices well beyond 1/√(WL), so for 0.42 / 0.15 µm it draws about 55 mV where scaling the 2 µm row would give 22 mV. The mismatch table therefore holds the 0.42 µm and 1 µm fingers at L = 0.15 µm, and the terms of the narrow NMOS devices (the steering pair, the auto-zero switches and the output gates) take those rows. Finger widths between the rows (0.84 µm and 1.14 µm take the 1 µm row, 1.68 µm the 2 µm row) are still scaled by 1/√(WL) from the row, which by the kit's own width and area terms leaves their σ_VT between about 9 % low (0.84 µm) and 6 % high (1.14 µm).
 
 Runs
 ----
 
-Every figure above was made on the working tree based on commit 89fc732, with the detector sizes of the offset study in the record (detector_n 1.13 / 0.5 µm, detector_p 0.57 / 0.15 µm, second_n 0.76 / 0.5 µm, second_p 0.42 / 0.17 µm, ``doc/offset_study.rst``). Each ngspice run has one thread.
+Every figure above was made on the committed record of the detector and bias step. Each ngspice run has one thread.
 
 .. list-table::
    :header-rows: 1
@@ -178,14 +165,17 @@ Every figure above was made on the working tree based on commit 89fc732, with th
    * - Command
      - Runs
      - Figures
-   * - ``python -m tisko.sizing.offset --sensitivity --samples 100 --workers 2``
-     - 1 nominal, 112 shifted (56 groups, −1σ and +1σ), seeds 1 to 100
-     - inputs, hand and shifted σ, seeds 1 to 100
-   * - ``python -m tisko.sizing.offset --samples 40 --workers 2``
-     - 1 nominal, seeds 1 to 40
-     - seeds 1 to 40
-   * - ``pytest tests/test_offset_prediction.py``
-     - 1 nominal, seeds 1 to 40
-     - the test, about 4 minutes with 2 workers
+   * - ``tisko size``
+     - one efficacy deck, one nominal run for V_PED
+     - predicted σ, contributors and means
+   * - ``python -m tisko.sizing.offset --samples 100 --first-seed 101 --seeds-out studies/offset_seeds.toml --workers 6``
+     - 1 nominal, seeds 101 to 200
+     - the nominal run's inputs, seeds 101 to 200
+   * - ``signoff run signoff/vtc.toml``
+     - seeds 1 to 40 at 1.0 pF and at 1.25 pF
+     - the 40-sample figures
+   * - ``.venv/bin/python studies/detector_shifted.py --workers 2``
+     - 16 shifted runs (8 groups, −1σ and +1σ)
+     - the detector stages' shifted σ (``tests/fixtures/detector_shifted.toml``)
 
-Nothing here was run at another corner or temperature, at cdac_pf = 1.25 pF (the project's row offset_cdac_max), or on an extracted netlist, and the prediction covers none of them. The offset does not include noise.
+The shift runs of the other contributors were not made on this record. Nothing here was run at another corner or temperature or on an extracted netlist, and the prediction covers none of them. The offset does not include noise.

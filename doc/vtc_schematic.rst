@@ -29,7 +29,7 @@ PD is added with the power-down step.
 Operation
 ---------
 
-During RST each S node is tied to VCM and both detector stages of each side are auto-zeroed, the second stage released about 1 ns after the first (after SAMPLE has risen) through a delay of two long inverters, so that it takes up the first stage's release step. SAMPLE then shares each top plate with its S node for 6 ns. When SAMPLE falls, the lift latch sets and its drivers step the bottom plates of both C_LS and of the P side's C_PED from VSS to VDD, which lifts S by V_LS, and the P side by the pedestal as well. START rises 2 ns later, the steering pairs move the mirror currents from VCM into S, and S falls at I_D / C_S (about 20 mV/ns). The first detector stage crosses its stored threshold when S returns to VCM, and the output gate raises OUT while START is high.
+During RST each S node is tied to VCM and both detector stages of each side are auto-zeroed, the second stage released about 0.17 ns after the first through a delay of two inverters at 0.42/0.3 µm, so that it takes up the first stage's release step and is open before SAMPLE rises. SAMPLE then shares each top plate with its S node for 6 ns. When SAMPLE falls, the lift latch sets and its drivers step the bottom plates of both C_LS and of the P side's C_PED from VSS to VDD, which lifts S by V_LS, and the P side by the pedestal as well. START rises 2 ns later, the steering pairs move the mirror currents from VCM into S, and S falls at I_D / C_S (about 20 mV/ns). The first detector stage crosses its stored threshold when S returns to VCM, and the output gate raises OUT while START is high.
 
 The output gate is a NOR of the second stage's output and STEER_B, followed by two inverters. S falls through the crossing and each detector stage inverts, so the second stage's output falls there, and the NOR gives the rising edge. A NAND with START and an inverter, as the plan draws it, would make the fourth inversion and a falling edge. The NOR's pull-up stack is cut by STEER_B outside START, so no gate idles at its threshold through RST.
 
@@ -63,19 +63,19 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - transmission gate from S to VCM
    * - coupling capacitors, each side
      - coupling_first, coupling_second
-     - 21.1² and 5.0² µm (903 and 53 fF)
+     - 20.985² and 4.325² µm (893.4 and 40.1 fF)
      - S to the first stage, first stage to the second
    * - load of detector stage 1, each side
      - first_load
-     - 1.8² µm (7.6 fF)
+     - 1.955² µm (8.86 fF)
      - narrows stage 1's noise band (``doc/noise.rst``)
    * - detector stage 1, each side
      - detector_n, detector_p
-     - 2.26 × 1 / 0.5 and 1.14 × 1 / 0.15
+     - 2.19 × 1 / 0.5 and 1.135 × 1 / 0.15
      - low-skew inverter, auto-zeroed during RST
    * - detector stage 2, each side
      - second_n, second_p
-     - 0.76 × 1 / 0.5 and 0.42 × 1 / 0.17
+     - 0.42 × 1 / 0.5 and 0.64 × 1 / 0.15
      - low-skew inverter, auto-zeroed until about 0.17 ns after RST_I falls, before SAMPLE_I rises
    * - auto-zero switches, four
      - zero_n, zero_p
@@ -102,7 +102,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - 0.84 × 1 / 0.15 and 1.68 × 1 / 0.15
      - bottom plates LSP, LSN and PED, and OUTP and OUTN
 
-The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current. The offset study (``doc/offset_study.rst``) chose 10 µA for stage 1 at tt and 27 °C (stage 2 draws 5.7 µA), the least current that keeps mean + 3σ of the offset at or under 4.5 mV and every ramp row met, and the noise step doubled stage 1's width to carry its load at ss and −40 °C (``doc/noise.rst``, Mending). The block then draws at most 138.2 µA, at ff and 125 °C.
+The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current. ``tisko size`` puts stage 2 at the least NMOS width with its threshold at VCM (7.5 µA at tt and 27 °C) and stage 1 at the widest PMOS that keeps a gain of 19.5 and the least current that keeps its delay at ss and −40 °C within 1.5 ns under its noise load (21.6 µA, against the 10.3 µA that its offset share alone would ask, ``doc/sizing.rst``). The block then draws at most 137.6 µA, at ff and 125 °C.
 
 Benches
 -------
@@ -118,7 +118,7 @@ Results at 15 corners
 
 .. include:: vtc_corners.rst
 
-These figures come from ``signoff run signoff/vtc.toml`` on the commit that carries this text (schematic of vtc). The least time gain is 34.6 ps/mV at ss_cold with the plates 42 mV above VCM, and the largest INL 0.182 LSB at fs_cold with the plates 42 mV above VCM (0.160 LSB at ss_room with them 42 mV below). The least margin is 2.18 ns at ss_cold with the plates 42 mV above VCM, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 48 µA at ss_cold to 138.2 µA at ff_hot, because the detector inverters are self-biased. The doubled mirror of the planted fault gives 16.2 ps/mV to 17.4 ps/mV. The noise row of the same run is in ``doc/noise.rst``.
+These figures come from ``signoff run signoff/vtc.toml`` on the commit that carries this text (schematic of vtc). The least time gain is 36.35 ps/mV at ss_cold with the plates 42 mV above VCM, and the largest INL 0.288 LSB at ss_room with the plates 42 mV below VCM and 1.25 pF (0.141 LSB at the locked conditions, ss_cold). The least margin is 3.80 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 47.6 µA at ss_cold to 137.6 µA at ff_hot, because the detector inverters are self-biased. The noise row of the same run is in ``doc/noise.rst``.
 
 The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of 0.171 mV and σ 1.054 mV (−2.99 mV to 3.33 mV for mean ± 3σ). At 1.25 pF the pedestal referred to the residue is lower, so the project row there reads −4.98 mV to 1.00 mV. The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.34 mV to 12.63 mV.
 

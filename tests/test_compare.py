@@ -241,10 +241,10 @@ def test_corners_against_the_tolerance(row, corner, scale, fails):
     assert all(f"at {corner}:" in failure for failure in failures)
 
 
-def test_listed_miss_is_printed_without_failing():
+def test_current_at_ff_cold_is_gated_like_every_corner():
     lines, failures = scaled("supply_current", "ff_cold", 1.113)
-    assert failures == []
-    assert any("ff_cold" in entry and "FAIL, listed miss" in entry for entry in lines)
+    assert len(failures) == 1 and "at ff_cold:" in failures[0]
+    assert any("ff_cold" in entry and entry.endswith("FAIL") for entry in lines)
 
 
 def test_negative_gain_is_a_swapped_sign(tmp_path):

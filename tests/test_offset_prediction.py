@@ -88,7 +88,8 @@ def test_narrow_parts_take_their_own_mismatch_row():
         row = min((row for row in parts.rows if row["device"] == "nfet_01v8"),
                   key=lambda row: abs(math.log(row["length"] / part["length"])) + abs(math.log(row["width"] / part["width"])))
         assert sigma == pytest.approx(row["a_vt"] / math.sqrt(2 * part["width"] * part["length"] * part["fingers"]))
-    assert sorted(parts.notes.values()) == ["A_VT and A_beta of nfet_01v8 at W 1 um for W 0.76 um"]
+    # second_n (0.42/0.5 um) has no row of its own and takes the one at L 0.5 um and W 1 um
+    assert sorted(parts.notes.values()) == ["A_VT and A_beta of nfet_01v8 at W 1 um for W 0.42 um"]
 
 
 @pytest.mark.parametrize("group, part", [("transistor", "steer"), ("transistor", "zero_p"),

@@ -9,7 +9,7 @@ CASES = Path(__file__).parent / "cases"
 
 def test_default_record_loads():
     design = record.load()
-    assert design["capacitor"]["sample"]["width"] == 12.66
+    assert design["capacitor"]["sample"]["width"] == 12.67
 
 
 def forms(record, stage, out):
@@ -61,7 +61,7 @@ def test_record_without_a_part():
 
 @pytest.mark.parametrize("value, words", [("\"wide\"", "must be a number"), ("true", "must be a number"), ("-1.0", "must be positive")])
 def test_record_with_a_bad_value(tmp_path, value, words):
-    text = (Path(record.DEFAULT)).read_text().replace("width = 12.66", f"width = {value}", 1)
+    text = (Path(record.DEFAULT)).read_text().replace("width = 12.67", f"width = {value}", 1)
     path = tmp_path / "vtc.toml"
     path.write_text(text)
     with pytest.raises(record.RecordError, match=words):

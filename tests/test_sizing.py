@@ -11,6 +11,7 @@ import pytest
 
 from tisko import compare, pdk, record
 from tisko.sizing import equations as eq
+from tisko.sizing import offset as offset_prediction
 from tisko.sizing import size
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -172,3 +173,38 @@ def test_doubled_current_in_the_gain_equation_fails_the_comparison(tmp_path):
     rows = compare.read_values(FIXTURES / "sizing_values.csv")
     _, failures = compare.corner_lines(rows, predicted_from(gains))
     assert len(failures) == 15
+
+
+OFFSET = ("import json, sys; from tisko import record; from tisko.sizing import size, stages; "
+          "design = record.load(sys.argv[1]); sizing = size.Sizing.from_record(size.load_spec(), design); "
+          "delays = stages.delays(design, 'tt', 27.0, **size.ramp_inputs(sizing, 'tt', 27.0)); "
+          "print(json.dumps(size.predict_offset(sizing, design, delays)[0]))")
+
+
+def detector_shifted():
+    found = tomllib.loads((FIXTURES / "detector_shifted.toml").read_text())
+    assert found["record_sha256"] == offset_prediction.record_digest(record.DEFAULT), \
+        "tests/fixtures/detector_shifted.toml is not of the committed record; run studies/detector_shifted.py again"
+    return found["sigma_mv"]
+
+
+def predicted_offset(folder):
+    found = subprocess.run([sys.executable, "-c", OFFSET, str(record.DEFAULT)], cwd=folder, capture_output=True,
+                           text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
+    assert found.returncode == 0, found.stderr
+    return json.loads(found.stdout)
+
+
+def test_predicted_detector_offset_holds_against_its_shifted_runs():
+    _, failures = compare.detector_lines(detector_shifted(), predicted_offset(ROOT)["detector_sigma_mv"])
+    assert not failures, failures
+
+
+def test_halved_detector_offset_fails_the_comparison(tmp_path):
+    shutil.copytree(ROOT / "tisko", tmp_path / "tisko", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "detector_offset_halved.patch")], cwd=tmp_path,
+                   check=True)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "tables").symlink_to(ROOT / "build" / "tables")
+    _, failures = compare.detector_lines(detector_shifted(), predicted_offset(tmp_path)["detector_sigma_mv"])
+    assert len(failures) == 1

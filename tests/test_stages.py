@@ -10,7 +10,8 @@ from tisko.sizing.offset import Devices, PredictionError
 
 # offset.figures() of the mc bench without mismatch at tt, 27 C on the committed record (python -m
 # tisko.sizing.stages --check)
-NGSPICE_NS = {"first_ns": 0.850, "second_ns": 0.376, "gates_ns": 0.247}
+# the nominal mc run of the committed record (studies/offset_seeds.toml was written by the same command)
+NGSPICE_NS = {"first_ns": 0.821, "second_ns": 0.316, "gates_ns": 0.259}
 
 
 class Conductance:

@@ -30,11 +30,6 @@ SHIFT_WORKERS = 2
 
 PREDICTED = Path("build/size/predicted.toml")
 CORNER_TOLERANCE = 0.10
-# predictions that miss and are printed as misses without failing; signoff/pending keeps unbuilt:compare:predicted
-# open while any stands here
-LISTED_MISSES = {
-    ("supply_current_ua", "ff_cold"): "the stage-current model of tisko size reads 11 % high at ff and -40 C",
-}
 # predicted.toml table: figure name, values.csv row, unit
 CORNER_FIGURES = {
     "time_gain_ps_per_mv": ("time gain", "time_gain", "ps/mV"),
@@ -356,10 +351,9 @@ def corner_lines(rows, predicted):
 
             ratio = value / reference
             inside = abs(ratio - 1) <= CORNER_TOLERANCE
-            listed = LISTED_MISSES.get((table, corner))
-            state = "ok" if inside else (f"FAIL, listed miss: {listed}" if listed else "FAIL")
+            state = "ok" if inside else "FAIL"
             lines.append(corner_line(figure, corner, value, reference, unit, f"{ratio:.3f}", state))
-            if not inside and not listed:
+            if not inside:
                 failures.append(f"{figure} at {corner}: predicted {value:.2f} {unit} against {reference:.2f} {unit}, "
                                 f"a ratio of {ratio:.3f}, past +-{CORNER_TOLERANCE:.0%}")
     return lines, failures

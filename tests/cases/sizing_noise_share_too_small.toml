@@ -83,40 +83,65 @@ value = 7.0
 row = "inl"
 reason = "least g_m/I_D of the mirror at tt and 27 C; in strong inversion a narrower mirror has less offset but its saturation voltage (about 2 / (g_m/I_D)) eats the headroom under the steered drain, so the mirror is held in moderate inversion"
 
-# detector delay from the crossing of S to the output edge at ss and -40 C with the plates 42 mV above VCM at the
-# high cap corner, from the crossing ramp run of the sizing step (margin 1.88 ns against a 8.30 ns ramp); the
-# detector equations of the next step will predict it
+[targets.first_gain]
+value = 19.5
+row = "noise"
+reason = "least gain of stage 1 at tt and 27 C; its noise at the crossing goes as 1/sqrt(A C_L), and a threshold at VCM would need about three times the PMOS-to-NMOS ratio, which takes the gain to 14 and the stage's noise term up by about 18 %, so the threshold stays as near VCM as this gain allows"
+
+[targets.noise_first_mv]
+value = 0.43
+row = "noise"
+reason = "stage 1's share at the crossing at tt and 125 C (0.35 to 0.50 mV in the reworked budget); its load sets it, and the same load sets the stage's delay, so it is held where the noise step left it (doc/noise.rst, Mending)"
+
+[targets.noise_zero_mv]
+value = 0.26
+row = "noise"
+reason = "share of stage 1's auto-zero (its switch and the stage's own noise held on C_C1) at tt and 125 C, the low end of the reworked budget"
+
+[targets.coupling_second_share]
+value = 0.95
+row = "margin"
+reason = "least share of Y1's edge that reaches X2 through C_C2 at any corner; what is lost slows stage 2"
+
+[targets.detector_sigma_ps]
+value = 36
+row = "offset"
+reason = "sigma of the two sides' detector delay difference, the detector's 1.0 mV share of the offset budget times the time gain (architecture, VTC circuit)"
+
+[targets.first_delay_ns]
+value = 1.5
+row = "margin"
+reason = "stage 1's delay at ss and -40 C with its noise load, the detector delay of the timing budget; the margin and the N edge's recovery bind there, and a stage sized for its offset share alone would be slower once the load is on Y1"
+
+[targets.first_sigma_ps]
+value = 30
+row = "offset"
+reason = "stage 1's part of the detector's 36 ps, leaving about 20 ps to stage 2 and the output gates, which sit at the least widths"
+
+# the lengths of the detector stages: the NMOS at 0.5 um for gain and matching, the PMOS short because
+# pfet_01v8's threshold rises from 0.63 V at 0.15 um to 0.92 V at 0.5 um and a longer one would barely
+# conduct at the stage's threshold; every length is a table point, since pfet_01v8 changes too fast between
+# 0.15 and 0.2 um for a look-up at the nearest length. The P ramp's margin check takes the detector delay
+# that the crossing ramp run measured at ss and -40 C with the plates 42 mV above VCM at the high cap corner
+# (1.88 ns of margin against an 8.30 ns ramp); the stage model reads about 1.5 ns less there, because S is
+# still about 10 mV below VCM when RST ends at that corner (doc/stage_delays.rst)
 [fixed.detector]
 delay_ns = 3.8
+first_lengths = [0.5, 0.15]
+second_lengths = [0.5, 0.15]
 
-# sizes that this step takes from the record as they are: the detector stages, the switches of reset and
-# auto-zero, the steering pair, the logic and the output gates
-[fixed.capacitor.coupling_first]
-width = 21.1
-length = 21.1
-
-[fixed.capacitor.coupling_second]
-width = 5.0
-length = 5.0
-
-[fixed.capacitor.first_load]
-width = 1.8
-length = 1.8
-
+# sizes that no equation of this step needs: the reset switches, the steering pair, the logic, the output
+# gates and the input buffers
 [fixed.transistor]
 steer = {width = 1.0, length = 0.15, fingers = 1}
 reset_n = {width = 1.0, length = 0.15, fingers = 4}
 reset_p = {width = 1.0, length = 0.15, fingers = 4}
-zero_n = {width = 0.42, length = 0.15, fingers = 1}
-zero_p = {width = 0.42, length = 0.15, fingers = 1}
-detector_n = {width = 2.26, length = 0.5, fingers = 1}
-detector_p = {width = 1.14, length = 0.15, fingers = 1}
-second_n = {width = 0.76, length = 0.5, fingers = 1}
-second_p = {width = 0.42, length = 0.17, fingers = 1}
 buffer_n = {width = 1.0, length = 0.15, fingers = 1}
 buffer_p = {width = 2.0, length = 0.15, fingers = 1}
-delay_n = {width = 0.42, length = 1.0, fingers = 1}
-delay_p = {width = 0.42, length = 1.0, fingers = 1}
+# the RST delay ends stage 2's auto-zero about 0.15 ns to 0.19 ns after RST_I falls, so that stage 2 is open before
+# SAMPLE_I rises even with RST only 0.3 ns ahead of SAMPLE
+delay_n = {width = 0.42, length = 0.3, fingers = 1}
+delay_p = {width = 0.42, length = 0.3, fingers = 1}
 logic_n = {width = 0.42, length = 0.15, fingers = 1}
 logic_p = {width = 0.84, length = 0.15, fingers = 1}
 gate_n = {width = 0.42, length = 0.15, fingers = 1}

@@ -502,14 +502,20 @@ def size(spec):
     sizing.square("pedestal", 0.016 * least)
 
     # parasitics, current and lift move each other, so the steps run until the drawn sizes repeat
+    # the detector sizes chatter by a grid step between passes, so they are frozen after the fourth
     previous = None
-    for _ in range(6):
+    for number in range(8):
         sizing.lines = []
         node, _ = node_at(sizing, "tt", 27.0)
         parasitic = node - sizing.capacitors["sample"]["value_ff"]
         sizing.square("sample", least - parasitic)
         sizing.lines[-1] += f" (C_S at least {least:.1f} fF from {binding}, {parasitic:.1f} fF of it parasitic)"
-        size_detector(sizing)
+        if number < 4:
+            start = len(sizing.lines)
+            size_detector(sizing)
+            detector_lines = sizing.lines[start:]
+        else:
+            sizing.lines += detector_lines
         size_switch(sizing)
         size_mirror(sizing)
         corner = size_current(sizing)
@@ -520,7 +526,7 @@ def size(spec):
             break
         previous = drawn
     else:
-        raise eq.Infeasible("time_gain", "G", "the sizes did not settle in six passes")
+        raise eq.Infeasible("time_gain", "G", "the sizes did not settle in eight passes")
     sizing.binding = {"C_S": binding, "I_D": corner}
     sizing.offset_current_ua = offset_current(sizing)
     sizing.lines.append(f"detector stage 1: the offset share alone asks for {sizing.offset_current_ua:.2f} uA at tt "

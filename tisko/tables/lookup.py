@@ -161,6 +161,17 @@ def solve_vgs(interpolate, target, vds, vsb, low, high):
     return brentq(error, vgs[last], vgs[last + 1], xtol=1e-7)
 
 
+# the sizing's passes ask again for the biases of the pass before; an off-grid V_SB costs a spline fit
+@functools.lru_cache(maxsize=1 << 18)
+def _point(data, temp_index, length_index, width_index, vsb, vds, vgs):
+    interpolate = data.interpolators(temp_index, length_index, width_index)
+    return {name: float(function(vsb, vds, vgs)[0]) for name, function in interpolate.items()}
+
+
+def point(data, interpolate, temp_index, length_index, width_index, vsb, vds, vgs):
+    return dict(_point(data, temp_index, length_index, width_index, vsb, vds, vgs))
+
+
 def lookup(device, process, temp, length, width, fingers=1, vgs=None, gm_id=None, vds=None, vsb=None, folder=FOLDER):
     """Figures of `fingers` fingers of one table geometry, interpolated in bias only. The bias is given
     as magnitudes, by V_GS or by g_m/I_D."""
@@ -179,7 +190,7 @@ def lookup(device, process, temp, length, width, fingers=1, vgs=None, gm_id=None
             raise TableError(f"g_m/I_D must be a positive number, not {gm_id}")
         vgs = solve_vgs(interpolate, gm_id, vds, vsb, *data.bias_range("vgs"))
     check_bias("V_GS", vgs, *data.bias_range("vgs"))
-    one = {name: float(function(vsb, vds, vgs)[0]) for name, function in interpolate.items()}
+    one = point(data, interpolate, temp_index, length_index, width_index, float(vsb), float(vds), float(vgs))
     figures = {name: one[name] * fingers if name in SCALED else one[name] for name in STORED}
     if one["id"] <= 0:
         raise TableError(f"the device carries no current at V_GS = {vgs:g} V, V_DS = {vds:g} V")

@@ -1,6 +1,6 @@
 # tisko
 
-tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VTC) of a duty-cycled 10-bit TDC-assisted SAR ADC on the sky130 1.8 V devices. `tisko size` sizes the signal path from a specification input and writes the design record (`designs/vtc.toml`), from which tisko writes SPICE netlists and gdstk layouts and hands them to the machine's sign-off command.
+tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VTC) of a duty-cycled 10-bit TDC-assisted SAR ADC on the sky130 1.8 V devices. `tisko size` sizes the whole VTC from a specification input and writes the design record (`designs/vtc.toml`), from which tisko writes SPICE netlists and gdstk layouts and hands them to the machine's sign-off command.
 
 | Cell | Content | Area (µm²) | Wiring (fF) | DRC | LVS | PEX |
 |---|---|---|---|---|---|---|
@@ -9,7 +9,7 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The ramp, power and transient noise benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, and the mc bench at tt with 40 mismatch samples, so no row is judged after extraction. On the schematic the least time gain is 36.35 ps/mV (at least 30, with the top plates 42 mV above VCM at ss_cold), the largest INL 0.207 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at ss_room), the largest supply current 134.6 µA at ff and 125 °C (at most 150), and the offset's mean ± 3σ lies between −3.31 mV and 3.53 mV (within ±6 mV). The noise is at most 0.584 mV rms at the room and cold corners and 0.635 mV to 0.663 mV at the five hot corners, against at most 0.6 mV, so the noise row is not met (`doc/noise.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the least margin before START falls is 2.23 ns and the largest INL 0.307 LSB (`studies/crossings.txt`). The signal path is sized by `tisko size` (`doc/sizing.rst`). The detector current comes from the offset study (`doc/offset_study.rst`), and stage 1's width, load and coupling capacitor from the noise step. The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. The ramp, power and transient noise benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, and the mc bench at tt with 40 mismatch samples, so no row is judged after extraction. On the schematic the least time gain is 36.35 ps/mV (at least 30, with the top plates 42 mV above VCM at ss_cold), the largest INL 0.288 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at ss_room), the largest supply current 137.6 µA at ff and 125 °C (at most 150), and the offset's mean ± 3σ lies between −3.54 mV and 3.84 mV (within ±6 mV). The noise is at most 0.583 mV rms at the room and cold corners and 0.623 mV to 0.658 mV at the five hot corners, against at most 0.6 mV, so the noise row is not met (`doc/noise.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the least margin before START falls is 2.19 ns and the largest INL 0.410 LSB (`studies/crossings.txt`). Every size of the record but the reset switches, the steering pair, the logic, the output gates, the input buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
@@ -18,7 +18,7 @@ make          # sets up .venv, builds the device tables, runs tisko size on the 
 make test     # pytest, then signoff run signoff/vtc.toml and tisko compare
 ```
 
-`tisko compare` holds the predictions that `tisko size` writes to `build/size/predicted.toml` against sign-off's `spec/values.csv` and fails past any of the limits below. The supply current at ff and −40 °C is predicted 11 % high and printed as a listed miss (`doc/design_review.rst`, Review of the sizing step).
+`tisko compare` holds the predictions that `tisko size` writes to `build/size/predicted.toml` against sign-off's `spec/values.csv` and fails past any of the limits below.
 
 | Figure | Measured by | Limit |
 |---|---|---|
@@ -28,7 +28,7 @@ make test     # pytest, then signoff run signoff/vtc.toml and tisko compare
 | Noise | the tnoise bench at the 15 corners | a factor of 1.4 either way at every corner |
 | Time gain and supply current | the ramp and power benches at the 15 corners | 10 % |
 
-The detector's shift runs are 48 runs of ngspice (24 device groups at −1σ and +1σ), which took 6.8 minutes on two cores.
+The detector's shift runs are 16 runs of ngspice (8 device groups at −1σ and +1σ), which took 1.6 minutes on two cores. The output gates' 16 groups would add about 4.5 minutes for 0.2 mV, so their term is printed with the other contributors only.
 
 The 100 samples of other seeds take about 10 minutes on two cores, so they are run outside CI and kept in `studies/offset_seeds.toml` with the sha256 of the design record they were drawn on. `tisko compare` refuses the file when the record has changed since, so the run is repeated and the file committed with every new `designs/vtc.toml`:
 
@@ -36,7 +36,7 @@ The 100 samples of other seeds take about 10 minutes on two cores, so they are r
 .venv/bin/python -m tisko.sizing.offset --samples 100 --first-seed 101 --seeds-out studies/offset_seeds.toml --workers 2
 ```
 
-`tisko size` (`--spec FILE` for another input, `--out FILE` for the record) reads the specification input embedded in `tisko/sizing/vtc.toml` (conditions, the locked rows, the interface ranges of C_D and of the plates' common mode, the phases, and the targets tighter than the rows with their reasons), the device tables and the kit's MIM density. It sizes C_S, the reference current, the sampling switch, the mirror, C_LS and C_PED, prints each size as wanted and drawn, measures V_PED on the written record with one run of the mc bench, and writes `build/size/vtc.toml` and `build/size/predicted.toml`. Sign-off's `[[rebuilt]]` check holds the committed `designs/vtc.toml` equal to the built one, so the record is changed only by running `tisko size --out designs/vtc.toml`. An input that no design meets stops it with the binding row and equation, and nothing is written. `python -m tisko.sizing.report` writes `doc/sizing.rst` with the equations. The detector, the switches of reset and auto-zero, the steering pair and the logic are still fixed parts of the input.
+`tisko size` (`--spec FILE` for another input, `--out FILE` for the record) reads the specification input embedded in `tisko/sizing/vtc.toml` (conditions, the locked rows, the interface ranges of C_D and of the plates' common mode, the phases, and the targets tighter than the rows with their reasons), the device tables and the kit's MIM density. It sizes C_S, the reference current, the sampling switch, the mirror, C_LS and C_PED, both detector stages (stage 2 at the least width with its threshold at VCM, stage 1 at the widest PMOS its gain target allows and the current its delay target at ss and −40 °C needs), the coupling capacitors, stage 1's load and the auto-zero switches, prints each size as wanted and drawn, measures V_PED on the written record with one run of the mc bench, and writes `build/size/vtc.toml` and `build/size/predicted.toml`. Sign-off's `[[rebuilt]]` check holds the committed `designs/vtc.toml` equal to the built one, so the record is changed only by running `tisko size --out designs/vtc.toml`. An input that no design meets stops it with the binding row and equation, and nothing is written. It then predicts the time gain, supply current, noise, detector delay, trip points and NB's settling at the 15 corners and the offset at tt and 27 °C, and writes them to `build/size/predicted.toml`. `python -m tisko.sizing.report` writes `doc/sizing.rst` with the equations and the figures per corner. The reset switches, the steering pair, the logic, the output gates and the input buffers are fixed parts of the input, and so is the RST delay, whose length comes from `studies/zero_release.txt`.
 
 `make` writes `build/tables/{device}_{process}.npz`, `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko tables`, `.venv/bin/tisko netlist`, `.venv/bin/tisko layout`), the last two each with `--record FILE` for another design record, given before or after the stage. The tables are rebuilt only when the kit's models or the table generator change, and `make build` (which the planted faults run) never rebuilds them.
 
@@ -83,7 +83,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/tables/` | the device table decks (`deck.py`, `grid.py`), their runs (`build.py`), the look-up and snapping (`lookup.py`) and the report (`report.py`) |
 | `tisko/checks/spice.py` | batch ngspice runs of the checks and the values they print, with the kit's ngspice start-up file (`spinit`, HSPICE compatibility) as sign-off's runs have it, so that a mismatch seed draws the same sample in pytest, the studies and sign-off |
 | `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, an AC drive of the gate for C_gg and a pair Monte Carlo for A_VT |
-| `tisko/sizing/` | `tisko size`: the specification input (`vtc.toml`), the sizing equations in sympy (`equations.py`), the sizing and prediction (`size.py`) and `doc/sizing.rst` (`report.py`) |
+| `tisko/sizing/` | `tisko size`: the specification input (`vtc.toml`), the signal-path equations in sympy (`equations.py`), the detector equations (`detector.py`), the bias equations (`bias.py`), the sizing and prediction (`size.py`) and `doc/sizing.rst` (`report.py`) |
 | `designs/vtc.toml` | the design record, written by `tisko size` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere, such as sign-off's offsets of one run) and `faults/` (deliberate test bugs) |
@@ -98,5 +98,6 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | cap_node_short | `tests/faults/cap_node_short.py`, a via stack from the SP lead to the guard ring in the built vtc_cap GDS | lvs |
 | mirror_w_doubled | `tests/faults/mirror_w_doubled.patch`, the discharge outputs twice as wide as the reference in the design record (the netlists are rebuilt, the layout generator refuses unequal widths) | spec:time_gain |
 | ls_unequal_l | `tests/faults/ls_unequal_l.patch`, the P side's level-shift capacitor 10 % longer than the N side's in the design record (the netlists are rebuilt, the layout generator refuses an unequal pair) | spec:offset |
+| detector_offset_halved | `tests/faults/detector_offset_halved.patch`, both detector stages' offset terms halved in the prediction of `tisko size`; pytest applies it to a copy of the package | the detector share against its shift runs (`tests/test_sizing.py`) |
 | gain_current_doubled | `tests/faults/gain_current_doubled.patch`, the discharge current taken twice in the time-gain equation of `tisko size`; pytest applies it to a copy of the package | the predicted time gain against sign-off's (`tests/test_sizing.py`) |
 | pfet_id_sign | `tests/faults/pfet_id_sign.patch`, the look-up gives the pfet drain current a negative sign; pytest applies it to a copy of the package | the comparison with a direct operating point (`tests/test_tables.py`) |
