@@ -26,12 +26,12 @@ Findings
      - A drain-side enable on the W 23, L 20 output device pulled S from 0.95 V to 0.49 V within 0.3 ns and left no ramp. A source-side switch left I_D 23 % low and pumped NB at every conversion.
      - high
      - The mirror outputs are always on and the current is steered into S or into a dump node at VCM. The steering pairs into SP, SN and DUMP are drawn in vtc_source.
-     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) with the steering pairs of vtc_source and ``tests/test_vtc.py`` (time gain against α·C_S/I_D within 15 %); the comparison within a few percent in pending unbuilt:compare:predicted
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) with the steering pairs of vtc_source and ``tests/test_vtc.py`` (time gain against α·C_S/I_D within 15 %); the predicted time gain in ``tisko compare`` within 10 % at 15 corners
    * - Ordinary operation 3, NB settling at the offset size
      - The offset-sized mirror took 748 ns to reach 2 % of I_D without a boost, and 138 ns to 397 ns with a tuned 10× boost. Its small-signal limit C_gg/gm alone is about 39 ns.
      - high
      - The short swing allows a mirror of about W 8 µm, L 8 µm with about 1 pF on NB, and NB is isolated in power-down. The sizing predicts NB settling at every corner from the delay tables. vtc_source draws the mirror at four 2 µm fingers with L 8 µm.
-     - pending unbuilt:pd:wakeup, vtc:spec (wake bench, wakeup row) and unbuilt:sizing:vtc
+     - the bias equations of ``tisko size`` (Review of the detector and bias equations); pending unbuilt:pd:wakeup and vtc:spec (wake bench, wakeup row)
    * - Ordinary operation 4, output edge polarity
      - S falls, and an even number of inversions then gives a falling output. A rising-edge measure found only the reset edge, which is the same on both sides, and G read near zero.
      - high
@@ -61,7 +61,7 @@ Findings
      - A low-skew inverter had its threshold at 0.457 V at sf and 125 °C. With α 0.5 the P ramp took 29 ns without level shift and 35 ns with 0.1 V of it, and OUTP never fired before START fell at 30 ns.
      - high
      - The auto-zeroed detector crosses at VCM and the swing at S is tens of millivolts, which keeps the ramp between 3.1 ns and 5.2 ns at the starting point. The sizing reports the ramp and the detector delay at all 15 corners and both ends of the range.
-     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin): the least margin before START falls is 2.87 ns, at ss_cold with the plates 42 mV above VCM; the sizing report in pending unbuilt:sizing:vtc
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin): the least margin before START falls is 2.87 ns, at ss_cold with the plates 42 mV above VCM; the detector delay at the 15 corners in ``doc/sizing.rst``
    * - Limits 5, output polarity
      - The same case as Ordinary operation 4.
      - medium
@@ -71,17 +71,17 @@ Findings
      - With C_S 0.5 pF, α 0.667 and C_LS 0.11 pF the swing at S was 0.76 V, and T_ramp = G·swing/α came to 34 ns at 30 ps/mV, past the end of START. The discharge and reset current rows also described different designs and counted the same charge twice.
      - high
      - The identity T_ramp = G·swing/α is part of the plan, and every budget comes from one design point that the sizing step recomputes. The level shift was first cut to about 40 mV and later raised to 70 mV (Review of the revised plan 1). The starting point (C_S 0.40 pF, C_LS about 16 fF, C_PED about 6 fF) is in designs/vtc.toml.
-     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) and ``tests/test_capacitance.py``; the sizing step in pending unbuilt:sizing:vtc
+     - ``signoff run signoff/vtc.toml`` (ramp bench at 15 corners on the schematic, rows time_gain, inl, missing_edges and margin) and ``tests/test_capacitance.py``; the equations of ``tisko size`` (Review of the sizing step)
    * - Budgets 2, mirror offset against NB wake-up
      - At a 2.5 pF gate net the mirror alone gave 2.0 mV σ of offset, and the 1.0 mV share needed L 20 µm and 290 ns to 505 ns of settling to 0.1 %. Wake-up is read on the 50 ns grid, so the conversion that starts at 150 ns must already be valid and the apparent margin was not there.
      - high
      - The short swing divides the mirror share by about six, and a W 8, L 8 mirror meets 0.5 mV. NB is budgeted to reach the ±0.5 LSB criterion (about 1.3 % of I_D) by 150 ns. The mirror is drawn at that size in vtc_source.
-     - ``signoff run signoff/vtc.toml`` (mc bench at tt, 40 samples on the schematic: offset mean ± 3σ from −2.59 mV to 2.84 mV) and the discharge-source term of the offset prediction (``tests/test_offset_prediction.py``, ``doc/offset_prediction.rst``); pending vtc:spec:wakeup and unbuilt:pd:wakeup (wake bench), and unbuilt:sizing:vtc
+     - ``signoff run signoff/vtc.toml`` (mc bench at tt, 40 samples on the schematic: offset mean ± 3σ from −2.59 mV to 2.84 mV) and the discharge-source term of the offset prediction (``tests/test_offset_prediction.py``, ``doc/offset_prediction.rst``); pending vtc:spec:wakeup and unbuilt:pd:wakeup (wake bench); the bias equations (Review of the detector and bias equations)
    * - Budgets 3, low-skew inverter too large and slow
      - A small inverter showed 9.55 mV σ of threshold over 40 mismatch samples, 20 mV at the residue. Sizes that met the 1.0 mV share needed 0.52 pF to 0.56 pF of gate and 13.5 ns to 46 ns of delay.
      - high
      - A two-stage auto-zeroed detector whose stages are low-skew inverters. The feasibility circuit of the review gave 1.94 mV σ with two stages and 4.8 mV with one, against a 1.0 mV budget, so the detector sizing is the main task of the offset study.
-     - ``doc/offset_study.rst`` (σ against stage current and input area, 40 samples a point, ``studies/offset_study.py``), ``signoff run signoff/vtc.toml`` (mc bench, offset row on the schematic, σ 0.904 mV) and the detector terms of the offset prediction (``tests/test_offset_prediction.py``); pending unbuilt:sizing:vtc
+     - ``doc/offset_study.rst`` (σ against stage current and input area, 40 samples a point, ``studies/offset_study.py``), ``signoff run signoff/vtc.toml`` (mc bench, offset row on the schematic, σ 0.904 mV) and the detector equations and terms of ``tisko size`` (Review of the detector and bias equations)
    * - Budgets 4, CI time
      - The table summed to 46 min against the 45-minute target, counted no model loads, and left out the mismatch table and the pytest offset comparison. One transient noise run took 28 s on a schematic.
      - medium
@@ -111,7 +111,7 @@ Findings
      - At 8 µA per stage the feasibility offset was σ 3.27 mV, a mean ± 3σ of about 10 mV against ±6 mV. About 19 µA per stage gave 1.94 mV.
      - high
      - The stages are biased at about 15 µA and the delay mismatch is budgeted at σ ≤ 36 ps. The detector offset study with real switches comes first in the sizing, before the current and timing budgets are frozen.
-     - ``doc/offset_study.rst``: with real switches σ was 1.57 mV at 6 µA and 0.90 mV at 10 µA a stage 1 (area ×1), and the design takes 10 µA (stage 2 5.7 µA, self-biased, see Review of the whole-VTC schematic), which gives mean ± 3σ from −2.59 mV to 2.84 mV and 97.4 µA at ff_hot in ``signoff run signoff/vtc.toml``; the σ predicted from the contributors in ``tests/test_offset_prediction.py`` (0.983 mV against 0.904 mV measured); pending unbuilt:sizing:vtc
+     - ``doc/offset_study.rst``: with real switches σ was 1.57 mV at 6 µA and 0.90 mV at 10 µA a stage 1 (area ×1), and the design takes 10 µA (stage 2 5.7 µA, self-biased, see Review of the whole-VTC schematic), which gives mean ± 3σ from −2.59 mV to 2.84 mV and 97.4 µA at ff_hot in ``signoff run signoff/vtc.toml``; the σ predicted from the contributors in ``tests/test_offset_prediction.py`` (0.983 mV against 0.904 mV measured, on the record of the offset study); the detector equations of ``tisko size`` (Review of the detector and bias equations)
    * - Review of the revised plan 5, outputs tripped outside START
      - For a positive residue OUTN was high before START, fell at START and rose again at the crossing. A TDC that starts on the first rising edge would take the false edge.
      - medium
@@ -136,11 +136,11 @@ A second look at the plan raised three cases at the interface to the CDAC and in
    * - Common mode of the top plates. With both top plates 42 mV below VCM, both S nodes start about 30 mV low and the 70 mV lift acts as 40 mV. The N ramp at +25 mV is then too short at ss and −40 °C. In the feasibility circuit with the plan's 70 mV lift and 2 ns gap, INL at ss and −40 °C rose from 0.020 LSB to 0.185 LSB, and without the gap it reached 1.16 LSB with five N edges missing.
      - high
      - The ramp bench also runs with the top plates at VCM ± 42 mV, and V_LS and the START time are sized at the lowest top-plate common mode.
-     - pending vtc:spec (ramp bench) and unbuilt:sizing:vtc, and ``doc/second_review_cases.rst``
+     - pending vtc:spec (ramp bench), the equations of ``tisko size``, and ``doc/second_review_cases.rst``
    * - CDAC capacitance above 1.0 pF. A 2.0 pF top plate raises α from 0.71 to 0.83 and the pedestal at the residue falls from 35 mV to about 30 mV. With −25 mV of input and −6 mV of offset ΔT turns negative, and the time gain rises by about 17 %. The feasibility circuit at tt gave 14.2 % more gain and 8.3 mV less pedestal at 2.0 pF.
-     - the project rows time_gain_cm_low, inl_cm_low, missing_edges_cm_low, margin_cm_low and their cm_high twins in ``signoff run signoff/vtc.toml`` (15 corners on the schematic); V_LS sizing in pending unbuilt:sizing:vtc
+     - the project rows time_gain_cm_low, inl_cm_low, missing_edges_cm_low, margin_cm_low and their cm_high twins in ``signoff run signoff/vtc.toml`` (15 corners on the schematic); V_LS sized at the lowest common mode by ``tisko size``
      - The top-plate capacitance is an interface value with an upper bound as well as the lower one, and the ramp and mc benches also run at the largest value, where V_PED must stay above 31 mV.
-     - pending unbuilt:sizing:cdac_unit, unbuilt:sizing:vtc and vtc:spec, and ``doc/second_review_cases.rst``
+     - pending unbuilt:sizing:cdac_unit and vtc:spec, and ``doc/second_review_cases.rst``
    * - Input of the wake-up figure. A bias error scales ΔT = G·(V_res + V_PED), while the criterion is a fixed 0.78 mV times G. A 2 % error passes at mid-scale (0.7 mV) and fails at +25 mV (1.2 mV). In the feasibility circuit a 2 % step of the bias moved ΔT by 1.64 criteria at 0 mV and 2.23 at +25 mV, against 1.68 and 2.31 by calculation.
      - the project rows time_gain_cdac_max, inl_cdac_max, missing_edges_cdac_max and margin_cdac_max in ``signoff run signoff/vtc.toml`` (15 corners on the schematic, least gain 37.4 ps/mV); the mc bench at 1.25 pF and the CDAC sizing in pending vtc:spec:offset and unbuilt:sizing:cdac_unit
      - wakeup_ns is taken at V_res = +25 mV, after both the short and the drained power-down.
@@ -295,8 +295,8 @@ The offset study (``doc/offset_study.rst``) and the mc bench turned up the follo
      - ``tisko/sizing/offset.py`` (steering term, checked by a sensitivity run)
    * - Mismatch table at one width. The table holds A_VT and A_β at W = 2 µm. The kit's nfet_01v8 model gives narrow, short devices far more mismatch than 1/√(WL) scaling does (55 mV for 0.42 µm / 0.15 µm where the table gives 22 mV), so the hand terms of the narrow NMOS devices (steering pair, auto-zero switches, output gates) are low. The mc bench draws them as the kit has them.
      - medium
-     - None in this step. The table gains width points when the sizing step needs the narrow devices.
-     - pending unbuilt:sizing:vtc
+     - None in this step. The table gained the 0.42 µm and 1 µm fingers at L = 0.15 µm and the 1 µm finger at L = 0.5 µm in the detector and bias step.
+     - the mismatch table and ``tests/test_tables.py`` (pair Monte Carlo at 0.15/0.42 µm)
    * - Spread of 40 samples. Seeds 1 to 40 gave σ 0.904 mV and seeds 1 to 100 gave 1.020 mV (``python -m tisko.sizing.offset --sensitivity --samples 100``), so the 40 samples that sign-off judges read about 11 % low, within the spread of a σ from 40 samples.
      - low
      - None. With σ 1.02 mV the row still reads about 3.2 mV, and the study's 4.5 mV criterion was set for this spread.
@@ -343,7 +343,7 @@ The review of the third revision of the plan raised five cases. The first three 
    * - 5, a factor of 1.3 between the offset prediction and the 40 fixed seeds would fail a correct prediction.
      - medium
      - The factor is 1.5 for the 40-sample σ.
-     - ``tisko compare`` (σ from sign-off's mean ± 3σ bounds, 0.941 mV predicted against 1.054 mV); the 100-seed run outside CI in pending unbuilt:compare:predicted
+     - ``tisko compare`` (σ from sign-off's mean ± 3σ bounds, 0.941 mV predicted against 1.054 mV); the 100-seed run outside CI in ``studies/offset_seeds.toml`` (Review of the detector and bias equations)
 
 Review of the noise benches
 ---------------------------
@@ -536,7 +536,7 @@ Writing the signal path's sizing equations (``tisko size``, ``doc/sizing.rst``) 
      - ``tests/test_sizing.py`` (infeasible inputs) and the crossing runs (``studies/crossings.txt``)
    * - Supply current predicted high at ff and −40 °C. The stage-current model of ``tisko size`` (each stage at its threshold while auto-zeroed, stage 1 pushed by the lift and stage 2 off for the rest, and the gates' switched charge) reads 82.8 µA against 74.0 µA, a ratio of 1.12, past the 10 % of the comparison. The other corners read 1.01 to 1.09.
      - medium
-     - None yet. The comparison prints it as a listed miss and ``unbuilt:compare:predicted`` stays open.
+     - Mended in the next step (Review of the detector and bias equations).
      - ``tisko compare`` and ``tests/test_compare.py``
    * - Time gain predicted low. The prediction reads 3 % to 7 % under the ramp bench at every corner (0.93 at the cold corners), so the least measured gain is 36.9 ps/mV against the 35.5 ps/mV target.
      - low
@@ -601,7 +601,7 @@ Writing the detector and bias equations, moving the offset and noise predictions
      - medium
      - Stage 1 is pushed only until its crossing. After it, S keeps falling until START ends and stage 1 draws only what its NMOS still passes with Y1 at VDD, and each stage sits at its threshold through SAMPLE as well as RST. The prediction is within 3 % at every corner, so the listed miss is gone.
      - ``tisko compare`` (supply current within 10 % at 15 corners)
-   * - Sizing time. ``tisko size`` took 9 minutes on one core with the stage model inside the iteration, because every V_SB off the table grid fits a new spline.
+   * - Sizing time. ``tisko size`` took 9 minutes (one process, on a busy 8-core machine) with the stage model inside the iteration, because every V_SB off the table grid fits a new spline.
      - low
      - Look-ups are cached by bias, and the detector sizes are frozen after the fourth pass, when they only chatter by a grid step.
      - the CI time of ``.ci/run``
