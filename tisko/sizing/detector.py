@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from tisko import pdk
 from tisko.sizing import equations as eq
-from tisko.sizing.offset import PredictionError
+from tisko.sizing.noise import GAMMA
 
 A, g_mn, g_mp, g_dsn, g_dsp = sp.symbols("A g_mn g_mp g_dsn g_dsp", positive=True)
 C_C, C_in, C_L, C_X, gamma, rho, v_n, a_2 = sp.symbols("C_C C_in C_L C_X gamma rho v_n a_2", positive=True)
@@ -55,11 +55,10 @@ def point(sizing, names, process="tt", temp=27.0):
     return sizing.parts(process, temp).inverter(*names, sizing.vdd)
 
 
-def bisect(function, low, high, what, steps=20):
+def bisect(function, low, high, what, row, steps=20):
     """The ratio at which an increasing function crosses zero."""
     if function(low) > 0 or function(high) < 0:
-        raise eq.Infeasible("noise" if "gain" in what else "offset", "A_k", f"no PMOS to NMOS ratio between {low:g} "
-                            f"and {high:g} gives {what}")
+        raise eq.Infeasible(row, "A_k", f"no PMOS to NMOS ratio between {low:g} and {high:g} gives {what}")
     for _ in range(steps):
         middle = math.sqrt(low * high)
         if function(middle) > 0:
@@ -75,7 +74,7 @@ def ratio_by_gain(sizing, names, lengths, least, n_width):
     def short(ratio):
         set_stage(sizing, names, lengths, n_width, ratio)
         return least - point(sizing, names)["gain"]
-    return bisect(short, 0.05, 5.0, f"a gain of {least:g}")
+    return bisect(short, 0.05, 5.0, f"a gain of {least:g}", "noise")
 
 
 def ratio_by_threshold(sizing, names, lengths, n_width):
@@ -83,7 +82,7 @@ def ratio_by_threshold(sizing, names, lengths, n_width):
     def above(ratio):
         set_stage(sizing, names, lengths, n_width, ratio)
         return point(sizing, names)["threshold"] - sizing.vcm
-    return bisect(above, 0.05, 5.0, "a threshold at VCM")
+    return bisect(above, 0.05, 5.0, "a threshold at VCM", "margin")
 
 
 def scale_to_current(sizing, names, lengths, ratio, current_ua):
@@ -179,8 +178,6 @@ def zero_settling(sizing, names, coupling, rst_ns, process, temp):
     return eq.evaluate(ZERO_TAU, **values) * 1e9, eq.evaluate(ZERO_LEFT, **values) * 1e3
 
 
-# thermal noise of the kit's BSIM4 cards, as in the noise prediction
-GAMMA = 2.0
 
 
 def trip_points(sizing):

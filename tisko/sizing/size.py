@@ -368,8 +368,8 @@ def size_mirror(sizing):
 
 def size_detector(sizing):
     """Stage 2 at the least width with its threshold at VCM, stage 1 at the widest PMOS its gain target allows and
-    the current its offset and margin need, the auto-zero switches at the least size, and the coupling
-    capacitors and stage 1's load from their noise and drive targets."""
+    the current its delay target at ss and -40 C needs, the auto-zero switches at the least size, and the
+    coupling capacitors and stage 1's load from their noise and drive targets."""
     spec = sizing.spec
     lengths = spec["fixed"]["detector"]
     least = det.LEAST_WIDTH

@@ -5,7 +5,6 @@ import math
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 from scipy.interpolate import RectBivariateSpline
@@ -468,20 +467,7 @@ def nominal(netlists, design, process=offset.PROCESS, temp=offset.TEMP):
 
 def shifted(netlists, design, contributors=tuple(GROUPS), workers=2, folder=FOLDER):
     """offset.sensitivity() for the given contributors only, at tt and 27 C."""
-    found = [entry for entry in offset.groups(netlists, Devices(design, folder)) if entry[0] in contributors]
-
-    def response(entry):
-        _, _, references, kind, sigma = entry
-        return (offset.shifted(netlists, references, kind, sigma)
-                - offset.shifted(netlists, references, kind, -sigma)) / 2
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        changes = list(pool.map(response, found))
-    totals = {}
-    for (contributor, label, *_), change in zip(found, changes):
-        totals.setdefault(contributor, []).append((label, change))
-    return {name: {"sigma_mv": rss(*(change for _, change in entries)), "groups": dict(entries)}
-            for name, entries in totals.items()}
+    return offset.sensitivity(netlists, design, folder, workers, contributors)
 
 
 def corner(text):
