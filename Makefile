@@ -6,7 +6,7 @@ TABLES := build/tables/made
 TABLE_SOURCES := $(addprefix tisko/tables/,deck.py grid.py raw.py build.py) \
 	$(wildcard $(KIT)/sky130.lib.spice $(KIT)/continuous/*.spice)
 
-.PHONY: all build size tables test clean
+.PHONY: all build size tables test characterise clean
 
 all: tables size build
 
@@ -34,6 +34,12 @@ test: tables size build
 	$(PYTHON) -m pytest -q
 	signoff run signoff/vtc.toml
 	$(PYTHON) -m tisko compare
+
+# every row at the 15 corners, outside CI and before a release
+characterise: tables size build
+	signoff run signoff/vtc_characterisation.toml
+	$(PYTHON) -m tisko compare --values build/signoff/vtc_characterisation/spec/values.csv \
+		--limits signoff/vtc_characterisation.limits.toml
 
 clean:
 	rm -rf build

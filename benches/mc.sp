@@ -39,11 +39,23 @@ Xdut tp tn vcm ibias rst sample start outp outn vdd vss vtc
 Coutp outp 0 10f
 Coutn outn 0 10f
 
+* the circuit's temperature, read by the control block
+Bcelsius celsius 0 V=temper
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 205n
+
+* 40 ps with trtol=1 holds the 20 ps figures at 27 and 125 C but moved the time gain by up to 0.23 % at -40 C,
+* so the step follows the temperature (studies/step_study.txt, studies/step_by_temperature.txt)
+op
+if v(celsius) < 0
+  tran 20p 205n
+else
+  option trtol=1
+  tran 40p 205n
+end
 wrdata mc.txt v(start) v(outp) v(outn) v(platep) v(platen)
 .endc
 .end

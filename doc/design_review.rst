@@ -136,15 +136,15 @@ A second look at the plan raised three cases at the interface to the CDAC and in
    * - Common mode of the top plates. With both top plates 42 mV below VCM, both S nodes start about 30 mV low and the 70 mV lift acts as 40 mV. The N ramp at +25 mV is then too short at ss and −40 °C. In the feasibility circuit with the plan's 70 mV lift and 2 ns gap, INL at ss and −40 °C rose from 0.020 LSB to 0.185 LSB, and without the gap it reached 1.16 LSB with five N edges missing.
      - high
      - The ramp bench also runs with the top plates at VCM ± 42 mV, and V_LS and the START time are sized at the lowest top-plate common mode.
-     - pending vtc:spec (ramp bench), the equations of ``tisko size``, and ``doc/second_review_cases.rst``
+     - the project rows time_gain_cm_low, inl_cm_low, missing_edges_cm_low, margin_cm_low and their cm_high twins, alone and with 1.25 pF, in ``signoff run signoff/vtc.toml`` (15 corners on the schematic), V_LS sized at the lowest common mode by ``tisko size``, and ``doc/second_review_cases.rst``
    * - CDAC capacitance above 1.0 pF. A 2.0 pF top plate raises α from 0.71 to 0.83 and the pedestal at the residue falls from 35 mV to about 30 mV. With −25 mV of input and −6 mV of offset ΔT turns negative, and the time gain rises by about 17 %. The feasibility circuit at tt gave 14.2 % more gain and 8.3 mV less pedestal at 2.0 pF.
-     - the project rows time_gain_cm_low, inl_cm_low, missing_edges_cm_low, margin_cm_low and their cm_high twins in ``signoff run signoff/vtc.toml`` (15 corners on the schematic); V_LS sized at the lowest common mode by ``tisko size``
+     - high
      - The top-plate capacitance is an interface value with an upper bound as well as the lower one, and the ramp and mc benches also run at the largest value, where V_PED must stay above 31 mV.
-     - pending unbuilt:sizing:cdac_unit and vtc:spec, and ``doc/second_review_cases.rst``
+     - the project rows time_gain_cdac_max, inl_cdac_max, missing_edges_cdac_max, margin_cdac_max and offset_cdac_max in ``signoff run signoff/vtc.toml`` (15 corners on the schematic, the offset over 40 samples at tt), the crossing runs with MIM plates, and ``doc/second_review_cases.rst``; the CDAC sizing in pending unbuilt:sizing:cdac_unit
    * - Input of the wake-up figure. A bias error scales ΔT = G·(V_res + V_PED), while the criterion is a fixed 0.78 mV times G. A 2 % error passes at mid-scale (0.7 mV) and fails at +25 mV (1.2 mV). In the feasibility circuit a 2 % step of the bias moved ΔT by 1.64 criteria at 0 mV and 2.23 at +25 mV, against 1.68 and 2.31 by calculation.
-     - the project rows time_gain_cdac_max, inl_cdac_max, missing_edges_cdac_max and margin_cdac_max in ``signoff run signoff/vtc.toml`` (15 corners on the schematic, least gain 37.4 ps/mV); the mc bench at 1.25 pF and the CDAC sizing in pending vtc:spec:offset and unbuilt:sizing:cdac_unit
+     - high
      - wakeup_ns is taken at V_res = +25 mV, after both the short and the drained power-down.
-     - pending unbuilt:pd:wakeup and vtc:spec (wake bench, wakeup row), and ``doc/second_review_cases.rst``
+     - pending unbuilt:pd:wakeup and vtc:spec:wakeup (wake bench, wakeup row), and ``doc/second_review_cases.rst``
 
 Review of the flow
 ------------------

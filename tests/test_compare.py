@@ -132,13 +132,70 @@ def test_noise_without_a_prediction_fails(tmp_path):
 
 def test_noise_at_an_unknown_corner_fails(tmp_path):
     rows = values(tmp_path, extra="noise,tt_warm,0.6,mV rms,schematic\n")
-    with pytest.raises(compare.CompareError, match="'tt_warm', which is not one of the 15 corners"):
+    with pytest.raises(compare.CompareError, match="'tt_warm', which is not one of the noise row's corners"):
         compare.noise_lines(rows, NOISE)
 
 
 def test_noise_under_a_condition_is_left_out(tmp_path):
     rows = values(tmp_path, extra="noise,tt_room plate_cm_mv=42,0.9,mV rms,schematic\n")
     assert compare.corner_figures(rows, "noise") == NOISE
+
+
+CI_NOISE = ["tt_room", "tt_hot", "ff_hot", "ss_hot", "sf_hot", "fs_hot"]
+
+
+def limits(tmp_path, row):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n\n[[spec]]\nname = "time_gain"\nmin = 30\n\n' + row)
+    return path
+
+
+def test_noise_corners_of_the_locked_row(tmp_path):
+    row = f'[[spec]]\nname = "noise"\nmax = 0.6\ncorners = {CI_NOISE!r}\n'.replace("'", '"')
+    assert compare.noise_corners(limits(tmp_path, row)) == CI_NOISE
+
+
+def test_noise_corners_default_to_all_fifteen(tmp_path):
+    assert compare.noise_corners(limits(tmp_path, '[[spec]]\nname = "noise"\nmax = 0.6\n')) == list(CORNERS)
+
+
+@pytest.mark.parametrize("row, message", [
+    ("", "0 noise rows"),
+    ('[[spec]]\nname = "noise"\ncorners = ["tt_warm"]\n', "not a list of the 15 corners"),
+    ('[[spec]]\nname = "noise"\ncorners = []\n', "not a list of the 15 corners"),
+    ('[[spec]\nname = "noise"\n', "limits.toml"),
+])
+def test_noise_corners_of_a_bad_limits_file_fail(tmp_path, row, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.noise_corners(limits(tmp_path, row))
+
+
+def test_noise_corners_of_a_missing_limits_file_fail(tmp_path):
+    with pytest.raises(compare.CompareError, match="missing.toml"):
+        compare.noise_corners(tmp_path / "missing.toml")
+
+
+def test_committed_limits_give_the_ci_noise_corners():
+    assert compare.noise_corners() == CI_NOISE
+    assert compare.noise_corners("signoff/vtc_characterisation.limits.toml") == list(CORNERS)
+
+
+def test_noise_at_the_ci_corners_only(tmp_path):
+    measured = {corner: NOISE[corner] for corner in CI_NOISE}
+    lines, failures = compare.noise_lines(values(tmp_path, noise=measured), NOISE, CI_NOISE)
+    assert failures == [] and len(lines) == 6
+
+
+def test_noise_off_the_row_corners_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="'tt_cold', which is not one of the noise row's corners"):
+        compare.noise_lines(values(tmp_path), NOISE, CI_NOISE)
+
+
+@pytest.mark.parametrize("corner", ["tt_room", "fs_hot"])
+def test_noise_missing_at_a_row_corner_fails(tmp_path, corner):
+    measured = {name: NOISE[name] for name in CI_NOISE if name != corner}
+    with pytest.raises(compare.CompareError, match=f"no noise figure at {corner}"):
+        compare.noise_lines(values(tmp_path, noise=measured), NOISE, CI_NOISE)
 
 
 # the detector's shift runs
@@ -392,20 +449,36 @@ OFFSET_ROWS = ['offset,"tt_room, 3sigma of 40 samples",-3.3133,mV,schematic',
                'offset_cdac_max,"tt_room cdac_pf=1.25, 3sigma of 40 samples",1.3154,mV,schematic']
 
 
-def command(tmp_path, monkeypatch, shifted, rows=OFFSET_ROWS):
+def command(tmp_path, monkeypatch, shifted, rows=OFFSET_ROWS, corners=CI_NOISE):
     monkeypatch.setattr(compare, "shifted_detector", lambda design, workers: shifted)
     predicted = compare.read_predicted(SIZED)["noise_mv_rms"]
-    noise = [f"noise,{corner},{value / 1.05:.4f},mV rms,schematic" for corner, value in predicted.items()]
+    noise = [f"noise,{corner},{predicted[corner] / 1.05:.4f},mV rms,schematic" for corner in corners]
+    limits = "signoff/vtc.limits.toml" if corners == CI_NOISE else "signoff/vtc_characterisation.limits.toml"
     return cli.main(["compare", "--values", str(signoff_file(tmp_path, rows + noise)), "--predicted", str(SIZED),
-                     "--seeds", str(seeds_file(tmp_path))])
+                     "--seeds", str(seeds_file(tmp_path)), "--limits", limits])
 
 
 def test_command_passes_on_the_fixtures(tmp_path, monkeypatch, capsys):
     assert command(tmp_path, monkeypatch, {"detector_first": 0.35, "detector_second": 0.12, "output_gates": 0.2}) == 0
     out = capsys.readouterr().out
     assert len([entry for entry in out.splitlines() if entry.startswith("offset sigma")]) == 2
-    assert len([entry for entry in out.splitlines() if entry.startswith("noise")]) == 15
+    assert len([entry for entry in out.splitlines() if entry.startswith("noise")]) == 6
     assert "offset detector" in out and "offset shares" in out
+
+
+def test_command_passes_on_the_characterisation_corners(tmp_path, monkeypatch, capsys):
+    shifted = {"detector_first": 0.35, "detector_second": 0.12, "output_gates": 0.2}
+    assert command(tmp_path, monkeypatch, shifted, corners=list(CORNERS)) == 0
+    assert len([entry for entry in capsys.readouterr().out.splitlines() if entry.startswith("noise")]) == 15
+
+
+def test_command_fails_on_noise_off_the_ci_corners(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(compare, "shifted_detector", lambda design, workers: pytest.fail("shift runs started"))
+    predicted = compare.read_predicted(SIZED)["noise_mv_rms"]
+    noise = [f"noise,{corner},{value:.4f},mV rms,schematic" for corner, value in predicted.items()]
+    assert cli.main(["compare", "--values", str(signoff_file(tmp_path, OFFSET_ROWS + noise)), "--predicted", str(SIZED),
+                     "--seeds", str(seeds_file(tmp_path))]) == 1
+    assert "not one of the noise row's corners" in capsys.readouterr().err
 
 
 def test_command_fails_on_the_detector(tmp_path, monkeypatch, capsys):

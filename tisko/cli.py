@@ -48,6 +48,8 @@ def compare_command(commands):
                                                 "sign-off's spec/values.csv")
     stage.add_argument("--values", default=str(compare.VALUES), help="sign-off's values.csv")
     stage.add_argument("--predicted", default=str(compare.PREDICTED), metavar="FILE", help="predictions of tisko size")
+    stage.add_argument("--limits", default=str(compare.LIMITS), metavar="FILE",
+                       help="locked limits of the configuration that made the values, for the noise row's corners")
     stage.add_argument("--seeds", default=str(compare.SEEDS), metavar="FILE",
                        help=f"offset of seeds {compare.SEEDS_FIRST} to {compare.SEEDS_FIRST + compare.SEEDS_COUNT - 1}, "
                             "from python -m tisko.sizing.offset --seeds-out")
@@ -127,7 +129,7 @@ def compared(design, source, arguments):
         return 2
     try:
         lines, failures = compare.compare(design, arguments.values, arguments.predicted, arguments.seeds, source,
-                                          arguments.workers)
+                                          arguments.workers, arguments.limits)
     except compare.CompareError as error:
         print(f"tisko compare: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,7 @@ from tisko.checks.spice import MeasureError
 from tisko.tables import TableError
 
 VALUES = Path("build/signoff/vtc/spec/values.csv")
+LIMITS = Path("signoff/vtc.limits.toml")
 SEEDS = Path("studies/offset_seeds.toml")
 OFFSET_FACTOR = 1.5  # sigma of 40 samples spreads by about 11 % (design review, third revision, 5)
 MEAN_TOLERANCE_MV = 1.0
@@ -176,14 +177,29 @@ def contributor_line(contributors):
     return f"offset shares   predicted, mV (printed): {shares}"
 
 
-def noise_lines(rows, predicted):
-    """Table lines and failures of the noise, gated at each of the 15 corners, all of which sign-off must hold."""
+def noise_corners(limits=LIMITS):
+    """The corners at which the configuration's locked limits hold the noise row (all 15 where it names none)."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"{limits}: {error}") from None
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == "noise"]
+    if len(found) != 1:
+        raise CompareError(f"{limits}: {len(found)} noise rows, not one")
+    corners = found[0].get("corners", list(noise_prediction.CORNERS))
+    if not corners or not isinstance(corners, list) or any(corner not in noise_prediction.CORNERS for corner in corners):
+        raise CompareError(f"{limits}: the noise row's corners {corners!r} are not a list of the 15 corners")
+    return corners
+
+
+def noise_lines(rows, predicted, corners=noise_prediction.CORNERS):
+    """Table lines and failures of the noise, gated at each corner at which sign-off runs the noise row."""
     measured = corner_figures(rows, "noise")
     for place in measured:
-        if place not in noise_prediction.CORNERS:
-            raise CompareError(f"values.csv holds noise at {place!r}, which is not one of the 15 corners")
+        if place not in corners:
+            raise CompareError(f"values.csv holds noise at {place!r}, which is not one of the noise row's corners")
     lines, failures = [], []
-    for corner in noise_prediction.CORNERS:
+    for corner in corners:
         if corner not in measured:
             raise CompareError(f"values.csv holds no noise figure at {corner}")
         if corner not in predicted:
@@ -371,14 +387,15 @@ def shifted_detector(design, workers=SHIFT_WORKERS):
 
 
 def compare(design, path=VALUES, predictions=PREDICTED, seeds=SEEDS, record_path=record.DEFAULT,
-            workers=SHIFT_WORKERS):
+            workers=SHIFT_WORKERS, limits=LIMITS):
     """Lines of the comparison table and the failures. Every file is read and checked before the detector's
     shift runs start."""
     rows = read_values(path)
+    noise_at = noise_corners(limits)
     sized = read_predicted(predictions)
     other = read_seeds(seeds, record_path)
     offset, offset_failures = offset_lines(rows, sized["offset"], other)
-    noise, noise_failures = noise_lines(rows, sized["noise_mv_rms"])
+    noise, noise_failures = noise_lines(rows, sized["noise_mv_rms"], noise_at)
     corners, corner_failures = corner_lines(rows, sized)
     detector, detector_failures = detector_lines(shifted_detector(design, workers), sized["offset"]["detector_sigma_mv"])
     lines = ["figure          corner    predicted    measured   ratio"]

@@ -1,5 +1,5 @@
 # time gain and supply current 2 % above the figures of tests/fixtures/compare_values.csv; the offset and noise
-# tables are set by hand near the predictions of tisko size
+# tables are values written for the test near the predictions of tisko size
 
 [time_gain_ps_per_mv]
 tt_room = 37.91

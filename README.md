@@ -18,14 +18,16 @@ make          # sets up .venv, builds the device tables, runs tisko size on the 
 make test     # pytest, then signoff run signoff/vtc.toml and tisko compare
 ```
 
-`tisko compare` holds the predictions that `tisko size` writes to `build/size/predicted.toml` against sign-off's `spec/values.csv` and fails past any of the limits below.
+`make characterise` runs every row at all 15 corners (`signoff run signoff/vtc_characterisation.toml`) and `tisko compare` on its figures. It is not part of `make test` or CI, and it must end with no open row before a release. CI runs the noise row at tt and 27 °C and at the five hot corners only, as the locked `signoff/vtc.limits.toml` sets, and the characterisation holds it at all 15.
+
+`tisko compare` holds the predictions that `tisko size` writes to `build/size/predicted.toml` against sign-off's `spec/values.csv` and fails past any of the limits below. It takes the noise row's corners from the locked limits of the configuration that made the figures (`--limits`, default `signoff/vtc.limits.toml`).
 
 | Figure | Measured by | Limit |
 |---|---|---|
 | Offset σ at 1.0 pF | sign-off's 40 samples (from the mean ± 3σ bounds of row `offset`), and seeds 101 to 200 (`studies/offset_seeds.toml`) | a factor of 1.5 either way, for each |
 | Offset mean at 1.0 pF and 1.25 pF | the midpoint of the bounds of rows `offset` and `offset_cdac_max` | within 1 mV of the prediction, and at 1.0 pF within 3σ/√40 of V_PED |
 | Detector offset (detector_first, detector_second) | one-σ delvto shifts of their device groups in the nominal mc bench, run by `tisko compare` | a factor of 1.5 either way on the root sum of squares |
-| Noise | the tnoise bench at the 15 corners | a factor of 1.4 either way at every corner |
+| Noise | the tnoise bench at the noise row's corners (six in CI, 15 in the characterisation) | a factor of 1.4 either way at every corner |
 | Time gain and supply current | the ramp and power benches at the 15 corners | 10 % |
 
 The detector's shift runs are 16 runs of ngspice (8 device groups at −1σ and +1σ), which took 1.6 minutes on two cores. The output gates' 16 groups would add about 4.5 minutes for 0.2 mV, so their term is printed with the other contributors only.
@@ -85,7 +87,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, an AC drive of the gate for C_gg and a pair Monte Carlo for A_VT |
 | `tisko/sizing/` | `tisko size`: the specification input (`vtc.toml`), the signal-path equations in sympy (`equations.py`), the detector equations (`detector.py`), the bias equations (`bias.py`), the sizing and prediction (`size.py`) and `doc/sizing.rst` (`report.py`) |
 | `designs/vtc.toml` | the design record, written by `tisko size` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`vtc.toml` for CI, `vtc_characterisation.toml`, `vtc_crossings.toml`), the cells, benches and own rows that all three include (`vtc_benches.toml`), the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere, such as sign-off's offsets of one run) and `faults/` (deliberate test bugs) |
 | `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`), the noise shares (`noise_shares.py`), the offset of seeds 101 to 200 (`offset_seeds.toml`) and the KLU comparison (`klu.txt`) |
 | `doc/` | the design review table and reports, among them `device_tables.md` (generated), `offset_study.rst`, `offset_prediction.rst` and `noise.rst` |
