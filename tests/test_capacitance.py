@@ -11,9 +11,29 @@ def design():
     return record.load()
 
 
+def in_metres(design):
+    changed = copy.deepcopy(design)
+    for side in ("level_shift_p", "level_shift_n"):
+        changed["capacitor"][side]["width"] = 2.68e-6
+    return changed
+
+
+def swapped(design):
+    lines = netlist.vtc_cap(design)
+    return [line.replace("XCLP SP LSP", "XCLP SP PED").replace("XCPP SP PED", "XCPP SP LSP") for line in lines]
+
+
 @pytest.fixture(scope="module")
-def measured(design):
-    return capacitance.measure(design)
+def cells(design):
+    """The record's vtc_cap and two broken ones, measured in one run."""
+    cells = {"vtc_cap": netlist.vtc_cap(design), "vtc_cap_metres": netlist.vtc_cap(in_metres(design)),
+             "vtc_cap_swapped": swapped(design)}
+    return capacitance.measure_each(cells)
+
+
+@pytest.fixture(scope="module")
+def measured(cells):
+    return cells["vtc_cap"]
 
 
 def test_record_values_agree_with_ngspice(design, measured):
@@ -36,21 +56,13 @@ def test_stated_value_just_past_the_tolerance(design, factor, caught):
         assert misses[0].startswith("level_shift_p:")
 
 
-def test_width_in_metres_is_caught(design):
-    changed = copy.deepcopy(design)
-    for side in ("level_shift_p", "level_shift_n"):
-        changed["capacitor"][side]["width"] = 2.68e-6
-    misses = capacitance.compare(changed, capacitance.measure(changed))
+def test_width_in_metres_is_caught(design, cells):
+    misses = capacitance.compare(in_metres(design), cells["vtc_cap_metres"])
     assert {line.split(":")[0] for line in misses} == {"level_shift_p", "level_shift_n"}
 
 
-def test_parts_swapped_in_the_netlist_are_caught(design, monkeypatch):
-    def swapped(record):
-        lines = netlist.vtc_cap(record)
-        return [line.replace("XCLP SP LSP", "XCLP SP PED").replace("XCPP SP PED", "XCPP SP LSP") for line in lines]
-
-    monkeypatch.setitem(netlist.CELLS, "vtc_cap", swapped)
-    misses = capacitance.compare(design, capacitance.measure(design))
+def test_parts_swapped_in_the_netlist_are_caught(design, cells):
+    misses = capacitance.compare(design, cells["vtc_cap_swapped"])
     assert {line.split(":")[0] for line in misses} == {"level_shift_p", "pedestal"}
 
 

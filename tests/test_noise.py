@@ -1,11 +1,12 @@
 import math
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 import pytest
 
-from tisko import noise, record
+from tisko import noise
 from tisko.checks import vtc
 from tisko.checks.spice import MeasureError, run
 from tisko.conversions import WaveformError
@@ -153,7 +154,8 @@ def test_source_density_in_ngspice(tmp_path):
     """The filesource of the transient bench against the density it was written for, a second simulation."""
     density = 4e-24
     rms = {name: math.sqrt(density / (2 * noise.SAMPLE_S)) for name in noise.CHANNELS}
-    duration = 40e-6
+    # 10 us hold about 190 Welch segments, and the band mean lands within 1 % of that of 40 us
+    duration = 10e-6
     deck = "\n".join([
         "* filesource density", "Asources %id([a 0 b 0 c 0 d 0 e 0 f 0 g 0]) channel",
         ".model channel filesource (file=\"tnoise_sources.txt\" amploffset=[0 0 0 0 0 0 0] "
@@ -217,14 +219,8 @@ def test_command_refuses_garbled_words(tmp_path, monkeypatch, capsys, argv, mess
 # the noise bench, run once at tt and 27 C
 
 @pytest.fixture(scope="module")
-def noise_bench(tmp_path_factory):
-    from tisko import netlist
-    netlists = tmp_path_factory.mktemp("netlist")
-    design = record.load()
-    netlist.write(design, netlists)
-    folder = tmp_path_factory.mktemp("noise")
-    found = noise.noise_run(vtc.bench_deck("noise", netlists, "tt", 27), design, 1.0, folder)
-    return {"design": design, "folder": folder, "found": found, "netlists": netlists}
+def noise_bench(noise_benches):
+    return noise_benches(27)
 
 
 def test_noise_bench_figures(noise_bench):
@@ -263,13 +259,17 @@ def test_noise_bench_garbled_file(noise_bench, tmp_path, name, cut):
 
 def test_doubled_density_grows_its_share_by_root_two(noise_bench, tmp_path):
     """Stage 1's source alone, at its density and at twice it, over one noise realisation: the figure must
-    grow by sqrt(2). Twenty conversions at 0 mV suffice because both runs draw the same samples."""
+    grow by sqrt(2). Twenty conversions at 0 mV suffice because both runs draw the same samples. With ten,
+    the ratio fell 2.7 % short of sqrt(2) (2.1 % with twenty), too near the 3 % allowed, so we keep twenty.
+    KLU, as in sign-off, gives the same edges a little sooner."""
     found, netlists = noise_bench["found"], noise_bench["netlists"]
     quiet = {name: 1e-12 for name in ("discharge", "reference", "second", "steps")}
 
     def deck(lines):
-        text = vtc.bench_deck("tnoise", netlists, "tt", 27, lines=lines)
-        return text.replace("tran 50p 5455n", "tran 50p 1455n")
+        text = vtc.bench_deck("tnoise", netlists, "tt", 27, lines=[".option klu", *lines])
+        text, count = re.subn(r"^(\s*tran\s+\S+\s+)\S+", r"\g<1>1455n", text, flags=re.M)
+        assert count, "the transient noise bench has no tran line"
+        return text
 
     def figure(factor):
         result, _ = noise.transient(found, deck, 1.8, seed=1, folder=tmp_path / f"run{factor:g}",

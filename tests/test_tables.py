@@ -4,12 +4,13 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tisko import cli, record
+from tisko import cli, netlist, record
 from tisko.checks import capacitance
 from tisko.checks import tables as check
 from tisko.layout import devices
@@ -69,9 +70,10 @@ def test_every_deck_loads_the_models_once_on_one_thread():
         assert text.count("\n.lib ") == 1
         assert "set num_threads=1" in text
     # option numthreads is not an ngspice option and left two threads running
-    others = [check.op_deck("nfet_01v8", "tt", 27, 0.5, 1.0, 2, 0.9, 0.9, 0.0),
-              check.gate_deck("nfet_01v8", "tt", 27, 0.5, 1.0, 0.9, 0.9, 0.0),
-              check.pair_deck("nfet_01v8", 0.5, 2.0, 10, 1e-5), capacitance.deck(record.load())]
+    others = [check.op_deck("tt", 27, [(device, 0.5, 1.0, 2, 0.9, 0.9, 0.0) for device in grid.DEVICES]),
+              check.gate_deck("tt", 27, [(device, 0.5, 1.0, 0.9, 0.9, 0.0) for device in grid.DEVICES]),
+              check.pair_deck("nfet_01v8", [(0.5, 2.0), (0.15, 0.42)], 10, 1e-5),
+              capacitance.deck({"vtc_cap": netlist.vtc_cap(record.load())})]
     for text in others:
         assert "set num_threads=1" in text and "numthreads" not in text
     assert f".option seed={grid.MISMATCH_SEED}" in deck.mismatch() and grid.MISMATCH_SEED >= 1
@@ -330,38 +332,68 @@ def tables():
     return FOLDER
 
 
+# between sweep points on every bias axis, two fingers
 BETWEEN = {"nfet_01v8": 0.7125, "pfet_01v8": 0.8125}
-
-
-@pytest.mark.parametrize("device", grid.DEVICES)
-def test_lookup_agrees_with_a_direct_operating_point(tables, device):
-    # between sweep points on every bias axis, two fingers
-    bias = {"vgs": BETWEEN[device], "vds": 0.95, "vsb": 0.1125}
-    table = lookup.lookup(device, "tt", 27, 0.5, 1.0, fingers=2, **bias)
-    direct = check.operating_point(device, "tt", 27, 0.5, 1.0, 2, bias["vgs"], bias["vds"], bias["vsb"])
-    assert check.misses(table, direct, 0.01) == {}
-
+VDS_BETWEEN, VSB_BETWEEN = 0.95, 0.1125
 
 # (device, L, W, V_GS, least g_m/I_D of a weak-inversion point, or minus the most of a strong one). The
 # pfet at L 0.15 um never reaches 20 /V, so its weak point is at L 1 um.
 GATE_POINTS = [("nfet_01v8", 0.15, 0.42, 1.4, -10), ("pfet_01v8", 0.15, 0.42, 1.4, -10), ("pfet_01v8", 0.15, 2.0, 0.9, -10),
                ("nfet_01v8", 1.0, 2.0, 0.5125, 20), ("pfet_01v8", 1.0, 2.0, 0.5625, 20)]
 
+PAIRS = [(0.5, 2.0), (0.15, 0.42)]
+
+
+@pytest.fixture(scope="module")
+def simulated():
+    """The direct operating points, the gate drives and the pair Monte Carlo, each one ngspice run, started
+    two at a time. Each test takes the result of its own run, so that a failed run fails only its tests."""
+    operating = [(device, 0.5, 1.0, 2, BETWEEN[device], VDS_BETWEEN, VSB_BETWEEN) for device in grid.DEVICES]
+    gates = [(device, length, width, vgs, 0.9, 0.0) for device, length, width, vgs, _ in GATE_POINTS]
+    jobs = {"pairs": lambda: dict(zip(PAIRS, check.pair_avts("nfet_01v8", PAIRS, seeds=200))),
+            "direct": lambda: dict(zip(grid.DEVICES, check.operating_points("tt", 27, operating))),
+            "driven": lambda: dict(zip(GATE_POINTS, check.gate_capacitances("tt", 27, gates)))}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return {name: pool.submit(job) for name, job in jobs.items()}
+
+
+@pytest.fixture(scope="module")
+def direct(simulated):
+    return simulated["direct"].result()
+
+
+@pytest.fixture(scope="module")
+def driven(simulated):
+    return simulated["driven"].result()
+
+
+@pytest.fixture(scope="module")
+def pair_avts(simulated):
+    return simulated["pairs"].result()
+
+
+@pytest.mark.parametrize("device", grid.DEVICES)
+def test_lookup_agrees_with_a_direct_operating_point(tables, direct, device):
+    table = lookup.lookup(device, "tt", 27, 0.5, 1.0, fingers=2, vgs=BETWEEN[device], vds=VDS_BETWEEN, vsb=VSB_BETWEEN)
+    assert check.misses(table, direct[device], 0.01) == {}
+
 
 @pytest.mark.parametrize("device, length, width, vgs, gm_id", GATE_POINTS)
-def test_gate_capacitance_agrees_with_an_ac_drive(tables, device, length, width, vgs, gm_id):
+def test_gate_capacitance_agrees_with_an_ac_drive(tables, driven, device, length, width, vgs, gm_id):
     table = lookup.lookup(device, "tt", 27, length, width, vgs=vgs, vds=0.9, vsb=0.0)
     assert table["gm_id"] >= gm_id if gm_id > 0 else table["gm_id"] <= -gm_id
-    driven = check.gate_cgg(device, "tt", 27, length, width, vgs, 0.9, 0.0)
-    assert check.misses({"cgg": table["cgg"]}, {"cgg": driven}, 0.01) == {}
+    cgg = driven[(device, length, width, vgs, gm_id)]
+    assert check.misses({"cgg": table["cgg"]}, {"cgg": cgg}, 0.01) == {}
 
 
-@pytest.mark.parametrize("output, message", [("", "0 values"), ("cgg = 1e-16\ncgg = 1e-16\n", "2 values"),
-                                             ("cgg = garbled\n", "no number"), ("cgg = -4.5e-16\n", "gave C_gg")])
+@pytest.mark.parametrize("output, message", [("", "0 values of cgg0"), ("cgg0 = 1e-16\n", "0 values of cgg1"),
+                                             ("cgg0 = 1e-16\ncgg1 = 1e-16\ncgg1 = 1e-16\n", "2 values"),
+                                             ("cgg0 = 1e-16\ncgg1 = garbled\n", "no number"),
+                                             ("cgg0 = 1e-16\ncgg1 = -4.5e-16\n", "gave C_gg")])
 def test_gate_drive_without_one_good_value_fails(monkeypatch, output, message):
     monkeypatch.setattr(check, "run", lambda text, name: output)
     with pytest.raises(check.MeasureError, match=message):
-        check.gate_cgg("nfet_01v8", "tt", 27, 0.15, 0.42, 1.4, 0.9, 0.0)
+        check.gate_capacitances("tt", 27, [("nfet_01v8", 0.15, 0.42, 1.4, 0.9, 0.0), ("pfet_01v8", 0.15, 0.42, 1.4, 0.9, 0.0)])
 
 
 def weak_inversion_peak(device, temp):
@@ -382,14 +414,14 @@ def test_weak_inversion_gm_id_against_the_thermal_voltage(tables, device):
     assert cold * 233.15 / (hot * 398.15) == pytest.approx(1.0, abs=0.15)
 
 
-@pytest.mark.parametrize("length, width", [(0.5, 2.0), (0.15, 0.42)])
-def test_avt_agrees_with_a_pair_monte_carlo(tables, length, width):
+@pytest.mark.parametrize("length, width", PAIRS)
+def test_avt_agrees_with_a_pair_monte_carlo(tables, pair_avts, length, width):
     # 200 single devices in the table and 200 pairs here each give sigma to about 5 %, so the two agree
     # within 21 % (three times 7 %), which a factor of sqrt(2) or 2 passes
     rows = lookup.mismatch()[1]
     table = next(row["a_vt"] for row in rows
                  if row["device"] == "nfet_01v8" and row["length"] == length and row["width"] == width)
-    assert check.pair_avt("nfet_01v8", length, width, seeds=200) == pytest.approx(table, rel=0.21)
+    assert pair_avts[(length, width)] == pytest.approx(table, rel=0.21)
 
 
 def test_grid_devices_use_every_model_bin_between_the_ends(tables):
@@ -453,15 +485,16 @@ def test_extreme_corner_is_the_least_of_the_fifteen(tables):
     assert lookup.extreme("nfet_01v8", "id", 1.0, 2.0, greatest=True, vgs=0.9, vds=0.9, vsb=0.0)[0][0] == "sf"
 
 
-def test_swapped_pfet_sign_is_caught(tables, tmp_path):
+def test_swapped_pfet_sign_is_caught(tables, direct, tmp_path):
+    # the patched look-up against the direct operating point of the test above
     shutil.copytree(ROOT / "tisko", tmp_path / "tisko", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests/faults/pfet_id_sign.patch")], cwd=tmp_path, check=True)
+    bias = f"vgs={BETWEEN['pfet_01v8']!r}, vds={VDS_BETWEEN!r}, vsb={VSB_BETWEEN!r}"
     script = (
         "from tisko.tables import lookup\n"
         "from tisko.checks import tables as check\n"
-        f"table = lookup.lookup('pfet_01v8', 'tt', 27, 0.5, 1.0, fingers=2, vgs=0.8125, vds=0.95, vsb=0.1125, folder={str(tables)!r})\n"
-        "direct = check.operating_point('pfet_01v8', 'tt', 27, 0.5, 1.0, 2, 0.8125, 0.95, 0.1125)\n"
-        "print(sorted(check.misses(table, direct, 0.01)))\n")
+        f"table = lookup.lookup('pfet_01v8', 'tt', 27, 0.5, 1.0, fingers=2, {bias}, folder={str(tables)!r})\n"
+        f"print(sorted(check.misses(table, {direct['pfet_01v8']!r}, 0.01)))\n")
     result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
                             env={**os.environ, "PYTHONPATH": str(tmp_path)})
     assert result.returncode == 0, result.stderr

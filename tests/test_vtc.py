@@ -1,12 +1,13 @@
 import re
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from tisko import netlist, record
 from tisko.checks import vtc
-from tisko.checks.spice import MeasureError, values
+from tisko.checks.spice import MeasureError, run, values
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -64,20 +65,48 @@ def test_reset_point_refuses_a_dead_mirror():
         vtc.hand_gain(record.load(), point)
 
 
-def test_time_gain_by_hand_against_the_ramp_bench(netlists):
-    design = record.load()
-    point = vtc.reset_point(netlists, "tt", 27, design["budget"]["discharge_current_ua"])
-    hand = vtc.hand_gain(design, point)["time_gain_ps_per_mv"]
-    bench = values(vtc.bench("ramp", netlists, "tt", 27), ["time_gain_ps_per_mv"])["time_gain_ps_per_mv"]
+def shortened(deck, stop, window=None, step=None):
+    """A bench deck with KLU, as sign-off runs it, cut short at stop in every tran line, and its measurement
+    window moved (old, new) in every line that names it. A step, if given, replaces the deck's own with
+    trtol=1; at 50 ps that moves the supply current by 0.04 %."""
+    pattern = r"^(\s*tran\s+)(\S+)(\s+)\S+\s*$"
+    deck, count = re.subn(pattern, lambda match: f"{match[1]}{step or match[2]}{match[3]}{stop}", deck, flags=re.M)
+    assert count, "the bench deck has no tran line"
+    if window:
+        old, new = window
+        assert old in deck, f"the bench deck measures no window {old}"
+        deck = deck.replace(old, new)
+    options = "klu trtol=1" if step else "klu"
+    return deck.replace("\n.control\n", f"\n.option {options}\n.control\n", 1)
+
+
+@pytest.fixture(scope="module")
+def runs(netlists):
+    """The reset point and the two benches at tt and 27 C, started two at a time. Each test takes the result
+    of its own runs, so that a failed run fails only the tests that read it."""
+    # the warm-up and three residues over the ramp bench's full span, which a line needs at least
+    ramp = vtc.bench_deck("ramp", netlists, "tt", 27, params={"r1": "-25m", "r2": "0", "r3": "25m"})
+    # one conversion settles the power bench: the second period's mean is the fourth's to 0.001 %
+    power = vtc.bench_deck("power", netlists, "tt", 27)
+    jobs = {"ramp": lambda: run(shortened(ramp, "205n"), "ramp", vtc.post_script("ramp", 1.8)),
+            "power": lambda: run(shortened(power, "130n", ("from=180n to=230n", "from=80n to=130n"), "50p"), "power"),
+            "reset": lambda: vtc.reset_point(netlists, "tt", 27, record.load()["budget"]["discharge_current_ua"])}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return {name: pool.submit(job) for name, job in jobs.items()}
+
+
+def test_time_gain_by_hand_against_the_ramp_bench(runs):
+    hand = vtc.hand_gain(record.load(), runs["reset"].result())["time_gain_ps_per_mv"]
+    output = runs["ramp"].result()
+    assert "* conversion 3: residue +25.00 mV" in output
+    bench = values(output, ["time_gain_ps_per_mv"])["time_gain_ps_per_mv"]
     assert bench > 0
     assert abs(hand - bench) <= 0.15 * bench, f"hand {hand:.2f} against ramp bench {bench:.2f} ps/mV"
 
 
-def test_supply_current_by_hand_against_the_power_bench(netlists):
-    ibias = record.load()["budget"]["discharge_current_ua"]
-    point = vtc.reset_point(netlists, "tt", 27, ibias)
-    hand = vtc.hand_current(point, ibias)
-    bench = values(vtc.bench("power", netlists, "tt", 27), ["supply_current_ua"])["supply_current_ua"]
+def test_supply_current_by_hand_against_the_power_bench(runs):
+    hand = vtc.hand_current(runs["reset"].result(), record.load()["budget"]["discharge_current_ua"])
+    bench = values(runs["power"].result(), ["supply_current_ua"])["supply_current_ua"]
     assert abs(hand - bench) <= 0.15 * bench, f"hand {hand:.1f} against power bench {bench:.1f} uA"
 
 

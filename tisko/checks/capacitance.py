@@ -9,16 +9,21 @@ RAMP_NS = 1.0
 RUNS = {"lsp": "LSP", "ped": "PED", "sp": "SP", "lsn": "LSN", "sn": "SN"}
 
 
-def deck(record, corner="tt"):
-    lines = ["* charge into each port of vtc_cap, as netlisted", f".lib {pdk.model_library()} {corner}",
-             netlist.subcircuit("vtc_cap", record)]
+def deck(cells, corner="tt"):
+    """Each vtc_cap of cells ({subcircuit name: its netlist lines}) in one deck."""
     ports = netlist.PORTS["vtc_cap"]
-    for run, driven in RUNS.items():
-        nodes = [f"ramp_{run}" if port == driven else "0" for port in ports]
-        lines.append(f"V{run} ramp_{run} 0 PWL(0 0 {RAMP_NS}n 1)")
-        lines.append(f"X{run} {' '.join(nodes)} vtc_cap")
+    lines = ["* charge into each port of vtc_cap, as netlisted", f".lib {pdk.model_library()} {corner}"]
+    labels = []
+    for cell, body in cells.items():
+        lines += [f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}"]
+        for run, driven in RUNS.items():
+            label = f"{cell}_{run}"
+            nodes = [f"ramp_{label}" if port == driven else "0" for port in ports]
+            lines.append(f"V{label} ramp_{label} 0 PWL(0 0 {RAMP_NS}n 1)")
+            lines.append(f"X{label} {' '.join(nodes)} {cell}")
+            labels.append(label)
     lines += [".control", "set num_threads=1", f"tran 1p {RAMP_NS}n"]
-    lines += [f"meas tran charge_{run} integ i(V{run}) from=0 to={RAMP_NS}n" for run in RUNS]
+    lines += [f"meas tran charge_{label} integ i(V{label}) from=0 to={RAMP_NS}n" for label in labels]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -51,8 +56,18 @@ def expected(record):
     }
 
 
+def measure_each(cells, corner="tt"):
+    """figures() of each vtc_cap of cells ({subcircuit name: its netlist lines}), all from one run."""
+    output = run(deck(cells, corner), "capacitance")
+    found = {}
+    for cell in cells:
+        charges = parse(output, [f"{cell}_{run}" for run in RUNS])
+        found[cell] = figures({run: charges[f"{cell}_{run}"] for run in RUNS})
+    return found
+
+
 def measure(record, corner="tt"):
-    return figures(parse(run(deck(record, corner), "capacitance"), list(RUNS)))
+    return measure_each({"vtc_cap": netlist.vtc_cap(record)}, corner)["vtc_cap"]
 
 
 def compare(record, measured, tolerance=TOLERANCE):
