@@ -9,7 +9,7 @@ import pytest
 from tisko import record
 from tisko.sizing import bias
 from tisko.sizing.equations import evaluate
-from tisko.sizing.offset import PredictionError
+from tisko.sizing.operating import PredictionError
 from tisko.tables import FOLDER
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"

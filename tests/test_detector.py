@@ -77,24 +77,28 @@ def test_unreachable_gain_names_the_noise_row(sizing):
         det.ratio_by_gain(sizing, det.FIRST, (0.5, 0.15), 500.0, 2.26)
 
 
-def inverter_deck(design, process, temp, n_name, p_name):
-    """The record's stage with its input tied to its output, as the auto-zero holds it."""
-    lines = [f"* self-biased {n_name} and {p_name}", f".lib {pdk.model_library()} {process}", f".temp {temp:g}",
-             "vdd vdd 0 1.8"]
-    for name, device, source in ((n_name, "nfet", "0"), (p_name, "pfet", "vdd")):
-        part = design["transistor"][name]
-        lines.append(f"x{device} x x {source} {source} sky130_fd_pr__{device}_01v8 W={part['width']:g} "
-                     f"L={part['length']:g}")
-    lines += [".control", "set num_threads=1", "op", "print v(x)", ".endc", ".end", ""]
+STAGES = {"first_threshold_v": det.FIRST, "second_threshold_v": det.SECOND}
+
+
+def inverter_deck(design, process, temp):
+    """Both of the record's stages, each with its input tied to its output as the auto-zero holds it."""
+    lines = [f"* self-biased detector stages at {process} and {temp:g} C", f".lib {pdk.model_library()} {process}",
+             f".temp {temp:g}", "vdd vdd 0 1.8"]
+    for node, names in enumerate(STAGES.values()):
+        for name, device, source in zip(names, ("nfet", "pfet"), ("0", "vdd")):
+            part = design["transistor"][name]
+            lines.append(f"x{device}{node} x{node} x{node} {source} {source} sky130_fd_pr__{device}_01v8 "
+                         f"W={part['width']:g} L={part['length']:g}")
+    lines += [".control", "set num_threads=1", "op", *(f"print v(x{node})" for node in range(len(STAGES))), ".endc",
+              ".end", ""]
     return "\n".join(lines)
 
 
 @pytest.mark.parametrize("corner", ["tt_room", "ss_cold"])
-@pytest.mark.parametrize("names", [det.FIRST, det.SECOND])
-def test_trip_point_against_an_operating_point(corner, names):
+def test_trip_points_against_an_operating_point(corner):
     design = record.load()
-    sizing = size.Sizing.from_record(size.load_spec(), design)
-    predicted = det.trip_points(sizing)["first_threshold_v" if names == det.FIRST else "second_threshold_v"][corner]
-    process, temp = eq.CORNERS[corner]
-    simulated = values(run(inverter_deck(design, process, temp, *names), "threshold"), ["v(x)"])["v(x)"]
-    assert predicted == pytest.approx(simulated, abs=0.005)
+    found = det.trip_points(size.Sizing.from_record(size.load_spec(), design))
+    output = run(inverter_deck(design, *eq.CORNERS[corner]), "threshold")
+    simulated = values(output, [f"v(x{node})" for node in range(len(STAGES))])
+    for node, key in enumerate(STAGES):
+        assert found[key][corner] == pytest.approx(simulated[f"v(x{node})"], abs=0.005), key

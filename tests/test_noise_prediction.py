@@ -2,10 +2,9 @@ import math
 
 import pytest
 
-from tisko import netlist, noise, record
+from tisko import record
 from tisko.sizing import noise as prediction
-from tisko.checks import vtc
-from tisko.sizing.offset import PredictionError
+from tisko.sizing.operating import PredictionError
 
 # the noise bench's static figure that each predicted term stands beside
 PAIRS = {"reset": "reset", "sampling": "sampling", "zero_switch": "zero_first", "zero_stage": "first_stored",
@@ -64,14 +63,11 @@ def test_missing_part_fails():
 
 # against the noise bench's integrated densities, at tt and at 27 and 125 C
 
-@pytest.fixture(scope="module", params=[27.0, 125.0])
-def bench(request, tmp_path_factory):
-    netlists = tmp_path_factory.mktemp("netlist")
-    design = record.load()
-    netlist.write(design, netlists)
-    folder = tmp_path_factory.mktemp("noise")
-    found = noise.noise_run(vtc.bench_deck("noise", netlists, "tt", request.param), design, 1.0, folder)
-    return {"static": found["static"], "predicted": prediction.predict(design, "tt", request.param)["contributors"]}
+@pytest.fixture(scope="module", params=[27, 125])
+def bench(request, noise_benches):
+    found = noise_benches(request.param)
+    return {"static": found["found"]["static"],
+            "predicted": prediction.predict(found["design"], "tt", request.param)["contributors"]}
 
 
 @pytest.mark.parametrize("term", sorted(PAIRS))

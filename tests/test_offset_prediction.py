@@ -5,6 +5,8 @@ import pytest
 
 from tisko import netlist, record
 from tisko.sizing import offset as prediction
+from tisko.sizing import runs
+from tisko.sizing.operating import Devices
 from tisko.checks.spice import MeasureError
 from tisko.tables import FOLDER, grid
 
@@ -15,20 +17,9 @@ NOMINAL = {"swing_p_mv": 100.16, "swing_n_mv": 73.25, "slope_mv_per_ns": 19.52, 
            "offset_mv": 0.0001, "first_ns": 0.809, "second_ns": 0.384, "gates_ns": 0.246}
 
 
-@pytest.fixture(scope="module")
-def nominal(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    design = record.load()
-    netlist.write(design, folder)
-    measured = prediction.nominal(folder, design)
-    return {"design": design, "nominal": measured, "predicted": prediction.predict(design, measured)["total_mv"]}
-
-
-# the 40 mismatch samples are sign-off's; `tisko compare` holds the prediction against them after `signoff run`
-
-def test_nominal_run_is_centred(nominal):
-    assert abs(nominal["nominal"]["offset_mv"]) <= 0.1 * nominal["predicted"], nominal
-
+# The 40 mismatch samples are sign-off's, and `tisko compare` holds the prediction against them after `signoff
+# run`. The nominal run of the record is tisko size's, which takes V_PED from it, and sign-off's rebuilt check
+# holds the record it writes equal to the committed one.
 
 # the comparison by numbers
 
@@ -46,8 +37,11 @@ def test_within_refuses_garbled_sigmas(measured, predicted):
 
 # the prediction
 
+# the detector's terms here shift the full gate drive, so that no delvto run is needed; tisko size's prediction
+# with the efficacies is held against the shifted runs in test_sizing.py
+
 def test_prediction_by_numbers():
-    found = prediction.predict(record.load(), NOMINAL)
+    found = prediction.predict(record.load(), NOMINAL, efficacy=False)
     assert set(found["contributors"]) == set(prediction.CONTRIBUTORS)
     assert all(value > 0 for value in found["contributors"].values())
     assert found["total_mv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in found["contributors"].values())))
@@ -68,7 +62,7 @@ def test_contributor_grows_when_its_device_shrinks(group, part, key, larger, sma
     for value in (larger, smaller):
         design = record.load()
         design[group][part][key] = value
-        found.append(prediction.predict(design, NOMINAL)["contributors"][contributor])
+        found.append(prediction.predict(design, NOMINAL, efficacy=False)["contributors"][contributor])
     assert found[1] > found[0], \
         f"{contributor}: {found[0]:.4f} mV with {part} {key} {larger:g}, {found[1]:.4f} mV at {smaller:g}"
 
@@ -76,12 +70,12 @@ def test_contributor_grows_when_its_device_shrinks(group, part, key, larger, sma
 def test_length_off_the_mismatch_table_is_noted():
     design = record.load()
     design["transistor"]["detector_n"]["length"] = 0.3
-    notes = prediction.predict(design, NOMINAL)["notes"]
+    notes = prediction.predict(design, NOMINAL, efficacy=False)["notes"]
     assert any("L 0.5 um for L 0.3 um" in note for note in notes), notes
 
 
 def test_narrow_parts_take_their_own_mismatch_row():
-    parts = prediction.Devices(record.load())
+    parts = Devices(record.load())
     for name in ("zero_n", "steer", "second_n"):
         part = parts.part(name)
         sigma = parts.sigmas("nfet_01v8", name)[0]
@@ -90,6 +84,22 @@ def test_narrow_parts_take_their_own_mismatch_row():
         assert sigma == pytest.approx(row["a_vt"] / math.sqrt(2 * part["width"] * part["length"] * part["fingers"]))
     # second_n (0.42/0.5 um) has no row of its own and takes the one at L 0.5 um and W 1 um
     assert sorted(parts.notes.values()) == ["A_VT and A_beta of nfet_01v8 at W 1 um for W 0.42 um"]
+
+
+def test_one_figure_is_the_figure_of_all():
+    parts = Devices(record.load(), process="ss", temp=-40)
+    for quantity in ("id", "gm", "cdd"):
+        alone = parts.figure("nfet_01v8", "steer", quantity, 1.1, 0.1, 0.77)
+        assert alone == parts.figures("nfet_01v8", "steer", 1.1, 0.1, 0.77)[quantity]
+    with pytest.raises(prediction.PredictionError, match="no stored figure 'gain'"):
+        parts.figure("nfet_01v8", "steer", "gain", 1.1, 0.1, 0.77)
+
+
+def test_a_remembered_point_leaves_its_notes_again():
+    design = record.load()
+    first, again = Devices(design), Devices(design)
+    assert first.inverter("second_n", "second_p", 1.8) == again.inverter("second_n", "second_p", 1.8)
+    assert again.notes == first.notes and "size of second_p" in again.notes
 
 
 @pytest.mark.parametrize("group, part", [("transistor", "steer"), ("transistor", "zero_p"),
@@ -186,7 +196,7 @@ def waves(swings=(0.101, 0.074), ramp=True, second=True):
 
 
 def test_figures_by_numbers():
-    found = prediction.figures(waves(), 1.8, 0.9, 27 / ALPHA)
+    found = runs.figures(waves(), 1.8, 0.9, 27 / ALPHA)
     assert found["swing_p_mv"] == pytest.approx(101, abs=0.01)
     assert found["swing_n_mv"] == pytest.approx(74, abs=0.01)
     assert found["slope_mv_per_ns"] == pytest.approx(20, rel=1e-3)
@@ -201,7 +211,7 @@ def test_figures_by_numbers():
                                               ({"swings": (0.015, 0.074)}, "within 1 ns of START")])
 def test_figures_refuse_a_missing_crossing(changes, message):
     with pytest.raises(MeasureError, match=message):
-        prediction.figures(waves(**changes), 1.8, 0.9, 27 / ALPHA)
+        runs.figures(waves(**changes), 1.8, 0.9, 27 / ALPHA)
 
 
 def write(path, names, rows):
@@ -210,30 +220,30 @@ def write(path, names, rows):
 
 
 def test_read_refuses_a_missing_column(tmp_path):
-    names = ["time", *prediction.EDGE_PROBES, *prediction.NODE_PROBES[:-1]]
+    names = ["time", *runs.EDGE_PROBES, *runs.NODE_PROBES[:-1]]
     path = write(tmp_path / "nominal.txt", names, [[0.0] * len(names), [1e-12] * len(names)])
     with pytest.raises(MeasureError, match=r"no column v\(xdut.zero2\)"):
-        prediction.read(path)
+        runs.read(path)
 
 
 @pytest.mark.parametrize("second", ["nan", "x", "0"])
 def test_read_refuses_garbled_values(tmp_path, second):
-    names = ["time", *prediction.EDGE_PROBES, *prediction.NODE_PROBES]
+    names = ["time", *runs.EDGE_PROBES, *runs.NODE_PROBES]
     path = write(tmp_path / "nominal.txt", names, [[0.0] * len(names), [second] + [1.0] * (len(names) - 1)])
     with pytest.raises(MeasureError):
-        prediction.read(path)
+        runs.read(path)
 
 
 def test_read_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
-        prediction.read(tmp_path / "nominal.txt")
+        runs.read(tmp_path / "nominal.txt")
 
 
 # the sensitivity runs' groups
 
 def test_groups_cover_both_sides(tmp_path):
     netlist.write(record.load(), tmp_path)
-    found = prediction.groups(tmp_path, prediction.Devices(record.load()))
+    found = runs.groups(tmp_path, Devices(record.load()))
     labels = {(contributor, label): references for contributor, label, references, *_ in found}
     assert set(contributor for contributor, _ in labels) == set(prediction.CONTRIBUTORS)
     assert len(labels[("discharge", "MDP")]) == len(labels[("discharge", "MDN")]) == 4
@@ -248,7 +258,7 @@ def test_groups_refuse_a_netlist_without_the_instance(tmp_path):
     path = tmp_path / "vtc.spice"
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("XMZ2N")))
     with pytest.raises(prediction.PredictionError, match="no instance XMZ2NN"):
-        prediction.groups(tmp_path, prediction.Devices(record.load()))
+        runs.groups(tmp_path, Devices(record.load()))
 
 
 MI1PN = "@m.xdut.xmi1pn0.msky130_fd_pr__nfet_01v8[delvto]"
@@ -257,13 +267,13 @@ MI1PN = "@m.xdut.xmi1pn0.msky130_fd_pr__nfet_01v8[delvto]"
 @pytest.mark.parametrize("references, shift", [([], 0.01), ([MI1PN], float("nan")), ([MI1PN], 0.0)])
 def test_shift_refuses_nothing_to_shift(tmp_path, references, shift):
     with pytest.raises(prediction.PredictionError, match="a shift needs"):
-        prediction.shifted(tmp_path, references, "nfet_01v8", shift)
+        runs.shifted(tmp_path, references, "nfet_01v8", shift)
 
 
 def test_shift_lines_by_kind():
-    down = prediction.shift_lines([MI1PN], "nfet_01v8", -0.005)
+    down = runs.shift_lines([MI1PN], "nfet_01v8", -0.005)
     assert "let new0 = base0 - 0.005" in down and f"alter {MI1PN} = $&new0" in down
-    up = prediction.shift_lines(["@c.xdut.xcc1p.c1[capacitance]"], "capacitor", 0.002)
+    up = runs.shift_lines(["@c.xdut.xcc1p.c1[capacitance]"], "capacitor", 0.002)
     assert "let new0 = base0 * 1.002" in up and "let applied0 = @c.xdut.xcc1p.c1[capacitance] / base0 - 1" in up
 
 
@@ -272,20 +282,20 @@ def test_shift_lines_by_kind():
 def test_shift_is_read_back(taken, passes):
     output = f"applied0 = 1.000000e-02\napplied1 = {taken:e}\n"
     if passes:
-        prediction.check_applied(output, 2, 0.01)
+        runs.check_applied(output, 2, 0.01)
     else:
         with pytest.raises(MeasureError, match="applied1"):
-            prediction.check_applied(output, 2, 0.01)
+            runs.check_applied(output, 2, 0.01)
 
 
 def test_shift_read_back_refuses_a_missing_value():
     with pytest.raises(MeasureError, match="0 values of applied1"):
-        prediction.check_applied("applied0 = 1.000000e-02\n", 2, 0.01)
+        runs.check_applied("applied0 = 1.000000e-02\n", 2, 0.01)
 
 
 def test_groups_of_the_chosen_contributors(tmp_path):
     netlist.write(record.load(), tmp_path)
-    found = prediction.groups(tmp_path, prediction.Devices(record.load()), ["detector_second"])
+    found = runs.groups(tmp_path, Devices(record.load()), ["detector_second"])
     assert [label for _, label, *_ in found] == ["MI2PN", "MI2PP", "MI2NN", "MI2NP"]
 
 
@@ -293,7 +303,7 @@ def test_groups_of_the_chosen_contributors(tmp_path):
 def test_groups_refuse_an_unknown_contributor(tmp_path, contributors):
     netlist.write(record.load(), tmp_path)
     with pytest.raises(prediction.PredictionError, match="no shifted groups of"):
-        prediction.groups(tmp_path, prediction.Devices(record.load()), contributors)
+        runs.groups(tmp_path, Devices(record.load()), contributors)
 
 
 @pytest.mark.parametrize("argv", [["--seeds-out", "seeds.toml"], ["--samples", "1"],

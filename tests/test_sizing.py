@@ -46,13 +46,14 @@ def test_kt_c_terms_by_hand():
 
 def test_lift_pedestal_and_ramps_by_hand():
     values = dict(V_DD=1.8, C_LS=16e-15, C_PED=6e-15, C_S=0.4e-12, C_D=1e-12, I_D=8e-6, V_cm=0.042, V_res=0.025,
-                  V_inj=0.005, t_det=3e-9)
+                  V_PED=0.0336, t_det=3e-9)
     assert eq.evaluate(eq.LIFT, **values) == pytest.approx(0.072)
     assert eq.evaluate(eq.PEDESTAL, **values) == pytest.approx(0.027 * 1.4)
     alpha = 1 / 1.4
     slope = 8e-6 / 0.4e-12
-    assert eq.evaluate(eq.RAMP_N, **values) == pytest.approx((0.072 - alpha * 0.0545 - 0.005) / slope)
-    assert eq.evaluate(eq.RAMP_P, **values) == pytest.approx((0.072 + 0.027 + alpha * 0.0545 - 0.005) / slope + 3e-9)
+    assert eq.evaluate(eq.RAMP_N, **values) == pytest.approx((0.072 - alpha * 0.0545) / slope)
+    # the P ramp carries V_PED as given, here a measured 33.6 mV against 37.8 mV from C_PED
+    assert eq.evaluate(eq.RAMP_P, **values) == pytest.approx((0.072 + alpha * (0.0336 + 0.0545)) / slope + 3e-9)
 
 
 def test_settling_mirror_and_nb_by_hand():
@@ -208,3 +209,77 @@ def test_halved_detector_offset_fails_the_comparison(tmp_path):
     (tmp_path / "build" / "tables").symlink_to(ROOT / "build" / "tables")
     _, failures = compare.detector_lines(detector_shifted(), predicted_offset(tmp_path)["detector_sigma_mv"])
     assert len(failures) == 1
+
+
+# passes of the sizing until the drawn sizes repeat
+
+def sized(first_n, second_n=0.42, sample=12.67):
+    return {"transistor.detector_n": (first_n, 0.5, 1), "transistor.second_n": (second_n, 0.5, 1),
+            "capacitor.sample": (sample, sample), "reference current": 7.8}
+
+
+def test_sizes_that_repeat_have_settled():
+    assert size.settled([sized(2.0), sized(2.1)]) is None
+    assert size.settled([sized(2.0), sized(2.1), sized(2.1)]) == 2
+
+
+@pytest.mark.parametrize("order", [(2.19, 2.175), (2.175, 2.19)])
+def test_sizes_alternating_between_two_grid_points_keep_the_wider_stage_one(order):
+    passes = [sized(2.0), sized(order[0]), sized(order[1]), sized(order[0])]
+    assert passes[size.settled(passes)] == sized(2.19)
+
+
+@pytest.mark.parametrize("order", [(12.67, 12.675), (12.675, 12.67)])
+def test_a_cycle_with_one_stage_one_keeps_the_larger_sizes(order):
+    passes = [sized(2.0), sized(2.19, sample=order[0]), sized(2.19, sample=order[1]), sized(2.19, sample=order[0])]
+    assert passes[size.settled(passes)] == sized(2.19, sample=12.675)
+
+
+def test_a_longer_cycle_keeps_its_widest_stage_one():
+    widths = [1.94, 2.18, 2.185, 2.19, 2.175, 2.18, 2.185]
+    passes = [sized(width) for width in widths]
+    assert size.settled(passes) == 3
+
+
+def stepped(monkeypatch, widths, currents=None):
+    """size() with the steps after the sampling capacitor replaced: the detector takes the widths in turn."""
+    widths, currents = iter(widths), iter(currents or [])
+    monkeypatch.setattr(size, "resize_sample", lambda sizing, least, binding: sizing.lines.append("sample"))
+
+    def detector(sizing):
+        sizing.transistors["detector_n"] = {"width": next(widths), "length": 0.5, "fingers": 1}
+        sizing.lines.append("detector")
+
+    def rest(sizing):
+        sizing.current_ua = next(currents, sizing.current_ua)
+        return "ff_hot"
+
+    monkeypatch.setattr(size, "size_detector", detector)
+    monkeypatch.setattr(size, "size_rest", rest)
+
+
+@pytest.mark.parametrize("widths", [(2.0, 2.19, 2.175, 2.19), (2.0, 2.175, 2.19, 2.175)])
+def test_alternating_detector_ends_on_the_wider_pass(monkeypatch, widths):
+    stepped(monkeypatch, widths)
+    sizing = size.size(size.load_spec())
+    assert sizing.transistors["detector_n"]["width"] == 2.19
+    assert sizing.lines == ["sample", "detector"]
+
+
+def test_sizes_that_repeat_on_the_last_pass_settle(monkeypatch):
+    widths = [2.0 + 0.005 * number for number in range(size.PASSES - 1)]
+    stepped(monkeypatch, widths + widths[-1:])
+    assert size.size(size.load_spec()).transistors["detector_n"]["width"] == widths[-1]
+
+
+def test_sizes_that_never_settle_stop_and_name_the_part(monkeypatch):
+    # the repeat would come one pass past the limit
+    stepped(monkeypatch, [2.0 + 0.005 * number for number in range(size.PASSES)] + [2.0 + 0.005 * (size.PASSES - 1)])
+    with pytest.raises(size.Unsettled, match=rf"did not settle in {size.PASSES} passes: transistor.detector_n still"):
+        size.size(size.load_spec())
+
+
+def test_a_picked_pass_that_moves_again_fails(monkeypatch):
+    stepped(monkeypatch, (2.0, 2.175, 2.19, 2.175), currents=(7.8, 7.8, 7.8, 7.8, 7.9))
+    with pytest.raises(size.Unsettled, match="pass 3 of a cycle does not hold its own sizes: reference current move"):
+        size.size(size.load_spec())

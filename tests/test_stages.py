@@ -6,7 +6,7 @@ import pytest
 from tisko import record
 from tisko.checks.spice import MeasureError
 from tisko.sizing import delvto, stages
-from tisko.sizing.offset import Devices, PredictionError
+from tisko.sizing.operating import Devices, PredictionError
 
 # offset.figures() of the mc bench without mismatch at tt, 27 C on the committed record (python -m
 # tisko.sizing.stages --check)
@@ -31,9 +31,11 @@ def design():
     return record.load()
 
 
+# the V_T shifts move the full gate drive here, which needs no ngspice run; test_sizing.py holds the shares
+# with the delvto efficacy against the shifted runs
 @pytest.fixture(scope="module")
 def tt(design):
-    return stages.analyse(design)
+    return stages.analyse(design, efficacy=False)
 
 
 # each equation at one point
@@ -78,6 +80,21 @@ def test_current_follows_the_tables(design):
     assert found[2, 0] == pytest.approx(table["gm"], rel=0.02)
 
 
+def test_one_case_in_floats_gives_the_same_bits(design):
+    current = stages.Current(Devices(design), "pfet_01v8", "detector_p")
+    vgs, vds = numpy.array([0.31, 0.97, -0.2, 1.9]), numpy.array([1.2, 0.004, 0.5, 2.0])
+    found = current(vgs, vds)
+    for case in range(len(vgs)):
+        assert current.at(float(vgs[case]), float(vds[case])) == found[:, case].tolist()
+
+
+def test_stage_one_alone_gives_the_delays_of_the_whole_integration(design):
+    model = stages.Detector(design, "ss", -40)
+    swings, zero = numpy.array([0.1, 0.074]), numpy.zeros((2, len(stages.PATH)))
+    whole = model.run(zero, zero, swings, 19.8e6, held=0.002, zeroed=-0.003)["first"]
+    assert model.first_delays(swings, 19.8e6, held=0.002, zeroed=-0.003).tolist() == whole.tolist()
+
+
 def test_threshold_shift_moves_the_gate_drive(design):
     current = stages.Current(Devices(design), "pfet_01v8", "detector_p")
     shifted = stages.Batch(current, numpy.array([1e-3]), numpy.array([0.01]))
@@ -104,8 +121,9 @@ def test_efficacy_is_bilinear_and_held_at_the_ends():
 # |V_DS| at 1.5 V and V_GS near the detector's threshold
 
 def test_efficacy_of_each_device_type():
-    assert delvto.efficacy("nfet_01v8", 2.26, 0.5, 0.85, 1.5) == pytest.approx(1.0, abs=0.05)
-    assert 0.6 < delvto.efficacy("pfet_01v8", 1.14, 0.15, 0.95, 1.5) < 0.9
+    nfet, pfet = delvto.measure([("nfet_01v8", 2.26, 0.5, 0.85, 1.5), ("pfet_01v8", 1.14, 0.15, 0.95, 1.5)], "tt", 27)
+    assert nfet == pytest.approx(1.0, abs=0.05)
+    assert 0.6 < pfet < 0.9
 
 
 @pytest.mark.parametrize("output, message", [("up0 = 1.2e-05\ndown0 = 1.1e-05\nshift0 = 0.01\n", "0 values of gm0"),

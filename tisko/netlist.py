@@ -101,12 +101,14 @@ SIDES = (("P", "INP", "OUTP"), ("N", "INN", "OUTN"))
 
 
 class Writer:
-    """Collects instance lines, each transistor finger with the diffusion that a plain row draws for it."""
+    """Collects instance lines, each transistor finger with the diffusion that a plain row draws for it, and in
+    fingers the gate net, device, width and length of every transistor finger, in the order of the lines."""
 
     def __init__(self, record):
         self.parts = record["transistor"]
         self.capacitors = record["capacitor"]
         self.lines = []
+        self.fingers = []
 
     def comment(self, text):
         self.lines.append(f"* {text}")
@@ -116,6 +118,7 @@ class Writer:
         if count is not None:
             part["fingers"] = count
         self.lines += plain(name, kind, drain, gate, source, "VDD" if kind == "pfet" else "VSS", part)
+        self.fingers += [(gate, f"{kind}_01v8", part["width"], part["length"])] * part["fingers"]
 
     def inverter(self, name, output, input_, kind="buffer"):
         self.mos(f"{name}N", "nfet", output, input_, "VSS", f"{kind}_n")
@@ -143,6 +146,11 @@ def half_fingers(part, name):
 
 
 def vtc_top(record):
+    return vtc_writer(record).lines
+
+
+def vtc_writer(record):
+    """The Writer that holds the whole VTC's instances."""
     out = Writer(record)
 
     out.comment("input buffers")
@@ -195,7 +203,7 @@ def vtc_top(record):
         out.nor(f"NO{side}", f"G{side}", "STEER_B", f"Y2{side}", kind="gate")
         out.inverter(f"IO{side}1", f"G{side}_B", f"G{side}", kind="driver")
         out.inverter(f"IO{side}2", output, f"G{side}_B", kind="driver")
-    return out.lines
+    return out
 
 
 CELLS = {"vtc_cap": vtc_cap, "vtc_source": vtc_source, "tisko_devices": tisko_devices, "vtc": vtc_top}

@@ -9,7 +9,7 @@ import sympy as sp
 
 from tisko import record
 from tisko.sizing import equations as eq
-from tisko.sizing.offset import Devices, PredictionError
+from tisko.sizing.operating import Devices, PredictionError, mirror_point, number
 from tisko.tables import FOLDER, TableError
 
 # half an LSB (0.78 mV) of the time difference at V_res = +25 mV, which holds 25 mV + V_PED (about 34 mV)
@@ -55,13 +55,18 @@ EQUATIONS = (
 )
 
 
+# the integrals over NB's swing take C_NB at a hundred points a corner, too many for sympy's subs
+NET_VALUE = sp.lambdify((C_gg_B, C_dd_B, C_gd_B, C_gs_B, C_gg_D, x_D), NET)
+
+
 def net_ff(parts, gate, drain):
     """Capacitance on NB in fF with NB at `gate` (M_B's drain with it) and the outputs' drains at `drain`."""
     gate, drain = max(gate, FLOOR_V), max(drain, FLOOR_V)
-    reference = parts.figures("nfet_01v8", "reference", gate, gate, 0.0)
-    output = parts.figures("nfet_01v8", "discharge", gate, drain, 0.0)
-    return eq.evaluate(NET, **{"C_gg,B": reference["cgg"], "C_dd,B": reference["cdd"], "C_gd,B": reference["cgd"],
-                               "C_gs,B": reference["cgs"], "C_gg,D": output["cgg"]}, x_D=DRAIN_SHARE) * 1e15
+    reference = {name: parts.figure("nfet_01v8", "reference", name, gate, gate, 0.0)
+                 for name in ("cgg", "cdd", "cgd", "cgs")}
+    output = parts.figure("nfet_01v8", "discharge", "cgg", gate, drain, 0.0)
+    return NET_VALUE(reference["cgg"], reference["cdd"], reference["cgd"], reference["cgs"], output,
+                     DRAIN_SHARE) * 1e15
 
 
 def delivered_ua(output_ua, cgs_ff, bias_ua, diode_ua, total_ff):
@@ -73,7 +78,7 @@ def delivered_ua(output_ua, cgs_ff, bias_ua, diode_ua, total_ff):
 def diode_ua(parts, level):
     if level < FLOOR_V:
         return 0.0
-    return parts.figures("nfet_01v8", "reference", level, level, 0.0)["id"] * 1e6
+    return parts.current("nfet_01v8", "reference", level, level, 0.0) * 1e6
 
 
 def charge_time(capacitance_ff, current_ua, bias_ua, top, gate, points=48):
@@ -119,13 +124,6 @@ def from_vss(parts, mirror, bias_ua, criterion):
     return time, top
 
 
-def number(source, key, where):
-    value = source.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise PredictionError(f"{where} {key} must be a positive number, not {value!r}")
-    return float(value)
-
-
 def predict(source, process="tt", temp=27.0, start=SHORT_SLEEP_ERROR, criterion=CRITERION, folder=FOLDER):
     """NB at one corner for a design record or a size.Sizing: M_B's gate voltage, g_m + g_ds, C_NB, the time
     constant, the small-signal settling from `start` to `criterion` (both fractions of the current), the slew
@@ -145,7 +143,7 @@ def predict(source, process="tt", temp=27.0, start=SHORT_SLEEP_ERROR, criterion=
 
 def at_corner(design, vdd, vcm, bias_ua, process, temp, start, criterion, folder):
     parts = Devices(design, folder, process, temp)
-    mirror = eq.mirror_point(parts, vdd, vcm, bias_ua)
+    mirror = mirror_point(parts, vdd, vcm, bias_ua)
     gate, drain = mirror["gate"], mirror["drain"]
     reference = mirror["reference"]
 

@@ -76,13 +76,12 @@ class Efficacy:
 
     def __call__(self, vgs, vds):
         vgs, vds = numpy.broadcast_arrays(numpy.asarray(vgs, float), numpy.asarray(vds, float))
-        rows = numpy.stack([numpy.interp(vds, self.drains, row) for row in self.grid])
         if len(self.gates) == 1:
-            return rows[0]
+            return numpy.interp(vds, self.drains, self.grid[0])
+        rows = [numpy.interp(vds, self.drains, row) for row in self.grid]
         position = numpy.interp(vgs, self.gates, numpy.arange(len(self.gates)))
         low = numpy.minimum(position.astype(int), len(self.gates) - 2)
-        below = numpy.take_along_axis(rows, low[None], 0)[0]
-        above = numpy.take_along_axis(rows, low[None] + 1, 0)[0]
+        below, above = numpy.choose(low, rows), numpy.choose(low + 1, rows)
         return below + (position - low) * (above - below)
 
 

@@ -102,15 +102,16 @@ def scale_to_current(sizing, names, lengths, ratio, current_ua):
 def first_input_ff(parts, names, vdd):
     stage = parts.inverter(*names, vdd)
     level = stage["threshold"]
-    n = parts.figures("nfet_01v8", names[0], level, level, 0.0)
-    p = parts.figures("pfet_01v8", names[1], vdd - level, vdd - level, 0.0)
-    return (n["cgg"] + p["cgg"]) * 1e15, stage
+    n = parts.figure("nfet_01v8", names[0], "cgg", level, level, 0.0)
+    p = parts.figure("pfet_01v8", names[1], "cgg", vdd - level, vdd - level, 0.0)
+    return (n + p) * 1e15, stage
 
 
 def zero_figures(parts, vdd, level):
-    n = parts.figures("nfet_01v8", "zero_n", vdd - level, 0.0, level)
-    p = parts.figures("pfet_01v8", "zero_p", level, 0.0, vdd - level)
-    return n, p
+    """g_ds and C_dd of both auto-zero switches, on with both terminals at `level`."""
+    return ({quantity: parts.figure(device, name, quantity, vgs, 0.0, vsb) for quantity in ("gds", "cdd")}
+            for device, name, vgs, vsb in (("nfet_01v8", "zero_n", vdd - level, level),
+                                           ("pfet_01v8", "zero_p", level, vdd - level)))
 
 
 def first_load_ff(sizing, alpha, share_mv, temp=eq.HOT):
@@ -129,12 +130,12 @@ def first_load_ff(sizing, alpha, share_mv, temp=eq.HOT):
 def stage_one_load_ff(sizing, parts):
     """Everything on Y1 but the load capacitor: both drains, the auto-zero switch and stage 2 through C_C2."""
     level = parts.inverter(*FIRST, sizing.vdd)["threshold"]
-    n = parts.figures("nfet_01v8", FIRST[0], level, level, 0.0)
-    p = parts.figures("pfet_01v8", FIRST[1], sizing.vdd - level, sizing.vdd - level, 0.0)
+    n = parts.figure("nfet_01v8", FIRST[0], "cdd", level, level, 0.0)
+    p = parts.figure("pfet_01v8", FIRST[1], "cdd", sizing.vdd - level, sizing.vdd - level, 0.0)
     switch_n, switch_p = zero_figures(parts, sizing.vdd, level)
     second, _ = first_input_ff(parts, SECOND, sizing.vdd)
     coupling = sizing.capacitors["coupling_second"]["value_ff"]
-    return (n["cdd"] + p["cdd"] + switch_n["cdd"] + switch_p["cdd"]) * 1e15 + coupling * second / (coupling + second)
+    return (n + p + switch_n["cdd"] + switch_p["cdd"]) * 1e15 + coupling * second / (coupling + second)
 
 
 def zero_ratio(parts, vdd, names):

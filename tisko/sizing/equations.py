@@ -6,12 +6,13 @@ import sympy as sp
 
 from tisko import pdk
 from tisko.sizing.noise import node_capacitance
-from tisko.sizing.offset import Devices, PredictionError
+# studies/nb_settling.py takes mirror_point from here
+from tisko.sizing.operating import Devices, PredictionError, mirror_point  # noqa: F401
 from tisko.tables import TableError, grid, lookup
 
 k, T, C_D, C_S, I_D, V_DD = sp.symbols("k T C_D C_S I_D V_DD", positive=True)
-C_LS, C_PED, V_res, V_cm, V_inj, t_rec, t_det, R_on, t_s = sp.symbols(
-    "C_LS C_PED V_res V_cm V_inj t_rec t_det R_on t_s", positive=True)
+C_LS, C_PED, V_res, V_cm, V_PED, t_rec, t_det, R_on, t_s = sp.symbols(
+    "C_LS C_PED V_res V_cm V_PED t_rec t_det R_on t_s", positive=True)
 A_VT, A_beta, W, L, gm_id, swing, g_ds, dV, C_NB, g_m = sp.symbols("A_VT A_beta W L g_m/I_D swing g_ds dV_S C_NB g_m",
                                                                    positive=True)
 
@@ -23,8 +24,9 @@ SLOPE = I_D / C_S
 LIFT = V_DD * C_LS / C_S
 PEDESTAL_NODE = V_DD * C_PED / C_S
 PEDESTAL = PEDESTAL_NODE / ALPHA
-RAMP_N = (LIFT - ALPHA * (V_cm + V_res / 2) - V_inj) / SLOPE
-RAMP_P = (LIFT + PEDESTAL_NODE + ALPHA * (V_cm + V_res / 2) - V_inj) / SLOPE + t_det
+# the sampling switch's injection step is left out of both ramps
+RAMP_N = (LIFT - ALPHA * (V_cm + V_res / 2)) / SLOPE
+RAMP_P = (LIFT + ALPHA * (V_PED + V_cm + V_res / 2)) / SLOPE + t_det
 UNSETTLED = sp.exp(-t_s / (R_on * C_D * C_S / (C_D + C_S)))
 MIRROR_OFFSET = swing / ALPHA * sp.sqrt(2) * sp.sqrt((gm_id * A_VT) ** 2 + A_beta ** 2) / sp.sqrt(2 * W * L)
 MIRROR_INL = g_ds * dV / I_D / 8
@@ -50,7 +52,11 @@ class Infeasible(ValueError):
 
     def __init__(self, row, equation, text):
         super().__init__(f"infeasible: row {row}, equation {equation}: {text}")
-        self.row, self.equation = row, equation
+        self.row, self.equation, self.text = row, equation, text
+
+    # so that it comes back whole from the process that searches stage 1's current for the offset share
+    def __reduce__(self):
+        return type(self), (self.row, self.equation, self.text)
 
 
 def evaluate(expression, **values):
@@ -105,8 +111,8 @@ def first_input_ff(parts, vdd):
     """Stage 1's input capacitance at its threshold, its C_gd taken with the Miller gain of the auto-zeroed stage."""
     stage = parts.inverter("detector_n", "detector_p", vdd)
     level = stage["threshold"]
-    n = parts.figures("nfet_01v8", "detector_n", level, level, 0.0)
-    p = parts.figures("pfet_01v8", "detector_p", vdd - level, vdd - level, 0.0)
+    n, p = ({quantity: parts.figure(device, name, quantity, vgs, vgs, 0.0) for quantity in ("cgs", "cgd")}
+            for device, name, vgs in (("nfet_01v8", "detector_n", level), ("pfet_01v8", "detector_p", vdd - level)))
     return (n["cgs"] + p["cgs"] + (n["cgd"] + p["cgd"]) * (1 + stage["gain"])) * 1e15
 
 
@@ -117,31 +123,12 @@ def node_ff(design, parts, vdd, vcm, mim_scale=1.0):
     return total + (mim_scale - 1) * drawn
 
 
-def mirror_point(parts, vdd, vcm, reference_ua):
-    """Gate of M_B at the reference current, the drain that the steering switch leaves the output, the output's
-    current and its small-signal figures."""
-    gate = parts.solve(lambda vgs: parts.figures("nfet_01v8", "reference", vgs, vgs, 0.0)["id"] * 1e6 - reference_ua,
-                       0.3, 1.3, "gate voltage of M_B")
-    output_ua = reference_ua
-
-    # the output current sets the drop of the steering switch, which sets the output current, twice is plenty
-    for _ in range(3):
-        drain = parts.solve(lambda drop: parts.figures("nfet_01v8", "steer", vdd - drop, vcm - drop, drop)["id"] * 1e6
-                            - output_ua, 0.3, vcm - 0.002, "drain voltage of the discharge source")
-        output = parts.figures("nfet_01v8", "discharge", gate, drain, 0.0)
-        output_ua = output["id"] * 1e6
-    reference = parts.figures("nfet_01v8", "reference", gate, gate, 0.0)
-    steer = parts.figures("nfet_01v8", "steer", vdd - drain, vcm - drain, drain)
-    return {"gate": gate, "drain": drain, "current_ua": output_ua, "output": output, "reference": reference,
-            "steer": steer}
-
-
 def switch_resistance(parts, vdd, level):
     """On-resistance of the sampling gate with both terminals near `level`, from the tables' g_ds."""
     vds = float(grid.VDS[1])
-    n = parts.figures("nfet_01v8", "sample_n", vdd - level, vds, level)
-    p = parts.figures("pfet_01v8", "sample_p", level, vds, vdd - level)
-    return 1 / (n["gds"] + p["gds"])
+    n = parts.figure("nfet_01v8", "sample_n", "gds", vdd - level, vds, level)
+    p = parts.figure("pfet_01v8", "sample_p", "gds", level, vds, vdd - level)
+    return 1 / (n + p)
 
 
 def stage_currents(parts, vdd, lift_mv, pedestal_mv, coupling_ff, input_ff, phases, slope_mv_per_ns, steps=40):
@@ -155,14 +142,14 @@ def stage_currents(parts, vdd, lift_mv, pedestal_mv, coupling_ff, input_ff, phas
 
     def pushed(level):
         def balance(output):
-            return (parts.figures("nfet_01v8", "detector_n", level, output, 0.0)["id"]
-                    - parts.figures("pfet_01v8", "detector_p", vdd - level, vdd - output, 0.0)["id"])
+            return (parts.current("nfet_01v8", "detector_n", level, output, 0.0)
+                    - parts.current("pfet_01v8", "detector_p", vdd - level, vdd - output, 0.0))
         low = float(grid.VDS[1])
         if balance(low) > 0:
             # the output sits below the table's first V_DS, where the PMOS alone sets the current
-            return parts.figures("pfet_01v8", "detector_p", vdd - level, vdd - low, 0.0)["id"]
+            return parts.current("pfet_01v8", "detector_p", vdd - level, vdd - low, 0.0)
         output = parts.solve(balance, low, vdd - low, "output of stage 1 after the lift")
-        return parts.figures("nfet_01v8", "detector_n", level, output, 0.0)["id"]
+        return parts.current("nfet_01v8", "detector_n", level, output, 0.0)
 
     period = sum(phases.values())
     held = phases["rst_ns"] + phases["sample_ns"]
@@ -173,34 +160,29 @@ def stage_currents(parts, vdd, lift_mv, pedestal_mv, coupling_ff, input_ff, phas
         lifted = pushed(first["threshold"] + swing_mv * 1e-3 * share)
         # the NMOS current decays as S falls below VCM; the gap holds S where START left it
         drops = [(index + 0.5) / steps * after for index in range(steps)]
-        falling = sum(parts.figures("nfet_01v8", "detector_n",
-                                    max(first["threshold"] - slope_mv_per_ns * 1e-3 * time * share, 0.0), vdd, 0.0)["id"]
+        falling = sum(parts.current("nfet_01v8", "detector_n",
+                                    max(first["threshold"] - slope_mv_per_ns * 1e-3 * time * share, 0.0), vdd, 0.0)
                       for time in drops) / steps
-        gap = parts.figures("nfet_01v8", "detector_n", max(first["threshold"] - slope_mv_per_ns * 1e-3 * after * share,
-                                                           0.0), vdd, 0.0)["id"]
+        gap = parts.current("nfet_01v8", "detector_n", max(first["threshold"] - slope_mv_per_ns * 1e-3 * after * share,
+                                                           0.0), vdd, 0.0)
         charge = (held * (first["current"] + second["current"]) + (phases["lift_ns"] + ramp) * lifted
                   + after * falling + phases["gap_ns"] * gap)
         total += charge / period
     return total * 1e6, first, second
 
 
-def switched_ff(parts, vdd, lines, still):
-    """Gate capacitance of every finger whose gate is a logic net, at half the supply."""
+def switched_ff(parts, vdd, fingers, still):
+    """Gate capacitance of every finger whose gate is a logic net, at half the supply. fingers holds
+    (gate net, device, width, length) of each finger, as netlist.Writer lists them."""
     total = 0.0
-    for line in lines:
-        words = line.split()
-        if not words or not words[0].startswith("X") or "_01v8" not in line:
+    for gate, device, width, length in fingers:
+        if gate in still:
             continue
-        if words[2] in still:
-            continue
-        device = "nfet_01v8" if "nfet_01v8" in line else "pfet_01v8"
-        width = float(re.search(r" W=([\d.]+)", line).group(1))
-        length = float(re.search(r" L=([\d.]+)", line).group(1))
         drawn_l, drawn_w = lookup.nearest_length(length), lookup.nearest_length(width, grid.WIDTHS)
         try:
-            found = lookup.lookup(device, parts.process, parts.temp, drawn_l, drawn_w, 1, vgs=vdd / 2, vds=vdd / 2,
-                                  vsb=0.0)
+            found = lookup.figure(device, parts.process, parts.temp, drawn_l, drawn_w, "cgg", vgs=vdd / 2, vds=vdd / 2,
+                                  vsb=0.0, folder=parts.folder)
         except TableError as error:
             raise PredictionError(f"tables: {error}") from None
-        total += found["cgg"] * width / drawn_w * 1e15
+        total += found * width / drawn_w * 1e15
     return total

@@ -1,11 +1,11 @@
-"""Noise of the VTC at the residue, predicted by hand from its contributors at one corner, from the design
-record and the device tables."""
+"""Noise of the VTC at the residue, predicted from its contributors at one corner, from the design record and
+the device tables."""
 import argparse
 import math
 import sys
 
 from tisko import record
-from tisko.sizing.offset import Devices, PredictionError, number, rss
+from tisko.sizing.operating import Devices, PredictionError, mirror_point, number, rss
 from tisko.tables import FOLDER, TableError, grid
 
 BOLTZMANN = 1.380649e-23
@@ -28,8 +28,8 @@ def node_capacitance(parts, vdd, vcm, first_input_ff):
                                     ("nfet_01v8", "reset_n", 1.0), ("pfet_01v8", "reset_p", 1.0),
                                     ("nfet_01v8", "steer", 1.0)):
         # a sampling switch's dummies are half its size and sit on S with both terminals
-        off = parts.figures(device, name, 0.0, vdd - vcm if device == "pfet_01v8" else vcm, 0.0)
-        switches += terminals * off["cdd"] * 1e15
+        off = parts.figure(device, name, "cdd", 0.0, vdd - vcm if device == "pfet_01v8" else vcm, 0.0)
+        switches += terminals * off * 1e15
     return drawn + detector + switches
 
 
@@ -37,7 +37,8 @@ def predict(design, process="tt", temp=27.0, cdac_pf=1.0, folder=FOLDER):
     """Each contributor's rms noise in mV at the residue and their root sum of squares, both sides counted."""
     conditions = design.get("conditions", {})
     vdd, vcm = number(conditions, "vdd", "[conditions]"), number(conditions, "vcm", "[conditions]")
-    current = number(design.get("budget", {}), "discharge_current_ua", "[budget]") * 1e-6
+    current_ua = number(design.get("budget", {}), "discharge_current_ua", "[budget]")
+    current = current_ua * 1e-6
     try:
         parts = Devices(design, folder, process, temp)
         kt = BOLTZMANN * (temp + 273.15)
@@ -88,13 +89,8 @@ def predict(design, process="tt", temp=27.0, cdac_pf=1.0, folder=FOLDER):
                                   * first_node / coupling)
 
         # discharge source over each side's ramp, and M_B over the part where only one side ramps
-        def steered(drop):
-            return parts.figures("nfet_01v8", "steer", vdd - drop, vcm - drop, drop)["id"] - current
-        drain = parts.solve(steered, vcm - 0.45, vcm - 0.002, "drain voltage of the discharge source")
-        gate = parts.solve(lambda vgs: parts.figures("nfet_01v8", "discharge", vgs, drain, 0.0)["id"] - current,
-                           0.3, 1.3, "gate voltage of the discharge source")
-        output = parts.figures("nfet_01v8", "discharge", gate, drain, 0.0)
-        reference = parts.figures("nfet_01v8", "reference", gate, gate, 0.0)
+        mirror = mirror_point(parts, vdd, vcm, current_ua)
+        output, reference = mirror["output"], mirror["reference"]
         lift = vdd * parts.value("level_shift_p") * 1e-15
         pedestal = vdd * parts.value("pedestal") * 1e-15
         ramps = (lift / current, (lift + pedestal) / current)

@@ -21,7 +21,8 @@ VALUES = {
     "V_LS": ("lift_mv", "mV", "at S, tt, 27 C"),
     "V_PED": ("pedestal_residue_mv", "mV", "C_D = 1.0 pF; measured on the record as pedestal_residue_mv"),
     "T_N": ("ramp_n_slow_ns", "ns", "ss, -40 C, low cap corner, plates 42 mV below VCM, 1.25 pF; sets C_LS"),
-    "T_P": ("ramp_p_slow_ns", "ns", "ss, -40 C, high cap corner, plates 42 mV above VCM, 1.25 pF"),
+    "T_P": ("ramp_p_slow_ns", "ns", "ss, -40 C, high cap corner, plates 42 mV above VCM, 1.25 pF, with the V_PED "
+            "measured on the record; the sizing takes V_PED from its equation"),
     "epsilon": ("unsettled_slow_high", "", "ss, -40 C, plates 42 mV above VCM, 1.25 pF; sets the switch"),
     "sigma_D": ("mirror_offset_mv", "mV", "tt, 27 C, against the 0.7 mV share"),
     "INL_D": (None, "LSB", "largest of the 15 corners (mirror_inl_lsb)"),
@@ -112,7 +113,9 @@ def text(design, predicted, command):
                   f"     - {part['fingers']}"]
     lines += ["", f"The reference current is {design['budget']['discharge_current_ua']:g} uA. V_PED measured on the "
               f"record is {design['constant']['pedestal_residue_mv']:g} mV against {nominal['pedestal_residue_mv']:g} mV "
-              "predicted, because the equation leaves out the sampling switch's injection step.", ""]
+              "predicted, because the equation leaves out the sampling switch's injection step. The ramp equations leave "
+              f"it out as well. At tt and 27 C it takes {nominal['lift_mv'] - nominal['lift_measured_mv']:.2f} mV off "
+              f"the lift at S ({nominal['lift_measured_mv']:g} mV measured against {nominal['lift_mv']:g} mV).", ""]
     return "\n".join(lines)
 
 

@@ -1,22 +1,25 @@
 """tisko size: the VTC's signal path sized from the specification input, snapped to the drawn grid, looked up
 again and written as the design record with its predicted figures."""
+import copy
 import math
+import multiprocessing
 import tempfile
 import tomllib
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import sympy as sp
 
 from tisko import netlist
-from tisko.sizing import offset as offset_check
-from tisko.sizing.offset import PredictionError
 from tisko.checks.spice import MeasureError
 from tisko.sizing import bias
 from tisko.sizing import detector as det
-from tisko.sizing import noise as noise_prediction
-from tisko.sizing import stages
 from tisko.sizing import equations as eq
-from tisko.tables import TableError, grid, lookup
+from tisko.sizing import noise as noise_prediction
+from tisko.sizing import offset as offset_check
+from tisko.sizing import delvto, runs, stages
+from tisko.sizing.operating import PredictionError, mirror_point, rss
+from tisko.tables import grid, lookup
 
 SPEC = Path(__file__).with_name("vtc.toml")
 RECORD = Path("build/size/vtc.toml")
@@ -30,6 +33,10 @@ FIXED_TRANSISTORS = ("steer", "reset_n", "reset_p", "buffer_n", "buffer_p", "del
                      "gate_n", "gate_p", "driver_n", "driver_p")
 EDGE_NS = 0.1
 CURRENT_STEP_UA = 0.1
+# steps of a current search whose tries are measured in one delvto run
+LEVELS_AHEAD = 4
+# passes of the sizing before it gives up
+PASSES = 12
 # gate nets that never swing rail to rail, or that the bench drives (RST, SAMPLE, START)
 STILL = {"IBIAS", "VSS", "VDD", "X1P", "X1N", "X2P", "X2N", "SP", "SN", "RST", "SAMPLE", "START"}
 OUTPUT_LOAD_FF = 10.0  # each output's load in the benches
@@ -228,7 +235,7 @@ def sample_share(sizing, process, temp, level, top_pf, node_ff):
 def gain_at(sizing, process, temp, top_pf=None, plate_mv=0.0):
     top_pf = sizing.spec["interface"]["cdac_pf"][0] if top_pf is None else top_pf
     node, parts = node_at(sizing, process, temp)
-    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
     settled = 1 - sample_share(sizing, process, temp, sizing.vcm + plate_mv * 1e-3, top_pf, node)
     ideal = eq.evaluate(eq.GAIN, C_D=top_pf * 1e-12, C_S=node * 1e-15, I_D=mirror["current_ua"] * 1e-6) * 1e9
     return ideal * settled, {"node_ff": node, "current_ua": mirror["current_ua"], "settled": settled}
@@ -249,13 +256,16 @@ def size_current(sizing):
 
 def slow_node(sizing, scale):
     node, parts = node_at(sizing, *eq.SLOW, mim_scale=scale)
-    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
     return node, mirror["current_ua"]
 
 
-def ramps(sizing):
+def ramps(sizing, pedestal_mv=None):
     """N ramp at the top of the range at the lowest common mode, largest C_D and low cap corner, and the P ramp
-    with the detector delay at the highest common mode, largest C_D and high cap corner, both at ss and -40 C."""
+    with the detector delay at the highest common mode, largest C_D and high cap corner, both at ss and -40 C.
+    The P ramp carries V_PED as the V_PED equation gives it there; with the record's measured V_PED (at the
+    least C_D, tt and 27 C) that is scaled by the measured against the predicted V_PED. Neither ramp counts the
+    sampling switch's injection step."""
     spec = sizing.spec
     corners, top = spec["interface"]["cap_corners"], spec["interface"]["cdac_pf"][1]
     low_cm, high_cm = spec["interface"]["plate_cm_mv"]
@@ -263,12 +273,22 @@ def ramps(sizing):
     for key, scale, plate, expression in (("T_N", corners["low"], -low_cm, eq.RAMP_N),
                                           ("T_P", corners["high"], high_cm, eq.RAMP_P)):
         node, current = slow_node(sizing, scale)
-        found[key] = eq.evaluate(
-            expression, V_DD=sizing.vdd, C_LS=sizing.capacitors["level_shift_p"]["value_ff"] * scale * 1e-15,
-            C_PED=sizing.capacitors["pedestal"]["value_ff"] * scale * 1e-15, C_S=node * 1e-15,
-            C_D=top * scale * 1e-12, I_D=current * 1e-6, V_cm=plate * 1e-3, V_res=spec["conditions"]["range_mv"] * 1e-3,
-            V_inj=1e-12, t_det=spec["fixed"]["detector"]["delay_ns"] * 1e-9) * 1e9
+        values = dict(V_DD=sizing.vdd, C_LS=sizing.capacitors["level_shift_p"]["value_ff"] * scale * 1e-15,
+                      C_PED=sizing.capacitors["pedestal"]["value_ff"] * scale * 1e-15, C_S=node * 1e-15,
+                      C_D=top * scale * 1e-12, I_D=current * 1e-6, V_cm=plate * 1e-3,
+                      V_res=spec["conditions"]["range_mv"] * 1e-3, t_det=spec["fixed"]["detector"]["delay_ns"] * 1e-9)
+        values["V_PED"] = eq.evaluate(eq.PEDESTAL, **values)
+        if pedestal_mv is not None:
+            values["V_PED"] *= pedestal_mv / predicted_pedestal_mv(sizing)
+        found[key] = eq.evaluate(expression, **values) * 1e9
     return found
+
+
+def predicted_pedestal_mv(sizing):
+    """V_PED from its equation at the least C_D, tt and 27 C, where the record's is measured."""
+    node, _ = node_at(sizing, "tt", 27.0)
+    return eq.evaluate(eq.PEDESTAL, V_DD=sizing.vdd, C_D=sizing.spec["interface"]["cdac_pf"][0] * 1e-12,
+                       C_S=node * 1e-15, C_PED=sizing.capacitors["pedestal"]["value_ff"] * 1e-15) * 1e3
 
 
 def size_lift(sizing):
@@ -330,7 +350,7 @@ def size_switch(sizing):
 
 
 def mirror_offset(sizing, parts, node):
-    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
     lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node
     pedestal = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node
     part = sizing.transistors["discharge"]
@@ -353,7 +373,7 @@ def size_mirror(sizing):
         part = {"width": width, "length": length, "fingers": fingers}
         sizing.transistors["reference"], sizing.transistors["discharge"] = dict(part), dict(part)
         node, parts = node_at(sizing, "tt", 27.0)
-        gm_id = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)["output"]["gm_id"]
+        gm_id = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)["output"]["gm_id"]
         if gm_id < least:
             continue
         found = mirror_offset(sizing, parts, node)
@@ -404,20 +424,23 @@ def describe(sizing, names):
 def ramp_inputs(sizing, process, temp):
     """The ramp of S (mV/ns) and its swings above VCM at START (mV, P and N) at zero residue, for the stage model."""
     node, parts = node_at(sizing, process, temp)
-    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
     lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node * 1e3
     pedestal = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node * 1e3
     return {"slope": mirror["current_ua"] / node * 1e3, "lifts": (lift + pedestal, lift)}
 
 
-def least_current(check, low, high, what, steps=8):
-    """Least stage 1 current (uA) between low and high for which check(current) holds, on a geometric search."""
+def least_current(check, low, high, what, steps=8, ahead=None):
+    """Least stage 1 current (uA) between low and high for which check(current) holds, on a geometric search.
+    ahead(low, high, levels), if given, is told the bracket before every LEVELS_AHEAD steps."""
     if not check(high):
         raise eq.Infeasible("offset" if "offset" in what else "margin", "I_1", f"no stage 1 current up to {high:g} uA "
                             f"gives {what}")
     if check(low):
         return low
-    for _ in range(steps):
+    for step in range(steps):
+        if ahead and step % LEVELS_AHEAD == 0:
+            ahead(low, high, min(LEVELS_AHEAD, steps - step))
         middle = math.sqrt(low * high)
         low, high = (low, middle) if check(middle) else (middle, high)
     return high
@@ -434,7 +457,7 @@ def first_current(sizing, wanted):
 
     def delay(current):
         det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
-        return stages.delays(sizing.design(), *eq.SLOW, **slow)["first_ns"]
+        return stages.delays(sizing.design(), *eq.SLOW, **slow, first_only=True)["first_ns"]
 
     # a later pass searches near the current it found before
     previous = getattr(sizing, "first_current_ua", None)
@@ -462,6 +485,7 @@ def offset_current(sizing):
     load = dict(sizing.capacitors["first_load"])
     ratio = kept["detector_p"]["width"] / kept["detector_n"]["width"]
     room = ramp_inputs(sizing, "tt", 27.0)
+    low, high = 2.0, 40.0
 
     def sigma(current):
         det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
@@ -470,13 +494,97 @@ def offset_current(sizing):
         sizing.capacitors["first_load"] = load
         return found
 
+    # Each try needs the delvto efficacy of its stage 1, and an ngspice run costs about 4 s whatever it holds,
+    # so the sizes that the next levels of the search may try are measured together. A try scales stage 1 from
+    # the sizes of the try before it, and so does this.
+    def scaled(current, start):
+        sizing.transistors.update(start)
+        det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
+        return {name: dict(sizing.transistors[name]) for name in det.FIRST}
+
+    def tries(low, high, start, levels):
+        if not levels:
+            return []
+        middle = math.sqrt(low * high)
+        sizes = scaled(middle, start)
+        return [sizes, *tries(low, middle, sizes, levels - 1), *tries(middle, high, sizes, levels - 1)]
+
+    def measure(sizes):
+        designs = []
+        for entry in sizes:
+            design = sizing.design()
+            designs.append({**design, "transistor": {**design["transistor"], **entry}})
+        stages.prepare_efficacies(designs)
+
+    def ahead(low, high, levels):
+        now = {name: dict(sizing.transistors[name]) for name in det.FIRST}
+        measure(tries(low, high, now, levels))
+        sizing.transistors.update(now)
+
     try:
-        found = least_current(lambda current: sigma(current) <= share, 2.0, 40.0, f"{share:g} ps of stage 1 delay "
-                              "mismatch", steps=7)
+        top = scaled(high, kept)
+        bottom = scaled(low, top)
+        measure([kept, top, bottom, *tries(low, high, bottom, LEVELS_AHEAD)])
+        sizing.transistors.update(kept)
+        found = least_current(lambda current: sigma(current) <= share, low, high, f"{share:g} ps of stage 1 delay "
+                              "mismatch", steps=7, ahead=ahead)
     finally:
         sizing.transistors.update(kept)
         sizing.capacitors["first_load"] = load
     return found
+
+
+class Unsettled(ValueError):
+    pass
+
+
+def drawn_sizes(sizing):
+    """Every drawn size of the record under sizing, by part."""
+    found = {f"capacitor.{name}": (part["width"], part["length"]) for name, part in sizing.capacitors.items()}
+    found.update({f"transistor.{name}": (part["width"], part["length"], part["fingers"])
+                  for name, part in sizing.transistors.items()})
+    found["reference current"] = sizing.current_ua
+    return found
+
+
+def settled(passes):
+    """Index of the pass whose sizes stand, or None while they still move; passes holds drawn_sizes() of each
+    pass in order. Sizes equal to those of the pass before have settled. Sizes equal to an earlier pass close a
+    cycle, and of the passes in it we keep the one with the widest stage 1, then the largest sizes part by part."""
+    last = passes[-1]
+    for first in range(len(passes) - 2, -1, -1):
+        if passes[first] == last:
+            return max(range(first + 1, len(passes)), key=lambda index: rank(passes[index]))
+    return None
+
+
+def rank(sizes):
+    # stage 1 is sized to its delay target, and of two grid points the wider meets it with room to spare
+    first = tuple(sizes.get(f"transistor.{name}", ()) for name in det.FIRST)
+    return first, sorted(sizes.items())
+
+
+def changing(passes):
+    """The parts whose sizes differ between the last two passes."""
+    before, last = passes[-2], passes[-1]
+    return [name for name in sorted(set(before) | set(last)) if before.get(name) != last.get(name)]
+
+
+def resize_sample(sizing, least, binding):
+    node, _ = node_at(sizing, "tt", 27.0)
+    parasitic = node - sizing.capacitors["sample"]["value_ff"]
+    sizing.square("sample", least - parasitic)
+    sizing.lines[-1] += f" (C_S at least {least:.1f} fF from {binding}, {parasitic:.1f} fF of it parasitic)"
+
+
+def size_rest(sizing):
+    """The steps after the detector; gives the corner where the time gain is least."""
+    size_switch(sizing)
+    size_mirror(sizing)
+    corner = size_current(sizing)
+    size_lift(sizing)
+    size_pedestal(sizing)
+    return corner
 
 
 def size(spec):
@@ -501,36 +609,38 @@ def size(spec):
     sizing.capacitors["level_shift_n"] = dict(sizing.capacitors["level_shift_p"])
     sizing.square("pedestal", 0.016 * least)
 
-    # parasitics, current and lift move each other, so the steps run until the drawn sizes repeat
-    # the detector sizes chatter by a grid step between passes, so they are frozen after the fourth
-    previous = None
-    for number in range(8):
+    # the parasitics, the current, the lift and the detector move each other, so the passes run until the drawn
+    # sizes repeat
+    passes, kept = [], None
+    while kept is None:
+        if len(passes) == PASSES:
+            moving = changing([entry["sizes"] for entry in passes])
+            raise Unsettled(f"the sizes did not settle in {PASSES} passes: {', '.join(moving)} still change from pass "
+                            "to pass")
         sizing.lines = []
-        node, _ = node_at(sizing, "tt", 27.0)
-        parasitic = node - sizing.capacitors["sample"]["value_ff"]
-        sizing.square("sample", least - parasitic)
-        sizing.lines[-1] += f" (C_S at least {least:.1f} fF from {binding}, {parasitic:.1f} fF of it parasitic)"
-        if number < 4:
-            start = len(sizing.lines)
-            size_detector(sizing)
-            detector_lines = sizing.lines[start:]
-        else:
-            sizing.lines += detector_lines
-        size_switch(sizing)
-        size_mirror(sizing)
-        corner = size_current(sizing)
-        size_lift(sizing)
-        size_pedestal(sizing)
-        drawn = repr((sizing.capacitors, sizing.transistors, sizing.current_ua))
-        if drawn == previous:
-            break
-        previous = drawn
-    else:
-        raise eq.Infeasible("time_gain", "G", "the sizes did not settle in eight passes")
+        resize_sample(sizing, least, binding)
+        start = len(sizing.lines)
+        size_detector(sizing)
+        detector = sizing.lines[start:]
+        corner = size_rest(sizing)
+        passes.append({"sizes": drawn_sizes(sizing), "detector": detector, "corner": corner,
+                       "capacitors": copy.deepcopy(sizing.capacitors), "transistors": copy.deepcopy(sizing.transistors),
+                       "current_ua": sizing.current_ua})
+        kept = settled([entry["sizes"] for entry in passes])
+
+    # a pass picked from a cycle must hold its own sizes through the steps that follow the detector
+    chosen = passes[kept]
+    sizing.capacitors, sizing.transistors = chosen["capacitors"], chosen["transistors"]
+    sizing.current_ua, corner = chosen["current_ua"], chosen["corner"]
+    if kept != len(passes) - 1:
+        sizing.lines = []
+        resize_sample(sizing, least, binding)
+        sizing.lines += chosen["detector"]
+        corner = size_rest(sizing)
+        moved = changing([chosen["sizes"], drawn_sizes(sizing)])
+        if moved:
+            raise Unsettled(f"pass {kept + 1} of a cycle does not hold its own sizes: {', '.join(moved)} move")
     sizing.binding = {"C_S": binding, "I_D": corner}
-    sizing.offset_current_ua = offset_current(sizing)
-    sizing.lines.append(f"detector stage 1: the offset share alone asks for {sizing.offset_current_ua:.2f} uA at tt "
-                        f"and 27 C without a load on Y1")
     return sizing
 
 
@@ -539,15 +649,15 @@ def size(spec):
 def supply_current(sizing, process, temp):
     spec = sizing.spec
     node, parts = node_at(sizing, process, temp)
-    mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
     lift_mv = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node * 1e3
     pedestal_mv = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node * 1e3
     stages, _, _ = eq.stage_currents(parts, sizing.vdd, lift_mv, pedestal_mv,
                                      sizing.capacitors["coupling_first"]["value_ff"],
                                      eq.first_input_ff(parts, sizing.vdd), spec["phases"],
                                      mirror["current_ua"] / node * 1e3)
-    lines = netlist.vtc_top(sizing.design())
-    switched = eq.switched_ff(parts, sizing.vdd, lines, STILL)
+    fingers = netlist.vtc_writer(sizing.design()).fingers
+    switched = eq.switched_ff(parts, sizing.vdd, fingers, STILL)
     driven = (2 * sizing.capacitors["level_shift_p"]["value_ff"] + sizing.capacitors["pedestal"]["value_ff"]
               + 2 * sizing.capacitors["first_load"]["value_ff"] + 2 * OUTPUT_LOAD_FF)
     dynamic = (switched + driven) * sizing.vdd / spec["conditions"]["period_ns"]  # fF V / ns = uA
@@ -572,7 +682,7 @@ def predict(sizing):
         figures["time_gain_ps_per_mv"][name] = round(gain, 3)
         figures["supply_current_ua"][name] = round(supply_current(sizing, process, temp), 2)
         parts = sizing.parts(process, temp)
-        mirror = eq.mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+        mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
         settling = bias.predict(sizing, process, temp)
         for table, key in BIAS_TABLES.items():
             figures[table][name] = round(settling[key], 4)
@@ -590,8 +700,7 @@ def predict(sizing):
     single = {
         "node_ff": round(node, 2),
         "alpha": round(eq.evaluate(eq.ALPHA, C_D=top, C_S=node * 1e-15), 4),
-        "pedestal_residue_mv": round(eq.evaluate(eq.PEDESTAL, V_DD=sizing.vdd, C_D=top, C_S=node * 1e-15,
-                                                 C_PED=sizing.capacitors["pedestal"]["value_ff"] * 1e-15) * 1e3, 3),
+        "pedestal_residue_mv": round(predicted_pedestal_mv(sizing), 3),
         "lift_mv": round(eq.evaluate(eq.LIFT, V_DD=sizing.vdd, C_S=node * 1e-15,
                                      C_LS=sizing.capacitors["level_shift_p"]["value_ff"] * 1e-15) * 1e3, 2),
         "slope_mv_per_ns": round(eq.evaluate(eq.SLOPE, I_D=sizing.current_ua * 1e-6, C_S=node * 1e-15) * 1e-6, 3),
@@ -609,11 +718,14 @@ def predict(sizing):
         delays = stages.delays(sizing.design(), process, temp, **ramp_inputs(sizing, process, temp))
         figures["detector_delay_ns"][name] = round(sum(delays.values()), 4)
     single.update(detector)
-    window = ramps(sizing)
-    single["ramp_n_slow_ns"] = round(window["T_N"], 3)
-    single["ramp_p_slow_ns"] = round(window["T_P"], 3)
-    single["margin_slow_ns"] = round(spec["phases"]["start_ns"] - window["T_P"], 3)
     return figures, single
+
+
+def predict_ramps(sizing, pedestal_mv):
+    """The ramps at ss and -40 C with the record's measured V_PED, and the margin before START falls."""
+    window = ramps(sizing, pedestal_mv)
+    return {"ramp_n_slow_ns": round(window["T_N"], 3), "ramp_p_slow_ns": round(window["T_P"], 3),
+            "margin_slow_ns": round(sizing.spec["phases"]["start_ns"] - window["T_P"], 3)}
 
 
 # writing
@@ -681,7 +793,7 @@ def predict_offset(sizing, design, delays):
     least, most = sizing.spec["interface"]["cdac_pf"]
     pedestal = design["constant"]["pedestal_residue_mv"]
     shift = pedestal * (settled_alpha(sizing, least) / settled_alpha(sizing, most) - 1)
-    detector = offset_check.rss(*(found["contributors"][name] for name in ("detector_first", "detector_second")))
+    detector = rss(*(found["contributors"][name] for name in ("detector_first", "detector_second")))
     offset = {"sigma_mv": round(found["total_mv"], 4), "mean_mv": 0.0, "mean_cdac_max_mv": round(shift, 3),
               "detector_sigma_mv": round(detector, 4)}
     return offset, {name: round(value, 4) for name, value in found["contributors"].items()}
@@ -703,15 +815,22 @@ def predicted_text(figures, single, source):
     return "\n".join(lines) + "\n"
 
 
-def measure_pedestal(sizing, folder):
-    """V_PED of the sized record from the nominal mc-bench run."""
+def measure_pedestal(design, folder):
+    """V_PED of a sized record (its V_PED taken as 1 mV) from the nominal mc-bench run."""
     netlists = Path(folder) / "netlist"
-    netlist.write(sizing.design(), netlists)
+    netlist.write(design, netlists)
     try:
-        found = offset_check.nominal(netlists, sizing.design(1.0))
+        found = runs.nominal(netlists, design)
     except MeasureError as error:
         raise PredictionError(f"the nominal run for V_PED: {error}") from None
     return round(found["offset_mv"] + 1.0, 3), found
+
+
+def offset_share(sizing):
+    """offset_current(), with the delvto efficacies it measured, which the offset prediction takes next."""
+    before = set(delvto.CACHE)
+    found = offset_current(sizing)
+    return found, {key: value for key, value in delvto.CACHE.items() if key not in before}
 
 
 def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print):
@@ -721,14 +840,25 @@ def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print)
     sizing = size(spec)
     for line in sizing.lines:
         say(f"  {line}")
-    say("predicting at the 15 corners")
-    figures, single = predict(sizing)
-    say("measuring V_PED on the sized record (mc bench without mismatch, tt, 27 C)")
-    with tempfile.TemporaryDirectory(prefix="tisko-size-") as folder:
-        pedestal, nominal = measure_pedestal(sizing, folder)
+
+    # The predictions are Python and V_PED's run is ngspice, so they share the two cores with the search for
+    # stage 1's offset current, which is both. The search's process is forked before any thread starts.
+    say("predicting at the 15 corners, while V_PED is measured on the sized record (mc bench without mismatch, tt, "
+        "27 C) and stage 1's current for the offset share alone is searched")
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as process:
+        share = process.submit(offset_share, sizing)
+        with ThreadPoolExecutor(1) as thread, tempfile.TemporaryDirectory(prefix="tisko-size-") as folder:
+            measured = thread.submit(measure_pedestal, copy.deepcopy(sizing.design(1.0)), folder)
+            figures, single = predict(sizing)
+            pedestal, nominal = measured.result()
+        current_ua, efficacies = share.result()
+    delvto.CACHE.update(efficacies)
+    single.update(predict_ramps(sizing, pedestal))
     single["pedestal_measured_mv"] = pedestal
     single["lift_measured_mv"] = round(nominal["swing_n_mv"], 3)
     say(f"  V_PED {pedestal:.3f} mV measured, {single['pedestal_residue_mv']:.3f} mV predicted")
+    say(f"  detector stage 1: the offset share alone asks for {current_ua:.2f} uA at tt and 27 C without a load on Y1")
+
     text = record_text(sizing, pedestal, source)
     design = tomllib.loads(text)
     say("predicting the offset at tt and 27 C and the noise at the 15 corners")

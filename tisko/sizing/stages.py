@@ -1,7 +1,6 @@
 """Large-signal delays of the detector stages and the output gates, integrated on the device tables, and the
 offset that each device's mismatch gives through them."""
 import argparse
-import math
 import sys
 import tempfile
 import time
@@ -11,10 +10,9 @@ from scipy.interpolate import RectBivariateSpline
 
 from tisko import netlist, record
 from tisko.layout import devices
-from tisko.checks import vtc
-from tisko.checks.spice import MeasureError, run
-from tisko.sizing import delvto, offset
-from tisko.sizing.offset import Devices, PredictionError, number, rss
+from tisko.checks.spice import MeasureError
+from tisko.sizing import delvto, runs
+from tisko.sizing.operating import PROCESS, TEMP, Devices, PredictionError, number, rss
 from tisko.tables import FOLDER, TableError, grid, lookup
 
 # the mc bench loads each output with a TDC input
@@ -87,18 +85,46 @@ class Current:
         axis = numpy.linspace(0.0, self.top, self.points)
         planes = numpy.stack([spline(axis, axis), spline(axis, axis, dx=1), spline(axis, axis, dy=1)])
         self.flat = planes.reshape(3, -1)
+        last = self.points - 1
+        self.per_volt, self.edge = last / self.top, last - 1e-9
+        self.neighbours = numpy.array([0, 1, self.points, self.points + 1])[:, None]
+        self.values = memoryview(numpy.ascontiguousarray(self.flat).reshape(-1))
+        self.planes = tuple(range(0, self.flat.size, self.flat.shape[1]))
 
     def __call__(self, vgs, vds):
         """Current, g_ds and g_m, each an array over the cases, by bilinear interpolation."""
-        last = self.points - 1
-        column = numpy.clip(vgs * (last / self.top), 0.0, last - 1e-9)
-        row = numpy.clip(vds * (last / self.top), 0.0, last - 1e-9)
+        column = numpy.minimum(numpy.maximum(vgs * self.per_volt, 0.0), self.edge)
+        row = numpy.minimum(numpy.maximum(vds * self.per_volt, 0.0), self.edge)
         left, low = column.astype(int), row.astype(int)
         across, up = column - left, row - low
-        corner = low * self.points + left
-        corners = self.flat.take(numpy.stack([corner, corner + 1, corner + self.points, corner + self.points + 1]), axis=1)
-        weights = numpy.stack([(1 - across) * (1 - up), across * (1 - up), (1 - across) * up, across * up])
+        other, down = 1 - across, 1 - up
+        corners = self.flat.take(low * self.points + left + self.neighbours, axis=1)
+        weights = numpy.array([other * down, across * down, other * up, across * up])
         return (corners * weights).sum(axis=1)
+
+    def at(self, vgs, vds):
+        """__call__() of one case in floats, to the same bits, for the integrations of few cases, where numpy's
+        cost per call would be most of the time."""
+        column = min(max(vgs * self.per_volt, 0.0), self.edge)
+        row = min(max(vds * self.per_volt, 0.0), self.edge)
+        left, low = int(column), int(row)
+        across, up = column - left, row - low
+        other, down = 1 - across, 1 - up
+        first, second, third, fourth = other * down, across * down, other * up, across * up
+        values, points = self.values, self.points
+        found = []
+        for plane in self.planes:
+            corner = plane + low * points + left
+            found.append(values[corner] * first + values[corner + 1] * second + values[corner + points] * third
+                         + values[corner + points + 1] * fourth)
+        return found
+
+
+def current(parts, device, name):
+    """Current(parts, device, name), made once for each corner and size of the part."""
+    found = parts.remembered("current", (name,), (device,), lambda: Current(parts, device, name))
+    parts.notes.pop(f"size of {name}", None)
+    return found
 
 
 def crossing(times, values, level, rising, after):
@@ -128,13 +154,13 @@ class Detector:
     """Both detector stages and the output gates of one side, at one corner, with the capacitances of every
     node taken from the tables at a bias in the middle of its swing."""
 
-    def __init__(self, design, process=offset.PROCESS, temp=offset.TEMP, folder=FOLDER):
+    def __init__(self, design, process=PROCESS, temp=TEMP, folder=FOLDER):
         conditions = design.get("conditions", {})
         self.vdd = number(conditions, "vdd", "[conditions]")
         self.vcm = number(conditions, "vcm", "[conditions]")
         self.parts = parts = Devices(design, folder, process, temp)
         self.design = design
-        self.currents = {label: Current(parts, device, name) for label, device, name in PATH}
+        self.currents = {label: current(parts, device, name) for label, device, name in PATH}
         vdd, half = self.vdd, self.vdd / 2
 
         # detector stages at their self-biased points
@@ -198,17 +224,8 @@ class Detector:
     def efficacies(self):
         """delvto.Efficacy of each PATH device, the detector devices at their self-biased V_GS and the output
         gates over the whole gate drive."""
-        drives = {"MI1N": self.levels[0], "MI1P": self.vdd - self.levels[0],
-                  "MI2N": self.levels[1], "MI2P": self.vdd - self.levels[1]}
-        entries = {}
-        for label, device, name in PATH:
-            part = self.parts.part(name)
-            gates = (drives[label],) if label in drives else delvto.GATES_V
-            entries[label] = (device, part["width"], part["length"], gates)
-        try:
-            found = delvto.tables(entries.values(), self.parts.process, self.parts.temp)
-        except MeasureError as error:
-            raise PredictionError(f"delvto efficacy: {error}") from None
+        entries = efficacy_entries(self.parts, self.vdd, self.levels)
+        found = measure_efficacies(entries.values(), self.parts.process, self.parts.temp)
         return {label: found[entry] for label, entry in entries.items()}
 
     # defaults from the record
@@ -237,6 +254,40 @@ class Detector:
         if numpy.any(high - low > 1e-6) or numpy.any((level < 0.1) | (level > self.vdd - 0.1)):
             raise PredictionError("no self-biased level of a detector stage inside the supply")
         return level
+
+    def first_delays(self, swings, slope, held=0.0, zeroed=0.0):
+        """Stage 1's delay in s for each swing with no device shifted, as run() integrates it (Y1 does not see
+        stage 2), one case at a time in floats."""
+        count = len(swings)
+        zero = numpy.zeros(count)
+        n, p = self.currents["MI1N"], self.currents["MI1P"]
+        stored = self.threshold(Batch(n, zero, zero), Batch(p, zero, zero))
+        ramp = (swings - zeroed) / slope
+        if numpy.any(ramp <= 0) or numpy.any(ramp > LONGEST_RAMP_NS * 1e-9):
+            raise PredictionError(f"S would reach its zeroed level {numpy.max(ramp) * 1e9:.3g} ns after START, "
+                                  f"not within 0 to {LONGEST_RAMP_NS:g} ns")
+        stop = float(numpy.max(ramp)) + SETTLE_NS * 1e-9
+        early = float(numpy.min(ramp)) - EARLY_NS * 1e-9
+        step, vdd, vcm, load = FIRST_STEP_PS * 1e-12, self.vdd, self.vcm, self.loads["y1"]
+        levels = stored + held
+        tripped = []
+        for swing, level, trip in zip(swings.tolist(), stored.tolist(), levels.tolist()):
+            now, first = -LIFT_LEAD_NS * 1e-9, level
+            while True:
+                then, last = now, first
+                taken = step if now > early else 2 * step
+                now += taken
+                node = vcm + swing - slope * max(now, 0.0)
+                driven = level + (self.first_coupling * (node - vcm - zeroed)
+                                  + self.first_feedback * (first - level)) / self.first_total
+                up, down = p.at(vdd - driven, vdd - first), n.at(driven, first)
+                first = first + taken * (up[0] - down[0]) / (load + taken * (up[1] + down[1]))
+                if now > 0 and first >= trip:
+                    break
+                if now > stop:
+                    raise PredictionError(f"the first detector stage has not switched {stop * 1e9:.1f} ns after START")
+            tripped.append(then + (now - then) * (trip - last) / (first - last))
+        return numpy.array(tripped) - swings / slope
 
     def run(self, shifts_vt, shifts_beta, swings, slope, held=0.0, zeroed=0.0, efficacy=None):
         """Delays in s of each case (rows of the shift arrays, in V and as fractions, one column per PATH
@@ -349,12 +400,45 @@ class Batch:
     def __init__(self, current, vt, beta, efficacy=None):
         self.table, self.vt, self.scale, self.efficacy = current, vt, 1 + beta, efficacy
         self.count = len(vt)
+        self.shifted = bool(numpy.any(vt != 0) or numpy.any(beta != 0))
 
     def __call__(self, vgs, vds):
         found = self.table(vgs, vds)
+        if not self.shifted:
+            return found
         share = 1.0 if self.efficacy is None else self.efficacy(vgs, vds)
         found[0] -= self.vt * share * found[2]
         return self.scale * found
+
+
+def efficacy_entries(parts, vdd, levels):
+    """delvto.tables() entry of each PATH device, with both stages' self-biased levels as their gate drives."""
+    drives = {"MI1N": levels[0], "MI1P": vdd - levels[0], "MI2N": levels[1], "MI2P": vdd - levels[1]}
+    entries = {}
+    for label, device, name in PATH:
+        part = parts.part(name)
+        gates = (drives[label],) if label in drives else delvto.GATES_V
+        entries[label] = (device, part["width"], part["length"], gates)
+    return entries
+
+
+def measure_efficacies(entries, process, temp):
+    try:
+        return delvto.tables(entries, process, temp)
+    except MeasureError as error:
+        raise PredictionError(f"delvto efficacy: {error}") from None
+
+
+def prepare_efficacies(designs, process=PROCESS, temp=TEMP, folder=FOLDER):
+    """Measures the efficacies that analyse() will ask for on each of the records, in one ngspice run."""
+    entries = []
+    for design in designs:
+        parts = Devices(design, folder, process, temp)
+        vdd = number(design.get("conditions", {}), "vdd", "[conditions]")
+        levels = [parts.inverter(*names, vdd)["threshold"] for names in (("detector_n", "detector_p"),
+                                                                          ("second_n", "second_p"))]
+        entries += efficacy_entries(parts, vdd, levels).values()
+    measure_efficacies(entries, process, temp)
 
 
 def interpolate_columns(now, times, values):
@@ -381,7 +465,7 @@ def cases(parts, swings):
     return vt, beta, numpy.repeat(numpy.asarray(swings, float), single), single, sigmas
 
 
-def analyse(design, process=offset.PROCESS, temp=offset.TEMP, slope=None, lifts=None, gain=None, held=0.0, zeroed=0.0,
+def analyse(design, process=PROCESS, temp=TEMP, slope=None, lifts=None, gain=None, held=0.0, zeroed=0.0,
             folder=FOLDER, efficacy=True):
     """Delays of both detector stages and the output gates at one corner, their sensitivity to each PATH
     device's V_T and beta, and the sigma of the two sides' delay difference per offset contributor.
@@ -435,39 +519,30 @@ def analyse(design, process=offset.PROCESS, temp=offset.TEMP, slope=None, lifts=
             "notes": sorted(model.parts.notes.values())}
 
 
-def delays(design, process=offset.PROCESS, temp=offset.TEMP, slope=None, lifts=None, held=0.0, zeroed=0.0, folder=FOLDER):
-    """first_ns, second_ns and gates_ns, the mean of both sides as offset.figures() takes them."""
+# delays by record, corner and ramp, since the sizing's current searches ask for some of them twice
+DELAYS = {}
+
+
+def delays(design, process=PROCESS, temp=TEMP, slope=None, lifts=None, held=0.0, zeroed=0.0, folder=FOLDER,
+           first_only=False):
+    """first_ns, second_ns and gates_ns, the mean of both sides as runs.figures() takes them (first_ns alone
+    with first_only)."""
+    tables = Devices(design, folder, process, temp).tables()
+    key = (repr(design), tables, temp, slope, None if lifts is None else tuple(lifts), held, zeroed, first_only)
+    if key not in DELAYS:
+        DELAYS[key] = integrate(design, process, temp, slope, lifts, held, zeroed, folder, first_only)
+    return dict(DELAYS[key])
+
+
+def integrate(design, process, temp, slope, lifts, held, zeroed, folder, first_only=False):
     model = Detector(design, process, temp, folder)
     slope = model.slope() if slope is None else slope * 1e6
     swings = numpy.array(model.lifts() if lifts is None else [lift / 1e3 for lift in lifts])
+    if first_only:
+        return {"first_ns": float(numpy.mean(model.first_delays(swings, slope, held / 1e3, zeroed / 1e3))) * 1e9}
     zero = numpy.zeros((len(swings), len(PATH)))
     found = model.run(zero, zero, swings, slope, held / 1e3, zeroed / 1e3)
     return {key: float(numpy.mean(found[stage])) * 1e9 for key, stage in zip(STAGES, ("first", "second", "gates"))}
-
-
-# runs that hold the model against ngspice
-
-def nominal(netlists, design, process=offset.PROCESS, temp=offset.TEMP):
-    """offset.figures() of one run of the mc bench without mismatch at a corner, at the record's cdac_pf."""
-    conditions = design.get("conditions", {})
-    vdd, vcm = conditions.get("vdd", 1.8), conditions.get("vcm", 0.9)
-    probes = offset.EDGE_PROBES + offset.NODE_PROBES
-    control = ["set wr_singlescale", "set wr_vecnames", "tran 20p 205n", f"wrdata nominal.txt {' '.join(probes)}"]
-    kept = {}
-
-    def keep(folder):
-        kept["waves"] = offset.read(f"{folder}/nominal.txt")
-        return ""
-
-    deck = vtc.bench_deck("mc", netlists, process, temp, vdd, {"cdac_pf": conditions.get("cdac_pf", 1.0)},
-                          control=control)
-    run(deck, "nominal", keep)
-    return offset.figures(kept["waves"], vdd, vcm, record.pedestal_mv(design))
-
-
-def shifted(netlists, design, contributors=tuple(GROUPS), workers=2, folder=FOLDER):
-    """offset.sensitivity() for the given contributors only, at tt and 27 C."""
-    return offset.sensitivity(netlists, design, folder, workers, contributors)
 
 
 def corner(text):
@@ -492,7 +567,7 @@ def main(argv=None):
     parser.add_argument("--plain", action="store_true", help="shift the full gate drive, without the delvto efficacy")
     arguments = parser.parse_args(argv)
     design = record.load(arguments.record)
-    corners = arguments.corner or [(offset.PROCESS, offset.TEMP)]
+    corners = arguments.corner or [(PROCESS, TEMP)]
     with tempfile.TemporaryDirectory() as netlists:
         if arguments.check:
             netlist.write(design, netlists)
@@ -505,7 +580,7 @@ def main(argv=None):
             print(f"model_s = {took:.2f}")
             print(f"slope_mv_per_ns = {found['slope_mv_per_ns']:.4g}")
             print("swings_mv = " + ", ".join(f"{value:.4g}" for value in found["swings_mv"]))
-            measured = nominal(netlists, design, process, temp) if arguments.check else {}
+            measured = runs.nominal(netlists, design, process=process, temp=temp) if arguments.check else {}
             for key in STAGES:
                 line = f"{key} = {found['delays'][key]:.4g}"
                 if measured:
@@ -524,8 +599,8 @@ def main(argv=None):
                     drains = ", ".join(f"{drain:g}" for drain in table.drains)
                     print(f"* delvto efficacy of {label} at V_GS {gate:.3f} V, V_DS {drains} V: "
                           + " ".join(f"{value:.3f}" for value in row))
-            checked = shifted(netlists, design, workers=arguments.workers) \
-                if arguments.check and (process, temp) == (offset.PROCESS, offset.TEMP) else {}
+            checked = runs.sensitivity(netlists, design, workers=arguments.workers, contributors=GROUPS) \
+                if arguments.check and (process, temp) == (PROCESS, TEMP) else {}
             for group in (*GROUPS, "total"):
                 line = (f"{group}: sigma {found['sigma_ps'][group]:.4g} ps ({found['sigma_vt_ps'][group]:.4g} from V_T), "
                         f"offset {found['offset_mv'][group]:.4g} mV ({found['offset_vt_mv'][group]:.4g} from V_T)")

@@ -5,6 +5,7 @@ import functools
 import json
 import math
 import zipfile
+from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
@@ -79,10 +80,29 @@ class Table:
     @functools.cache
     def interpolators(self, temp_index, length_index, width_index):
         axes = (self.axes["vsb"], self.axes["vds"], self.axes["vgs"])
-        return {name: Block(axes, values[length_index, width_index, temp_index]) for name, values in self.arrays.items()}
+        return Blocks(axes, self.arrays, (length_index, width_index, temp_index))
 
     def bias_range(self, axis):
         return float(self.axes[axis][0]), float(self.axes[axis][-1])
+
+
+class Blocks(Mapping):
+    """The Block of each quantity of one geometry, each fitted when it is first asked for."""
+
+    def __init__(self, axes, arrays, index):
+        self.axes, self.arrays, self.index = axes, arrays, index
+        self.made = {}
+
+    def __getitem__(self, name):
+        if name not in self.made:
+            self.made[name] = Block(self.axes, self.arrays[name][self.index])
+        return self.made[name]
+
+    def __iter__(self):
+        return iter(self.arrays)
+
+    def __len__(self):
+        return len(self.arrays)
 
 
 class Block:
@@ -98,7 +118,8 @@ class Block:
         shaped = np.where(self.positive, np.log(np.where(self.positive, values, 1.0)), values)
         self.along_vsb = CubicSpline(self.vsb, shaped, axis=0)
 
-    @functools.lru_cache(maxsize=64)
+    # one cache for every Block, large enough that a plane the sizing needs again is still there
+    @functools.lru_cache(maxsize=4096)
     def plane(self, vsb):
         shaped = self.along_vsb(vsb)
         values = np.where(self.positive, np.exp(np.where(self.positive, shaped, 0.0)), shaped)
@@ -172,6 +193,12 @@ def point(data, interpolate, temp_index, length_index, width_index, vsb, vds, vg
     return dict(_point(data, temp_index, length_index, width_index, vsb, vds, vgs))
 
 
+# most callers want one or two figures, and each figure at a new V_SB costs a spline fit of its own
+@functools.lru_cache(maxsize=1 << 18)
+def _figure(data, temp_index, length_index, width_index, name, vsb, vds, vgs):
+    return float(data.interpolators(temp_index, length_index, width_index)[name](vsb, vds, vgs)[0])
+
+
 def lookup(device, process, temp, length, width, fingers=1, vgs=None, gm_id=None, vds=None, vsb=None, folder=FOLDER):
     """Figures of `fingers` fingers of one table geometry, interpolated in bias only. The bias is given
     as magnitudes, by V_GS or by g_m/I_D."""
@@ -196,6 +223,24 @@ def lookup(device, process, temp, length, width, fingers=1, vgs=None, gm_id=None
         raise TableError(f"the device carries no current at V_GS = {vgs:g} V, V_DS = {vds:g} V")
     figures.update(derived(one["id"], one["gm"], one["cgg"], width), vgs=vgs, vds=vds, vsb=vsb)
     return figures
+
+
+def figure(device, process, temp, length, width, name, vgs, vds, vsb, folder=FOLDER):
+    """lookup()[name] of one finger for a stored figure, with the same checks, at a bias given by V_GS."""
+    if name not in STORED:
+        raise TableError(f"no stored figure {name!r}; there are {', '.join(STORED)}")
+    devices.check_mos(width, length, 1)
+    data = table(device, process, folder)
+    temp_index = data.index("temperatures", temp, "temperature", "C")
+    length_index = data.index("lengths", length, "L", "um")
+    width_index = data.index("widths", width, "finger width", "um")
+    check_bias("V_DS", vds, *data.bias_range("vds"))
+    check_bias("V_SB", vsb, *data.bias_range("vsb"))
+    check_bias("V_GS", vgs, *data.bias_range("vgs"))
+    where = (temp_index, length_index, width_index, float(vsb), float(vds), float(vgs))
+    if _figure(data, *where[:3], "id", *where[3:]) <= 0:
+        raise TableError(f"the device carries no current at V_GS = {vgs:g} V, V_DS = {vds:g} V")
+    return _figure(data, *where[:3], name, *where[3:])
 
 
 def derived(current, gm, cgg, width):
@@ -297,6 +342,17 @@ def mismatch_row(rows, device, length, width):
 def mismatch(folder=FOLDER):
     """The mismatch table as (header, rows, MIM coefficient of one capacitor, of a pair)."""
     path = Path(folder) / f"mismatch_{grid.MISMATCH_PROCESS}.npz"
+    try:
+        status = path.stat()
+        stamp = (status.st_mtime_ns, status.st_size)
+    except OSError:
+        stamp = None
+    head, rows, single, pair = _mismatch(path, stamp)
+    return dict(head), [dict(row) for row in rows], single, pair
+
+
+@functools.lru_cache(maxsize=8)
+def _mismatch(path, stamp):
     keys = ("device", "length", "width", "samples", "sigma_vt_mv", "sigma_beta_pct", "a_vt", "a_beta", "mim_single", "mim_pair")
     head, arrays = read(path, keys)
     count = len(arrays["device"])
