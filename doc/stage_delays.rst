@@ -169,4 +169,4 @@ Runs
 
 The delays and the plain gate-drive column were made on branch h3 from commit 5d65767, with that commit's record, at cdac_pf = 1.0 pF, each ngspice run on one thread and at most two at a time (``python -m tisko.sizing.stages --corner tt/27 --corner ss/-40 --corner ff/125 --check --workers 2``, 3 nominal and 48 shifted runs, 8 minutes on a shared machine). The efficacy column was made on the same record with ``python -m tisko.sizing.stages --corner tt/27 --check --workers 2 --gain 38.46`` (1 efficacy deck, 1 nominal and 32 shifted runs, 6.5 minutes), and the shifted runs gave the same σ as before. ``analyse()`` at tt takes 6.6 s on its first call, of which the efficacy deck is about 5 s, and 1.6 s once the efficacy is cached.
 
-``tests/test_stages.py`` holds each step equation against a hand value, the tt delays within 20 % of the nominal run, ``efficacy()`` of a detector_n finger within 0.05 of 1 and of a detector_p finger between 0.6 and 0.9 at |V_DS| = 1.5 V, and a missing, garbled or wrongly stepped efficacy output against ``MeasureError``.
+``tests/test_stages.py`` holds each step equation against a hand value, the tt delays within 20 % of the nominal run, the efficacy of a detector_n finger within 0.05 of 1 and of a detector_p finger between 0.6 and 0.9 at |V_DS| = 1.5 V (both from one ``measure()`` run), and a missing, garbled or wrongly stepped efficacy output against ``MeasureError``.

@@ -38,7 +38,7 @@ The 100 samples of other seeds take about 10 minutes on two cores, so they are r
 .venv/bin/python -m tisko.sizing.offset --samples 100 --first-seed 101 --seeds-out studies/offset_seeds.toml --workers 2
 ```
 
-`tisko size` (`--spec FILE` for another input, `--out FILE` for the record) reads the specification input embedded in `tisko/sizing/vtc.toml` (conditions, the locked rows, the interface ranges of C_D and of the plates' common mode, the phases, and the targets tighter than the rows with their reasons), the device tables and the kit's MIM density. It sizes C_S, the reference current, the sampling switch, the mirror, C_LS and C_PED, both detector stages (stage 2 at the least width with its threshold at VCM, stage 1 at the widest PMOS its gain target allows and the current its delay target at ss and −40 °C needs), the coupling capacitors, stage 1's load and the auto-zero switches, prints each size as wanted and drawn, measures V_PED on the written record with one run of the mc bench, and writes `build/size/vtc.toml` and `build/size/predicted.toml`. Sign-off's `[[rebuilt]]` check holds the committed `designs/vtc.toml` equal to the built one, so the record is changed only by running `tisko size --out designs/vtc.toml`. An input that no design meets stops it with the binding row and equation, and nothing is written. It then predicts the time gain, supply current, noise, detector delay, trip points and NB's settling at the 15 corners and the offset at tt and 27 °C, and writes them to `build/size/predicted.toml`. `python -m tisko.sizing.report` writes `doc/sizing.rst` with the equations and the figures per corner. The reset switches, the steering pair, the logic, the output gates and the input buffers are fixed parts of the input, and so is the RST delay, whose length comes from `studies/zero_release.txt`.
+`tisko size` (`--spec FILE` for another input, `--out FILE` for the record) reads the specification input embedded in `tisko/sizing/vtc.toml` (conditions, the locked rows, the interface ranges of C_D and of the plates' common mode, the phases, and the targets tighter than the rows with their reasons), the device tables and the kit's MIM density. It sizes C_S, the reference current, the sampling switch, the mirror, C_LS and C_PED, both detector stages (stage 2 at the least width with its threshold at VCM, stage 1 at the widest PMOS its gain target allows and the current its delay target at ss and −40 °C needs), the coupling capacitors, stage 1's load and the auto-zero switches, prints each size as wanted and drawn, measures V_PED on the written record with one run of the mc bench, and writes `build/size/vtc.toml` and `build/size/predicted.toml`. Sign-off's `[[rebuilt]]` check holds the committed `designs/vtc.toml` equal to the built one, so the record is changed only by running `tisko size --out designs/vtc.toml`. An input that no design meets stops it with the binding row and equation, and nothing is written. It then predicts the time gain, supply current, noise, detector delay, trip points and NB's settling at the 15 corners and the offset at tt and 27 °C, and writes them to `build/size/predicted.toml`. `python -m tisko.sizing.report` writes `doc/sizing.rst` with the equations and the figures per corner, and pytest fails when the committed copy differs from the one written from the built record and predictions. The detector sizes are iterated with the signal path until a pass repeats the drawn sizes of an earlier one. When the passes since then form a cycle, the pass with the widest stage 1 is kept (then the larger sizes, part by part), because stage 1 is sized to its delay target and the wider grid point meets it with room to spare. No repeat within 12 passes stops the sizing with the parts that still move. The reset switches, the steering pair, the logic, the output gates and the input buffers are fixed parts of the input, and so is the RST delay, whose length comes from `studies/zero_release.txt`.
 
 `make` writes `build/tables/{device}_{process}.npz`, `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko tables`, `.venv/bin/tisko netlist`, `.venv/bin/tisko layout`), the last two each with `--record FILE` for another design record, given before or after the stage. The tables are rebuilt only when the kit's models or the table generator change, and `make build` (which the planted faults run) never rebuilds them.
 
@@ -70,8 +70,10 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/layout/vtc.py` | the VTC cells, drawn as two halves mirrored about x = 0 |
 | `tisko/layout/sampler.py` | the generator sample cell tisko_devices |
 | `tisko/netlist.py` | the schematic netlists, among them the whole VTC (`vtc`) |
-| `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt, 27 °C), and the noise bench whose `.noise` runs give the tnoise bench its sources |
+| `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt, 27 °C), and the noise bench whose `.noise` runs give the tnoise bench its sources. The ramp and mc benches step at 20 ps at −40 °C and at 40 ps with trtol=1 at 27 and 125 °C, where the study of both steps found the 20 ps figures (`studies/step_by_temperature.txt`) |
 | `tisko/noise.py` | the noise bench's densities and sampled switch noise from its files, and the tnoise bench (`python -m tisko.noise transient`, a command bench of sign-off) with its sources and post step |
+| `tisko/sizing/operating.py` | the block's operating point on the device tables (`Devices`, the mirror, the inverters and each part's current), which the equations, the offset, noise, bias and stage models share |
+| `tisko/sizing/runs.py` | the nominal mc run and the shifted runs of each device group that the offset and stage models are held against |
 | `tisko/sizing/noise.py` | the noise at the residue predicted from its contributors at any corner (`python -m tisko.sizing.noise`) |
 | `tisko/compare.py` | `tisko compare`, the predictions of `tisko size` against sign-off's figures |
 | `tisko/conversions.py` | the post script of the ramp and mc benches: output edges in each START window, time gain, INL, margin and missing edges, and a sample's offset against the record's V_PED |
@@ -89,7 +91,8 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `designs/vtc.toml` | the design record, written by `tisko size` |
 | `signoff/` | sign-off configurations (`vtc.toml` for CI, `vtc_characterisation.toml`, `vtc_crossings.toml`), the cells, benches and own rows that all three include (`vtc_benches.toml`), the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere, such as sign-off's offsets of one run) and `faults/` (deliberate test bugs) |
-| `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`), the noise shares (`noise_shares.py`), the offset of seeds 101 to 200 (`offset_seeds.toml`) and the KLU comparison (`klu.txt`) |
+| `tisko/steps.py` | the figures of the ramp bench at a faster time step held against those at 20 ps (`python -m tisko.steps`), for the step study |
+| `studies/` | sizing runs kept as scripts with their outputs, among them the offset study (`offset_study.py`), the noise shares (`noise_shares.py`), the offset of seeds 101 to 200 (`offset_seeds.toml`), the KLU comparison (`klu.txt`) and the time step of the ramp and mc benches (`step_study.py`, `step_by_temperature.py`) |
 | `doc/` | the design review table and reports, among them `device_tables.md` (generated), `offset_study.rst`, `offset_prediction.rst` and `noise.rst` |
 
 ## Planted faults
