@@ -3,7 +3,7 @@ Design review
 
 The plan of the VTC went to a design review before any design work started. The reviewers had no part in the plan and were given only the specification and the plan. The plan was then fixed, and the table below records each finding, the case that failed, what the plan does now and what covers it.
 
-vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), its ramp and power benches run at the 15 corners on it and its mc bench at tt, with the planted faults mirror_w_doubled (must fail the time gain row) and ls_unequal_l (must fail the offset row). The noise and tnoise benches run at the 15 corners on the schematic (``doc/noise.rst``). The wake bench is not built yet, so its rows name the pending row that will build what covers it.
+vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), its ramp and power benches run at the 15 corners on it and its mc bench at tt, with the planted faults mirror_w_doubled (must fail the time gain row) and ls_unequal_l (must fail the offset row). The noise bench runs at the 15 corners on the schematic and the transient noise bench at tt and 27 °C and the five hot corners in CI, and every row runs at all 15 corners in the characterisation (``make characterise``, ``doc/noise.rst``). The wake bench is not built yet, so its rows name the pending row that will build what covers it.
 
 Findings
 --------
@@ -638,3 +638,41 @@ The earlier findings are now covered as follows.
      - the same detector equations and the supply current predicted within 3 % at the 15 corners (``tisko compare``), most 137.6 µA at ff and 125 °C against 150 µA
    * - Third revision 5, factor of the offset comparison
      - ``tisko compare``: the predicted σ against the 40 fixed seeds and against seeds 101 to 200 (``studies/offset_seeds.toml``, tied to the record by its sha256), each within a factor of 1.5, and the mean within 1 mV at 1.0 pF and 1.25 pF
+
+Review of the CI repair
+-----------------------
+
+A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minute limit before any extraction. Cutting it back, moving the 15-corner tables into a characterisation run and tidying the sizing package turned up the following. The figures are from ``studies/step_study.py`` and ``studies/step_by_temperature.py``, from ``signoff run signoff/vtc_characterisation.toml`` at 316d23f (4 cores), from ``signoff run signoff/vtc.toml`` and ``tisko compare`` at 7b6a280 (6 cores), and from ``.ci/run`` on a clean clone with an empty HOME on 2 cores (``taskset -c 0,1``), as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI time. The noise row at 15 corners was about half of sign-off's 2449 s, ``tisko size`` took 219 s and pytest 374 s on 2 cores, all inside a run that was already past 60 minutes.
+     - high
+     - The locked limits run the noise row in CI at tt and 27 °C and at the five hot corners. ``tisko size`` caches its solves and look-ups, integrates stage 1 alone in the delay search and measures the delvto efficacies of four search levels in one ngspice run (about 45 s on 2 cores, the same record). pytest shares one ngspice run between the tests of a kind (129 s in the clean clone). The ramp and mc benches step faster at 27 and 125 °C (below).
+     - ``.ci/run`` on a clean clone, 2 cores, with the time of each part in the closing note of this step
+   * - Characterisation. With the noise row cut to six corners in CI, nothing would have run the other nine, and ``tisko compare`` would have stopped on the missing corners.
+     - high
+     - ``signoff/vtc_characterisation.toml`` includes the locked 15-corner limits and the one copy of the cells, benches and own rows (``signoff/vtc_benches.toml``), which the CI and crossing configurations include too. ``make characterise`` runs it and ``tisko compare`` on its figures. ``tisko compare`` takes the noise row's corners from the locked limits of the run (``--limits``). The characterisation at 316d23f read the noise at the 15 corners exactly as at aefa983 (0.500 to 0.658 mV).
+     - ``make characterise`` (pending rows vtc_characterisation:spec:*), ``tests/test_compare.py`` (corners from the limits file, a corner missing or off the row, a garbled or missing limits file)
+   * - Time step. Neither 50 ps nor 40 ps with trtol=1 kept every time gain within 0.2 % of 20 ps. 50 ps missed at tt_cold (0.258 %) and twice at ss_cold with the plates 42 mV below VCM (0.222 % and 0.238 %), 40 ps once at ss_cold with the plates 42 mV below VCM and 1.25 pF (0.226 %). The plan's table had 50 ps within 0.10 % from three corners.
+     - medium
+     - The control block reads the circuit's temperature and steps at 20 ps at −40 °C and at 40 ps with trtol=1 at 27 and 125 °C, where 40 ps agreed within 0.113 %, 7.8 ps of margin and 0.017 LSB of INL over 60 runs. That costs 0.75 of the 20 ps ramp time. The mc bench runs at tt and 27 °C, where its offsets moved by less than 0.05 mV.
+     - ``studies/step_study.txt``, ``studies/step_by_temperature.txt`` (with one run of the committed deck on each side of the split giving the study's figures), ``tests/test_steps.py``; the mc figures of the characterisation run equal the study's at 40 ps (mean 0.155 mV, σ 1.233 mV)
+   * - Detector sizes that never settle. The passes of ``tisko size`` do not alternate between two grid points as assumed. Passes 3 to 7 form a five-pass cycle of stage 1's NMOS width (2.175 to 2.19 µm), because the stage 1 current search starts from the previous pass and resolves only about 1.2 %, about five grid steps of width.
+     - low
+     - The passes run until the drawn sizes repeat those of an earlier pass. Of a cycle, the pass with the widest stage 1 is kept, then the larger sizes part by part, and it must hold its sizes once the later steps run again. No repeat within 12 passes stops the sizing with the parts that still move. This keeps the committed record. A search over the width grid itself would settle without the rule, and is left for the noise search, which changes the record anyway.
+     - ``tests/test_sizing.py`` (a repeat, a two-point alternation in both orders, the five-pass cycle, a repeat on the last pass, no repeat, a kept pass that moves again)
+   * - Import circle and three mirror solves. ``tisko/sizing/offset.py`` and ``stages.py`` imported each other, and the mirror's operating point was solved in three places that could drift apart. The offset and noise predictions took the reference current where the mirror's own output current was meant.
+     - low
+     - The operating point lives in ``tisko/sizing/operating.py`` and the nominal and shifted runs in ``tisko/sizing/runs.py``. The predictions now take the mirror's output current (7.805 µA at tt and 27 °C), which moved the discharge share from 0.6131 to 0.6129 mV and the noise by at most 0.0001 mV.
+     - ``tests/test_imports.py`` (every module of the package, with circles written in the test that must be found)
+   * - Placeholder injection step. The ramp equations carried V_inj = 1 pV in place of the sampling switch's injection step.
+     - low
+     - V_inj is gone, and the P ramp takes V_PED at the residue as a named input, from its equation while sizing and from the measured run once it exists. The P ramp at the slow crossing reads 11.652 ns in place of 11.75 ns (margin 2.348 ns). The step takes 1.29 mV off the lift at tt and 27 °C, printed in ``doc/sizing.rst``. Modelling it would grow C_LS and change the record, so it is left for the noise search.
+     - ``doc/sizing.rst``, held equal to the one written from the built record by ``tests/test_sizing_document.py``
