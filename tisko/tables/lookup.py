@@ -199,9 +199,8 @@ def _figure(data, temp_index, length_index, width_index, name, vsb, vds, vgs):
     return float(data.interpolators(temp_index, length_index, width_index)[name](vsb, vds, vgs)[0])
 
 
-def lookup(device, process, temp, length, width, fingers=1, vgs=None, gm_id=None, vds=None, vsb=None, folder=FOLDER):
-    """Figures of `fingers` fingers of one table geometry, interpolated in bias only. The bias is given
-    as magnitudes, by V_GS or by g_m/I_D."""
+def locate(device, process, temp, length, width, fingers, vds, vsb, folder):
+    """The table and the indices of one geometry and temperature, with V_DS and V_SB checked against the sweep."""
     devices.check_mos(width, length, fingers)
     data = table(device, process, folder)
     temp_index = data.index("temperatures", temp, "temperature", "C")
@@ -209,6 +208,14 @@ def lookup(device, process, temp, length, width, fingers=1, vgs=None, gm_id=None
     width_index = data.index("widths", width, "finger width", "um")
     check_bias("V_DS", vds, *data.bias_range("vds"))
     check_bias("V_SB", vsb, *data.bias_range("vsb"))
+    return data, temp_index, length_index, width_index
+
+
+def lookup(device, process, temp, length, width, fingers=1, vgs=None, gm_id=None, vds=None, vsb=None, folder=FOLDER):
+    """Figures of `fingers` fingers of one table geometry, interpolated in bias only. The bias is given
+    as magnitudes, by V_GS or by g_m/I_D."""
+    data, temp_index, length_index, width_index = locate(device, process, temp, length, width, fingers, vds, vsb,
+                                                         folder)
     interpolate = data.interpolators(temp_index, length_index, width_index)
     if (vgs is None) == (gm_id is None):
         raise TableError("give the bias either by V_GS or by g_m/I_D")
@@ -229,13 +236,7 @@ def figure(device, process, temp, length, width, name, vgs, vds, vsb, folder=FOL
     """lookup()[name] of one finger for a stored figure, with the same checks, at a bias given by V_GS."""
     if name not in STORED:
         raise TableError(f"no stored figure {name!r}; there are {', '.join(STORED)}")
-    devices.check_mos(width, length, 1)
-    data = table(device, process, folder)
-    temp_index = data.index("temperatures", temp, "temperature", "C")
-    length_index = data.index("lengths", length, "L", "um")
-    width_index = data.index("widths", width, "finger width", "um")
-    check_bias("V_DS", vds, *data.bias_range("vds"))
-    check_bias("V_SB", vsb, *data.bias_range("vsb"))
+    data, temp_index, length_index, width_index = locate(device, process, temp, length, width, 1, vds, vsb, folder)
     check_bias("V_GS", vgs, *data.bias_range("vgs"))
     where = (temp_index, length_index, width_index, float(vsb), float(vds), float(vgs))
     if _figure(data, *where[:3], "id", *where[3:]) <= 0:
