@@ -642,7 +642,7 @@ The earlier findings are now covered as follows.
 Review of the CI repair
 -----------------------
 
-A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minute limit before any extraction. Cutting it back, moving the 15-corner tables into a characterisation run and tidying the sizing package turned up the following. The figures are from ``studies/step_study.py`` and ``studies/step_by_temperature.py``, from ``signoff run signoff/vtc_characterisation.toml`` at 316d23f (4 cores), from ``signoff run signoff/vtc.toml`` and ``tisko compare`` at 7b6a280 (6 cores), and from ``.ci/run`` on a clean clone with an empty HOME on 2 cores (``taskset -c 0,1``), as each row says.
+A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minute limit before any extraction. Cutting it back, moving the 15-corner tables into a characterisation run and tidying the sizing package turned up the following. The figures are from ``studies/step_study.py`` and ``studies/step_by_temperature.py``, from ``make characterise`` at ea5eb73 (6 cores), from ``signoff run signoff/vtc.toml`` and ``tisko compare`` at 7b6a280 (6 cores), and from ``.ci/run`` on a clean clone with an empty HOME on 2 cores (``taskset -c 0,1``), as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -658,7 +658,7 @@ A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minu
      - ``.ci/run`` on a clean clone, 2 cores, with the time of each part in the closing note of this step
    * - Characterisation. With the noise row cut to six corners in CI, nothing would have run the other nine, and ``tisko compare`` would have stopped on the missing corners.
      - high
-     - ``signoff/vtc_characterisation.toml`` includes the locked 15-corner limits and the one copy of the cells, benches and own rows (``signoff/vtc_benches.toml``), which the CI and crossing configurations include too. ``make characterise`` runs it and ``tisko compare`` on its figures. ``tisko compare`` takes the noise row's corners from the locked limits of the run (``--limits``). The characterisation at 316d23f read the noise at the 15 corners exactly as at aefa983 (0.500 to 0.658 mV).
+     - ``signoff/vtc_characterisation.toml`` includes the locked 15-corner limits and the one copy of the cells, benches and own rows (``signoff/vtc_benches.toml``), which the CI and crossing configurations include too. ``make characterise`` runs it and ``tisko compare`` on its figures. ``tisko compare`` takes the noise row's corners from the locked limits of the run (``--limits``). The characterisation at ea5eb73 read the noise at the 15 corners exactly as at aefa983 (0.500 to 0.658 mV).
      - ``make characterise`` (pending rows vtc_characterisation:spec:*), ``tests/test_compare.py`` (corners from the limits file, a corner missing or off the row, a garbled or missing limits file)
    * - Time step. Neither 50 ps nor 40 ps with trtol=1 kept every time gain within 0.2 % of 20 ps. 50 ps missed at tt_cold (0.258 %) and twice at ss_cold with the plates 42 mV below VCM (0.222 % and 0.238 %), 40 ps once at ss_cold with the plates 42 mV below VCM and 1.25 pF (0.226 %). The plan's table had 50 ps within 0.10 % from three corners.
      - medium
