@@ -48,12 +48,12 @@ set wr_singlescale
 set wr_vecnames
 
 * 40 ps with trtol=1 holds the 20 ps figures at 27 and 125 C but moved the time gain by up to 0.23 % at -40 C,
-* so the step follows the temperature (studies/step_study.txt, studies/step_by_temperature.txt)
+* where 30 ps holds them, so the step follows the temperature (studies/step_study.txt, studies/step_by_temperature.txt)
 op
+option trtol=1
 if v(celsius) < 0
-  tran 20p 205n
+  tran 30p 205n
 else
-  option trtol=1
   tran 40p 205n
 end
 wrdata mc.txt v(start) v(outp) v(outn) v(platep) v(platen)

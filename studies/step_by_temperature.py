@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from tisko import steps  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "studies"))
+import step_study  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "vtc.limits.toml"
 REFERENCE = ROOT / "studies" / "step_study_20p.csv"
 FASTER = {"50 ps with trtol=1": ROOT / "studies" / "step_study_50p_trtol1.csv",
@@ -20,8 +23,9 @@ OUTPUT = ROOT / "studies" / "step_by_temperature.txt"
 CHECK = ROOT / "build" / "step_check"
 
 # the bench's choice, and one corner on each side of it run again through the committed deck
-CHOSEN = "40 ps with trtol=1"
-CHECK_CORNERS = {"tt_cold": "20 ps", "tt_room": CHOSEN}
+COLD = ROOT / "studies" / "step_study_30p_trtol1_cold.csv"
+CHOSEN, CHOSEN_COLD = "40 ps with trtol=1", "30 ps with trtol=1"
+CHECK_CORNERS = {"tt_cold": CHOSEN_COLD, "tt_room": CHOSEN}
 
 
 def temperatures():
@@ -46,6 +50,18 @@ def worst_lines(worst):
     return lines
 
 
+def cold_runs(step, jobs):
+    """The ramp at step with trtol=1 at the -40 C corners in every configuration, through step_study's runs."""
+    cold = [corner for corner, temp in temperatures().items() if temp < 0]
+    setting = step_study.label(step, True)
+    config = step_study.write_setting("ramp", step, True)
+    results = step_study.ramp_runs(cold, {setting: config}, jobs)[setting]
+    path = ROOT / "studies" / f"step_study_{setting}_cold.csv"
+    step_study.write_figures(path, results, f"ramp bench figures and run times of studies/step_by_temperature.py "
+                                            f"--cold {step} at {step_study.revision()}, tran {step}, trtol=1")
+    return path
+
+
 def check_run(corner):
     """The committed ramp deck through sign-off at one corner, at the locked conditions."""
     out = CHECK / corner
@@ -62,7 +78,9 @@ def check_run(corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--no-check", action="store_true", help="skip the two runs of the committed deck")
+    parser.add_argument("--no-check", action="store_true", help="leave out the two runs of the committed deck")
+    parser.add_argument("--cold", metavar="STEP", help="also run the -40 C corners at STEP with trtol=1 (for example 30p)")
+    parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs of --cold (default 4)")
     arguments = parser.parse_args()
 
     reference = steps.read(REFERENCE)
@@ -83,16 +101,28 @@ def main():
             lines += worst_lines(worst) + [""]
             lines += [f"- {miss}" for miss in misses] + ([""] if misses else [])
 
-    if not agrees[CHOSEN, False]:
-        raise SystemExit(f"{CHOSEN} does not agree at 27 and 125 °C, so the benches cannot take it")
-    mixed = {setting: (cpu(split(reference, True)) + cpu(split(steps.read(path), False))) / cpu(reference)
-             for setting, path in FASTER.items()}
-    lines += ["The benches take 20 ps at −40 °C and 40 ps with trtol=1 at 27 and 125 °C. At 27 and 125 °C 40 ps "
-              "keeps a wider margin to every tolerance than 50 ps, which came within 0.03 % of the time gain's and "
-              "0.5 ps of the margin's there. The control block reads the circuit's temperature from a behavioural "
-              "source after an operating point and picks the step. Over the 90 runs of the study this costs "
-              f"{mixed[CHOSEN]:.2f} of the CPU time at 20 ps, against {mixed['50 ps with trtol=1']:.2f} with 50 ps "
-              "at 27 and 125 °C. "
+    # the -40 C corners again at a step between, run by this script
+    if arguments.cold:
+        cold_runs(arguments.cold, arguments.jobs)
+    cold_figures = steps.read(COLD)
+    worst, misses = steps.compare(split(reference, True), cold_figures)
+    agrees[CHOSEN_COLD, True] = not misses
+    lines += [f"{CHOSEN_COLD} against 20 ps at −40 °C, run by this script (studies/step_study_30p_trtol1_cold.csv): "
+              + ("agrees" if not misses else f"{len(misses)} misses"), "",
+              "| Figure | Largest difference | Where | 20 ps, faster | Tolerance |", "|---|---|---|---|---|"]
+    lines += worst_lines(worst) + [""] + [f"- {miss}" for miss in misses] + ([""] if misses else [])
+
+    if not agrees[CHOSEN, False] or not agrees[CHOSEN_COLD, True]:
+        OUTPUT.write_text("\n".join(lines) + "\n")
+        raise SystemExit(f"{CHOSEN} at 27 and 125 °C or {CHOSEN_COLD} at −40 °C does not agree")
+    mixed = (cpu(cold_figures) + cpu(split(steps.read(FASTER[CHOSEN]), False))) / cpu(reference)
+    lines += ["The benches take 30 ps at −40 °C and 40 ps at 27 and 125 °C, both with trtol=1. At 27 and 125 °C "
+              "40 ps keeps a wider margin to every tolerance than 50 ps, which came within 0.03 % of the time "
+              "gain's and 0.5 ps of the margin's there. At −40 °C 30 ps comes as close to the time gain's "
+              "tolerance, and is taken because it saves about a quarter of the cold runs, which are the costliest "
+              "of the bench. The control block reads the circuit's temperature from a behavioural source after an "
+              "operating point and picks the step. Over the 90 runs of the study this costs "
+              f"{mixed:.2f} of the CPU time at 20 ps. "
               "The mc bench runs at tt and 27 °C, where its offsets moved by less than 0.05 mV between 20 ps and "
               "40 ps with trtol=1 (studies/step_study.txt).", ""]
 
@@ -103,7 +133,7 @@ def main():
         failed = False
         for corner, step in CHECK_CORNERS.items():
             found = check_run(corner)
-            study = (reference if step == "20 ps" else steps.read(FASTER[step]))[corner, 0.0, 1.0]
+            study = (cold_figures if step == CHOSEN_COLD else steps.read(FASTER[step]))[corner, 0.0, 1.0]
             same = all(abs(float(found[name]) - float(study[name])) <= 1e-4 * max(1.0, abs(float(study[name])))
                        for name in ("time_gain_ps_per_mv", "margin_ns", "inl_lsb"))
             failed |= not same

@@ -86,7 +86,15 @@ def label(step, trtol):
 def variant(text, step, trtol, show_options=False):
     """The deck with its control block's tran at step, with option trtol=1 before it when trtol is set."""
     kept = [line for line in text.splitlines() if not re.fullmatch(r"\s*\.?option\s+trtol\s*=\s*\S+\s*", line)]
-    if any("trtol" in line for line in kept):
+    # the committed decks pick their step by temperature in an if block, which one tran replaces here
+    opened = [index for index, line in enumerate(kept) if re.match(r"\s*if\s", line)]
+    if opened:
+        closed = [index for index, line in enumerate(kept) if re.fullmatch(r"\s*end\s*", line) and index > opened[0]]
+        if len(opened) != 1 or not closed:
+            raise SystemExit("the bench's control block has an if block this study does not rewrite")
+        tran = [line.strip() for line in kept[opened[0]:closed[0]] if re.match(r"\s*tran\s", line)]
+        kept[opened[0]:closed[0] + 1] = tran[:1]
+    if any("trtol" in line for line in kept if not line.lstrip().startswith("*")):
         raise SystemExit("the bench sets trtol in a form this study does not rewrite")
     tran = [index for index, line in enumerate(kept) if re.match(r"\s*tran\s", line)]
     if len(tran) != 1:
