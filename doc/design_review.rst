@@ -642,7 +642,7 @@ The earlier findings are now covered as follows.
 Review of the CI repair
 -----------------------
 
-A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minute limit before any extraction. Cutting it back, moving the 15-corner tables into a characterisation run and tidying the sizing package turned up the following. The figures are from ``studies/step_study.py`` and ``studies/step_by_temperature.py``, from ``make characterise`` at ea5eb73 (6 cores), from ``signoff run signoff/vtc.toml`` and ``tisko compare`` at 7b6a280 (6 cores), and from ``.ci/run`` on a clean clone with an empty HOME on 2 cores (``taskset -c 0,1``), as each row says.
+A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minute limit before any extraction. Cutting it back, moving the 15-corner tables into a characterisation run and tidying the sizing package turned up the following. The figures are from ``studies/step_study.py`` and ``studies/step_by_temperature.py``, from ``make characterise`` at dfd4198 (6 cores), from ``signoff run signoff/vtc.toml`` and ``tisko compare`` at 7b6a280 (6 cores), and from ``.ci/run`` on a clean clone with an empty HOME on 2 cores (``taskset -c 0,1``), as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -654,16 +654,16 @@ A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minu
      - Covered by
    * - CI time. The noise row at 15 corners was about half of sign-off's 2449 s, ``tisko size`` took 219 s and pytest 374 s on 2 cores, all inside a run that was already past 60 minutes.
      - high
-     - The locked limits run the noise row in CI at tt and 27 °C and at the five hot corners. ``tisko size`` caches its solves and look-ups, integrates stage 1 alone in the delay search and measures the delvto efficacies of four search levels in one ngspice run (about 45 s on 2 cores, the same record). pytest shares one ngspice run between the tests of a kind (129 s in the clean clone). The ramp and mc benches step faster at 27 and 125 °C (below).
+     - The locked limits run the noise row in CI at tt and 27 °C and at the five hot corners. ``tisko size`` caches its solves and look-ups, integrates stage 1 alone in the delay search and measures the delvto efficacies of four search levels in one ngspice run (about 45 s on 2 cores, the same record). pytest shares one ngspice run between the tests of a kind (129 s in the clean clone). The ramp and mc benches step faster, at 30 ps at −40 °C and 40 ps otherwise (below).
      - ``.ci/run`` on a clean clone of 88cada3 with an empty HOME on 2 cores: green in 2276 s (tables and environment 194 s, ``tisko size`` 43 s, pytest 129 s, sign-off's spec 1508 s and faults 277 s, ``tisko compare`` 116 s), against 3685 s at aefa983
    * - Characterisation. With the noise row cut to six corners in CI, nothing would have run the other nine, and ``tisko compare`` would have stopped on the missing corners.
      - high
-     - ``signoff/vtc_characterisation.toml`` includes the locked 15-corner limits and the one copy of the cells, benches and own rows (``signoff/vtc_benches.toml``), which the CI and crossing configurations include too. ``make characterise`` runs it and ``tisko compare`` on its figures. ``tisko compare`` takes the noise row's corners from the locked limits of the run (``--limits``). The characterisation at ea5eb73 read the noise at the 15 corners exactly as at aefa983 (0.500 to 0.658 mV).
+     - ``signoff/vtc_characterisation.toml`` includes the locked 15-corner limits and the one copy of the cells, benches and own rows (``signoff/vtc_benches.toml``), which the CI and crossing configurations include too. ``make characterise`` runs it and ``tisko compare`` on its figures. ``tisko compare`` takes the noise row's corners from the locked limits of the run (``--limits``). The characterisation at dfd4198 read the noise at the 15 corners exactly as at aefa983 (0.500 to 0.658 mV).
      - ``make characterise`` (pending rows vtc_characterisation:spec:*), ``tests/test_compare.py`` (corners from the limits file, a corner missing or off the row, a garbled or missing limits file)
    * - Time step. Neither 50 ps nor 40 ps with trtol=1 kept every time gain within 0.2 % of 20 ps. 50 ps missed at tt_cold (0.258 %) and twice at ss_cold with the plates 42 mV below VCM (0.222 % and 0.238 %), 40 ps once at ss_cold with the plates 42 mV below VCM and 1.25 pF (0.226 %). The plan's table had 50 ps within 0.10 % from three corners.
      - medium
-     - The control block reads the circuit's temperature and steps at 20 ps at −40 °C and at 40 ps with trtol=1 at 27 and 125 °C, where 40 ps agreed within 0.113 %, 7.8 ps of margin and 0.017 LSB of INL over 60 runs. That costs 0.75 of the 20 ps ramp time. The mc bench runs at tt and 27 °C, where its offsets moved by less than 0.05 mV.
-     - ``studies/step_study.txt``, ``studies/step_by_temperature.txt`` (with one run of the committed deck on each side of the split giving the study's figures), ``tests/test_steps.py``; the mc figures of the characterisation run equal the study's at 40 ps (mean 0.155 mV, σ 1.233 mV)
+     - The control block reads the circuit's temperature and picks the step, both with trtol=1. At 27 and 125 °C it takes 40 ps, which agreed within 0.113 %, 7.8 ps of margin and 0.017 LSB of INL over 60 runs (50 ps agreed too, but within 0.03 % and 0.5 ps of two tolerances). At −40 °C a further run of the 30 cold points at 30 ps agreed within 0.179 %, 9.4 ps and 0.019 LSB, and it is taken for the time it saves on the costliest runs. Together this costs 0.66 of the 20 ps ramp time. The mc bench runs at tt and 27 °C, where its offsets moved by less than 0.05 mV.
+     - ``studies/step_study.txt``, ``studies/step_by_temperature.txt`` (with one run of the committed deck on each side of the split giving the study's figures), ``tests/test_steps.py``; the mc figures of the characterisation run equal the study's at 40 ps (mean 0.155 mV, σ 1.233 mV); the crossings run again at dfd4198 (``studies/crossings.txt``)
    * - Detector sizes that never settle. The passes of ``tisko size`` do not alternate between two grid points as assumed. Passes 3 to 7 form a five-pass cycle of stage 1's NMOS width (2.175 to 2.19 µm), because the stage 1 current search starts from the previous pass and resolves only about 1.2 %, about five grid steps of width.
      - low
      - The passes run until the drawn sizes repeat those of an earlier pass. Of a cycle, the pass with the widest stage 1 is kept, then the larger sizes part by part, and it must hold its sizes once the later steps run again. No repeat within 12 passes stops the sizing with the parts that still move. This keeps the committed record. A search over the width grid itself would settle without the rule, and is left for the noise search, which changes the record anyway.

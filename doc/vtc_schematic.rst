@@ -107,7 +107,7 @@ The detector stages are plain self-biased inverters, as in the feasibility decks
 Benches
 -------
 
-``benches/ramp.sp`` models each top plate as ``cdac_pf`` to ground, charged during RST by an ideal source through an ideal switch to VCM + ``plate_cm_mv`` ± V_res/2 and released 1 ns before SAMPLE. One transient runs a warm-up conversion at 0 mV and then the 11 residues from −25 to +25 mV, one every 50 ns, and writes START, OUTP, OUTN and the two plate sources to ``ramp.txt``. The control block reads the circuit's temperature and steps at 20 ps at −40 °C and at 40 ps with trtol=1 otherwise, and the mc bench does the same (``studies/step_by_temperature.txt``). The post script ``python -m tisko.conversions ramp.txt`` finds each START window, takes the residue from the plate sources at its rise and the first rising crossing of VDD/2 of each output inside it, and prints time_gain_ps_per_mv, inl_lsb, margin_ns (the least time from the later edge to the fall of START) and missing_edges (conversions after the warm-up without both edges, which are left out of the fit). Each output is loaded with 10 fF.
+``benches/ramp.sp`` models each top plate as ``cdac_pf`` to ground, charged during RST by an ideal source through an ideal switch to VCM + ``plate_cm_mv`` ± V_res/2 and released 1 ns before SAMPLE. One transient runs a warm-up conversion at 0 mV and then the 11 residues from −25 to +25 mV, one every 50 ns, and writes START, OUTP, OUTN and the two plate sources to ``ramp.txt``. The control block reads the circuit's temperature and steps at 30 ps at −40 °C and at 40 ps otherwise, both with trtol=1, and the mc bench does the same (``studies/step_by_temperature.txt``). The post script ``python -m tisko.conversions ramp.txt`` finds each START window, takes the residue from the plate sources at its rise and the first rising crossing of VDD/2 of each output inside it, and prints time_gain_ps_per_mv, inl_lsb, margin_ns (the least time from the later edge to the fall of START) and missing_edges (conversions after the warm-up without both edges, which are left out of the fit). Each output is loaded with 10 fF.
 
 ``benches/power.sp`` runs three conversions at V_res = 0 and averages the currents of the VDD, VCM and IBIAS sources over the fourth period, from one rise of SAMPLE to the next. It prints each share and their sum, supply_current_ua.
 
@@ -118,7 +118,7 @@ Results at 15 corners
 
 .. include:: vtc_corners.rst
 
-These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) at ea5eb73, on the schematic of vtc. CI runs the same rows at the same 15 corners, but the noise row only at tt_room and the five hot corners. The least time gain is 36.35 ps/mV at ss_cold with the plates 42 mV above VCM, and the largest INL 0.291 LSB at ss_room with the plates 42 mV below VCM and 1.25 pF (0.141 LSB at the locked conditions, ss_cold). The least margin is 3.80 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 47.6 µA at ss_cold to 137.6 µA at ff_hot, because the detector inverters are self-biased. The noise row of the same run is in ``doc/noise.rst``.
+These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) at dfd4198, on the schematic of vtc. CI runs the same rows at the same 15 corners, but the noise row only at tt_room and the five hot corners. The least time gain is 36.34 ps/mV at ss_cold with the plates 42 mV above VCM, and the largest INL 0.291 LSB at ss_room with the plates 42 mV below VCM and 1.25 pF (0.130 LSB at the locked conditions, ss_cold). The least margin is 3.80 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 47.6 µA at ss_cold to 137.6 µA at ff_hot, because the detector inverters are self-biased. The noise row of the same run is in ``doc/noise.rst``.
 
 The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of 0.155 mV and σ 1.233 mV (−3.54 mV to 3.85 mV for mean ± 3σ, same run). At 1.25 pF the pedestal referred to the residue is lower, so the project row there reads −5.35 mV to 1.64 mV. The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 5.64 mV to 13.06 mV (``signoff run signoff/vtc.toml`` at 7b6a280), and ``mirror_w_doubled`` takes the time gain to 17.20 to 18.02 ps/mV over the 15 corners (same run).
 

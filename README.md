@@ -9,7 +9,7 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench at tt with 40 mismatch samples, so no row is judged after extraction. `make characterise` runs every row at all 15 corners. In its run at ea5eb73, on the schematic, the least time gain is 36.35 ps/mV (at least 30, with the top plates 42 mV above VCM at ss_cold), the largest INL 0.291 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at ss_room), the largest supply current 137.6 µA at ff and 125 °C (at most 150), and the offset's mean ± 3σ lies between −3.54 mV and 3.85 mV (within ±6 mV). The noise is at most 0.583 mV rms at the room and cold corners and 0.623 mV to 0.658 mV at the five hot corners, against at most 0.6 mV, so the noise row is not met (`doc/noise.rst`, `doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the least margin before START falls is 2.19 ns and the largest INL 0.410 LSB (`studies/crossings.txt`, run again at 1fddade with the step following the temperature). Every size of the record but the reset switches, the steering pair, the logic, the output gates, the input buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench at tt with 40 mismatch samples, so no row is judged after extraction. `make characterise` runs every row at all 15 corners. In its run at dfd4198, on the schematic, the least time gain is 36.34 ps/mV (at least 30, with the top plates 42 mV above VCM at ss_cold), the largest INL 0.291 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at ss_room), the largest supply current 137.6 µA at ff and 125 °C (at most 150), and the offset's mean ± 3σ lies between −3.54 mV and 3.85 mV (within ±6 mV). The noise is at most 0.583 mV rms at the room and cold corners and 0.623 mV to 0.658 mV at the five hot corners, against at most 0.6 mV, so the noise row is not met (`doc/noise.rst`, `doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the least margin before START falls is 2.20 ns and the largest INL 0.412 LSB (`studies/crossings.txt`, run again at dfd4198 with the step following the temperature). Every size of the record but the reset switches, the steering pair, the logic, the output gates, the input buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
@@ -70,7 +70,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/layout/vtc.py` | the VTC cells, drawn as two halves mirrored about x = 0 |
 | `tisko/layout/sampler.py` | the generator sample cell tisko_devices |
 | `tisko/netlist.py` | the schematic netlists, among them the whole VTC (`vtc`) |
-| `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt, 27 °C), and the noise bench whose `.noise` runs give the tnoise bench its sources. The ramp and mc benches step at 20 ps at −40 °C and at 40 ps with trtol=1 at 27 and 125 °C, where the study of both steps found the 20 ps figures (`studies/step_by_temperature.txt`) |
+| `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt, 27 °C), and the noise bench whose `.noise` runs give the tnoise bench its sources. The ramp and mc benches step at 30 ps at −40 °C and at 40 ps at 27 and 125 °C, both with trtol=1, where each holds the figures of a 20 ps step (`studies/step_by_temperature.txt`) |
 | `tisko/noise.py` | the noise bench's densities and sampled switch noise from its files, and the tnoise bench (`python -m tisko.noise transient`, a command bench of sign-off) with its sources and post step |
 | `tisko/sizing/operating.py` | the block's operating point on the device tables (`Devices`, the mirror, the inverters and each part's current), which the equations, the offset, noise, bias and stage models share |
 | `tisko/sizing/runs.py` | the nominal mc run and the shifted runs of each device group that the offset and stage models are held against |
