@@ -13,8 +13,7 @@ sys.path.insert(0, str(ROOT))
 from tisko import conversions, pdk, record  # noqa: E402
 from tisko.checks.spice import MeasureError, run, values  # noqa: E402
 from tisko.sizing import bias  # noqa: E402
-from tisko.sizing import equations as eq  # noqa: E402
-from tisko.sizing.offset import Devices  # noqa: E402
+from tisko.sizing.operating import Devices, mirror_point  # noqa: E402
 
 DECK = ROOT / "studies" / "nb_settling.sp"
 NETLIST = ROOT / "build" / "netlist" / "vtc_source.spice"
@@ -99,7 +98,7 @@ def main():
     # prediction
     predicted = bias.predict(design, PROCESS, TEMP)
     parts = Devices(design, process=PROCESS, temp=TEMP)
-    mirror = eq.mirror_point(parts, design["conditions"]["vdd"], design["conditions"]["vcm"],
+    mirror = mirror_point(parts, design["conditions"]["vdd"], design["conditions"]["vcm"],
                              design["budget"]["discharge_current_ua"])
     predicted["half_ns"] = bias.from_vss(parts, mirror, design["budget"]["discharge_current_ua"], 0.5)[0]
 

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from tisko import conversions, netlist, noise, offset, record  # noqa: E402
 from tisko.checks import vtc  # noqa: E402
 from tisko.checks.spice import MeasureError, run, values  # noqa: E402
-from tisko.sizing.offset import Devices  # noqa: E402
+from tisko.sizing.operating import Devices  # noqa: E402
 
 VDD, VCM = 1.8, 0.9
 NFET, PFET = "nfet_01v8", "pfet_01v8"

@@ -4,6 +4,8 @@ import pytest
 
 from tisko import cli, compare, netlist, record
 from tisko.sizing import offset as offset_prediction
+from tisko.sizing.operating import Devices
+from tisko.sizing.runs import groups
 from tisko.sizing.noise import CORNERS
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -220,7 +222,7 @@ def test_detector_without_a_group_fails():
 
 def test_detector_groups_only(tmp_path):
     netlist.write(record.load(), tmp_path)
-    found = offset_prediction.groups(tmp_path, offset_prediction.Devices(record.load()), compare.DETECTOR)
+    found = groups(tmp_path, Devices(record.load()), compare.DETECTOR)
     assert {contributor for contributor, *_ in found} == set(compare.DETECTOR)
     assert len(found) == 8
 

@@ -6,8 +6,7 @@ import sympy as sp
 
 from tisko import pdk
 from tisko.sizing.noise import node_capacitance
-# studies/nb_settling.py takes mirror_point from here
-from tisko.sizing.operating import Devices, PredictionError, mirror_point  # noqa: F401
+from tisko.sizing.operating import Devices, PredictionError
 from tisko.tables import TableError, grid, lookup
 
 k, T, C_D, C_S, I_D, V_DD = sp.symbols("k T C_D C_S I_D V_DD", positive=True)

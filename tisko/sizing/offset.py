@@ -10,8 +10,7 @@ from pathlib import Path
 from tisko import netlist, offset, record
 from tisko.sizing import stages
 from tisko.sizing.operating import Devices, PredictionError, mirror_point, number, rss
-# tisko compare's tests take groups from here
-from tisko.sizing.runs import CONTRIBUTORS, groups, nominal, sensitivity  # noqa: F401
+from tisko.sizing.runs import CONTRIBUTORS, nominal, sensitivity
 from tisko.tables import FOLDER
 
 MEASURED = ("swing_p_mv", "swing_n_mv", "slope_mv_per_ns", "time_gain_ps_per_mv", "first_ns", "second_ns", "gates_ns")
