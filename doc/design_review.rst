@@ -655,7 +655,7 @@ A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minu
    * - CI time. The noise row at 15 corners was about half of sign-off's 2449 s, ``tisko size`` took 219 s and pytest 374 s on 2 cores, all inside a run that was already past 60 minutes.
      - high
      - The locked limits run the noise row in CI at tt and 27 °C and at the five hot corners. ``tisko size`` caches its solves and look-ups, integrates stage 1 alone in the delay search and measures the delvto efficacies of four search levels in one ngspice run (about 45 s on 2 cores, the same record). pytest shares one ngspice run between the tests of a kind (129 s in the clean clone). The ramp and mc benches step faster, at 30 ps at −40 °C and 40 ps otherwise (below).
-     - ``.ci/run`` on a clean clone of 88cada3 with an empty HOME on 2 cores: green in 2276 s (tables and environment 194 s, ``tisko size`` 43 s, pytest 129 s, sign-off's spec 1508 s and faults 277 s, ``tisko compare`` 116 s), against 3685 s at aefa983
+     - ``.ci/run`` on a clean clone of 08c1257 with an empty HOME on 2 cores, alone on the machine: green in 1961 s (tables and environment 192 s, ``tisko size`` 45 s, pytest 128 s, sign-off's spec 1270 s and faults 216 s, ``tisko compare`` 105 s), against 3685 s at aefa983; at 88cada3, before the 30 ps step at −40 °C and beside a characterisation run, 2276 s
    * - Characterisation. With the noise row cut to six corners in CI, nothing would have run the other nine, and ``tisko compare`` would have stopped on the missing corners.
      - high
      - ``signoff/vtc_characterisation.toml`` includes the locked 15-corner limits and the one copy of the cells, benches and own rows (``signoff/vtc_benches.toml``), which the CI and crossing configurations include too. ``make characterise`` runs it and ``tisko compare`` on its figures. ``tisko compare`` takes the noise row's corners from the locked limits of the run (``--limits``). The characterisation at dfd4198 read the noise at the 15 corners exactly as at aefa983 (0.500 to 0.658 mV).

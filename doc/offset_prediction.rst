@@ -136,19 +136,19 @@ Results
      - σ (mV)
      - predicted / measured σ
    * - seeds 1 to 40 (sign-off), 1.0 pF
-     - 0.148
-     - 1.229
-     - 0.89
+     - 0.155
+     - 1.233
+     - 0.88
    * - seeds 101 to 200, 1.0 pF
-     - −0.138
-     - 1.147
+     - −0.141
+     - 1.149
      - 0.95
    * - seeds 1 to 40 (sign-off), 1.25 pF
-     - −1.858
-     - 1.159
+     - −1.852
+     - 1.165
      -
 
-The prediction is 11 % under the 40 samples and 5 % under the 100, and a σ from 40 samples spreads by about 11 % (1/√78). ``tisko compare`` fails past a factor of 1.5 either way for each. At 1.25 pF the pedestal at the residue goes as 1/α, so the mean against the record's V_PED is predicted at V_PED·(α(1.0 pF)/α(1.25 pF) − 1) = −1.883 mV, against −1.858 mV measured, and ``tisko compare`` holds both means within 1 mV. The discharge source and detector stage 1 are the largest shares. The steering pair grew from 0.29 mV to 0.45 mV when the mismatch table gained its 1 µm row at L = 0.15 µm, since the kit draws narrow short NMOS devices with far more threshold spread than 1/√(WL) from a 2 µm row.
+The prediction is 12 % under the 40 samples and 5 % under the 100, and a σ from 40 samples spreads by about 11 % (1/√78). ``tisko compare`` fails past a factor of 1.5 either way for each. At 1.25 pF the pedestal at the residue goes as 1/α, so the mean against the record's V_PED is predicted at V_PED·(α(1.0 pF)/α(1.25 pF) − 1) = −1.883 mV, against −1.852 mV measured, and ``tisko compare`` holds both means within 1 mV. The discharge source and detector stage 1 are the largest shares. The steering pair grew from 0.29 mV to 0.45 mV when the mismatch table gained its 1 µm row at L = 0.15 µm, since the kit draws narrow short NMOS devices with far more threshold spread than 1/√(WL) from a 2 µm row.
 
 The detector stages are held against their shift runs in CI: ``tisko compare`` reruns the 16 runs of their 8 device groups and fails past a factor of 1.5 on their root sum of squares (0.629 mV predicted against 0.594 mV). ``tests/faults/detector_offset_halved.patch`` halves both terms in a copy of the package and must fail that comparison.
 
@@ -157,7 +157,7 @@ Note that the kit's nfet_01v8 model raises σ_VT of narrow and short devices wel
 Runs
 ----
 
-Every figure above was made on the committed record of the detector and bias step. Each ngspice run has one thread.
+Every figure above was made on the committed record of the detector and bias step. Each ngspice run has one thread. The mc figures were made again at 40 ps with trtol=1, the mc bench's step at 27 °C since the CI repair (``signoff run signoff/vtc.toml`` at 7b6a280 and the seeds command below at fe785ac), and moved by at most 0.007 mV against those at 20 ps.
 
 .. list-table::
    :header-rows: 1
