@@ -22,7 +22,7 @@ $(TABLES): $(TABLE_SOURCES) | .venv/ready
 	$(PYTHON) -m tisko tables
 	touch $@
 
-# the sizing writes build/size/vtc.toml, which sign-off holds equal to the committed designs/vtc.toml
+# the sizing writes build/size/{vtc,cdac,comparator}.toml, which sign-off holds equal to the committed designs/
 size: $(TABLES)
 	$(PYTHON) -m tisko size
 
@@ -34,6 +34,7 @@ test: tables size build
 	$(PYTHON) -m pytest -q
 	signoff run signoff/vtc.toml
 	$(PYTHON) -m tisko compare
+	$(PYTHON) -m tisko compare-blocks
 
 # every row at the 15 corners, outside CI and before a release
 characterise: tables size build

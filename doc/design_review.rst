@@ -339,7 +339,7 @@ The review of the third revision of the plan raised five cases. The first three 
    * - 4, the comparator's decision window was outside its budget.
      - medium
      - The window joins the budget of the comparator and the CDAC's settling.
-     - pending unbuilt:sizing:strongarm_pair
+     - the comparator's sizing (Review of the CDAC and comparator equations)
    * - 5, a factor of 1.3 between the offset prediction and the 40 fixed seeds would fail a correct prediction.
      - medium
      - The factor is 1.5 for the 40-sample σ.
@@ -676,3 +676,76 @@ A clean clone of aefa983 took 3685 s in ``.ci/run`` on 2 cores, past the 60-minu
      - low
      - V_inj is gone, and the P ramp takes V_PED at the residue as a named input, from its equation while sizing and from the measured run once it exists. The P ramp at the slow crossing reads 11.652 ns in place of 11.75 ns (margin 2.348 ns). The step takes 1.29 mV off the lift at tt and 27 °C, printed in ``doc/sizing.rst``. Modelling it would grow C_LS and change the record, so it is left for the noise search.
      - ``doc/sizing.rst``, held equal to the one written from the built record by ``tests/test_sizing_document.py``
+
+Review of the CDAC and comparator equations
+-------------------------------------------
+
+Writing the sizing equations of the CDAC unit and the StrongARM comparator, with a netlist and benches for each, turned up the following. The figures are from ``tisko size`` and ``tisko compare-blocks`` on the commit that carries this section (``doc/sizing.rst`` holds the predictions), and from one-off runs of the bench decks that are named as such and not kept as scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Top-plate sampling switch. A transmission gate that tracks to 10 bits in 8 ns at ss and −40 °C over 0.5 V to 1.3 V came out at 86 NMOS and 71 PMOS fingers of 5/0.15 µm, because neither device conducts well near 1.0 V there. Its 331 fF put C_top at 1222.5 fF, the references had to span 1.18 V, and at tt its charge pulled the top plates from 0.900 V to 0.606 V as it opened, far outside the VTC's ±42 mV window.
+     - high
+     - A bootstrapped NMOS (2/0.15 µm) on a 20.7 fF MIM boost capacitor with ten helper devices of 0.42/0.15 µm. The gate pull-down has a cascode held at VDD in sample. C_top is now 1124.8 fF, the span 0.861 V and the injection step −1.57 mV at VCM.
+     - ``tisko compare-blocks``: tracking error 0.351 mV predicted against 0.402 mV at ss and −40 °C, injection −1.569 mV against −1.604 mV at tt (``tests/test_cdac.py`` for the limits)
+   * - Device ratings at the sampling edges. A one-off study of the bootstrapped switch at six corners with the inputs at 0.5 V and 1.3 V found both steady phases within 1.8 V, but short peaks at the SAMPLE edges: M_S |V_GD| 1.99 V while the top plate still holds the previous sample, the gate cascode 2.13 V at fs and −40 °C, the boost capacitor's PMOS pair 2.07 V at turn-off, and 1.80 V to 1.95 V on six other helpers.
+     - medium
+     - None in this step. The peaks come from the order of the edges inside the switch, which the block's drivers set in the next release, and widening two helpers only moved the peak.
+     - pending unbuilt:cdac:block
+   * - DNL at the MSB transition. The first form, with 0.8 V and C_top, holds only with references that are not widened. With the span that absorbs the top plate's attenuation C_top cancels, and the first form understated σ by C_array/C_top.
+     - medium
+     - σ_DNL is taken with the widened span (``doc/sizing.rst``). The unit is now set by the aim at the middle of the interface range, 1.87 µm a side, where 3σ is 0.445 LSB against 0.5.
+     - ``tisko compare-blocks``: σ 0.148 LSB predicted against 0.138 LSB over 40 samples (3σ 0.413 LSB)
+   * - Sampled noise. ``.noise`` of the top plate while it tracks reads 134.9 µV at tt and 125 °C against kT/C_top of 69.9 µV, because the bottom plates move with their own switches' noise and carry the top plate with them. That voltage is not what is held.
+     - medium
+     - The bench also takes ``.noise`` of the charge that the top plate holds as SAMPLE falls, in volts over C_top, and that is compared with kT/C_top. The tracking voltage is compared with the equipartition figure of the tracking network (143.6 µV). The held figure reads 7 % under kT/C_top, and it does not grow with the band up to 10 THz.
+     - ``tisko compare-blocks`` (69.9 µV against 65.0 µV, and 143.6 µV against 134.9 µV, each within 10 %)
+   * - DNL bench size. A transient of 40 pairs of arrays took 12 minutes, and 40 pairs under ``tt_mm`` ran out of memory (about 350 MB a pair).
+     - low
+     - The bench takes the AC response of the held array at the code 1000000 with the references driven, which gives the same step because the kit's MIM is linear, with 8 pairs a run over seeds 1 to 5 and one run under tt. Under ``tt_mm`` every MIM instance draws its own mismatch (a 120-unit one-off deck gave a spread 1.05 times sw_mm_cmim/√area).
+     - ``benches/cdac/dnl.sp``, ``tests/test_cdac.py`` (a nominal run whose pairs differ fails)
+   * - Settling of the largest step. The model read 0.104 mV against 0.159 mV at ss and −40 °C, past the factor of 1.5, because C_1's VCM gate kicks its bottom plate by about −95 mV as it opens, 0.1 ns before the reference switch closes.
+     - medium
+     - The model puts the opening gate's overlap and channel charge on the floating plate, lets the array run for the 0.1 ns gap, then adds the reference switch's own edge charge, on both sides with their signs. It now reads 0.138 mV. The remaining 13 % comes from the tail of C_2 to C_7 settling back through their VCM gates, which the model takes about 4 % faster.
+     - ``tisko compare-blocks`` (0.138 mV against 0.159 mV, a budget of 2.75 mV); ``tests/test_cdac.py`` (the edge charge by hand)
+   * - Bottom-plate VCM switches. A transmission gate to VCM barely conducts at ss and −40 °C (a 5 µm NMOS finger measured 6.07 kΩ, the PMOS half about 1 MΩ), so C_1's VCM gate is 10 + 10 fingers of 5 µm.
+     - low
+     - None in this step. A gate driven to VCM + VDD would make the same finger 39 times stronger, and splitting each capacitor into halves held on VREFP and VREFN removes the VCM switches. The choice comes with the block's drivers.
+     - pending unbuilt:cdac:block
+   * - Decision time by corner. The comparator is sized at ss and −40 °C, as the budget states, but ss and 125 °C decides later (1.611 ns against 1.504 ns). An earlier size in this step met the rule at ss and −40 °C and took 2.035 ns at ss and 125 °C.
+     - medium
+     - The sizing keeps the predicted decision at ss and −40 °C under 2 ns / 1.25, and ``tisko compare-blocks`` holds the bench's decision at every one of the 15 corners to 2 ns, both signs.
+     - ``tisko compare-blocks`` (slowest 1.611 ns, ss_hot), ``tests/test_comparator.py`` (the slowest corner found in either order)
+   * - Offset bench. A slow ramp fine enough for the offset needs about 600 decisions a sample. The bench runs a 9-step successive approximation from ±8 mV and a 9-decision ramp in 25 µV steps, reading the inputs back from the waveform. The search's steps come out about 5 % larger than set (8.40 mV for 8 mV), which is not explained; the reader uses the inputs as applied, so the offsets do not depend on it.
+     - low
+     - Kept, with a sample that never turns, more than three sign changes or an undecided decision failing.
+     - ``tests/test_comparator.py`` (a known offset of either sign found, a sample that never flips and a garbled output failing)
+   * - Offset tail. One of the 40 samples reads +8.59 mV against σ 2.27 mV, about 3.9σ, with clean decisions. It is inside the 9 mV of |mean| + 3σ, and 100 samples of seeds 3 to 7 (a one-off run) gave σ 2.191 mV, equal to the prediction.
+     - low
+     - None. The latch's PMOS pair is 0.42/0.15 µm, where the kit's mismatch is largest, and its share is referred through a gain of 16.
+     - ``tisko compare-blocks`` (σ 2.269 mV against 2.191 mV predicted, mean +0.651 mV against 1.5 mV)
+   * - Energy per decision. The model reads 187.0 fJ against 217.8 fJ at tt and 27 °C, because short-circuit currents are left out.
+     - low
+     - None; within the factor of 1.5.
+     - ``tisko compare-blocks``
+
+The earlier findings are now covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Finding
+     - Covered by
+   * - Third revision 4, the decision window outside the comparator's budget
+     - the ``[comparator.budget]`` split of the specification input (1.5 mV of mean, 7.5 mV of 3σ, 2.75 mV of settling, 1 mV of window), which ``tisko size`` refuses past 12.75 mV naming its keys (``tests/test_comparator.py``); the decision time for 1 mV at the 15 corners, at most 2 ns (``tisko compare-blocks``); the CDAC's settling of the largest step against its 2.75 mV share
+   * - Third revision, the CDAC interface range stated at the nominal cap corner
+     - the CDAC's unit is sized with the kit's MIM density at the nominal cap corner and C_top held inside 1.0 pF to 1.25 pF there (``tisko size`` stops with ``cdac_pf`` named otherwise, ``tests/test_cdac.py``), and the capacitance bench runs at tt, whose cap corner is nominal (1124.8 fF predicted against 1126.1 fF)
+   * - Second review of the plan 2, no upper bound on the CDAC's capacitance
+     - the same interface range, both bounds held by the CDAC's sizing

@@ -2,6 +2,9 @@ import filecmp
 
 from tisko import cli, netlist
 
+# written beside the VTC's cells from designs/cdac.toml and designs/comparator.toml
+BLOCKS = ("cdac", "comparator")
+
 
 def build(folder):
     assert cli.main(["netlist", "--out", str(folder / "netlist")]) == 0
@@ -14,7 +17,7 @@ def test_two_builds_are_byte_identical(tmp_path):
     for kind in ("netlist", "gds"):
         names = sorted(path.name for path in (tmp_path / "first" / kind).iterdir())
         assert names == sorted(path.name for path in (tmp_path / "second" / kind).iterdir())
-        assert len(names) == (len(netlist.CELLS) if kind == "netlist" else 3)
+        assert len(names) == (len(netlist.CELLS) + len(BLOCKS) if kind == "netlist" else 3)
         for name in names:
             first, second = (tmp_path / run / kind / name for run in ("first", "second"))
             assert filecmp.cmp(first, second, shallow=False), f"{name} differs between two builds"
@@ -22,7 +25,7 @@ def test_two_builds_are_byte_identical(tmp_path):
 
 def test_netlists_use_no_multiplier(tmp_path):
     build(tmp_path)
-    for name in netlist.CELLS:
+    for name in (*netlist.CELLS, *BLOCKS):
         text = (tmp_path / "netlist" / f"{name}.spice").read_text().lower()
         assert " m=" not in text and " mult=" not in text
         assert f".subckt {name} " in text

@@ -3,12 +3,21 @@ import argparse
 import os
 import shlex
 import sys
+from pathlib import Path
 
-from tisko import compare, netlist, pdk, record
+from tisko import cdac, compare, comparator, netlist, pdk, record
 from tisko.sizing.offset import PredictionError
-from tisko.sizing import equations, size as sizing
+from tisko.sizing import cdac as cdac_sizing
+from tisko.sizing import equations, strongarm
+from tisko.sizing import size as sizing
 from tisko.layout import devices, vtc
 from tisko.tables import FOLDER, TableError, build, grid, lookup, report
+
+
+# design records of the blocks around the VTC, which have netlists only
+BLOCKS = {"cdac": (cdac, Path("designs/cdac.toml")), "comparator": (comparator, Path("designs/comparator.toml"))}
+# each block's reader of its record and of its predictions
+READERS = {"cdac": cdac_sizing, "comparator": strongarm}
 
 
 def stages(commands):
@@ -17,6 +26,10 @@ def stages(commands):
         stage = commands.add_parser(name, help=text)
         stage.add_argument("--out", default=folder)
         stage.add_argument("--record", dest="record_after", metavar="FILE", help="design record (default: designs/vtc.toml)")
+        if name == "netlist":
+            for block, (_, path) in BLOCKS.items():
+                stage.add_argument(f"--{block}-record", default=str(path), metavar="FILE",
+                                   help=f"design record of the {block} (default: {path})")
 
 
 def tables_command(commands):
@@ -58,20 +71,38 @@ def compare_command(commands):
     stage.add_argument("--record", dest="record_after", metavar="FILE", help="design record (default: designs/vtc.toml)")
 
 
+def blocks_command(commands):
+    stage = commands.add_parser("compare-blocks", help="the comparator's and the CDAC's benches against the predictions "
+                                                       "of tisko size")
+    for block, (_, path) in BLOCKS.items():
+        stage.add_argument(f"--{block}-record", default=str(path), metavar="FILE")
+        stage.add_argument(f"--{block}-predicted", default=str(sizing.BLOCKS[block][1]), metavar="FILE")
+    stage.add_argument("--netlists", default="build/netlist", help="folder of cdac.spice and comparator.spice")
+    stage.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
+
+
 def size_command(commands):
     stage = commands.add_parser("size", help="size the signal path and write the design record and its predictions")
     stage.add_argument("--spec", default=str(sizing.SPEC), help="specification input (default: the embedded one)")
     stage.add_argument("--out", default=str(sizing.RECORD), help="design record to write (default: build/size/vtc.toml)")
     stage.add_argument("--predicted", default=str(sizing.PREDICTED))
-    stage.add_argument("--netlists", default="build/netlist", help="folder for the netlists of the written record")
+    stage.add_argument("--netlists", default="build/netlist", help="folder for the netlists of the written records")
+    for block, (record_path, predicted_path) in sizing.BLOCKS.items():
+        stage.add_argument(f"--{block}-out", default=str(record_path), metavar="FILE",
+                           help=f"design record of the {block} to write (default: {record_path})")
+        stage.add_argument(f"--{block}-predicted", default=str(predicted_path), metavar="FILE")
 
 
 def sized(arguments):
     try:
+        blocks = {name: (getattr(arguments, f"{name}_out"), getattr(arguments, f"{name}_predicted"))
+                  for name in sizing.BLOCKS}
         paths, _, _, _ = sizing.run(arguments.spec, arguments.out, arguments.predicted,
-                                    say=lambda line: print(line, flush=True))
+                                    say=lambda line: print(line, flush=True), blocks=blocks)
         design = record.load(paths[0])
         paths += netlist.write(design, arguments.netlists)
+        for name, (module, _) in BLOCKS.items():
+            paths.append(module.write(READERS[name].load_record(blocks[name][0]), arguments.netlists))
     except (sizing.SpecError, equations.Infeasible, PredictionError, TableError, pdk.KitError, record.RecordError,
             ValueError) as error:
         print(f"tisko size: {error}", file=sys.stderr)
@@ -90,6 +121,7 @@ def main(argv=None):
     tables_command(commands)
     lookup_command(commands)
     compare_command(commands)
+    blocks_command(commands)
     size_command(commands)
     arguments = parser.parse_args(argv)
     if arguments.command == "size":
@@ -102,6 +134,10 @@ def main(argv=None):
         return tables(arguments, "tisko " + shlex.join(argv))
     if arguments.command == "lookup":
         return look_up(arguments)
+    if arguments.command == "compare-blocks":
+        if arguments.record_before is not None:
+            parser.error("--record names the VTC's design record; give --cdac-record or --comparator-record")
+        return compared_blocks(arguments)
 
     given = [path for path in (arguments.record_before, getattr(arguments, "record_after", None)) if path is not None]
     if len(given) == 2:
@@ -113,6 +149,9 @@ def main(argv=None):
             return compared(design, source, arguments)
         if arguments.command == "netlist":
             paths = netlist.write(design, arguments.out)
+            for name, (module, _) in BLOCKS.items():
+                design = READERS[name].load_record(getattr(arguments, f"{name}_record"))
+                paths.append(module.write(design, arguments.out))
         else:
             paths = vtc.write(design, arguments.out)
     except (record.RecordError, devices.SizeError, ValueError) as error:
@@ -136,6 +175,32 @@ def compared(design, source, arguments):
     print("\n".join(lines))
     for failure in failures:
         print(f"tisko compare: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def compared_blocks(arguments):
+    """The comparator first, because the CDAC's top-plate total takes its measured input capacitance."""
+    if arguments.workers < 1:
+        print("tisko compare-blocks: --workers must be at least 1", file=sys.stderr)
+        return 2
+    failures = []
+    try:
+        for name, reader in READERS.items():
+            reader.load_record(getattr(arguments, f"{name}_record"))
+            reader.load_predicted(getattr(arguments, f"{name}_predicted"))
+        lines, found, measured = comparator.compare(arguments.comparator_record, arguments.comparator_predicted,
+                                                    arguments.netlists, arguments.workers)
+        print("\n".join(lines), flush=True)
+        failures += found
+        lines, found = cdac.compare(arguments.cdac_record, arguments.cdac_predicted, arguments.netlists,
+                                    arguments.workers, comparator.input_ff(measured))
+        print("\n".join(lines), flush=True)
+        failures += found
+    # MeasureError, a failed or unread bench, is a RuntimeError
+    except (ValueError, RuntimeError) as error:
+        failures.append(str(error))
+    for failure in failures:
+        print(f"tisko compare-blocks: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 

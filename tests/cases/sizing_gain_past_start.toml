@@ -158,3 +158,55 @@ pmos_share = 0.25
 # the mirror row draws four fingers a device
 [fixed.mirror]
 fingers = 4
+
+# coarse CDAC, one side: 7 switched binary capacitors and a termination unit, Vcm-based switching and top-plate
+# sampling; the top-plate total a side (parasitics and the comparator's input included) must lie inside
+# [interface] cdac_pf at the nominal cap corner
+[cdac]
+bits = 7
+full_scale_v = 1.6
+vrefp = 1.3
+vrefn = 0.5
+track_ns = 8
+noise_temp = 125
+dnl_3sigma_lsb = 0.5
+# aim of C_top inside [interface] cdac_pf: the wiring is an estimate until the array is drawn, so the middle
+# leaves room on both sides
+aim = 0.5
+# top-plate wiring: a met4 strap over every unit, about 0.25 fF each, and a trunk to the comparator of about
+# 10 fF; vtc_cap measured 39.9 fF for six capacitors and two guard rings, the same scale for 128 small units
+wiring_unit_ff = 0.25
+wiring_trunk_ff = 10.0
+# the differential sampled kT/C at noise_temp at most half of the quantisation noise of the 10-bit LSB
+# (lsb_mv / sqrt(12)), so that it adds under 12 % to it
+noise_share = 0.5
+# SAR register and switch driver between the comparator's decision and the bottom-plate switch
+logic_ns = 0.4
+# the switches are sized for a quarter of the settling budget: the error goes as exp(-t/tau), so a time constant
+# 20 % slower than the tables give still leaves the step inside [comparator.budget] settling_mv
+settling_margin = 4
+# the bootstrapped sampling switch's gate at least 80 % of VDD above its input: at ss and -40 C with V_SB = 1.3 V
+# that leaves M_S about 0.5 V over its V_T of 0.96 V, and C_B stays four times the gate's own capacitance
+boost_share = 0.8
+# the boost reaches its level within a tenth of track_ns, so M_S keeps the other nine tenths to track
+boost_rise_share = 0.1
+
+[comparator]
+decision_ns = 2.0
+decision_input_mv = 1.0
+# each output drives the SAR logic's bit register and its ready gate
+load_ff = 5.0
+# the clock is low this long between decisions: each of the 7 decisions gets 5.1 ns, of which 2 ns decide and
+# about 0.6 ns go to the SAR logic, so the resets must restore the latch in what is left
+reset_ns = 2.5
+# the sizing holds the predicted decision at ss and -40 C under decision_ns / margin, so that a bench up to 25 %
+# slower than the prediction, the most the comparison accepts, still decides in time
+margin = 1.25
+
+# what a coarse decision error may be made of before the fine range runs out: the +-25 mV fine range less the
+# ideal +-6.25 mV coarse residue and the VTC's +-6 mV offset leaves 12.75 mV, shared as below
+[comparator.budget]
+window_mv = 1.0
+settling_mv = 2.75
+mean_mv = 1.5
+three_sigma_mv = 7.5

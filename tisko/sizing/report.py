@@ -7,9 +7,13 @@ from pathlib import Path
 import sympy as sp
 
 from tisko import record
-from tisko.sizing import bias, detector
+from tisko.sizing import bias, cdac, detector, strongarm
 from tisko.sizing import equations as eq
 from tisko.sizing import size
+
+BLOCK_RECORDS = {"cdac": Path("designs/cdac.toml"), "comparator": Path("designs/comparator.toml")}
+UNITS = (("_ff", "fF"), ("_pf", "pF"), ("_mv", "mV"), ("_uv", "uV"), ("_ns", "ns"), ("_lsb", "LSB"), ("_fj", "fJ"),
+         ("_v", "V"))
 
 # the value of each equation at tt and 27 C (from [nominal] of predicted.toml) and where it binds
 VALUES = {
@@ -70,7 +74,99 @@ def equation_lines(key, title, expression, predicted, nominal):
     return lines + [""]
 
 
-def text(design, predicted, command):
+def pretty(key, title, expression):
+    lines = [f"**{title}** ({key})", "", ".. code-block:: text", ""]
+    lines += [f"   {row}" for row in sp.pretty(sp.Eq(sp.Symbol(key), expression), use_unicode=True).splitlines()]
+    return lines + [""]
+
+
+def unit_of(key):
+    return next((unit for ending, unit in UNITS if key.endswith(ending)), "")
+
+
+def figure_rows(table, prefix=""):
+    """(figure, value, unit) of every number of a predicted table, nested tables by their dotted name."""
+    rows = []
+    for key, value in table.items():
+        if isinstance(value, dict):
+            rows += figure_rows(value, f"{prefix}{key}.")
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            rows.append((f"{prefix}{key}", value, unit_of(key) or unit_of(prefix.rstrip("."))))
+    return rows
+
+
+def table_lines(head, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [head, *rows]:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def size_rows(parts, kind):
+    return [(f"{kind}.{name}", f"{part['width']:g}", f"{part['length']:g}", f"{part.get('fingers', '')}")
+            for name, part in parts.items()]
+
+
+def cdac_lines(design, predicted):
+    figures = predicted
+    unit = design["unit"]
+    lines = ["CDAC unit", "---------", "",
+             "The coarse CDAC is sized from the ``[cdac]`` table of the specification input and written to "
+             "``designs/cdac.toml``. A side holds "
+             f"{sum(design['units'].values())} cap_mim_m3_1 units, each its own instance: seven binary capacitors and a "
+             "termination unit whose bottom plate stays at VCM. The first coarse decision switches nothing, and decision "
+             "k moves the bottom plate of C_k from VCM to VREFP on one side and to VREFN on the other, so the references "
+             f"of the input ({design['conditions']['vrefp']:g} V and {design['conditions']['vrefn']:g} V around "
+             f"{design['conditions']['vcm']:g} V) give the 1.6 V differential full scale with C_1 half the array. The "
+             "top plate's parasitics attenuate every step alike, so the references must span C_top / C_array times "
+             f"0.8 V ({figures['reference_span_v']:g} V, V_span below), which the benches apply.", "",
+             f"The unit is square and drawn {unit['width']:g} um a side ({unit['value_ff']:g} fF at the nominal cap "
+             "corner). It is the nearest grid side to the aim in the middle of the interface range, raised to the least "
+             "side that the kT/C and matching bounds allow, and C_top must then lie inside the range. The top plate is "
+             "sampled by a bootstrapped NMOS whose gate rides on a MIM boost capacitor, because a transmission gate "
+             "that tracks to 10 bits in 8 ns at ss and -40 C needed about 160 fingers of 5 um, more than a quarter of the top "
+             "plate, and its charge pulled the plates 0.29 V down as it opened. ``tisko compare-blocks`` holds the "
+             "top-plate capacitance, the sampled noise, the DNL's σ, the settling of the largest step, the tracking and "
+             "the injection step against the benches of ``benches/cdac/``.", ""]
+    for key, title, expression in cdac.EQUATIONS:
+        lines += pretty(key, title, expression)
+    lines += ["Predicted figures", "~~~~~~~~~~~~~~~~~", ""]
+    lines += table_lines(("figure", "value", "unit"), [(name, f"{value:g}", unit) for name, value, unit in
+                                                      figure_rows(figures)])
+    lines += ["Sizes", "~~~~~", ""]
+    lines += table_lines(("part", "W (um)", "L (um)", "fingers"),
+                         [("unit", f"{unit['width']:g}", f"{unit['length']:g}", "")]
+                         + size_rows(design["transistor"], "transistor"))
+    return lines
+
+
+def comparator_lines(design, predicted):
+    pair = design["transistor"]["input"]
+    budget = design["budget"]
+    lines = ["StrongARM input pair", "--------------------", "",
+             "The comparator is sized from the ``[comparator]`` table of the specification input and written to "
+             "``designs/comparator.toml``. A coarse decision error may be the comparator's |mean| + 3σ, the CDAC's "
+             f"settling error and the decision window, and the split of 12.75 mV is {budget['mean_mv']:g} mV of mean, "
+             f"{budget['three_sigma_mv']:g} mV of 3σ, {budget['settling_mv']:g} mV of settling and "
+             f"{budget['window_mv']:g} mV of window. The input pair is drawn {pair['fingers']} x "
+             f"{pair['width']:g}/{pair['length']:g} um a side, and the tail and latch are the least energy per decision "
+             "that decides a 1 mV input in time at ss and -40 C. ``tisko compare-blocks`` holds the offset σ, the "
+             "decision time, the energy and the input capacitance against the benches of ``benches/comparator/``.", ""]
+    for key, title, expression in strongarm.EQUATIONS:
+        lines += pretty(key, title, expression)
+    lines += ["Predicted figures", "~~~~~~~~~~~~~~~~~", ""]
+    single = {name: table for name, table in predicted.items() if name != "decision_ns"}
+    lines += table_lines(("figure", "value", "unit"), [(name, f"{value:g}", unit) for name, value, unit in
+                                                      figure_rows(single)])
+    lines += ["The decision time for a 1 mV input, from the clock's 50 % crossing to OUTP's:", ""]
+    lines += table_lines(("corner", "decision (ns)"), [(corner, f"{value:g}")
+                                                      for corner, value in predicted["decision_ns"].items()])
+    lines += ["Sizes", "~~~~~", ""]
+    lines += table_lines(("part", "W (um)", "L (um)", "fingers"), size_rows(design["transistor"], "transistor"))
+    return lines
+
+
+def text(design, predicted, command, blocks=None):
     nominal = predicted["nominal"]
     lines = ["Sizing of the VTC", "=================", "",
              f".. Generated by ``{command}`` from the design record and ``build/size/predicted.toml``; do not edit.", "",
@@ -116,18 +212,27 @@ def text(design, predicted, command):
               "predicted, because the equation leaves out the sampling switch's injection step. The ramp equations leave "
               f"it out as well. At tt and 27 C it takes {nominal['lift_mv'] - nominal['lift_measured_mv']:.2f} mV off "
               f"the lift at S ({nominal['lift_measured_mv']:g} mV measured against {nominal['lift_mv']:g} mV).", ""]
-    return "\n".join(lines)
+    if blocks:
+        lines += cdac_lines(*blocks["cdac"]) + comparator_lines(*blocks["comparator"])
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tisko.sizing.report")
     parser.add_argument("--predicted", default=str(size.PREDICTED))
+    for block, path in BLOCK_RECORDS.items():
+        parser.add_argument(f"--{block}-record", default=str(path))
+        parser.add_argument(f"--{block}-predicted", default=str(size.BLOCKS[block][1]))
     parser.add_argument("--out", default="doc/sizing.rst")
     arguments = parser.parse_args(argv)
     try:
         predicted = tomllib.loads(Path(arguments.predicted).read_text())
-        document = text(record.load(), predicted, "python -m tisko.sizing.report")
-    except (OSError, tomllib.TOMLDecodeError, KeyError, record.RecordError) as error:
+        blocks = {"cdac": (cdac.load_record(arguments.cdac_record), cdac.load_predicted(arguments.cdac_predicted)),
+                  "comparator": (strongarm.load_record(arguments.comparator_record),
+                                 strongarm.load_predicted(arguments.comparator_predicted))}
+        document = text(record.load(), predicted, "python -m tisko.sizing.report", blocks)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, record.RecordError, cdac.RecordError,
+            strongarm.RecordError) as error:
         print(f"sizing report: {error!r}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text(document)

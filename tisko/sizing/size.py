@@ -12,7 +12,7 @@ import sympy as sp
 
 from tisko import netlist
 from tisko.checks.spice import MeasureError
-from tisko.sizing import bias
+from tisko.sizing import bias, cdac, strongarm
 from tisko.sizing import detector as det
 from tisko.sizing import equations as eq
 from tisko.sizing import noise as noise_prediction
@@ -24,6 +24,9 @@ from tisko.tables import grid, lookup
 SPEC = Path(__file__).with_name("vtc.toml")
 RECORD = Path("build/size/vtc.toml")
 PREDICTED = Path("build/size/predicted.toml")
+# the CDAC's and the comparator's design records and predictions, each as (record, predicted)
+BLOCKS = {"comparator": (Path("build/size/comparator.toml"), Path("build/size/comparator_predicted.toml")),
+          "cdac": (Path("build/size/cdac.toml"), Path("build/size/cdac_predicted.toml"))}
 ROWS = ("time_gain", "inl", "offset", "noise", "supply_current", "wakeup", "pd_leakage", "area")
 PHASES = ("sample_ns", "lift_ns", "start_ns", "gap_ns", "rst_ns")
 TARGETS = ("time_gain_ps_per_mv", "noise_sampling_mv", "noise_reset_mv", "recovery_ns", "margin_ns", "pedestal_mv",
@@ -118,6 +121,11 @@ def load_spec(path=SPEC):
     total = sum(phases[key] for key in PHASES)
     if abs(total - conditions["period_ns"]) > 1e-6:
         raise SpecError(f"the phases add up to {total:g} ns, not the period of {conditions['period_ns']:g} ns")
+    for block in (cdac, strongarm):
+        try:
+            block.check_input(spec)
+        except ValueError as error:
+            raise SpecError(f"{path}: {error}") from None
     targets = table(spec, "targets", "")
     for key in TARGETS:
         target = table(targets, key, "targets.")
@@ -833,13 +841,27 @@ def offset_share(sizing):
     return found, {key: value for key, value in delvto.CACHE.items() if key not in before}
 
 
-def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print):
+def size_blocks(spec, say):
+    """The comparator's input pair and then the CDAC unit, whose top-plate total holds the comparator's input."""
+    say("sizing the comparator's input pair")
+    comparator = strongarm.size(spec)
+    for line in comparator["lines"]:
+        say(f"  {line}")
+    say("sizing the CDAC unit")
+    converter = cdac.size(spec, strongarm.input_ff(comparator["predicted"]))
+    for line in converter["lines"]:
+        say(f"  {line}")
+    return {"comparator": comparator, "cdac": converter}
+
+
+def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print, blocks=BLOCKS):
     spec = load_spec(spec_path)
     source = "the embedded specification input" if Path(spec_path) == SPEC else f"{spec_path}"
-    say("sizing")
+    say("sizing the VTC")
     sizing = size(spec)
     for line in sizing.lines:
         say(f"  {line}")
+    sized_blocks = size_blocks(spec, say)
 
     # The predictions are Python and V_PED's run is ngspice, so they share the two cores with the search for
     # stage 1's offset current, which is both. The search's process is forked before any thread starts.
@@ -867,8 +889,13 @@ def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print)
     figures["noise_mv_rms"] = predict_noise(design)
     say(f"  offset sigma {figures['offset']['sigma_mv']:.3f} mV, noise {max(figures['noise_mv_rms'].values()):.3f} mV "
         "at most")
+    writes = [(record_path, text), (predicted_path, predicted_text(figures, single, source))]
+    for name, module in (("comparator", strongarm), ("cdac", cdac)):
+        found = sized_blocks[name]
+        writes += [(blocks[name][0], module.record_text(found["record"], source)),
+                   (blocks[name][1], module.predicted_text(found["predicted"], source))]
     paths = []
-    for path, content in ((record_path, text), (predicted_path, predicted_text(figures, single, source))):
+    for path, content in writes:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(content)

@@ -1,6 +1,6 @@
 # tisko
 
-tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VTC) of a duty-cycled 10-bit TDC-assisted SAR ADC on the sky130 1.8 V devices. `tisko size` sizes the whole VTC from a specification input and writes the design record (`designs/vtc.toml`), from which tisko writes SPICE netlists and gdstk layouts and hands them to the machine's sign-off command.
+tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VTC) of a duty-cycled 10-bit TDC-assisted SAR ADC on the sky130 1.8 V devices. `tisko size` sizes the whole VTC from a specification input and writes the design record (`designs/vtc.toml`), from which tisko writes SPICE netlists and gdstk layouts and hands them to the machine's sign-off command. It also sizes the coarse CDAC's unit capacitor and the StrongARM comparator of the converter around the VTC, each with a netlist and benches that hold its predictions (CDAC and comparator, below).
 
 | Cell | Content | Area (µm²) | Wiring (fF) | DRC | LVS | PEX |
 |---|---|---|---|---|---|---|
@@ -15,7 +15,7 @@ The areas and wiring capacitances are those of `make test` (the `signoff run sig
 
 ```
 make          # sets up .venv, builds the device tables, runs tisko size on the embedded specification input, and builds every netlist and layout from the design record
-make test     # pytest, then signoff run signoff/vtc.toml and tisko compare
+make test     # pytest, then signoff run signoff/vtc.toml, tisko compare and tisko compare-blocks
 ```
 
 `make characterise` runs every row at all 15 corners (`signoff run signoff/vtc_characterisation.toml`) and `tisko compare` on its figures. It is not part of `make test` or CI, and it must end with no open row before a release. CI runs the noise row at tt and 27 °C and at the five hot corners only, as the locked `signoff/vtc.limits.toml` sets, and the characterisation holds it at all 15.
@@ -41,6 +41,27 @@ The 100 samples of other seeds take about 10 minutes on two cores, so they are r
 `tisko size` (`--spec FILE` for another input, `--out FILE` for the record) reads the specification input embedded in `tisko/sizing/vtc.toml` (conditions, the locked rows, the interface ranges of C_D and of the plates' common mode, the phases, and the targets tighter than the rows with their reasons), the device tables and the kit's MIM density. It sizes C_S, the reference current, the sampling switch, the mirror, C_LS and C_PED, both detector stages (stage 2 at the least width with its threshold at VCM, stage 1 at the widest PMOS its gain target allows and the current its delay target at ss and −40 °C needs), the coupling capacitors, stage 1's load and the auto-zero switches, prints each size as wanted and drawn, measures V_PED on the written record with one run of the mc bench, and writes `build/size/vtc.toml` and `build/size/predicted.toml`. Sign-off's `[[rebuilt]]` check holds the committed `designs/vtc.toml` equal to the built one, so the record is changed only by running `tisko size --out designs/vtc.toml`. An input that no design meets stops it with the binding row and equation, and nothing is written. It then predicts the time gain, supply current, noise, detector delay, trip points and NB's settling at the 15 corners and the offset at tt and 27 °C, and writes them to `build/size/predicted.toml`. `python -m tisko.sizing.report` writes `doc/sizing.rst` with the equations and the figures per corner, and pytest fails when the committed copy differs from the one written from the built record and predictions. The detector sizes are iterated with the signal path until a pass repeats the drawn sizes of an earlier one. When the passes since then form a cycle, the pass with the widest stage 1 is kept (then the larger sizes, part by part), because stage 1 is sized to its delay target and the wider grid point meets it with room to spare. No repeat within 12 passes stops the sizing with the parts that still move. The reset switches, the steering pair, the logic, the output gates and the input buffers are fixed parts of the input, and so is the RST delay, whose length comes from `studies/zero_release.txt`.
 
 `make` writes `build/tables/{device}_{process}.npz`, `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko tables`, `.venv/bin/tisko netlist`, `.venv/bin/tisko layout`), the last two each with `--record FILE` for another design record, given before or after the stage. The tables are rebuilt only when the kit's models or the table generator change, and `make build` (which the planted faults run) never rebuilds them.
+
+## CDAC and comparator
+
+`tisko size` also sizes the coarse CDAC's unit capacitor and the StrongARM comparator that the next release draws around the VTC. They read the `[cdac]` and `[comparator]` tables of the same specification input, and `tisko size` writes `designs/cdac.toml` and `designs/comparator.toml` (with `--cdac-out` and `--comparator-out`), which sign-off's `[[rebuilt]]` checks hold equal to the built ones as for the VTC. `tisko netlist` writes `cdac.spice` (one side: 128 cap_mim_m3_1 units, the bottom-plate switches to VREFP, VCM and VREFN, and the bootstrapped top-plate sampling switch) and `comparator.spice` (StrongARM latch and output inverters). Neither block is laid out, and their logic comes with them in the next release, so sign-off has no rows of theirs yet (pending `unbuilt:cdac:block` and `unbuilt:comparator:block`). `doc/sizing.rst` gives both equations and their figures.
+
+The comparator is sized first, because its input capacitance belongs to the CDAC's top-plate total. A coarse decision error may be 12.75 mV before the fine range runs out, and the input splits it into 1.5 mV of offset mean, 7.5 mV of 3σ, 2.75 mV of CDAC settling and the 1 mV decision window. The CDAC's top plate must lie between 1.0 pF and 1.25 pF a side at the nominal cap corner, and 3σ of the DNL at the MSB transition must be at most 0.5 fine LSB. An input that no size meets stops `tisko size` with the bound that fails, and nothing is written.
+
+`tisko compare-blocks` (in `make test`, after `tisko compare`) runs the benches of `benches/comparator/` and `benches/cdac/` on the netlists and fails past any of these limits:
+
+| Figure | Bench | Limit |
+|---|---|---|
+| Comparator offset σ | `offset.sp`, 40 mismatch samples at tt and 27 °C (seeds 1 and 2, 20 a run), each found by a search over successive decisions | a factor of 1.4 either way, and the mean within 1.5 mV |
+| Decision time for 1 mV | `decision.sp` at the 15 corners, both signs, the wrong output failing the run | 25 % at tt and 27 °C and at ss and −40 °C, and at most 2 ns at every corner |
+| Energy per decision | `energy.sp` at tt and 27 °C | a factor of 1.5 |
+| Comparator input capacitance in reset | `capacitance.sp` at tt and 27 °C | 15 % |
+| CDAC top-plate capacitance | `capacitance.sp` at tt and 27 °C, with the comparator's measured input and the wiring that the equation assumes | 3 % |
+| Sampled noise | `noise.sp` at tt and 125 °C, `.noise` of the charge that the top plate holds when SAMPLE falls | 10 % |
+| DNL σ at the MSB transition | `dnl.sp`, 40 mismatch samples at tt (seeds 1 to 5, 8 pairs of arrays a run) against a run without mismatch | a factor of 1.4 either way |
+| Settling of the largest step | `settling.sp` at ss and −40 °C | a factor of 1.5 |
+| Tracking error after 8 ns | `tracking.sp` at ss and −40 °C, a step from 0.5 V to 1.3 V | a factor of 1.5 |
+| Injection step as SAMPLE falls | `injection.sp` at tt and 27 °C | 25 % or 1 mV |
 
 ## Device tables
 
@@ -89,6 +110,10 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, an AC drive of the gate for C_gg and a pair Monte Carlo for A_VT |
 | `tisko/sizing/` | `tisko size`: the specification input (`vtc.toml`), the signal-path equations in sympy (`equations.py`), the detector equations (`detector.py`), the bias equations (`bias.py`), the sizing and prediction (`size.py`) and `doc/sizing.rst` (`report.py`) |
 | `designs/vtc.toml` | the design record, written by `tisko size` |
+| `tisko/sizing/cdac.py`, `tisko/sizing/strongarm.py` | the sizing equations and predictions of the CDAC unit with its switches and of the StrongARM comparator |
+| `tisko/cdac.py`, `tisko/comparator.py` | their netlists, bench runs and comparisons (`python -m tisko.cdac`, `python -m tisko.comparator`, both run by `tisko compare-blocks`) |
+| `benches/cdac/`, `benches/comparator/` | the benches of both blocks |
+| `designs/cdac.toml`, `designs/comparator.toml` | their design records, written by `tisko size` |
 | `signoff/` | sign-off configurations (`vtc.toml` for CI, `vtc_characterisation.toml`, `vtc_crossings.toml`), the cells, benches and own rows that all three include (`vtc_benches.toml`), the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere, such as sign-off's offsets of one run) and `faults/` (deliberate test bugs) |
 | `tisko/steps.py` | the figures of the ramp bench at a faster time step held against those at 20 ps (`python -m tisko.steps`), for the step study |
