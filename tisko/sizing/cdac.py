@@ -529,30 +529,6 @@ def switch_top_ff(transistors, values, folder, corner=NOMINAL):
     return parts.figure("nfet_01v8", "sample", "cdd", 0.0, values["vcm"], 0.0) * 1e15
 
 
-def sized_switch(values, top_ff_of, folder):
-    """The switch, C_B and the unit held against each other: top_ff_of(switch_ff) gives C_top. Returns
-    (transistors, boost capacitor, C_top, facts)."""
-    switch = Switch(values, folder)
-    parts = {name: transistor(grid.WIDTHS[0], 1) for name in SWITCH_NAMES}
-    seen = []
-    for _ in range(PASSES):
-        boost_ff, side, gate_ff = switch.boost_ff(parts)
-        parts = switch.helpers(parts, boost_ff)
-        top_ff = top_ff_of(switch_top_ff(parts, values, folder))
-        parts["sample"], resistance, level, boost = switch.sample(parts, top_ff)
-        state = tuple(sorted((name, tuple(sorted(part.items()))) for name, part in parts.items())) + (side,)
-        if state in seen:
-            break
-        seen.append(state)
-    else:
-        raise eq.Infeasible("cdac_pf", "C_top", f"the switch and the unit did not settle in {PASSES} passes")
-    boost_ff, side, gate_ff = switch.boost_ff(parts)
-    if side != seen[-1][-1]:
-        raise eq.Infeasible("cdac_pf", "C_top", "the switch and the unit alternate between two sizes")
-    capacitor = {"width": side, "length": side, "value_ff": round(boost_ff, 3)}
-    return parts, capacitor, top_ff, {"resistance": resistance, "level": level, "boost": boost, "gate_ff": gate_ff}
-
-
 def on_bias(kind, levels):
     """(V_GS, V_SB) magnitudes of an on bottom-plate switch with both terminals at its source."""
     _, device, source, gate = next(entry for entry in SWITCHES if entry[0] == kind)
