@@ -734,6 +734,10 @@ Writing the sizing equations of the CDAC unit and the StrongARM comparator, with
      - low
      - None; within the factor of 1.5.
      - ``tisko compare-blocks``
+   * - CI time. Both blocks add their sizing to ``tisko size``, their tests to pytest and ``tisko compare-blocks`` to ``make test``.
+     - low
+     - The comparator's search (about 45 s cold on one core) runs after the VTC's sizing, so that an input that the VTC cannot meet stops first. The blocks' benches run 2 at a time.
+     - ``.ci/run`` on a clean clone of e496e43 with an empty HOME on 2 cores: green in 2514 s, of which ``tisko size`` 108 s (44 s of it the comparator, 10 s the CDAC), pytest 202 s (778 tests), ``tisko compare-blocks`` 113 s; sign-off's spec took 1513 s against 1260 s at 1a7e5ad with the same benches
 
 The earlier findings are now covered as follows.
 
