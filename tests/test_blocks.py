@@ -2,6 +2,7 @@ import pytest
 
 from tisko import cli
 from tisko.sizing import equations as eq
+from tisko.sizing import inputs
 from tisko.sizing import size
 
 BLOCKS = ("cdac", "comparator")
@@ -47,3 +48,37 @@ def test_compare_blocks_reads_every_input_before_a_bench_runs(tmp_path, capsys):
     assert cli.main(["compare-blocks", "--cdac-predicted", str(garbled), "--netlists", str(tmp_path)]) == 1
     assert str(garbled) in capsys.readouterr().err
     assert not list(tmp_path.glob("*.spice"))
+
+
+# the readers that both blocks share
+
+class Refused(ValueError):
+    pass
+
+
+@pytest.mark.parametrize("value, message", [(True, "must be a number"), (float("nan"), "must be a number"),
+                                            ("1", "must be a number"), (None, "must be a number"),
+                                            (0, "must be positive"), (-1e-9, "must be positive")])
+def test_a_number_that_is_not_one_is_refused_with_the_callers_error(value, message):
+    with pytest.raises(Refused, match=f"x {message}"):
+        inputs.number(value, "x", Refused)
+
+
+def test_a_signed_number_may_be_negative():
+    assert inputs.number(-2, "x", Refused, positive=False) == -2.0
+    assert inputs.number(3, "x", Refused) == 3.0
+
+
+def test_a_missing_table_is_named_by_its_dotted_name():
+    assert inputs.table({"a": {"b": 1}}, "a", Refused) == {"b": 1}
+    with pytest.raises(Refused, match=r"the specification input has no \[comparator.budget\]"):
+        inputs.table({"budget": 1}, "budget", Refused, label="comparator.budget")
+
+
+def test_a_missing_or_garbled_file_is_refused(tmp_path):
+    with pytest.raises(Refused, match="cannot read the record"):
+        inputs.read(tmp_path / "none.toml", "record", Refused)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[a\nb = 1\n")
+    with pytest.raises(Refused, match="not valid TOML"):
+        inputs.read(garbled, "record", Refused)

@@ -103,10 +103,10 @@ def test_budget_past_the_fine_range_is_refused_naming_the_keys():
 
 
 @pytest.mark.parametrize("table, key, wrong, message", [
-    ("comparator", "decision_ns", None, r"\[comparator\] decision_ns must be a positive number, not None"),
-    ("comparator", "load_ff", "5", r"\[comparator\] load_ff must be a positive number, not '5'"),
-    ("budget", "mean_mv", -1.5, r"\[comparator.budget\] mean_mv must be a positive number, not -1.5"),
-    ("budget", "window_mv", None, r"\[comparator.budget\] window_mv must be a positive number, not None"),
+    ("comparator", "decision_ns", None, r"\[comparator\] decision_ns must be a number, not None"),
+    ("comparator", "load_ff", "5", r"\[comparator\] load_ff must be a number, not '5'"),
+    ("budget", "mean_mv", -1.5, r"\[comparator.budget\] mean_mv must be positive, not -1.5"),
+    ("budget", "window_mv", None, r"\[comparator.budget\] window_mv must be a number, not None"),
     ("comparator", "margin", 0.9, r"\[comparator\] margin must be at least 1"),
 ])
 def test_missing_or_garbled_key_is_named(table, key, wrong, message):
@@ -158,7 +158,7 @@ def test_missing_record_fails(tmp_path):
     (("fingers = 3", "fingers = 2.5"), r"\[transistor.input\] fingers .* whole number"),
     (("width = 0.75", "width = 0.751"), r"\[transistor.tail\] width .* multiple of 5 nm"),
     (("[transistor.latch_p]", "[transistor.latch_q]"), r"no \[transistor.latch_p\]"),
-    (("mean_mv = 1.5", "mean_mv = \"1.5\""), r"\[budget\] mean_mv must be a positive number"),
+    (("mean_mv = 1.5", "mean_mv = \"1.5\""), r"\[budget\] mean_mv .* must be a number, not '1.5'"),
 ])
 def test_garbled_record_fails(tmp_path, change, message):
     text = RECORD.read_text()

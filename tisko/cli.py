@@ -150,8 +150,8 @@ def main(argv=None):
         if arguments.command == "netlist":
             paths = netlist.write(design, arguments.out)
             for name, (module, _) in BLOCKS.items():
-                design = READERS[name].load_record(getattr(arguments, f"{name}_record"))
-                paths.append(module.write(design, arguments.out))
+                block = READERS[name].load_record(getattr(arguments, f"{name}_record"))
+                paths.append(module.write(block, arguments.out))
         else:
             paths = vtc.write(design, arguments.out)
     except (record.RecordError, devices.SizeError, ValueError) as error:

@@ -1,8 +1,6 @@
 """Sizing equations of the coarse CDAC (one side): unit capacitor, bootstrapped sampling switch, bottom-plate
 switches."""
 import math
-import tomllib
-from pathlib import Path
 
 import numpy as np
 import sympy as sp
@@ -12,6 +10,7 @@ from scipy.optimize import brentq, curve_fit
 
 from tisko import pdk, tables
 from tisko.sizing import equations as eq
+from tisko.sizing import inputs
 from tisko.sizing.operating import Devices, PredictionError
 from tisko.tables import TableError, grid, lookup
 
@@ -79,18 +78,11 @@ def evaluate(expression, **values):
 # specification input
 
 def _number(value, where, positive=True):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise InputError(f"{where} must be a number, not {value!r}")
-    if positive and value <= 0:
-        raise InputError(f"{where} must be positive, not {value!r}")
-    return float(value)
+    return inputs.number(value, where, InputError, positive)
 
 
 def _table(source, name):
-    found = source.get(name) if isinstance(source, dict) else None
-    if not isinstance(found, dict):
-        raise InputError(f"the specification input has no [{name}]")
-    return found
+    return inputs.table(source, name, InputError)
 
 
 def check_input(spec):
@@ -1024,32 +1016,18 @@ def predicted_text(predicted, source):
     return "\n".join(lines) + "\n"
 
 
-def _read(path, what, error):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise error(f"cannot read the {what} {path}: {problem.strerror}") from None
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as problem:
-        raise error(f"the {what} {path} is not valid TOML: {problem}") from None
-
-
 def _field(table, key, where, kind=float):
     value = table.get(key) if isinstance(table, dict) else None
     if kind is int:
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise RecordError(f"{where} {key} must be a whole number from 1, not {value!r}")
         return value
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise RecordError(f"{where} {key} must be a positive number, not {value!r}")
-    return float(value)
+    return inputs.number(value, f"{where} {key}", RecordError)
 
 
 def load_record(path):
     """The CDAC's design record, refused whole if anything in it is missing, garbled or off the drawn grid."""
-    record = _read(path, "CDAC design record", RecordError)
+    record = inputs.read(path, "CDAC design record", RecordError)
     where = f"{path}:"
     conditions = record.get("conditions")
     for key in ("vdd", "vcm", "vrefp", "vrefn", "lsb_mv"):
@@ -1086,7 +1064,7 @@ def load_record(path):
 
 def load_predicted(path):
     """The [cdac] table of tisko size's predictions, every key a finite number."""
-    found = _read(path, "CDAC predictions", RecordError).get("cdac")
+    found = inputs.read(path, "CDAC predictions", RecordError).get("cdac")
     if not isinstance(found, dict):
         raise RecordError(f"{path} has no [cdac] table")
     unknown = sorted(set(found) - set(PREDICTED_KEYS))

@@ -1,7 +1,5 @@
 """Sizing equations and predicted figures of the coarse SAR's StrongARM comparator."""
 import math
-import tomllib
-from pathlib import Path
 
 import numpy as np
 import sympy as sp
@@ -9,6 +7,7 @@ import sympy as sp
 from tisko import netlist
 from tisko.layout import devices
 from tisko.sizing import equations as eq
+from tisko.sizing import inputs
 from tisko.sizing.operating import Devices, PredictionError
 from tisko.tables import FOLDER, TableError, grid, lookup
 
@@ -119,16 +118,11 @@ class RecordError(ValueError):
 # specification input
 
 def _number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise InputError(f"{where} must be a positive number, not {value!r}")
-    return float(value)
+    return inputs.number(value, where, InputError)
 
 
 def _table(source, key, where):
-    found = source.get(key)
-    if not isinstance(found, dict):
-        raise InputError(f"the specification input has no [{where}]")
-    return found
+    return inputs.table(source, key, InputError, label=where)
 
 
 def allowance_mv(spec):
@@ -686,44 +680,21 @@ def predicted_text(predicted, source):
 
 def load_record(path):
     """A written design record of the comparator, with every condition and every part's size checked."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read the comparator's design record {path}: {error.strerror}") from None
-    try:
-        record = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"the comparator's design record {path} is not valid TOML: {error}") from None
-    conditions = record.get("conditions")
-    if not isinstance(conditions, dict):
-        raise RecordError(f"the comparator's design record {path} has no [conditions]")
+    record = inputs.read(path, "comparator's design record", RecordError)
+    where = f"the comparator's design record {path}"
+    conditions = inputs.table(record, "conditions", RecordError, where)
     for key in ("vdd", "vcm") + CONDITIONS:
-        try:
-            _number(conditions.get(key), f"[conditions] {key}")
-        except InputError as error:
-            raise RecordError(f"{path}: {error}") from None
-    budget = record.get("budget")
-    if not isinstance(budget, dict):
-        raise RecordError(f"the comparator's design record {path} has no [budget]")
+        inputs.number(conditions.get(key), f"[conditions] {key} in {path}", RecordError)
+    budget = inputs.table(record, "budget", RecordError, where)
     for key in BUDGET:
-        try:
-            _number(budget.get(key), f"[budget] {key}")
-        except InputError as error:
-            raise RecordError(f"{path}: {error}") from None
-    parts = record.get("transistor")
-    if not isinstance(parts, dict):
-        raise RecordError(f"the comparator's design record {path} has no [transistor] tables")
+        inputs.number(budget.get(key), f"[budget] {key} in {path}", RecordError)
+    parts = inputs.table(record, "transistor", RecordError, where)
     for name in PARTS:
-        size_ = parts.get(name)
-        if not isinstance(size_, dict):
-            raise RecordError(f"the comparator's design record {path} has no [transistor.{name}]")
+        size_ = inputs.table(parts, name, RecordError, where, label=f"transistor.{name}")
         for key in ("width", "length"):
-            found = size_.get(key)
-            if isinstance(found, bool) or not isinstance(found, (int, float)) or not found > 0 or \
-                    abs(found / 0.005 - round(found / 0.005)) > 1e-6:
-                raise RecordError(f"[transistor.{name}] {key} in {path} must be a positive multiple of 5 nm, "
-                                  f"not {found!r}")
+            found = inputs.number(size_.get(key), f"[transistor.{name}] {key} in {path}", RecordError)
+            if abs(found / 0.005 - round(found / 0.005)) > 1e-6:
+                raise RecordError(f"[transistor.{name}] {key} in {path} must be a multiple of 5 nm, not {found!r}")
         if size_["width"] < 0.42 - 1e-9 or size_["width"] > 5.0 + 1e-9:
             raise RecordError(f"[transistor.{name}] width in {path} must lie from 0.42 to 5 um, not {size_['width']}")
         fingers = size_.get("fingers")
@@ -735,22 +706,12 @@ def load_record(path):
 
 def load_predicted(path):
     """predicted_text()'s file, with every figure checked."""
-    path = Path(path)
-    try:
-        found = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise RecordError(f"cannot read the comparator's predictions {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"the comparator's predictions {path} are not valid TOML: {error}") from None
+    found = inputs.read(path, "comparator's predictions", RecordError)
     wanted = {"offset": ("sigma_mv",), "capacitance": ("input_ff",), "energy": ("decision_fj",),
               "decision_ns": tuple(eq.CORNERS)}
     for table, keys in wanted.items():
+        entries = inputs.table(found, table, RecordError, f"the comparator's predictions {path}")
         for key in keys:
-            value_ = found.get(table, {}).get(key) if isinstance(found.get(table), dict) else None
-            if isinstance(value_, bool) or not isinstance(value_, (int, float)) or not math.isfinite(value_) \
-                    or value_ <= 0:
-                raise RecordError(f"[{table}] {key} in {path} must be a positive number, not {value_!r}")
-    mean = found["offset"].get("mean_mv")
-    if isinstance(mean, bool) or not isinstance(mean, (int, float)) or not math.isfinite(mean):
-        raise RecordError(f"[offset] mean_mv in {path} must be a number, not {mean!r}")
+            inputs.number(entries.get(key), f"[{table}] {key} in {path}", RecordError)
+    inputs.number(found["offset"].get("mean_mv"), f"[offset] mean_mv in {path}", RecordError, positive=False)
     return found

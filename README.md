@@ -110,7 +110,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, an AC drive of the gate for C_gg and a pair Monte Carlo for A_VT |
 | `tisko/sizing/` | `tisko size`: the specification input (`vtc.toml`), the signal-path equations in sympy (`equations.py`), the detector equations (`detector.py`), the bias equations (`bias.py`), the sizing and prediction (`size.py`) and `doc/sizing.rst` (`report.py`) |
 | `designs/vtc.toml` | the design record, written by `tisko size` |
-| `tisko/sizing/cdac.py`, `tisko/sizing/strongarm.py` | the sizing equations and predictions of the CDAC unit with its switches and of the StrongARM comparator |
+| `tisko/sizing/cdac.py`, `tisko/sizing/strongarm.py` | the sizing equations and predictions of the CDAC unit with its switches and of the StrongARM comparator, with the number, table and file readers they share in `tisko/sizing/inputs.py` |
 | `tisko/cdac.py`, `tisko/comparator.py` | their netlists, bench runs and comparisons (`python -m tisko.cdac`, `python -m tisko.comparator`, both run by `tisko compare-blocks`) |
 | `benches/cdac/`, `benches/comparator/` | the benches of both blocks |
 | `designs/cdac.toml`, `designs/comparator.toml` | their design records, written by `tisko size` |
