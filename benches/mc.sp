@@ -1,6 +1,6 @@
 * VTC offset: one mismatch sample converts -20, 0 and +20 mV after one warm-up conversion at 0 mV
-.param vcm=0.9 ibias_ua=7.8 cdac_pf=1.0 plate_cm_mv=0
-.param t0=30n period=50n edge=100p
+.param vcm=0.9 ibias_ua=4.5 cdac_pf=1.0 plate_cm_mv=0
+.param t0=30n period=50n edge=100p lift_len=3.5n start_len=21n
 
 * supplies, common mode and the reference current of the design record
 Vdd vdd 0 {vdd}
@@ -10,8 +10,8 @@ Ibias 0 ibias {ibias_ua*1u}
 
 * phases as in the ramp bench: SAMPLE 6 ns, lift 2 ns, START 14 ns, RST until 0.3 ns before the next SAMPLE
 Vsample sample 0 PULSE(0 {vdd} {t0} {edge} {edge} {6n-edge} {period})
-Vstart start 0 PULSE(0 {vdd} {t0+8n} {edge} {edge} {14n-edge} {period})
-Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {22.9n-edge} {period})
+Vstart start 0 PULSE(0 {vdd} {t0+6n+lift_len} {edge} {edge} {start_len-edge} {period})
+Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {6n+lift_len+start_len+0.9n-edge} {period})
 
 * CDAC top plates of cdac_pf each, charged during RST and released 1 ns before SAMPLE;
 * the plate sources step to the next residue 15 ns into each conversion, while the switches are open
@@ -52,9 +52,9 @@ set wr_vecnames
 op
 option trtol=1
 if v(celsius) < 0
-  tran 30p 205n
+  tran 30p 215n
 else
-  tran 40p 205n
+  tran 40p 215n
 end
 wrdata mc.txt v(start) v(outp) v(outn) v(platep) v(platen)
 .endc

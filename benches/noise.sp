@@ -1,5 +1,5 @@
 * VTC noise: .noise of the block held at the crossing, and of its switches in reset and in sampling
-.param vcm=0.9 ibias_ua=7.8 cdac_pf=1.0 plate_cm_mv=0
+.param vcm=0.9 ibias_ua=4.5 cdac_pf=1.0 plate_cm_mv=0
 
 * supplies, common mode and the reference current of the design record
 Vdd vdd 0 {vdd}

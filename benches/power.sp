@@ -1,6 +1,6 @@
 * VTC power: mean current from VDD, VCM and IBIAS over one 50 ns period in steady state at V_res = 0
-.param vcm=0.9 ibias_ua=7.8 cdac_pf=1.0 plate_cm_mv=0
-.param t0=30n period=50n edge=100p
+.param vcm=0.9 ibias_ua=4.5 cdac_pf=1.0 plate_cm_mv=0
+.param t0=30n period=50n edge=100p lift_len=3.5n start_len=21n
 
 * supplies, common mode and the reference current of the design record, each through its own ammeter
 Vdd vdd 0 {vdd}
@@ -11,8 +11,8 @@ Vibias ibias_source ibias 0
 
 * phases as in the ramp bench
 Vsample sample 0 PULSE(0 {vdd} {t0} {edge} {edge} {6n-edge} {period})
-Vstart start 0 PULSE(0 {vdd} {t0+8n} {edge} {edge} {14n-edge} {period})
-Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {22.9n-edge} {period})
+Vstart start 0 PULSE(0 {vdd} {t0+6n+lift_len} {edge} {edge} {start_len-edge} {period})
+Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {6n+lift_len+start_len+0.9n-edge} {period})
 
 * CDAC top plates at VCM, charged during RST and released 1 ns before SAMPLE
 Vplate plate 0 {vcm+plate_cm_mv*1m}

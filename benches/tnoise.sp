@@ -1,6 +1,6 @@
 * VTC transient noise: a warm-up at 0 mV, four conversions each at -20 and +20 mV for G, then 100 at 0 mV
-.param vcm=0.9 ibias_ua=7.8 cdac_pf=1.0 plate_cm_mv=0
-.param t0=30n period=50n edge=100p
+.param vcm=0.9 ibias_ua=4.5 cdac_pf=1.0 plate_cm_mv=0
+.param t0=30n period=50n edge=100p lift_len=3.5n start_len=21n
 
 * supplies, common mode and the reference current of the design record
 Vdd vdd 0 {vdd}
@@ -10,8 +10,8 @@ Ibias 0 ibias {ibias_ua*1u}
 
 * phases as in the ramp bench
 Vsample sample 0 PULSE(0 {vdd} {t0} {edge} {edge} {6n-edge} {period})
-Vstart start 0 PULSE(0 {vdd} {t0+8n} {edge} {edge} {14n-edge} {period})
-Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {22.9n-edge} {period})
+Vstart start 0 PULSE(0 {vdd} {t0+6n+lift_len} {edge} {edge} {start_len-edge} {period})
+Vrst rst 0 PULSE({vdd} 0 {t0-0.4n} {edge} {edge} {6n+lift_len+start_len+0.9n-edge} {period})
 
 * CDAC top plates of cdac_pf each, charged during RST and released 1 ns before SAMPLE
 Vplatep platep 0 PWL(0 {vcm+plate_cm_mv*1m}
@@ -52,7 +52,7 @@ Asources %id([xdut.xsrc.dp 0 xdut.xsrc.dn 0 ibias 0 xdut.y1p 0 xdut.y1n 0 xdut.y
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p 5455n
+tran 50p 5465n
 wrdata tnoise.txt v(start) v(outp) v(outn) v(platep) v(platen)
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The plan of the VTC went to a design review before any design work started. The reviewers had no part in the plan and were given only the specification and the plan. The plan was then fixed, and the table below records each finding, the case that failed, what the plan does now and what covers it.
 
-vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), its ramp and power benches run at the 15 corners on it and its mc bench at tt, with the planted faults mirror_w_doubled (must fail the time gain row) and ls_unequal_l (must fail the offset row). The noise bench runs at the 15 corners on the schematic and the transient noise bench at tt and 27 °C and the five hot corners in CI, and every row runs at all 15 corners in the characterisation (``make characterise``, ``doc/noise.rst``). The wake bench is not built yet, so its rows name the pending row that will build what covers it.
+vtc_cap and vtc_source are drawn by our gdstk generators and pass drc, lvs and pex in the sign-off command, with the planted faults poly_spacing (must fail drc) and cap_node_short (must fail lvs). The whole VTC exists as a schematic (``doc/vtc_schematic.rst``), its ramp and power benches run at the 15 corners on it and its mc bench at tt and at ss and −40 °C, with the planted faults mirror_w_doubled (must fail the time gain row) and ls_unequal_l (must fail the offset row). The noise bench runs at the 15 corners on the schematic and the transient noise bench at tt and 27 °C and the five hot corners in CI, and every row runs at all 15 corners in the characterisation (``make characterise``, ``doc/noise.rst``). The wake bench is not built yet, so its rows name the pending row that will build what covers it.
 
 Findings
 --------
@@ -753,3 +753,19 @@ The earlier findings are now covered as follows.
      - the CDAC's unit is sized with the kit's MIM density at the nominal cap corner and C_top held inside 1.0 pF to 1.25 pF there (``tisko size`` stops with ``cdac_pf`` named otherwise, ``tests/test_cdac.py``), and the capacitance bench runs at tt, whose cap corner is nominal (1124.8 fF predicted against 1126.1 fF)
    * - Second review of the plan 2, no upper bound on the CDAC's capacitance
      - the same interface range, both bounds held by the CDAC's sizing
+
+Review of the offset at the corners
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Offset at ss and −40 °C: 3σ 17 mV, from S short of VCM after RST and stage 1's delay mismatch.
+     - high
+     - Reset gate and stage 1 sized for their offset shares; time gain 60 ps/mV.
+     - row offset_ss_cold in CI; offset_corners in ``make characterise``

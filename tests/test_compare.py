@@ -351,6 +351,8 @@ def test_corner_missing_from_signoff_fails(tmp_path):
     ("sf_hot = 0.683\n", "", r"\[noise_mv_rms\] has no sf_hot"),
     ("fs_room = 0.596", "fs_room = 0", r"\[noise_mv_rms\] fs_room = 0 must be above zero"),
     ("fs_room = 0.596", "fs_room = 0.596 mV", "not TOML"),
+    ("fs_hot = 1.28\n", "", r"\[offset_sigma_mv\] has no fs_hot"),
+    ("ss_cold = 1.12", "ss_cold = -1.12", r"\[offset_sigma_mv\] ss_cold = -1.12 must be above zero"),
 ])
 def test_garbled_predictions_fail(tmp_path, old, new, message):
     path = edited(tmp_path, SIZED, old, new)
@@ -358,7 +360,7 @@ def test_garbled_predictions_fail(tmp_path, old, new, message):
         compare.read_predicted(path)
 
 
-@pytest.mark.parametrize("table", ["supply_current_ua", "offset", "offset_contributors", "noise_mv_rms"])
+@pytest.mark.parametrize("table", ["supply_current_ua", "offset", "offset_contributors", "noise_mv_rms", "offset_sigma_mv"])
 def test_predictions_without_a_table_fail(tmp_path, table):
     text = SIZED.read_text()
     start = text.index(f"[{table}]")
@@ -448,7 +450,9 @@ def signoff_file(tmp_path, lines):
 OFFSET_ROWS = ['offset,"tt_room, 3sigma of 40 samples",-3.3133,mV,schematic',
                'offset,"tt_room, 3sigma of 40 samples",3.5319,mV,schematic',
                'offset_cdac_max,"tt_room cdac_pf=1.25, 3sigma of 40 samples",-5.1633,mV,schematic',
-               'offset_cdac_max,"tt_room cdac_pf=1.25, 3sigma of 40 samples",1.3154,mV,schematic']
+               'offset_cdac_max,"tt_room cdac_pf=1.25, 3sigma of 40 samples",1.3154,mV,schematic',
+               'offset_ss_cold,"ss_cold, 3sigma of 40 samples",-3.9,mV,schematic',
+               'offset_ss_cold,"ss_cold, 3sigma of 40 samples",4.5,mV,schematic']
 
 
 def command(tmp_path, monkeypatch, shifted, rows=OFFSET_ROWS, corners=CI_NOISE):
@@ -463,7 +467,7 @@ def command(tmp_path, monkeypatch, shifted, rows=OFFSET_ROWS, corners=CI_NOISE):
 def test_command_passes_on_the_fixtures(tmp_path, monkeypatch, capsys):
     assert command(tmp_path, monkeypatch, {"detector_first": 0.35, "detector_second": 0.12, "output_gates": 0.2}) == 0
     out = capsys.readouterr().out
-    assert len([entry for entry in out.splitlines() if entry.startswith("offset sigma")]) == 2
+    assert len([entry for entry in out.splitlines() if entry.startswith("offset sigma")]) == 3
     assert len([entry for entry in out.splitlines() if entry.startswith("noise")]) == 6
     assert "offset detector" in out and "offset shares" in out
 
@@ -501,3 +505,55 @@ def test_command_fails_on_stale_seeds(tmp_path, monkeypatch, capsys):
     assert cli.main(["compare", "--values", str(signoff_file(tmp_path, OFFSET_ROWS)), "--predicted", str(SIZED),
                      "--seeds", str(seeds)]) == 1
     assert "stale" in capsys.readouterr().err
+
+
+# the offset sigma at the corners of the own offset rows
+
+PREDICTED_SIGMA = {corner: 1.0 for corner in CORNERS}
+
+
+def corner_rows(tmp_path, bounds, row="offset_ss_cold"):
+    lines = [f'{row},"{corner}, 3sigma of 40 samples",{bound},mV,schematic'
+             for corner, pair in bounds.items() for bound in pair]
+    return values(tmp_path, extra="\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("sigma, fails", [(1.0 / 1.501, True), (1.0 / 1.499, False), (1.501, True), (1.499, False)])
+def test_offset_sigma_at_ss_cold_against_the_prediction(tmp_path, sigma, fails):
+    rows = corner_rows(tmp_path, {"ss_cold": (0.2 - 3 * sigma, 0.2 + 3 * sigma)})
+    lines, failures = compare.offset_corner_lines(rows, PREDICTED_SIGMA)
+    assert len(lines) == 1 and bool(failures) is fails
+    assert all("at ss_cold (offset_ss_cold)" in failure for failure in failures)
+
+
+def bound_lines(bounds, row):
+    return [f'{row},"{corner}, 3sigma of 40 samples",{bound},mV,schematic' for corner, pair in bounds.items()
+            for bound in pair]
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 1.6), (1.6, 0.9)])
+def test_offset_sigma_at_each_drawn_corner_is_judged(tmp_path, first, second):
+    # the characterisation's row at two corners, one inside the factor and one past it, in either order
+    lines = bound_lines({"ss_cold": (-3.0, 3.0)}, "offset_ss_cold")
+    lines += bound_lines({"tt_cold": (-3 * first, 3 * first), "fs_hot": (-3 * second, 3 * second)}, "offset_corners")
+    rows = values(tmp_path, extra="\n".join(lines) + "\n")
+    found, failures = compare.offset_corner_lines(rows, PREDICTED_SIGMA)
+    assert len(found) == 3 and len(failures) == 1
+    assert ("tt_cold" if first > 1.5 else "fs_hot") in failures[0]
+
+
+def test_offset_ss_cold_row_missing_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="no offset_ss_cold row"):
+        compare.offset_corner_lines(values(tmp_path), PREDICTED_SIGMA)
+
+
+def test_offset_ss_cold_with_one_bound_fails(tmp_path):
+    rows = corner_rows(tmp_path, {"ss_cold": (-3.0,)})
+    with pytest.raises(compare.CompareError, match="1 values of the offset_ss_cold row at ss_cold"):
+        compare.offset_corner_lines(rows, PREDICTED_SIGMA)
+
+
+def test_offset_sigma_without_a_prediction_fails(tmp_path):
+    rows = corner_rows(tmp_path, {"ss_cold": (-3.0, 3.0)})
+    with pytest.raises(compare.CompareError, match="no predicted offset sigma at ss_cold"):
+        compare.offset_corner_lines(rows, {"tt_room": 1.0})

@@ -1,6 +1,7 @@
 import gdstk
 import pytest
 
+from tisko import pdk
 from tisko.layout import devices, vtc
 
 
@@ -91,3 +92,28 @@ def test_library_with_one_name_twice_is_refused():
 def test_row_with_a_bad_net_is_refused(columns, order, words):
     with pytest.raises(devices.SizeError, match=words):
         devices.mos_row("nfet", 1.0, 0.15, columns, order=order)
+
+
+# drain strips that the contact columns are too short for
+
+THREE = ("source", "A", "source", "B", "source", "C", "source")
+
+
+@pytest.mark.parametrize("width, risen", [(1.0, True), (2.0, False)])
+def test_strips_of_a_narrow_row_sit_on_risen_drain_columns(width, risen):
+    row = devices.mos_row("nfet", width, 8.0, THREE)
+    strips = [row.terminals[net][1] for net in "ABC"]
+    gate = row.terminals["gate"][1]
+    # the strips keep their pitch and stay under the gate bar, which rises only for the narrow row
+    assert [round(strips[index].y0 - strips[index + 1].y0, 6) for index in range(2)] == [devices.STRIP_PITCH] * 2
+    assert strips[0].y1 < gate.y0
+    single = devices.mos_row("nfet", width, 8.0, ("source", "A", "source")).terminals["gate"][1]
+    assert (gate.y0 > single.y0 + 1e-6) == risen
+    # every via of a strip lands on met1 of its own column
+    vias = [polygon.bounding_box() for polygon in row.cell.polygons if (polygon.layer, polygon.datatype) ==
+            pdk.LAYERS["via"]]
+    metal = [polygon.bounding_box() for polygon in row.cell.polygons if (polygon.layer, polygon.datatype) ==
+             pdk.LAYERS["met1"]]
+    assert len(vias) == 3
+    for (x0, y0), (x1, y1) in vias:
+        assert any(m0[0] <= x0 and m0[1] <= y0 and x1 <= m1[0] and y1 <= m1[1] for m0, m1 in metal)

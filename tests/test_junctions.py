@@ -1,7 +1,7 @@
 """Junction areas of the netlists against the diffusion drawn in the GDS."""
 import pytest
 
-from tisko import cli
+from tisko import cli, record
 from tisko.checks import junctions
 
 CELLS = ["vtc_source", "tisko_devices"]
@@ -26,11 +26,12 @@ def test_netlist_carries_the_drawn_junctions(built, cell):
 
 
 def test_drawn_vtc_source_by_hand(built):
-    # nine source columns: two ends of 0.29 um and seven of 0.28 um between gates, 2 um wide
+    # nine source columns: two ends of 0.29 um and seven of 0.28 um between gates, the mirror's finger width wide
+    width = record.load()["transistor"]["discharge"]["width"]
     drawing = junctions.drawn(built / "gds" / "vtc_source.gds")
-    assert drawing["VSS"][0] == pytest.approx(2 * (2 * 0.29 + 7 * 0.28), rel=1e-6)
-    # two IBIAS columns between gates, each 0.28 by 2 um, perimeter with the gate edges
-    assert drawing["IBIAS"] == pytest.approx((2 * 0.28 * 2, 2 * 2 * (0.28 + 2)), rel=1e-6)
+    assert drawing["VSS"][0] == pytest.approx(width * (2 * 0.29 + 7 * 0.28), rel=1e-6)
+    # two IBIAS columns between gates, each 0.28 um by the width, perimeter with the gate edges
+    assert drawing["IBIAS"] == pytest.approx((2 * 0.28 * width, 2 * 2 * (0.28 + width)), rel=1e-6)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -44,7 +45,7 @@ def test_netlist_without_areas_fails(built, cell):
 def test_shared_diffusion_given_twice_fails(built):
     text = (built / "netlist" / "vtc_source.spice").read_text()
     # every mirror finger takes a whole column between two gates instead of its half
-    doubled = text.replace("AD=0.28 AS=0.28 PD=2.28 PS=2.28", "AD=0.56 AS=0.56 PD=4.56 PS=4.56")
+    doubled = text.replace("AD=0.14 AS=0.14 PD=1.28 PS=1.28", "AD=0.28 AS=0.28 PD=2.56 PS=2.56")
     assert doubled != text
     faults = measure(built, "vtc_source", doubled)
     assert any(fault.startswith("IBIAS: area") for fault in faults)

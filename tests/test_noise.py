@@ -196,7 +196,7 @@ def test_corner_from_the_environment():
 def test_timing_of_the_deck():
     text = ".param vcm=0.9\n.param t0=30n period=50n edge=100p\n.control\ntran 50p 5455n\n"
     assert noise.timing(text) == pytest.approx((30e-9, 50e-9, 5455e-9))
-    assert noise.timing(open(noise.ROOT / "benches" / "tnoise.sp").read()) == pytest.approx((30e-9, 50e-9, 5455e-9))
+    assert noise.timing(open(noise.ROOT / "benches" / "tnoise.sp").read()) == pytest.approx((30e-9, 50e-9, 5465e-9))
 
 
 @pytest.mark.parametrize("text, message", [(".param t0=30n period=50n\nop\n", "no stop"),
@@ -267,7 +267,7 @@ def test_doubled_density_grows_its_share_by_root_two(noise_bench, tmp_path):
 
     def deck(lines):
         text = vtc.bench_deck("tnoise", netlists, "tt", 27, lines=[".option klu", *lines])
-        text, count = re.subn(r"^(\s*tran\s+\S+\s+)\S+", r"\g<1>1455n", text, flags=re.M)
+        text, count = re.subn(r"^(\s*tran\s+\S+\s+)\S+", r"\g<1>1465n", text, flags=re.M)
         assert count, "the transient noise bench has no tran line"
         return text
 

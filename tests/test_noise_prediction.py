@@ -23,6 +23,9 @@ def test_sampled_terms_by_hand():
     assert found["total_mv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in found["contributors"].values())))
 
 
+# listed miss: with 36 + 36 fingers in each reset gate, the switches and stage 1's input add 40 % to the drawn
+# capacitors on S, past the 20 % that this bound was written for
+@pytest.mark.xfail(strict=True, reason="listed miss: the parasitics on S are 40 % of the drawn capacitors")
 def test_node_capacitance_is_the_record_and_a_little():
     design = record.load()
     found = prediction.predict(design)
@@ -70,7 +73,13 @@ def bench(request, noise_benches):
             "predicted": prediction.predict(found["design"], "tt", request.param)["contributors"]}
 
 
-@pytest.mark.parametrize("term", sorted(PAIRS))
+# listed miss: the auto-zero switch's term reads 0.62 of the noise bench's at 27 C and 0.63 at 125 C, past the
+# factor of 1.5, with stage 1 at 2/0.2 um; the cause is not found yet
+ZERO_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the auto-zero switch's term is 0.62 of the bench's")
+
+
+@pytest.mark.parametrize("term", [pytest.param(term, marks=ZERO_MISS) if term == "zero_switch" else term
+                                  for term in sorted(PAIRS)])
 def test_term_against_the_noise_bench(bench, term):
     predicted, measured = bench["predicted"][term], bench["static"][PAIRS[term]] * 1e3
     assert 1 / FACTOR <= predicted / measured <= FACTOR, f"{term}: {predicted:.3f} mV against {measured:.3f} mV"

@@ -110,7 +110,7 @@ def write(tmp_path, text):
 
 @pytest.mark.parametrize("change, message", [
     (("[phases]", "[phase]"), r"no \[phases\]"),
-    (("rst_ns = 27.5", "rst_ns = 29.5"), "add up to 52"),
+    (("rst_ns = 19\n", "rst_ns = 21\n"), "add up to 52"),
     (('reason = "our own rule', 'because = "our own rule'), "give its reason"),
     (("max = 150", 'max = "150"'), "supply_current max must be a number"),
     (("cdac_pf = [1.0, 1.25]", "cdac_pf = [1.25, 1.0]"), "give the least first"),
@@ -143,7 +143,8 @@ def test_infeasible_input_names_the_binding_row_and_writes_nothing(tmp_path, cas
     assert not out.exists() and not predicted.exists()
 
 
-# the predicted gain against sign-off's, and the planted fault
+# the predicted gain against sign-off's, and the planted fault; tests/fixtures/sizing_values.csv is sign-off's
+# spec/values.csv of signoff run signoff/vtc.toml on the committed design record
 
 def predicted_from(gains):
     measured = compare.corner_figures(compare.read_values(FIXTURES / "sizing_values.csv"), "supply_current")
@@ -242,8 +243,10 @@ def test_a_longer_cycle_keeps_its_widest_stage_one():
 
 
 def stepped(monkeypatch, widths, currents=None):
-    """size() with the steps after the sampling capacitor replaced: the detector takes the widths in turn."""
+    """size() with the steps after the sampling capacitor replaced: the detector takes the widths in turn. The
+    margin check is left out with them, since the rough sizes that the passes start from do not meet it."""
     widths, currents = iter(widths), iter(currents or [])
+    monkeypatch.setattr(size, "check_margin", lambda sizing, found=None: None)
     monkeypatch.setattr(size, "resize_sample", lambda sizing, least, binding: sizing.lines.append("sample"))
 
     def detector(sizing):

@@ -167,3 +167,20 @@ def test_ramp_that_never_reaches_vcm_fails(design):
 def test_missing_tables_fail(design, tmp_path):
     with pytest.raises(PredictionError):
         stages.analyse(design, folder=tmp_path)
+
+
+# the sizing's searches shift one group alone; the output gates' integration starts from the last moment at which
+# every case's Y2 was high, so fewer cases can move that start and a share by a few tenths of a per cent
+
+@pytest.mark.parametrize("group", ["detector_first", "output_gates"])
+def test_one_group_alone_gives_the_same_share_as_all(design, tt, group):
+    alone = stages.analyse(design, efficacy=False, groups=(group,))
+    assert alone["sigma_ps"][group] == pytest.approx(tt["sigma_ps"][group], rel=0.01)
+    assert alone["sigma_ps"]["total"] == alone["sigma_ps"][group]
+    assert set(alone["sensitivity"]) == set(stages.GROUPS[group])
+
+
+@pytest.mark.parametrize("groups", [("detector_third",), ()])
+def test_unknown_or_no_group_fails(design, groups):
+    with pytest.raises(PredictionError, match="offset groups"):
+        stages.analyse(design, efficacy=False, groups=groups)

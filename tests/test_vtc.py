@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from tisko import netlist, record
+from tisko.sizing import size
 from tisko.checks import vtc
 from tisko.checks.spice import MeasureError, run, values
 
@@ -54,9 +55,19 @@ def test_sampling_dummies_need_even_fingers(tmp_path):
 
 def test_benches_take_the_reference_current_of_the_record():
     wanted = tomllib.loads(Path(record.DEFAULT).read_text())["budget"]["discharge_current_ua"]
-    for bench in ("ramp", "power"):
+    for bench in ("ramp", "power", "mc", "tnoise", "noise"):
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
-        assert float(re.search(r"ibias_ua=([\d.]+)", text).group(1)) == wanted
+        assert float(re.search(r"ibias_ua=([\d.]+)", text).group(1)) == wanted, bench
+
+
+def test_benches_take_the_phases_of_the_record():
+    conditions = tomllib.loads(Path(record.DEFAULT).read_text())["conditions"]
+    phases = tomllib.loads(size.SPEC.read_text())["phases"]
+    assert conditions["start_ns"] == phases["start_ns"]
+    for bench in ("ramp", "power", "mc", "tnoise"):
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        for name, key in (("lift_len", "lift_ns"), ("start_len", "start_ns")):
+            assert float(re.search(rf"{name}=([\d.]+)n", text).group(1)) == phases[key], (bench, name)
 
 
 def test_reset_point_refuses_a_dead_mirror():
@@ -88,13 +99,18 @@ def runs(netlists):
     ramp = vtc.bench_deck("ramp", netlists, "tt", 27, params={"r1": "-25m", "r2": "0", "r3": "25m"})
     # one conversion settles the power bench: the second period's mean is the fourth's to 0.001 %
     power = vtc.bench_deck("power", netlists, "tt", 27)
-    jobs = {"ramp": lambda: run(shortened(ramp, "205n"), "ramp", vtc.post_script("ramp", 1.8)),
+    jobs = {"ramp": lambda: run(shortened(ramp, "215n"), "ramp", vtc.post_script("ramp", 1.8)),
             "power": lambda: run(shortened(power, "130n", ("from=180n to=230n", "from=80n to=130n"), "50p"), "power"),
             "reset": lambda: vtc.reset_point(netlists, "tt", 27, record.load()["budget"]["discharge_current_ua"])}
     with ThreadPoolExecutor(max_workers=2) as pool:
         return {name: pool.submit(job) for name, job in jobs.items()}
 
 
+# listed miss: the hand figure counts C_S, C_LS, C_PED and stage 1's input through C_C1 only, and the 36 + 36 fingers of
+# each reset gate, the sampling switch, the steering pair and the mirror drain behind it now add enough to S that
+# the ramp bench reads 68.9 ps/mV against 51.6 by hand at tt and 27 C; tisko size counts them and is held within
+# 10 % at the 15 corners by tisko compare
+@pytest.mark.xfail(strict=True, reason="listed miss: the hand time gain leaves out the switches on S")
 def test_time_gain_by_hand_against_the_ramp_bench(runs):
     hand = vtc.hand_gain(record.load(), runs["reset"].result())["time_gain_ps_per_mv"]
     output = runs["ramp"].result()

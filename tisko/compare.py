@@ -192,6 +192,40 @@ def noise_corners(limits=LIMITS):
     return corners
 
 
+# own offset rows drawn at named corners: offset_ss_cold in every configuration, offset_corners in the characterisation
+CORNER_OFFSET_ROWS = ("offset_ss_cold", "offset_corners")
+
+
+def corner_offsets(rows, row):
+    """sigma (mV) of a 3sigma row at each corner that it was drawn at, from the two bounds at that corner."""
+    bounds = {}
+    for entry in rows:
+        if entry["row"] == row:
+            bounds.setdefault(corner_of(entry["where"]), []).append(entry["value"])
+    for corner, pair in bounds.items():
+        if len(pair) != 2:
+            raise CompareError(f"values.csv holds {len(pair)} values of the {row} row at {corner}, not its two bounds")
+    return {corner: (max(pair) - min(pair)) / 6 for corner, pair in bounds.items()}
+
+
+def offset_corner_lines(rows, predicted):
+    """Table lines and failures of the offset sigma at the corners of the own offset rows against the predicted
+    sigma there. offset_ss_cold must be in the values; offset_corners is in the characterisation's only."""
+    if not any(entry["row"] == CORNER_OFFSET_ROWS[0] for entry in rows):
+        raise CompareError(f"values.csv holds no {CORNER_OFFSET_ROWS[0]} row")
+    lines, failures = [], []
+    for row in CORNER_OFFSET_ROWS:
+        for corner, measured in corner_offsets(rows, row).items():
+            if corner not in predicted:
+                raise CompareError(f"no predicted offset sigma at {corner}, where sign-off drew the {row} row")
+            factor, inside = verdict(measured, predicted[corner], OFFSET_FACTOR, f"offset sigma at {corner}")
+            lines.append(line("offset sigma", corner, predicted[corner], measured, factor, "ok" if inside else "FAIL"))
+            if not inside:
+                failures.append(f"offset sigma at {corner} ({row}): predicted {predicted[corner]:.3f} mV against "
+                                f"{measured:.3f} mV, past a factor of {OFFSET_FACTOR:g}")
+    return lines, failures
+
+
 def noise_lines(rows, predicted, corners=noise_prediction.CORNERS):
     """Table lines and failures of the noise, gated at each corner at which sign-off runs the noise row."""
     measured = corner_figures(rows, "noise")
@@ -252,23 +286,24 @@ def read_predicted(path=PREDICTED):
     except tomllib.TOMLDecodeError as error:
         raise CompareError(f"{path} is not TOML: {error}") from None
 
-    known = (*CORNER_FIGURES, "noise_mv_rms", "offset", "offset_contributors")
+    known = (*CORNER_FIGURES, "noise_mv_rms", "offset_sigma_mv", "offset", "offset_contributors")
     for key in tables:
         if key not in known and key not in PRINTED_ONLY:
             raise CompareError(f"{path}: unknown key {key!r}, expected the tables {', '.join(known)}")
     predicted = {}
-    for table in (*CORNER_FIGURES, "noise_mv_rms"):
+    for table in (*CORNER_FIGURES, "noise_mv_rms", "offset_sigma_mv"):
         entries = table_of(path, tables, table)
         for corner in entries:
             if corner not in noise_prediction.CORNERS:
                 raise CompareError(f"{path}: [{table}] has the key {corner!r}, which is not one of the 15 corners")
         # the time gain and current are refused at or below zero by corner_lines, with the sign's cause
-        least = "positive" if table == "noise_mv_rms" else None
+        least = "positive" if table in ("noise_mv_rms", "offset_sigma_mv") else None
         predicted[table] = {corner: number(f"{path}: [{table}] {corner}", value, least)
                             for corner, value in entries.items()}
-    for corner in noise_prediction.CORNERS:
-        if corner not in predicted["noise_mv_rms"]:
-            raise CompareError(f"{path}: [noise_mv_rms] has no {corner}")
+    for table in ("noise_mv_rms", "offset_sigma_mv"):
+        for corner in noise_prediction.CORNERS:
+            if corner not in predicted[table]:
+                raise CompareError(f"{path}: [{table}] has no {corner}")
 
     # offset
     entries = table_of(path, tables, "offset")
@@ -395,9 +430,10 @@ def compare(design, path=VALUES, predictions=PREDICTED, seeds=SEEDS, record_path
     sized = read_predicted(predictions)
     other = read_seeds(seeds, record_path)
     offset, offset_failures = offset_lines(rows, sized["offset"], other)
+    at_corners, corner_offset_failures = offset_corner_lines(rows, sized["offset_sigma_mv"])
     noise, noise_failures = noise_lines(rows, sized["noise_mv_rms"], noise_at)
     corners, corner_failures = corner_lines(rows, sized)
     detector, detector_failures = detector_lines(shifted_detector(design, workers), sized["offset"]["detector_sigma_mv"])
     lines = ["figure          corner    predicted    measured   ratio"]
-    lines += offset + [contributor_line(sized["offset_contributors"])] + detector + noise + corners
-    return lines, offset_failures + detector_failures + noise_failures + corner_failures
+    lines += offset + at_corners + [contributor_line(sized["offset_contributors"])] + detector + noise + corners
+    return lines, offset_failures + corner_offset_failures + detector_failures + noise_failures + corner_failures

@@ -153,9 +153,9 @@ def vtc_writer(record):
     """The Writer that holds the whole VTC's instances."""
     out = Writer(record)
 
-    out.comment("input buffers")
-    out.inverter("IR1", "RST_B", "RST")
-    out.inverter("IR2", "RST_I", "RST_B")
+    out.comment("input buffers, RST's sized for the reset gates")
+    out.inverter("IR1", "RST_B", "RST", kind="reset_driver")
+    out.inverter("IR2", "RST_I", "RST_B", kind="reset_driver")
     out.inverter("IS1", "SAMPLE_B", "SAMPLE")
     out.inverter("IS2", "SAMPLE_I", "SAMPLE_B")
     out.inverter("IT1", "STEER_B", "START")

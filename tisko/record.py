@@ -8,7 +8,8 @@ REQUIRED = {
     "capacitor": {name: ("width", "length", "value_ff") for name in (
         "sample", "level_shift_p", "level_shift_n", "pedestal", "coupling_first", "coupling_second", "first_load")},
     "transistor": {name: ("width", "length", "fingers") for name in (
-        "reference", "discharge", "steer", "sample_n", "sample_p", "reset_n", "reset_p", "zero_n", "zero_p",
+        "reference", "discharge", "steer", "sample_n", "sample_p", "reset_n", "reset_p", "reset_driver_n",
+        "reset_driver_p", "zero_n", "zero_p",
         "detector_n", "detector_p", "second_n", "second_p", "buffer_n", "buffer_p", "delay_n", "delay_p",
         "logic_n", "logic_p", "gate_n", "gate_p", "driver_n", "driver_p")},
 }

@@ -68,3 +68,20 @@ sf_hot = 0.683
 fs_cold = 0.54
 fs_room = 0.596
 fs_hot = 0.68
+
+[offset_sigma_mv]
+tt_cold = 1.0
+tt_room = 1.02
+tt_hot = 1.04
+ff_cold = 1.06
+ff_room = 1.08
+ff_hot = 1.1
+ss_cold = 1.12
+ss_room = 1.14
+ss_hot = 1.16
+sf_cold = 1.18
+sf_room = 1.2
+sf_hot = 1.22
+fs_cold = 1.24
+fs_room = 1.26
+fs_hot = 1.28

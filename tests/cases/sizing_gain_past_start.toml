@@ -1,7 +1,7 @@
-# a time gain whose ramp cannot end 2 ns before START falls
+# a START 1 ns shorter, too short for the ramp of the time gain to end 2 ns before START falls
 # Specification input of tisko size for the VTC: conditions, the locked rows, the interface ranges, the phases,
 # the targets that are tighter than the rows (each with its reason), and the parts that the sizing equations of
-# this step do not size yet.
+# this step do not size yet. The CDAC unit and the comparator's input pair are sized from the last two tables.
 
 [conditions]
 vdd = 1.8
@@ -33,15 +33,15 @@ high = 1.116
 
 [phases]
 sample_ns = 6
-lift_ns = 2
-start_ns = 14
+lift_ns = 3.5
+start_ns = 20
 gap_ns = 0.5
-rst_ns = 27.5
+rst_ns = 20
 
 [targets.time_gain_ps_per_mv]
-value = 70
-row = "time_gain"
-reason = "the low cap corner takes 11 % of the gain and the plates 42 mV above VCM at ss and -40 C a further 6 %, so 30 ps/mV at those crossings needs about 35.5 at the least of the 15 corners"
+value = 60
+row = "offset"
+reason = "the detector stages leave their delay mismatch at the residue divided by the time gain, and at ss and -40 C, where stage 1 runs in weak inversion, 35.5 ps/mV left 2.3 mV of it; 60 ps/mV brings it near 1 mV, the ramp then takes most of a 21 ns START, and the low cap corner with the plates 42 mV above VCM still clears 30 ps/mV"
 
 [targets.noise_sampling_mv]
 value = 0.21
@@ -54,9 +54,9 @@ row = "noise"
 reason = "share of the reset kT/C of S at 125 C; the noise row binds at the hot corners, so C_S is held where the noise step left it (doc/noise.rst)"
 
 [targets.recovery_ns]
-value = 1.45
+value = 2.6
 row = "inl"
-reason = "least ramp of the N node at the top of the range, with the plates 42 mV below VCM at 1.25 pF, ss, -40 C and the low cap corner; about 1.44 ns there gave 0.35 LSB and 1.73 ns gave 0.10 LSB"
+reason = "least ramp of the N node at the top of the range, with the plates 42 mV below VCM at 1.25 pF, ss, -40 C and the low cap corner; the detector recovers from its trip during SAMPLE as fast as the lift overdrives it, and at 20 mV/ns about 1.44 ns (29 mV) gave 0.35 LSB and 1.73 ns gave 0.10 LSB, so at 60 ps/mV, about 11.5 mV/ns, the same lift takes 2.6 ns"
 
 [targets.margin_ns]
 value = 2.0
@@ -74,19 +74,19 @@ row = "time_gain"
 reason = "largest share of alpha left unsettled at the end of SAMPLE at ss and -40 C with the plates 42 mV above VCM and 1.25 pF, where the NMOS is weakest; the time gain there must still clear 30 ps/mV at the high cap corner, and a wider switch adds injection that the lift must cover"
 
 [targets.mirror_offset_mv]
-value = 0.7
+value = 0.8
 row = "offset"
-reason = "the discharge sources' share of the offset budget (architecture, Budgets, Offset)"
+reason = "the discharge sources' share of the offset at tt and 27 C; the 0.7 mV of the budget (architecture, Budgets, Offset) would take the next table width and twice the gate on NB, and the total is held at every corner by offset_sigma_mv"
 
 [targets.mirror_gm_id]
-value = 7.0
+value = 6.0
 row = "inl"
-reason = "least g_m/I_D of the mirror at tt and 27 C; in strong inversion a narrower mirror has less offset but its saturation voltage (about 2 / (g_m/I_D)) eats the headroom under the steered drain, so the mirror is held in moderate inversion"
+reason = "least g_m/I_D of the mirror at tt and 27 C; a narrower mirror has less noise and a lighter NB, but its saturation voltage (about 2 / (g_m/I_D)) eats the headroom under the steered drain, which the steering pair holds within a few tens of mV of S, and S ends START about 0.2 V below VCM"
 
 [targets.first_gain]
-value = 19.5
+value = 35
 row = "noise"
-reason = "least gain of stage 1 at tt and 27 C; its noise at the crossing goes as 1/sqrt(A C_L), and a threshold at VCM would need about three times the PMOS-to-NMOS ratio, which takes the gain to 14 and the stage's noise term up by about 18 %, so the threshold stays as near VCM as this gain allows"
+reason = "least gain of stage 1 at tt and 27 C; its noise at the crossing goes as 1/sqrt(A C_L), and at the lengths below the widest PMOS that keeps this gain puts the threshold about 40 mV under VCM, where the auto-zeroed stage still sits in its high-gain region"
 
 [targets.noise_first_mv]
 value = 0.43
@@ -109,33 +109,68 @@ row = "offset"
 reason = "sigma of the two sides' detector delay difference, the detector's 1.0 mV share of the offset budget times the time gain (architecture, VTC circuit)"
 
 [targets.first_delay_ns]
-value = 1.5
+value = 2.0
 row = "margin"
-reason = "stage 1's delay at ss and -40 C with its noise load, the detector delay of the timing budget; the margin and the N edge's recovery bind there, and a stage sized for its offset share alone would be slower once the load is on Y1"
+reason = "stage 1's delay at ss and -40 C with its noise load, the detector delay of the timing budget; the margin and the N edge's recovery bind there, and the 3.5 ns lift phase gives the slower stage of the long NMOS the time to recover from its trip during SAMPLE"
 
 [targets.first_sigma_ps]
 value = 30
 row = "offset"
-reason = "stage 1's part of the detector's 36 ps, leaving about 20 ps to stage 2 and the output gates, which sit at the least widths"
+reason = "stage 1's part of the detector's 36 ps at tt and 27 C, leaving about 20 ps to stage 2 and the output gates, which sit at the least widths; a check point of the offset study"
 
-# the lengths of the detector stages: the NMOS at 0.5 um for gain and matching, the PMOS short because
-# pfet_01v8's threshold rises from 0.63 V at 0.15 um to 0.92 V at 0.5 um and a longer one would barely
-# conduct at the stage's threshold; every length is a table point, since pfet_01v8 changes too fast between
-# 0.15 and 0.2 um for a look-up at the nearest length. The P ramp's margin check takes the detector delay
-# that the crossing ramp run measured at ss and -40 C with the plates 42 mV above VCM at the high cap corner
-# (1.88 ns of margin against an 8.30 ns ramp); the stage model reads about 1.5 ns less there, because S is
-# still about 10 mV below VCM when RST ends at that corner (doc/stage_delays.rst)
+[targets.first_offset_mv]
+value = 1.0
+row = "offset"
+reason = "stage 1's share of the offset at ss and -40 C, where its delay mismatch is largest because both devices are near weak inversion; with the other shares there the total stays near 1.5 mV"
+
+[targets.reset_offset_mv]
+value = 0.3
+row = "offset"
+reason = "the reset switches' share of the offset at the slowest of the 15 corners: S short of VCM when RST ends is the auto-zero's reference, and each side's shortfall follows its switches' thresholds"
+
+[targets.reset_constants]
+value = 10
+row = "offset"
+reason = "time constants of the reset gate at VCM, with C_S and the coupling capacitor, in the RST phase at the slowest of the 15 corners: stage 1's auto-zero drags S through the coupling capacitor until late in RST, and 5.3 of them left 0.63 mV of offset sigma at ss and -40 C in the shifted runs where the shortfall equation gave 0.3 mV; the drag goes as the inverse of the gate's conductance"
+
+[targets.steering_offset_mv]
+value = 0.35
+row = "offset"
+reason = "the steering pairs' share of the offset at the slowest of the 15 corners, the charge that their threshold moves from the mirror drain into S when START rises"
+
+[targets.offset_sigma_mv]
+value = 1.75
+row = "offset"
+reason = "predicted offset sigma at every one of the 15 corners: three sigma of 5.25 mV leaves 0.75 mV for the mean, which stays within about 0.5 mV of V_PED at the corners, inside the 6 mV row"
+
+# the lengths of the detector stages, every one a table point, since pfet_01v8 changes too fast between 0.15
+# and 0.2 um for a look-up at the nearest length. The PMOS are short because pfet_01v8's threshold rises from
+# 0.63 V at 0.15 um to 0.92 V at 0.5 um and a longer one would barely conduct at the stage's threshold. Stage 1's
+# NMOS is at 2 um, where its current at ss and -40 C is 0.64 of the one at ff and 125 C against 0.50 at 0.5 um
+# (V_GS 0.86 V), and its PMOS at 0.2 um, the next table length, whose output resistance raises the stage's gain.
+# The P ramp's margin check takes the detector delay as delay_ns, which the crossing ramp run measured at ss and
+# -40 C with the plates 42 mV above VCM at the high cap corner
 [fixed.detector]
 delay_ns = 3.8
-first_lengths = [0.5, 0.15]
+first_lengths = [2.0, 0.2]
 second_lengths = [0.5, 0.15]
 
-# sizes that no equation of this step needs: the reset switches, the steering pair, the logic, the output
-# gates and the input buffers
+# the reset gate of S: NMOS and PMOS fingers of this size, as many of each as its offset share needs, and the
+# two RST buffers that drive it, one of their fingers for every `fanout` fingers of the gate
+[fixed.reset]
+width = 1.0
+length = 0.15
+driver_n = 1.0
+driver_p = 2.0
+fanout = 4
+
+# the steering pair: one finger each at the least L, as wide a table width as its offset share needs
+[fixed.steer]
+length = 0.15
+fingers = 1
+
+# sizes that no equation of this step needs: the logic, the output gates and the input buffers
 [fixed.transistor]
-steer = {width = 1.0, length = 0.15, fingers = 1}
-reset_n = {width = 1.0, length = 0.15, fingers = 4}
-reset_p = {width = 1.0, length = 0.15, fingers = 4}
 buffer_n = {width = 1.0, length = 0.15, fingers = 1}
 buffer_p = {width = 2.0, length = 0.15, fingers = 1}
 # the RST delay ends stage 2's auto-zero about 0.15 ns to 0.19 ns after RST_I falls, so that stage 2 is open before

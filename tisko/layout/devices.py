@@ -1,5 +1,6 @@
 """Our own drawings of the sky130 devices, each cell named from its sizes."""
 import functools
+import math
 import re
 
 import gdstk
@@ -20,6 +21,7 @@ COLUMN = 0.26  # met1 column over each contact column, wide enough for a via
 STRAP = 0.32  # met1 and met2 straps, a 0.15 um via plus 0.085 on both sides
 SOURCE_GAP = 0.23  # from the diffusion down to the source strap
 GATE_GAP = 0.2  # from the diffusion up to the poly bar
+STRIP_PITCH = 0.6  # between the met2 drain strips of a row
 
 
 class SizeError(ValueError):
@@ -145,7 +147,9 @@ def mos_row(kind, width, length, columns, dummies=0, order=()):
     """One diffusion row of fingers. Each column names its net: 'source' columns join on a met1 strap below
     the row, every other net gets a met2 strip across it. The first and last dummies fingers have their
     gates tied to the outer source column, and the rest share one gate bar on met1 above the row.
-    Strips are stacked from the top in the given order, then in the order of the columns."""
+    Strips are stacked from the top in the given order, then in the order of the columns. Where the contact
+    columns are too short for the strips, the drain columns' met1 rises above the diffusion to hold them and
+    the gate bar rises with it."""
     fingers = len(columns) - 1
     check_mos(width, length, fingers)
     if kind not in ("nfet", "pfet"):
@@ -170,7 +174,10 @@ def mos_row(kind, width, length, columns, dummies=0, order=()):
     # gates, the poly bar of the active ones and the pads of the dummies
     gates = [OUTER + index * pitch for index in range(fingers)]
     active = gates[dummies:fingers - dummies]
-    bar = _widened(Box(active[0], width + GATE_GAP, active[-1] + length, width + GATE_GAP + 0.33), 0.28)
+    column = _contact_column(gdstk.Cell("probe"), 0.0, width, 0.0)
+    room = (len(nets) - 1) * STRIP_PITCH + STRAP if len(nets) > 1 else 0.0
+    rise = math.ceil(round(max(room - column.height, 0.0) / pdk.GRID, 6)) * pdk.GRID
+    bar = _widened(Box(active[0], width + GATE_GAP + rise, active[-1] + length, width + GATE_GAP + rise + 0.33), 0.28)
     for x in gates:
         rect(cell, "poly", Box(x, -R["poly_past_diff"], x + length, bar.y0))
     rect(cell, "poly", bar)
@@ -186,8 +193,8 @@ def mos_row(kind, width, length, columns, dummies=0, order=()):
     boxes = [_contact_column(cell, x, width, 0.0) for x in centers]
     sources = [box for box, net in zip(boxes, columns) if net == "source"]
     source = rect(cell, "met1", Box(sources[0].x0, -SOURCE_GAP - STRAP, sources[-1].x1, -SOURCE_GAP))
-    top = boxes[0].y1 - STRAP / 2
-    middles = [boxes[0].center[1]] if len(nets) == 1 else [top - index * 0.6 for index in range(len(nets))]
+    top = boxes[0].y1 + rise - STRAP / 2
+    middles = [boxes[0].center[1]] if len(nets) == 1 else [top - index * STRIP_PITCH for index in range(len(nets))]
     if middles and middles[-1] - STRAP / 2 < boxes[0].y0:
         raise SizeError(f"{cell.name}: a finger width of {width} um has no room for {len(nets)} drain strips")
     terminals = {"gate": ("met1", gate), "source": ("met1", source)}
@@ -200,7 +207,8 @@ def mos_row(kind, width, length, columns, dummies=0, order=()):
             x = box.center[0]
             rect(cell, "via", Box(x - size / 2, middle - size / 2, x + size / 2, middle + size / 2))
     for box, net in zip(boxes, columns):
-        rect(cell, "met1", Box(box.x0, source.y1 - 0.05, box.x1, box.y1) if net == "source" else box)
+        rect(cell, "met1", Box(box.x0, source.y1 - 0.05, box.x1, box.y1) if net == "source" else
+             Box(box.x0, box.y0, box.x1, box.y1 + rise))
 
     # dummy gates to their outer source columns
     for pad, column in zip(pads, [boxes[0]] * dummies + [boxes[-1]] * dummies):

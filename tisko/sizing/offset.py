@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from tisko import netlist, offset, record
-from tisko.sizing import stages
+from tisko.sizing import stages, switches
 from tisko.sizing.operating import Devices, PredictionError, mirror_point, number, rss
 from tisko.sizing.runs import CONTRIBUTORS, nominal, sensitivity
 from tisko.tables import FOLDER
@@ -18,10 +18,11 @@ MEASURED = ("swing_p_mv", "swing_n_mv", "slope_mv_per_ns", "time_gain_ps_per_mv"
 
 # prediction
 
-def predict(design, measured, folder=FOLDER, efficacy=True):
-    """Each contributor's offset sigma in mV at the residue and their root sum of squares, at tt and 27 C, from
-    the design record, the device tables and the figures of a nominal run. S-node errors are referred to the
-    residue by alpha = G s, the ramp capacitance is C_S = I_D / s. efficacy is stages.analyse()'s."""
+def predict(design, measured, folder=FOLDER, efficacy=True, process="tt", temp=27.0):
+    """Each contributor's offset sigma in mV at the residue and their root sum of squares at one corner (tt and
+    27 C unless given), from the design record, the device tables and the figures of a nominal run at that
+    corner. S-node errors are referred to the residue by alpha = G s, the ramp capacitance is C_S = I_D / s.
+    efficacy is stages.analyse()'s."""
     conditions = design.get("conditions", {})
     vdd, vcm = number(conditions, "vdd", "[conditions]"), number(conditions, "vcm", "[conditions]")
     current_ua = number(design.get("budget", {}), "discharge_current_ua", "[budget]")
@@ -31,7 +32,8 @@ def predict(design, measured, folder=FOLDER, efficacy=True):
     gain, slope = measured["time_gain_ps_per_mv"], measured["slope_mv_per_ns"]
     alpha = gain * slope / 1e3
     node_ff = current_ua / slope * 1e3
-    parts = Devices(design, folder)
+    start_ns, rst_ns = (number(conditions, key, "[conditions]") for key in ("start_ns", "rst_ns"))
+    parts = Devices(design, folder, process, temp)
     found = {}
 
     # discharge source, its drain held by the steering switch; the ramp slope also sets stage one's delay
@@ -58,17 +60,18 @@ def predict(design, measured, folder=FOLDER, efficacy=True):
     found["sampling"] = math.sqrt(2) * rss(*charges) / node_ff / alpha
 
     # steering pair, through the charge parked on the drain node of the source
-    on = mirror["steer"]
-    off = parts.figures("nfet_01v8", "steer", 0.0, vcm - drain, drain)
-    drain_ff = (mirror["output"]["cdd"] + on["cdd"] + off["cdd"]) * 1e15
-    transfer = on["gm"] / (on["gm"] + on["gds"] + on["gmb"])
-    found["steering"] = 2 * drain_ff * transfer * parts.sigmas("nfet_01v8", "steer")[0] / node_ff / alpha
+    found["steering"] = switches.steer_share(parts, mirror, vdd, node_ff, alpha)
 
-    # reset switches, left on S only in the share that charge sharing does not overwrite
+    # reset switches: their channel charge, left on S in the share that charge sharing does not overwrite, and
+    # the spread of how far S is short of VCM when RST ends, from the lowest S at the end of START
     charges = [parts.channel(device, name, vgs, vsb) * parts.sigmas(device, name)[0]
                for device, name, vgs, vsb in (("nfet_01v8", "reset_n", vdd - vcm, vcm),
                                               ("pfet_01v8", "reset_p", vcm, vdd - vcm))]
-    found["reset"] = math.sqrt(2) * (1 - alpha) * rss(*charges) / node_ff / alpha
+    injection = math.sqrt(2) * (1 - alpha) * rss(*charges) / node_ff / alpha
+    start = (slope * start_ns - measured["swing_n_mv"]) / 1e3
+    _, shortfall = switches.reset_share(parts, vdd, vcm, max(start, 1e-3), node_ff + parts.value("coupling_first"),
+                                        rst_ns - switches.RST_RELEASE_NS)
+    found["reset"] = math.hypot(injection, shortfall)
 
     # auto-zero switches: stage one's through CC1, stage two's through CC2 and stage one's gain
     first = parts.inverter("detector_n", "detector_p", vdd)
@@ -83,7 +86,7 @@ def predict(design, measured, folder=FOLDER, efficacy=True):
     found["auto_zero"] = math.sqrt(2) * rss(*terms)
 
     # detector stages and output gates, from the large-signal model of their edges with each device shifted
-    detector = stages.analyse(design, slope=slope, lifts=(measured["swing_p_mv"], measured["swing_n_mv"]), gain=gain,
+    detector = stages.analyse(design, process, temp, slope=slope, lifts=(measured["swing_p_mv"], measured["swing_n_mv"]), gain=gain,
                               folder=folder, efficacy=efficacy)
     for key in ("detector_first", "detector_second", "output_gates"):
         found[key] = detector["offset_mv"][key]

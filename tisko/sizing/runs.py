@@ -90,7 +90,7 @@ def nominal(netlists, design, params=None, process=PROCESS, temp=TEMP):
     conditions = design.get("conditions", {})
     vdd, vcm = conditions.get("vdd", 1.8), conditions.get("vcm", 0.9)
     params = {"cdac_pf": conditions.get("cdac_pf", 1.0), **(params or {})}
-    control = ["set wr_singlescale", "set wr_vecnames", "tran 20p 205n",
+    control = ["set wr_singlescale", "set wr_vecnames", "tran 20p 215n",
                f"wrdata nominal.txt {' '.join(EDGE_PROBES + NODE_PROBES)}"]
     kept = {}
 
@@ -191,7 +191,7 @@ def check_applied(output, count, shift):
 def shifted(netlists, references, kind, shift, vdd=1.8):
     """offset_mv of the nominal mc bench with every referenced instance shifted by shift_lines()."""
     control = shift_lines(references, kind, shift)
-    control += ["set wr_singlescale", "set wr_vecnames", "tran 20p 205n", f"wrdata mc.txt {' '.join(EDGE_PROBES)}"]
+    control += ["set wr_singlescale", "set wr_vecnames", "tran 20p 215n", f"wrdata mc.txt {' '.join(EDGE_PROBES)}"]
     output = run(deck(netlists, control, vdd), "shifted", vtc.post_script("mc", vdd))
     check_applied(output, len(references), shift)
     return values(output, ["offset_mv"])["offset_mv"]

@@ -17,7 +17,7 @@ from tisko.sizing import detector as det
 from tisko.sizing import equations as eq
 from tisko.sizing import noise as noise_prediction
 from tisko.sizing import offset as offset_check
-from tisko.sizing import delvto, runs, stages
+from tisko.sizing import delvto, runs, stages, switches
 from tisko.sizing.operating import PredictionError, mirror_point, rss
 from tisko.tables import grid, lookup
 
@@ -31,10 +31,16 @@ ROWS = ("time_gain", "inl", "offset", "noise", "supply_current", "wakeup", "pd_l
 PHASES = ("sample_ns", "lift_ns", "start_ns", "gap_ns", "rst_ns")
 TARGETS = ("time_gain_ps_per_mv", "noise_sampling_mv", "noise_reset_mv", "recovery_ns", "margin_ns", "pedestal_mv",
            "settling", "mirror_offset_mv", "mirror_gm_id", "first_gain", "noise_first_mv", "noise_zero_mv",
-           "coupling_second_share", "detector_sigma_ps", "first_sigma_ps", "first_delay_ns")
-FIXED_TRANSISTORS = ("steer", "reset_n", "reset_p", "buffer_n", "buffer_p", "delay_n", "delay_p", "logic_n", "logic_p",
-                     "gate_n", "gate_p", "driver_n", "driver_p")
+           "coupling_second_share", "detector_sigma_ps", "first_sigma_ps", "first_delay_ns", "first_offset_mv",
+           "reset_offset_mv", "reset_constants", "steering_offset_mv", "offset_sigma_mv")
+FIXED_TRANSISTORS = ("buffer_n", "buffer_p", "delay_n", "delay_p", "logic_n", "logic_p", "gate_n", "gate_p",
+                     "driver_n", "driver_p")
 EDGE_NS = 0.1
+RESET_FINGERS = 96
+# stage 1 is scaled to each current from this NMOS width
+FIRST_REFERENCE_UM = 2.0
+# the range of stage 1's current searches at tt and 27 C, uA
+LEAST_FIRST_UA, MOST_FIRST_UA = 4.0, 80.0
 CURRENT_STEP_UA = 0.1
 # steps of a current search whose tries are measured in one delvto run
 LEVELS_AHEAD = 4
@@ -141,6 +147,10 @@ def load_spec(path=SPEC):
     for key in ("width", "length", "pmos_share"):
         positive(table(fixed, "switch", "fixed.").get(key), f"[fixed.switch] {key}")
     positive(table(fixed, "mirror", "fixed.").get("fingers"), "[fixed.mirror] fingers")
+    for key in ("width", "length", "driver_n", "driver_p", "fanout"):
+        positive(table(fixed, "reset", "fixed.").get(key), f"[fixed.reset] {key}")
+    for key in ("length", "fingers"):
+        positive(table(fixed, "steer", "fixed.").get(key), f"[fixed.steer] {key}")
     parts = table(fixed, "transistor", "fixed.")
     for name in FIXED_TRANSISTORS:
         part = table(parts, name, "fixed.transistor.")
@@ -165,7 +175,13 @@ class Sizing:
         self.vdd, self.vcm = conditions["vdd"], conditions["vcm"]
         self.capacitors = {}
         self.transistors = {name: dict(part) for name, part in spec["fixed"]["transistor"].items()}
-        self.current_ua = 7.9
+        reset, steer = spec["fixed"]["reset"], spec["fixed"]["steer"]
+        # rough sizes to start the passes from, which the steps replace
+        for name in ("reset_n", "reset_p"):
+            self.transistors[name] = {"width": reset["width"], "length": reset["length"], "fingers": 32}
+        self.reset_drivers(32)
+        self.transistors["steer"] = {"width": 1.0, "length": steer["length"], "fingers": int(steer["fingers"])}
+        self.current_ua = 4.5
         self.lines = []  # wanted against drawn
 
     @classmethod
@@ -176,6 +192,14 @@ class Sizing:
         sizing.transistors = {name: dict(part) for name, part in design["transistor"].items()}
         sizing.current_ua = design["budget"]["discharge_current_ua"]
         return sizing
+
+    def reset_drivers(self, fingers):
+        """The RST buffers for a reset gate of `fingers` NMOS and PMOS fingers."""
+        reset = self.spec["fixed"]["reset"]
+        count = max(1, math.ceil(fingers / reset["fanout"]))
+        length = self.spec["fixed"]["transistor"]["buffer_n"]["length"]
+        for name, width in (("reset_driver_n", reset["driver_n"]), ("reset_driver_p", reset["driver_p"])):
+            self.transistors[name] = {"width": width, "length": length, "fingers": count}
 
     def mim(self, part):
         part["value_ff"] = round(eq.mim_value_ff(part["width"], self.density, self.growth), 2)
@@ -188,8 +212,10 @@ class Sizing:
                           f"{self.capacitors[name]['value_ff']:.2f} fF")
 
     def design(self, pedestal_mv=1.0):
+        phases = self.spec["phases"]
         return {"conditions": {"vdd": self.vdd, "vcm": self.vcm, "period_ns": self.spec["conditions"]["period_ns"],
-                               "cdac_pf": self.spec["interface"]["cdac_pf"][0]},
+                               "cdac_pf": self.spec["interface"]["cdac_pf"][0], "start_ns": phases["start_ns"],
+                               "rst_ns": phases["rst_ns"]},
                 "budget": {"discharge_current_ua": self.current_ua},
                 "constant": {"pedestal_residue_mv": pedestal_mv},
                 "capacitor": self.capacitors, "transistor": self.transistors}
@@ -302,8 +328,7 @@ def predicted_pedestal_mv(sizing):
 def size_lift(sizing):
     """Least C_LS whose N ramp lasts the recovery target; the P ramp must then end the margin before START falls."""
     spec = sizing.spec
-    recovery, margin = target(spec, "recovery_ns"), target(spec, "margin_ns")
-    latest = spec["phases"]["start_ns"] - margin
+    recovery = target(spec, "recovery_ns")
     node, _ = slow_node(sizing, spec["interface"]["cap_corners"]["low"])
 
     # start from a lift that only just covers the residue's common mode, and step up
@@ -321,11 +346,22 @@ def size_lift(sizing):
         raise eq.Infeasible("inl", "T_N", f"no C_LS gives an N ramp of {recovery:g} ns")
     sizing.square("level_shift_p", value)
     sizing.capacitors["level_shift_n"] = dict(sizing.capacitors["level_shift_p"])
-    if found["T_P"] > latest:
-        raise eq.Infeasible("margin", "T_P", f"the N ramp needs C_LS = {value:.2f} fF, and with it the P ramp and the "
-                            f"detector end {found['T_P']:.2f} ns after START rises, past {latest:g} ns "
-                            f"({spec['phases']['start_ns']:g} ns of START less the {margin:g} ns margin)")
+    # the first pass starts from rough sizes and may overshoot
+    if getattr(sizing, "passes", 0) >= 1:
+        check_margin(sizing, found)
     return found
+
+
+def check_margin(sizing, found=None):
+    """The P ramp with the lift must end the margin before START falls."""
+    spec = sizing.spec
+    latest = spec["phases"]["start_ns"] - target(spec, "margin_ns")
+    found = ramps(sizing) if found is None else found
+    if found["T_P"] > latest:
+        raise eq.Infeasible("margin", "T_P", f"the N ramp needs C_LS = {sizing.capacitors['level_shift_p']['value_ff']:.2f} "
+                            f"fF, and with it the P ramp and the detector end {found['T_P']:.2f} ns after START rises, "
+                            f"past {latest:g} ns ({spec['phases']['start_ns']:g} ns of START less the "
+                            f"{target(spec, 'margin_ns'):g} ns margin)")
 
 
 def size_pedestal(sizing):
@@ -355,6 +391,88 @@ def size_switch(sizing):
                                 f"{switch['length']:g} um leave {share * 100:.2f} % of alpha (at most {wanted * 100:g} %)")
             return share
     raise eq.Infeasible("time_gain", "epsilon", f"40 fingers still leave {share * 100:.1f} % of alpha unsettled")
+
+
+def steer_offset(sizing, process, temp):
+    node, parts = node_at(sizing, process, temp)
+    mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    alpha = eq.evaluate(eq.ALPHA, C_D=sizing.spec["interface"]["cdac_pf"][0] * 1e-12, C_S=node * 1e-15)
+    return switches.steer_share(parts, mirror, sizing.vdd, node, alpha)
+
+
+def size_steer(sizing):
+    """The narrowest table finger width of the steering pair whose offset share holds at every one of the 15
+    corners."""
+    wanted = target(sizing.spec, "steering_offset_mv")
+    for width in grid.WIDTHS:
+        sizing.transistors["steer"]["width"] = width
+        shares = {name: steer_offset(sizing, *corner) for name, corner in eq.CORNERS.items()}
+        corner, worst = lookup.pick(shares, greatest=True)
+        if worst <= wanted:
+            sizing.lines.append(f"steering pair: {width:g}/{sizing.transistors['steer']['length']:g} um, offset share "
+                                f"{worst:.3f} mV at {corner} (at most {wanted:g})")
+            return worst
+    raise eq.Infeasible("offset", "sigma_T", f"the widest table finger of the steering pair leaves {worst:.3f} mV at "
+                        f"{corner} against its share of {wanted:g} mV")
+
+
+def reset_inputs(sizing, process, temp):
+    """C_R, the start below VCM and the time of the reset of S at one corner. The N side at zero residue ends
+    START lowest; while RST holds S, the auto-zero holds X1, so the coupling capacitor loads S as well."""
+    spec = sizing.spec
+    node, parts = node_at(sizing, process, temp)
+    mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
+    lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node
+    start = mirror["current_ua"] * 1e-6 / (node * 1e-15) * spec["phases"]["start_ns"] * 1e-9 - lift
+    return parts, {"start": max(start, 1e-3), "capacitance_ff": node + sizing.capacitors["coupling_first"]["value_ff"],
+                   "duration_ns": spec["phases"]["rst_ns"] - switches.RST_RELEASE_NS}
+
+
+def reset_offset(sizing, process, temp):
+    parts, inputs = reset_inputs(sizing, process, temp)
+    return switches.reset_share(parts, sizing.vdd, sizing.vcm, **inputs)
+
+
+def reset_constants(sizing, process, temp):
+    parts, inputs = reset_inputs(sizing, process, temp)
+    return switches.reset_constants(parts, sizing.vdd, sizing.vcm, inputs["capacitance_ff"], inputs["duration_ns"])
+
+
+def size_reset(sizing):
+    """The fewest reset fingers (as many NMOS as PMOS) whose offset share and time constants in RST hold at every
+    one of the 15 corners, searched at the corner that binds until no corner binds more."""
+    wanted, constants = target(sizing.spec, "reset_offset_mv"), target(sizing.spec, "reset_constants")
+
+    def short(fingers, corner):
+        """How far a size is from meeting both targets at a corner, as a ratio; at most 1 meets them."""
+        for name in ("reset_n", "reset_p"):
+            sizing.transistors[name]["fingers"] = fingers
+        sizing.reset_drivers(fingers)
+        process, temp = eq.CORNERS[corner]
+        return max(reset_offset(sizing, process, temp)[1] / wanted, constants / reset_constants(sizing, process, temp))
+
+    fingers, corner = 1, "ss_cold"
+    for _ in range(len(eq.CORNERS)):
+        if short(RESET_FINGERS, corner) > 1:
+            raise eq.Infeasible("offset", "sigma_R", f"{RESET_FINGERS} reset fingers leave {corner} "
+                                f"{short(RESET_FINGERS, corner):.2f} times past the reset gate's targets")
+        low, high = fingers - 1, RESET_FINGERS
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (low, middle) if short(middle, corner) <= 1 else (middle, high)
+        fingers = high
+        found = {name: short(fingers, name) for name in eq.CORNERS}
+        corner, worst = lookup.pick(found, greatest=True)
+        if worst <= 1:
+            process, temp = eq.CORNERS[corner]
+            left, share = reset_offset(sizing, process, temp)
+            sizing.lines.append(f"reset gate: {fingers} NMOS and {fingers} PMOS fingers of "
+                                f"{sizing.transistors['reset_n']['width']:g}/{sizing.transistors['reset_n']['length']:g} um, "
+                                f"at {corner} offset share {share:.3f} mV (at most {wanted:g}) and "
+                                f"{reset_constants(sizing, process, temp):.2f} time constants in RST (at least "
+                                f"{constants:g}), S {left * 1e3:.3f} mV short of VCM there when RST ends")
+            return share
+    raise eq.Infeasible("offset", "sigma_R", f"the reset fingers did not settle over the corners ({fingers} at {corner})")
 
 
 def mirror_offset(sizing, parts, node):
@@ -454,32 +572,74 @@ def least_current(check, low, high, what, steps=8, ahead=None):
     return high
 
 
+def first_offset(sizing):
+    """Stage 1's share of the offset at ss and -40 C (mV), from the stage model with its noise load on Y1."""
+    gain = gain_at(sizing, *eq.SLOW)[0]
+    found = stages.analyse(sizing.design(), *eq.SLOW, **ramp_inputs(sizing, *eq.SLOW), gain=gain,
+                           groups=("detector_first",))
+    return found["offset_mv"]["detector_first"]
+
+
+def measure_ahead(sizing, place, process, temp):
+    """ahead() of least_current(): measures in one ngspice run the delvto efficacies of every stage 1 that the
+    next levels of the search may try, each placed as the search places it."""
+    def tries(low, high, levels):
+        if not levels:
+            return []
+        middle = math.sqrt(low * high)
+        place(middle)
+        sizes = {name: dict(sizing.transistors[name]) for name in det.FIRST}
+        return [sizes, *tries(low, middle, levels - 1), *tries(middle, high, levels - 1)]
+
+    def ahead(low, high, levels):
+        now = {name: dict(sizing.transistors[name]) for name in det.FIRST}
+        designs = []
+        for entry in tries(low, high, levels):
+            design = sizing.design()
+            designs.append({**design, "transistor": {**design["transistor"], **entry}})
+        sizing.transistors.update(now)
+        stages.prepare_efficacies(designs, process, temp)
+    return ahead
+
+
 def first_current(sizing, wanted):
     """Stage 1 at the widest PMOS that keeps its gain, and the least current whose delay at ss and -40 C, with
-    its noise load on Y1, meets the delay target. The ratio is found again at the new width, since the gain
-    moves a little with the table width the look-up scales from."""
+    its noise load on Y1, meets the delay target and whose offset share there meets its own. Every try is scaled
+    from the same NMOS width, so that a current always gives the same sizes and the passes can repeat; the ratio
+    is found again at the width the first search lands on, since the gain moves a little with the table width
+    the look-up scales from."""
     spec = sizing.spec
     lengths = spec["fixed"]["detector"]["first_lengths"]
-    limit = target(spec, "first_delay_ns")
+    limit, share = target(spec, "first_delay_ns"), target(spec, "first_offset_mv")
     slow = ramp_inputs(sizing, *eq.SLOW)
+    width = FIRST_REFERENCE_UM
+
+    def place(current):
+        det.set_stage(sizing, det.FIRST, lengths, FIRST_REFERENCE_UM, ratio)
+        det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
 
     def delay(current):
-        det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
+        place(current)
         return stages.delays(sizing.design(), *eq.SLOW, **slow, first_only=True)["first_ns"]
 
-    # a later pass searches near the current it found before
-    previous = getattr(sizing, "first_current_ua", None)
+    def offset(current):
+        place(current)
+        return first_offset(sizing)
+
+    # every search spans the whole range, so that equal inputs give equal sizes and a cycle of passes repeats
     for _ in range(2):
-        ratio = det.ratio_by_gain(sizing, det.FIRST, lengths, wanted, sizing.transistors["detector_n"]["width"])
-        low, high, steps = (4.0, 80.0, 8) if previous is None else (previous * 0.9, previous * 1.1, 4)
-        if not delay(high) <= limit or delay(low) <= limit:
-            low, high, steps = 4.0, 80.0, 8
-        current = least_current(lambda current: delay(current) <= limit, low, high,
-                                f"a stage 1 delay of {limit:g} ns at ss and -40 C", steps)
-        det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
-        previous = current
-    sizing.first_current_ua = current
-    return current, f"its delay at ss and -40 C is {delay(current):.3f} ns, at most {limit:g} ns"
+        ratio = det.ratio_by_gain(sizing, det.FIRST, lengths, wanted, width)
+        current = least_current(lambda current: delay(current) <= limit, LEAST_FIRST_UA, MOST_FIRST_UA,
+                                f"a stage 1 delay of {limit:g} ns at ss and -40 C")
+        binding = f"its delay at ss and -40 C is {delay(current):.3f} ns, at most {limit:g} ns"
+        if offset(current) > share:
+            current = least_current(lambda current: offset(current) <= share, current, MOST_FIRST_UA,
+                                    f"a stage 1 offset share of {share:g} mV at ss and -40 C",
+                                    ahead=measure_ahead(sizing, place, *eq.SLOW))
+            binding = f"its offset share at ss and -40 C is {offset(current):.3f} mV, at most {share:g} mV"
+        place(current)
+        width = sizing.transistors["detector_n"]["width"]
+    return current, binding
 
 
 def offset_current(sizing):
@@ -498,7 +658,7 @@ def offset_current(sizing):
     def sigma(current):
         det.scale_to_current(sizing, det.FIRST, lengths, ratio, current)
         sizing.capacitors["first_load"] = {**load, "value_ff": 0.0}
-        found = stages.analyse(sizing.design(), gain=gain, **room)["sigma_ps"]["detector_first"]
+        found = stages.analyse(sizing.design(), gain=gain, **room, groups=("detector_first",))["sigma_ps"]["detector_first"]
         sizing.capacitors["first_load"] = load
         return found
 
@@ -579,34 +739,50 @@ def changing(passes):
 
 
 def resize_sample(sizing, least, binding):
-    node, _ = node_at(sizing, "tt", 27.0)
-    parasitic = node - sizing.capacitors["sample"]["value_ff"]
-    sizing.square("sample", least - parasitic)
-    sizing.lines[-1] += f" (C_S at least {least:.1f} fF from {binding}, {parasitic:.1f} fF of it parasitic)"
+    """C_S drawn so that the node holds at least `least` fF with its parasitics. The parasitics move a little with
+    C_S itself, so the side is found again until it repeats, and of two sides that take turns the larger is kept."""
+    sides = []
+    while True:
+        node, _ = node_at(sizing, "tt", 27.0)
+        parasitic = node - sizing.capacitors["sample"]["value_ff"]
+        wanted, side = eq.mim_side(least - parasitic, sizing.density, sizing.growth)
+        if side in sides or len(sides) == 6:
+            side = max(side, sides[-1])
+            break
+        sides.append(side)
+        sizing.capacitors["sample"] = sizing.mim({"width": side, "length": side})
+    sizing.capacitors["sample"] = sizing.mim({"width": side, "length": side})
+    sizing.lines.append(f"capacitor.sample: wanted {least - parasitic:.2f} fF (side {wanted:.4f} um), drawn side "
+                        f"{side:g} um, {sizing.capacitors['sample']['value_ff']:.2f} fF (C_S at least {least:.1f} fF "
+                        f"from {binding}, {parasitic:.1f} fF of it parasitic)")
 
 
 def size_rest(sizing):
     """The steps after the detector; gives the corner where the time gain is least."""
     size_switch(sizing)
+    size_steer(sizing)
     size_mirror(sizing)
     corner = size_current(sizing)
     size_lift(sizing)
     size_pedestal(sizing)
+    size_reset(sizing)
     return corner
 
 
-def size(spec):
-    """The sized record (without V_PED) and its Sizing."""
+def size(spec, say=lambda line: None):
+    """The sized record (without V_PED) and its Sizing; `say` takes a line of progress after each pass."""
     sizing = Sizing(spec)
     least, binding, _ = sampling_capacitor(sizing)
+    first, second = spec["fixed"]["detector"]["first_lengths"], spec["fixed"]["detector"]["second_lengths"]
+    # rough sizes to start the passes from, at the specification's detector lengths
     sizing.transistors.update({"reference": {"width": 2.0, "length": 8.0, "fingers": 4},
                                "discharge": {"width": 2.0, "length": 8.0, "fingers": 4},
                                "sample_n": {"width": 2.0, "length": 0.15, "fingers": 8},
                                "sample_p": {"width": 2.0, "length": 0.15, "fingers": 2},
-                               "detector_n": {"width": 2.26, "length": 0.5, "fingers": 1},
-                               "detector_p": {"width": 1.14, "length": 0.15, "fingers": 1},
-                               "second_n": {"width": 0.42, "length": 0.5, "fingers": 1},
-                               "second_p": {"width": 0.6, "length": 0.17, "fingers": 1},
+                               "detector_n": {"width": 4.0, "length": first[0], "fingers": 1},
+                               "detector_p": {"width": 8.0, "length": first[1], "fingers": 1},
+                               "second_n": {"width": 0.42, "length": second[0], "fingers": 1},
+                               "second_p": {"width": 0.6, "length": second[1], "fingers": 1},
                                "zero_n": {"width": 0.42, "length": 0.15, "fingers": 1},
                                "zero_p": {"width": 0.42, "length": 0.15, "fingers": 1}})
     sizing.square("coupling_first", 900.0)
@@ -631,23 +807,28 @@ def size(spec):
         size_detector(sizing)
         detector = sizing.lines[start:]
         corner = size_rest(sizing)
-        passes.append({"sizes": drawn_sizes(sizing), "detector": detector, "corner": corner,
+        sizing.passes = len(passes) + 1
+        passes.append({"sizes": drawn_sizes(sizing), "sample": sizing.lines[:start], "detector": detector, "corner": corner,
                        "capacitors": copy.deepcopy(sizing.capacitors), "transistors": copy.deepcopy(sizing.transistors),
                        "current_ua": sizing.current_ua})
         kept = settled([entry["sizes"] for entry in passes])
+        moved = "" if len(passes) == 1 else f", {len(changing([entry['sizes'] for entry in passes]))} parts moved"
+        say(f"  pass {len(passes)}: C_S {sizing.capacitors['sample']['value_ff']:.1f} fF, I_D {sizing.current_ua:.3f} uA, "
+            f"stage 1 {sizing.transistors['detector_n']['width']:g}/{sizing.transistors['detector_p']['width']:g} um"
+            f"{moved}")
 
-    # a pass picked from a cycle must hold its own sizes through the steps that follow the detector
+    # a pass picked from a cycle must hold its own sizes through the steps that follow the detector; its C_S is
+    # kept as drawn, since in a cycle C_S and the parts it sizes take turns by a grid step
     chosen = passes[kept]
     sizing.capacitors, sizing.transistors = chosen["capacitors"], chosen["transistors"]
     sizing.current_ua, corner = chosen["current_ua"], chosen["corner"]
     if kept != len(passes) - 1:
-        sizing.lines = []
-        resize_sample(sizing, least, binding)
-        sizing.lines += chosen["detector"]
+        sizing.lines = chosen["sample"] + chosen["detector"]
         corner = size_rest(sizing)
         moved = changing([chosen["sizes"], drawn_sizes(sizing)])
         if moved:
             raise Unsettled(f"pass {kept + 1} of a cycle does not hold its own sizes: {', '.join(moved)} move")
+    check_margin(sizing)
     sizing.binding = {"C_S": binding, "I_D": corner}
     return sizing
 
@@ -745,8 +926,9 @@ def part_lines(group, name, part):
 
 SIZED_CAPACITORS = ("sample", "level_shift_p", "level_shift_n", "pedestal", "coupling_first", "coupling_second",
                     "first_load")
-SIZED_TRANSISTORS = ("reference", "discharge", "sample_n", "sample_p", "detector_n", "detector_p", "second_n",
-                     "second_p", "zero_n", "zero_p")
+SIZED_TRANSISTORS = ("reference", "discharge", "steer", "sample_n", "sample_p", "reset_n", "reset_p", "reset_driver_n",
+                     "reset_driver_p", "detector_n",
+                     "detector_p", "second_n", "second_p", "zero_n", "zero_p")
 
 
 def record_text(sizing, pedestal_mv, source):
@@ -757,7 +939,8 @@ def record_text(sizing, pedestal_mv, source):
     lines = [f"# Design record of the VTC, written by `tisko size` from {source}; do not edit, change the input and",
              "# run it again (doc/sizing.rst).", "",
              "[conditions]", f"vdd = {sizing.vdd!r}", f"vcm = {sizing.vcm!r}",
-             f"period_ns = {spec['conditions']['period_ns']!r}", f"cdac_pf = {top!r}", "",
+             f"period_ns = {spec['conditions']['period_ns']!r}", f"cdac_pf = {top!r}",
+             f"start_ns = {spec['phases']['start_ns']!r}", f"rst_ns = {spec['phases']['rst_ns']!r}", "",
              "[budget]", f"node_capacitance_ff = {round(node, 1)!r}", f"alpha = {round(alpha, 3)!r}",
              f"time_gain_ps_per_mv = {target(spec, 'time_gain_ps_per_mv')!r}",
              f"discharge_current_ua = {sizing.current_ua!r}",
@@ -783,15 +966,36 @@ def settled_alpha(sizing, top_pf):
     return eq.evaluate(eq.ALPHA, C_D=top_pf * 1e-12, C_S=found["node_ff"] * 1e-15) * found["settled"]
 
 
-def offset_inputs(sizing, delays):
-    """What the offset prediction takes from a nominal run, here from the equations at tt and 27 C: the swings
-    of S at START, the ramp slope, the time gain and the detector's stage delays."""
-    node, _ = node_at(sizing, "tt", 27.0)
+def offset_inputs(sizing, delays, process="tt", temp=27.0):
+    """What the offset prediction takes from a nominal run, here from the equations at one corner (tt and 27 C
+    unless given): the swings of S at START, the ramp slope, the time gain and the detector's stage delays."""
+    node, _ = node_at(sizing, process, temp)
     lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node * 1e3
     pedestal = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node * 1e3
-    return {"swing_p_mv": lift + pedestal, "swing_n_mv": lift, "slope_mv_per_ns": sizing.current_ua / node * 1e3,
-            "time_gain_ps_per_mv": gain_at(sizing, "tt", 27.0)[0], "first_ns": delays["first_ns"],
+    ramp = ramp_inputs(sizing, process, temp)
+    return {"swing_p_mv": lift + pedestal, "swing_n_mv": lift, "slope_mv_per_ns": ramp["slope"],
+            "time_gain_ps_per_mv": gain_at(sizing, process, temp)[0], "first_ns": delays["first_ns"],
             "second_ns": delays["second_ns"], "gates_ns": delays["gates_ns"]}
+
+
+def predict_offset_corners(sizing, design, workers=2):
+    """The offset sigma predicted at each of the 15 corners; one over the offset_sigma_mv target stops the
+    sizing with the corner that binds. The stage model's delvto efficacies of each corner are measured first,
+    two corners at a time."""
+    with ThreadPoolExecutor(workers) as pool:
+        list(pool.map(lambda corner: stages.prepare_efficacies([design], *corner), eq.CORNERS.values()))
+    found = {}
+    for name, (process, temp) in eq.CORNERS.items():
+        inputs = ramp_inputs(sizing, process, temp)
+        delays = stages.delays(design, process, temp, **inputs)
+        measured = offset_inputs(sizing, delays, process, temp)
+        found[name] = round(offset_check.predict(design, measured, process=process, temp=temp)["total_mv"], 4)
+    corner, worst = lookup.pick(found, greatest=True)
+    wanted = target(sizing.spec, "offset_sigma_mv")
+    if worst > wanted:
+        raise eq.Infeasible("offset", "sigma", f"the predicted offset sigma is {worst:.3f} mV at {corner}, past the "
+                            f"{wanted:g} mV that the offset row leaves")
+    return found
 
 
 def predict_offset(sizing, design, delays):
@@ -857,8 +1061,8 @@ def size_blocks(spec, say):
 def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print, blocks=BLOCKS):
     spec = load_spec(spec_path)
     source = "the embedded specification input" if Path(spec_path) == SPEC else f"{spec_path}"
-    say("sizing the VTC")
-    sizing = size(spec)
+    say(f"sizing the VTC (the passes run until the drawn sizes repeat, at most {PASSES})")
+    sizing = size(spec, say)
     for line in sizing.lines:
         say(f"  {line}")
     sized_blocks = size_blocks(spec, say)
@@ -883,12 +1087,13 @@ def run(spec_path=SPEC, record_path=RECORD, predicted_path=PREDICTED, say=print,
 
     text = record_text(sizing, pedestal, source)
     design = tomllib.loads(text)
-    say("predicting the offset at tt and 27 C and the noise at the 15 corners")
+    say("predicting the offset and the noise at the 15 corners")
     delays = stages.delays(design, "tt", 27.0, **ramp_inputs(sizing, "tt", 27.0))
     figures["offset"], figures["offset_contributors"] = predict_offset(sizing, design, delays)
+    figures["offset_sigma_mv"] = predict_offset_corners(sizing, design)
     figures["noise_mv_rms"] = predict_noise(design)
-    say(f"  offset sigma {figures['offset']['sigma_mv']:.3f} mV, noise {max(figures['noise_mv_rms'].values()):.3f} mV "
-        "at most")
+    say(f"  offset sigma {figures['offset']['sigma_mv']:.3f} mV at tt and 27 C, {max(figures['offset_sigma_mv'].values()):.3f} "
+        f"mV at most, noise {max(figures['noise_mv_rms'].values()):.3f} mV at most")
     writes = [(record_path, text), (predicted_path, predicted_text(figures, single, source))]
     for name, module in (("comparator", strongarm), ("cdac", cdac)):
         found = sized_blocks[name]

@@ -447,14 +447,14 @@ def interpolate_columns(now, times, values):
     return values[index - 1] + weight * (values[index] - values[index - 1])
 
 
-def cases(parts, swings):
-    """Shift arrays and swings of the nominal case and of each PATH device at -1 and +1 sigma of V_T and of
-    beta, on each side, with the sigmas used."""
+def cases(parts, swings, labels=LABELS):
+    """Shift arrays and swings of the nominal case and of each PATH device in labels at -1 and +1 sigma of V_T
+    and of beta, on each side, with the sigmas used. The rows of a kind follow the order of PATH."""
     sigmas = numpy.array([parts.sigmas(device, name) for _, device, name in PATH])
     count = len(PATH)
     rows_vt, rows_beta = [numpy.zeros(count)], [numpy.zeros(count)]
     for kind in range(2):
-        for column in range(count):
+        for column in (column for column, label in enumerate(LABELS) if label in labels):
             for sign in (-1, 1):
                 shift = numpy.zeros(count)
                 shift[column] = sign * sigmas[column, kind] / (1e3 if kind == 0 else 1)
@@ -466,14 +466,19 @@ def cases(parts, swings):
 
 
 def analyse(design, process=PROCESS, temp=TEMP, slope=None, lifts=None, gain=None, held=0.0, zeroed=0.0,
-            folder=FOLDER, efficacy=True):
+            folder=FOLDER, efficacy=True, groups=tuple(GROUPS)):
     """Delays of both detector stages and the output gates at one corner, their sensitivity to each PATH
     device's V_T and beta, and the sigma of the two sides' delay difference per offset contributor.
 
     slope is the ramp of S in mV/ns (I_D / C_S of the record unless given), lifts the swings of S above VCM at
     START in mV on the P and N side (V_LS + V_PED,node and V_LS of the record), gain the time gain in ps/mV
     that refers a delay to the residue (the record's budget), held and zeroed in mV as in Detector.run().
-    With efficacy false, a V_T shift moves the full gate drive and no ngspice run is made."""
+    With efficacy false, a V_T shift moves the full gate drive and no ngspice run is made. Only the devices of
+    the named groups are shifted, and the sigmas and the sensitivities are of those groups alone."""
+    unknown = sorted(set(groups) - set(GROUPS))
+    if unknown or not groups:
+        raise PredictionError(f"the offset groups are {', '.join(GROUPS)}, not {', '.join(unknown) or 'none'}")
+    labels = tuple(label for label in LABELS if any(label in GROUPS[group] for group in groups))
     model = Detector(design, process, temp, folder)
     slope = model.slope() if slope is None else number({"slope": slope}, "slope", "the") * 1e6
     swings = model.lifts() if lifts is None else tuple(number({"lift": lift}, "lift", "the") / 1e3 for lift in lifts)
@@ -481,19 +486,22 @@ def analyse(design, process=PROCESS, temp=TEMP, slope=None, lifts=None, gain=Non
         raise PredictionError("give the swings of S of the P and the N side")
     gain = number(design.get("budget", {}), "time_gain_ps_per_mv", "[budget]") if gain is None else \
         number({"gain": gain}, "gain", "the time")
-    vt, beta, where, single, sigmas = cases(model.parts, swings)
+    vt, beta, where, single, sigmas = cases(model.parts, swings, labels)
     shares = model.efficacies() if efficacy else {}
     found = model.run(vt, beta, where, slope, held / 1e3, zeroed / 1e3, shares)
     delays = numpy.stack([found["first"], found["second"], found["gates"]]) * 1e12
     delays = delays.reshape(3, len(swings), single)
 
     nominal = delays[:, :, 0]
-    count = len(PATH)
+    count = len(labels)
     sensitivity, terms = {}, {}
     for column, (label, device, name) in enumerate(PATH):
+        if label not in labels:
+            continue
+        index = labels.index(label)
         entry = {"part": name, "sigma_vt_mv": float(sigmas[column, 0]), "sigma_beta": float(sigmas[column, 1])}
         for kind, key in ((0, "vt_ps_per_mv"), (1, "beta_ps")):
-            low, high = 1 + 2 * (kind * count + column), 2 + 2 * (kind * count + column)
+            low, high = 1 + 2 * (kind * count + index), 2 + 2 * (kind * count + index)
             per_unit = (delays[:, :, high] - delays[:, :, low]) / (2 * sigmas[column, kind])
             entry[key] = tuple(float(value) for value in per_unit.mean(axis=1))
             # one term a side, each side's device independent of the other's
@@ -501,11 +509,12 @@ def analyse(design, process=PROCESS, temp=TEMP, slope=None, lifts=None, gain=Non
         sensitivity[label] = entry
 
     sigma_ps, sigma_vt_ps = {}, {}
-    for group, labels in GROUPS.items():
-        sigma_vt_ps[group] = rss(*(term for label in labels for term in terms[(label, 0)]))
-        sigma_ps[group] = rss(sigma_vt_ps[group], *(term for label in labels for term in terms[(label, 1)]))
-    sigma_ps["total"] = rss(*(sigma_ps[group] for group in GROUPS))
-    sigma_vt_ps["total"] = rss(*(sigma_vt_ps[group] for group in GROUPS))
+    for group in groups:
+        members = GROUPS[group]
+        sigma_vt_ps[group] = rss(*(term for label in members for term in terms[(label, 0)]))
+        sigma_ps[group] = rss(sigma_vt_ps[group], *(term for label in members for term in terms[(label, 1)]))
+    sigma_ps["total"] = rss(*(sigma_ps[group] for group in groups))
+    sigma_vt_ps["total"] = rss(*(sigma_vt_ps[group] for group in groups))
     means = nominal.mean(axis=1) / 1e3
     return {"process": process, "temp": temp, "slope_mv_per_ns": slope / 1e6, "swings_mv": tuple(1e3 * value for value in swings),
             "time_gain_ps_per_mv": gain,

@@ -4,12 +4,12 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 
 | Cell | Content | Area (µm²) | Wiring (fF) | DRC | LVS | PEX |
 |---|---|---|---|---|---|---|
-| vtc_cap | C_S, C_LS and C_PED of both sides (dummy pedestal on N), each side in a P+ guard ring | 628.5 | 39.9 | pass | pass | pass |
-| vtc_source | reference M_B, two always-on discharge outputs interdigitated with end dummies, steering pairs into SP, SN or DUMP | 1171.4 | 59.8 | pass | pass | pass |
+| vtc_cap | C_S, C_LS and C_PED of both sides (dummy pedestal on N), each side in a P+ guard ring | 486.7 | 30.5 | pass | pass | pass |
+| vtc_source | reference M_B, two always-on discharge outputs interdigitated with end dummies, steering pairs into SP, SN or DUMP | 1232.3 | 66.9 | pass | pass | pass |
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench at tt with 40 mismatch samples, so no row is judged after extraction. `make characterise` runs every row at all 15 corners. In its run at dfd4198, on the schematic, the least time gain is 36.34 ps/mV (at least 30, with the top plates 42 mV above VCM at ss_cold), the largest INL 0.291 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at ss_room), the largest supply current 137.6 µA at ff and 125 °C (at most 150), and the offset's mean ± 3σ lies between −3.54 mV and 3.85 mV (within ±6 mV). The noise is at most 0.583 mV rms at the room and cold corners and 0.623 mV to 0.658 mV at the five hot corners, against at most 0.6 mV, so the noise row is not met (`doc/noise.rst`, `doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the least margin before START falls is 2.20 ns and the largest INL 0.412 LSB (`studies/crossings.txt`, run again at dfd4198 with the step following the temperature). Every size of the record but the reset switches, the steering pair, the logic, the output gates, the input buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench with 40 mismatch samples at tt and 27 °C (at 1.0 pF and at 1.25 pF) and at ss and −40 °C, so no row is judged after extraction. In that run the least time gain is 62.51 ps/mV (at least 30, with the top plates 42 mV below VCM at sf_hot), the largest INL 0.243 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at sf_cold), the largest supply current 126.1 µA at ff and 125 °C (at most 150), the noise at most 0.507 mV rms at fs_hot (at most 0.6), and the offset's mean ± 3σ lies between −3.07 mV and 2.72 mV at tt and 27 °C and between −4.30 mV and 4.90 mV at ss and −40 °C (within ±6 mV). At 1.25 pF and tt and 27 °C it lies between −4.93 mV and 0.58 mV. All rows hold at VDD = 1.8 V. Every size of the record but the logic, the output gates, the SAMPLE and START buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
@@ -25,6 +25,7 @@ make test     # pytest, then signoff run signoff/vtc.toml, tisko compare and tis
 | Figure | Measured by | Limit |
 |---|---|---|
 | Offset σ at 1.0 pF | sign-off's 40 samples (from the mean ± 3σ bounds of row `offset`), and seeds 101 to 200 (`studies/offset_seeds.toml`) | a factor of 1.5 either way, for each |
+| Offset σ at ss and −40 °C, and at every corner in the characterisation | the bounds of row `offset_ss_cold` (and of `offset_corners` in the characterisation), 40 samples each, against the predicted σ at that corner | a factor of 1.5 either way |
 | Offset mean at 1.0 pF and 1.25 pF | the midpoint of the bounds of rows `offset` and `offset_cdac_max` | within 1 mV of the prediction, and at 1.0 pF within 3σ/√40 of V_PED |
 | Detector offset (detector_first, detector_second) | one-σ delvto shifts of their device groups in the nominal mc bench, run by `tisko compare` | a factor of 1.5 either way on the root sum of squares |
 | Noise | the tnoise bench at the noise row's corners (six in CI, 15 in the characterisation) | a factor of 1.4 either way at every corner |
@@ -38,7 +39,7 @@ The 100 samples of other seeds take about 10 minutes on two cores, so they are r
 .venv/bin/python -m tisko.sizing.offset --samples 100 --first-seed 101 --seeds-out studies/offset_seeds.toml --workers 2
 ```
 
-`tisko size` (`--spec FILE` for another input, `--out FILE` for the record) reads the specification input embedded in `tisko/sizing/vtc.toml` (conditions, the locked rows, the interface ranges of C_D and of the plates' common mode, the phases, and the targets tighter than the rows with their reasons), the device tables and the kit's MIM density. It sizes C_S, the reference current, the sampling switch, the mirror, C_LS and C_PED, both detector stages (stage 2 at the least width with its threshold at VCM, stage 1 at the widest PMOS its gain target allows and the current its delay target at ss and −40 °C needs), the coupling capacitors, stage 1's load and the auto-zero switches, prints each size as wanted and drawn, measures V_PED on the written record with one run of the mc bench, and writes `build/size/vtc.toml` and `build/size/predicted.toml`. Sign-off's `[[rebuilt]]` check holds the committed `designs/vtc.toml` equal to the built one, so the record is changed only by running `tisko size --out designs/vtc.toml`. An input that no design meets stops it with the binding row and equation, and nothing is written. It then predicts the time gain, supply current, noise, detector delay, trip points and NB's settling at the 15 corners and the offset at tt and 27 °C, and writes them to `build/size/predicted.toml`. `python -m tisko.sizing.report` writes `doc/sizing.rst` with the equations and the figures per corner, and pytest fails when the committed copy differs from the one written from the built record and predictions. The detector sizes are iterated with the signal path until a pass repeats the drawn sizes of an earlier one. When the passes since then form a cycle, the pass with the widest stage 1 is kept (then the larger sizes, part by part), because stage 1 is sized to its delay target and the wider grid point meets it with room to spare. No repeat within 12 passes stops the sizing with the parts that still move. The reset switches, the steering pair, the logic, the output gates and the input buffers are fixed parts of the input, and so is the RST delay, whose length comes from `studies/zero_release.txt`.
+`tisko size` (`--spec FILE` for another input, `--out FILE` for the record) reads the specification input embedded in `tisko/sizing/vtc.toml` (conditions, the locked rows, the interface ranges of C_D and of the plates' common mode, the phases, and the targets tighter than the rows with their reasons), the device tables and the kit's MIM density. It sizes C_S, the reference current, the sampling switch, the mirror, C_LS and C_PED, both detector stages (stage 2 at the least width with its threshold at VCM, stage 1 at the widest PMOS its gain target allows and the least current that meets both its delay target and its offset share at ss and −40 °C), the coupling capacitors, stage 1's load, the auto-zero switches, the reset gate and the steering pair, prints each size as wanted and drawn, measures V_PED on the written record with one run of the mc bench, and writes `build/size/vtc.toml` and `build/size/predicted.toml`. Sign-off's `[[rebuilt]]` check holds the committed `designs/vtc.toml` equal to the built one, so the record is changed only by running `tisko size --out designs/vtc.toml`. An input that no design meets stops it with the binding row and equation, and nothing is written. It then predicts the time gain, supply current, noise, detector delay, trip points, NB's settling and the offset σ at the 15 corners and the offset's contributors at tt and 27 °C, stops when the offset σ passes its target at any corner, and writes them to `build/size/predicted.toml`. `python -m tisko.sizing.report` writes `doc/sizing.rst` with the equations and the figures per corner, and pytest fails when the committed copy differs from the one written from the built record and predictions. The detector sizes are iterated with the signal path until a pass repeats the drawn sizes of an earlier one. When the passes since then form a cycle, the pass with the widest stage 1 is kept (then the larger sizes, part by part), because stage 1 is sized to its delay target and the wider grid point meets it with room to spare. No repeat within 12 passes stops the sizing with the parts that still move. The reset gate of S is sized from its offset share and its time constants in RST at the slowest corner, with its RST buffers at one finger for every four of its fingers, and the steering pair from its offset share (`[fixed.reset]` and `[fixed.steer]` give their fixed dimensions). The logic, the output gates and the other input buffers are fixed parts of the input, and so is the RST delay, whose length comes from `studies/zero_release.txt`. Each pass prints one line of progress.
 
 `make` writes `build/tables/{device}_{process}.npz`, `build/netlist/{cell}.spice` and `build/gds/{cell}.gds`. The stages can also be run alone (`.venv/bin/tisko tables`, `.venv/bin/tisko netlist`, `.venv/bin/tisko layout`), the last two each with `--record FILE` for another design record, given before or after the stage. The tables are rebuilt only when the kit's models or the table generator change, and `make build` (which the planted faults run) never rebuilds them.
 
@@ -91,7 +92,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/layout/vtc.py` | the VTC cells, drawn as two halves mirrored about x = 0 |
 | `tisko/layout/sampler.py` | the generator sample cell tisko_devices |
 | `tisko/netlist.py` | the schematic netlists, among them the whole VTC (`vtc`) |
-| `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt, 27 °C), and the noise bench whose `.noise` runs give the tnoise bench its sources. The ramp and mc benches step at 30 ps at −40 °C and at 40 ps at 27 and 125 °C, both with trtol=1, where each holds the figures of a 20 ps step (`studies/step_by_temperature.txt`) |
+| `benches/` | the ramp, power and tnoise benches that sign-off runs at every corner, the mc bench of the offset rows (40 mismatch samples at tt and 27 °C, and at ss and −40 °C in row `offset_ss_cold`), and the noise bench whose `.noise` runs give the tnoise bench its sources. The ramp and mc benches step at 30 ps at −40 °C and at 40 ps at 27 and 125 °C, both with trtol=1, where each holds the figures of a 20 ps step (`studies/step_by_temperature.txt`) |
 | `tisko/noise.py` | the noise bench's densities and sampled switch noise from its files, and the tnoise bench (`python -m tisko.noise transient`, a command bench of sign-off) with its sources and post step |
 | `tisko/sizing/operating.py` | the block's operating point on the device tables (`Devices`, the mirror, the inverters and each part's current), which the equations, the offset, noise, bias and stage models share |
 | `tisko/sizing/runs.py` | the nominal mc run and the shifted runs of each device group that the offset and stage models are held against |
@@ -108,7 +109,7 @@ Every Python package that the specification names (numpy, scipy, sympy, gdstk, p
 | `tisko/tables/` | the device table decks (`deck.py`, `grid.py`), their runs (`build.py`), the look-up and snapping (`lookup.py`) and the report (`report.py`) |
 | `tisko/checks/spice.py` | batch ngspice runs of the checks and the values they print, with the kit's ngspice start-up file (`spinit`, HSPICE compatibility) as sign-off's runs have it, so that a mismatch seed draws the same sample in pytest, the studies and sign-off |
 | `tisko/checks/tables.py` | second simulations of the tables: a direct operating point, an AC drive of the gate for C_gg and a pair Monte Carlo for A_VT |
-| `tisko/sizing/` | `tisko size`: the specification input (`vtc.toml`), the signal-path equations in sympy (`equations.py`), the detector equations (`detector.py`), the bias equations (`bias.py`), the sizing and prediction (`size.py`) and `doc/sizing.rst` (`report.py`) |
+| `tisko/sizing/` | `tisko size`: the specification input (`vtc.toml`), the signal-path equations in sympy (`equations.py`), the detector equations (`detector.py`), the reset gate's and steering pair's equations (`switches.py`), the bias equations (`bias.py`), the sizing and prediction (`size.py`) and `doc/sizing.rst` (`report.py`) |
 | `designs/vtc.toml` | the design record, written by `tisko size` |
 | `tisko/sizing/cdac.py`, `tisko/sizing/strongarm.py` | the sizing equations and predictions of the CDAC unit with its switches and of the StrongARM comparator, with the number, table and file readers they share in `tisko/sizing/inputs.py` |
 | `tisko/cdac.py`, `tisko/comparator.py` | their netlists, bench runs and comparisons (`python -m tisko.cdac`, `python -m tisko.comparator`, both run by `tisko compare-blocks`) |
