@@ -226,7 +226,7 @@ Mending
 
 The design of the offset study read 0.697 mV at tt and 27 °C and 0.797 mV at tt and 125 °C. The review table (Review of the noise benches) gives every attempt with its effect on the margin, the INL and the current. The design now has a coupling capacitor of 903 fF in place of 300 fF, which lowers the auto-zero's noise at no cost on the other rows, and 7.6 fF of load on stage 1's output, which narrows its noise band. The load alone broke the INL and the margin at ss and −40 °C, so stage 1 is twice as wide to keep its speed there, at the cost of 41 µA more at ff and 125 °C (138.2 µA in all, under the specification's 150 µA and over the plan's 100 µA target). A mirror with a lower g_m/I_D would cut the discharge term, but vtc_source cannot draw the narrow fingers it needs, and a longer mirror would slow NB's wake-up about 1.7 times. A larger C_S made the figure worse, because every detector term is referred through 1/α.
 
-The table above is of the record that the noise step left. On the record that ``tisko size`` writes with every detector size from its equations and the earlier release of stage 2's auto-zero, ``signoff run signoff/vtc.toml`` on the commit that carries this sentence reads 0.500 mV to 0.583 mV at the room and cold corners and 0.623 mV to 0.658 mV at the hot ones. The row stays open in ``signoff/pending`` with 0.658 mV at ff_hot. CI now runs the transient noise bench at tt and 27 °C and at the five hot corners only, as the locked limits set, and ``make characterise`` runs it at all 15. Its run at dfd4198 read the same 15 figures as the run above (``doc/vtc_corners.rst``), and ``tisko compare`` on its figures held every corner within 1.00 to 1.13 of the prediction. What is left to try is outside the levers of this step: gating the detector outside RST and START to free current for stage 1, a longer START taken from RST once the auto-zero's settling is measured, which would let stage 1 carry more load, and a mirror row that draws narrow fingers.
+The table above is of the record that the noise step left. On the record that ``tisko size`` now writes (stage 1 at 3.82/2 and 7.855/0.2 µm sized for its offset share at ss and −40 °C, I_D 4.5 µA from a mirror of four 1/8 µm fingers, START 21 ns), ``make characterise`` at a01420f reads 0.402 mV to 0.453 mV at the room and cold corners and 0.489 mV to 0.507 mV at the hot ones (fs_hot), inside the row at all 15, and ``signoff run signoff/vtc.toml`` reads the same figures at its six corners. ``tisko compare`` holds the prediction within 1.24 to 1.40 of the bench at the 15 corners (1.40 at ff_hot, at the factor that it allows). The row stays in ``signoff/pending`` only because the whole VTC is not laid out. CI runs the transient noise bench at tt and 27 °C and at the five hot corners only, as the locked limits set, and ``make characterise`` runs it at all 15. The runs that would tell which of the changes of the offset step lowered the noise were not made.
 
 Limits of the method
 --------------------

@@ -1,6 +1,6 @@
 import pytest
 
-from tisko import cli
+from tisko import cli, record
 from tisko.sizing import equations as eq
 from tisko.sizing import inputs
 from tisko.sizing import size
@@ -12,7 +12,9 @@ def block_paths(folder):
     return {name: (folder / f"{name}.toml", folder / f"{name}_predicted.toml") for name in BLOCKS}
 
 
-def test_an_infeasible_comparator_stops_tisko_size_before_anything_is_written(tmp_path):
+def test_an_infeasible_comparator_stops_tisko_size_before_anything_is_written(tmp_path, monkeypatch):
+    # the VTC's passes take minutes, so they give way to the committed record's sizes, which the sizing writes
+    monkeypatch.setattr(size, "size", lambda spec, say=None: size.Sizing.from_record(spec, record.load()))
     text = size.SPEC.read_text()
     assert "three_sigma_mv = 7.5\n" in text
     case = tmp_path / "spec.toml"

@@ -404,14 +404,21 @@ def size_steer(sizing):
     """The narrowest table finger width of the steering pair whose offset share holds at every one of the 15
     corners."""
     wanted = target(sizing.spec, "steering_offset_mv")
+    first = "fs_cold"
     for width in grid.WIDTHS:
         sizing.transistors["steer"]["width"] = width
+        # a width that fails at one corner fails, so the corner that failed the width before is tried first
+        share = steer_offset(sizing, *eq.CORNERS[first])
+        if share > wanted:
+            worst, corner = share, first
+            continue
         shares = {name: steer_offset(sizing, *corner) for name, corner in eq.CORNERS.items()}
         corner, worst = lookup.pick(shares, greatest=True)
         if worst <= wanted:
             sizing.lines.append(f"steering pair: {width:g}/{sizing.transistors['steer']['length']:g} um, offset share "
                                 f"{worst:.3f} mV at {corner} (at most {wanted:g})")
             return worst
+        first = corner
     raise eq.Infeasible("offset", "sigma_T", f"the widest table finger of the steering pair leaves {worst:.3f} mV at "
                         f"{corner} against its share of {wanted:g} mV")
 
@@ -556,28 +563,39 @@ def ramp_inputs(sizing, process, temp):
     return {"slope": mirror["current_ua"] / node * 1e3, "lifts": (lift + pedestal, lift)}
 
 
-def least_current(check, low, high, what, steps=8, ahead=None):
+def least_current(check, low, high, what, steps=8, ahead=None, ends=False):
     """Least stage 1 current (uA) between low and high for which check(current) holds, on a geometric search.
-    ahead(low, high, levels), if given, is told the bracket before every LEVELS_AHEAD steps."""
+    ahead(low, high, levels), if given, is told the bracket before every LEVELS_AHEAD steps; with ends, the first
+    call comes before the bracket's ends are checked, as ahead(low, high, levels, ends=True), so that it can take
+    them along."""
+    if ahead and ends:
+        ahead(low, high, min(LEVELS_AHEAD, steps), ends=True)
     if not check(high):
         raise eq.Infeasible("offset" if "offset" in what else "margin", "I_1", f"no stage 1 current up to {high:g} uA "
                             f"gives {what}")
     if check(low):
         return low
     for step in range(steps):
-        if ahead and step % LEVELS_AHEAD == 0:
+        if ahead and step % LEVELS_AHEAD == 0 and not (ends and step == 0):
             ahead(low, high, min(LEVELS_AHEAD, steps - step))
         middle = math.sqrt(low * high)
         low, high = (low, middle) if check(middle) else (middle, high)
     return high
 
 
+# stage 1's offset share by record and ramp, since a pass that repeats the one before asks for the same ones
+FIRST_OFFSETS = {}
+
+
 def first_offset(sizing):
     """Stage 1's share of the offset at ss and -40 C (mV), from the stage model with its noise load on Y1."""
     gain = gain_at(sizing, *eq.SLOW)[0]
-    found = stages.analyse(sizing.design(), *eq.SLOW, **ramp_inputs(sizing, *eq.SLOW), gain=gain,
-                           groups=("detector_first",))
-    return found["offset_mv"]["detector_first"]
+    inputs = ramp_inputs(sizing, *eq.SLOW)
+    key = (repr(sizing.design()), repr(inputs), gain)
+    if key not in FIRST_OFFSETS:
+        found = stages.analyse(sizing.design(), *eq.SLOW, **inputs, gain=gain, groups=("detector_first",))
+        FIRST_OFFSETS[key] = found["offset_mv"]["detector_first"]
+    return FIRST_OFFSETS[key]
 
 
 def measure_ahead(sizing, place, process, temp):
@@ -591,10 +609,13 @@ def measure_ahead(sizing, place, process, temp):
         sizes = {name: dict(sizing.transistors[name]) for name in det.FIRST}
         return [sizes, *tries(low, middle, levels - 1), *tries(middle, high, levels - 1)]
 
-    def ahead(low, high, levels):
+    def ahead(low, high, levels, ends=False):
         now = {name: dict(sizing.transistors[name]) for name in det.FIRST}
-        designs = []
-        for entry in tries(low, high, levels):
+        designs, found = [], []
+        for current in (low, high) if ends else ():
+            place(current)
+            found.append({name: dict(sizing.transistors[name]) for name in det.FIRST})
+        for entry in found + tries(low, high, levels):
             design = sizing.design()
             designs.append({**design, "transistor": {**design["transistor"], **entry}})
         sizing.transistors.update(now)
@@ -635,7 +656,7 @@ def first_current(sizing, wanted):
         if offset(current) > share:
             current = least_current(lambda current: offset(current) <= share, current, MOST_FIRST_UA,
                                     f"a stage 1 offset share of {share:g} mV at ss and -40 C",
-                                    ahead=measure_ahead(sizing, place, *eq.SLOW))
+                                    ahead=measure_ahead(sizing, place, *eq.SLOW), ends=True)
             binding = f"its offset share at ss and -40 C is {offset(current):.3f} mV, at most {share:g} mV"
         place(current)
         width = sizing.transistors["detector_n"]["width"]
