@@ -22,7 +22,7 @@ Pins
    * - OUTP, OUTN
      - low while START is low, rise once when their node falls back through VCM
    * - VDD, VSS
-     - 1.8 V and 0 V
+     - 1.8 V and 0 V. The rows hold at VDD = 1.8 V. At ss and −40 °C, with the plates at VCM and 1.0 pF, the ramp bench still meets the time gain and INL rows with VDD 5 % low (39.2 ps/mV, 0.261 LSB at 1.71 V), and the time gain row fails 10 % low (6.3 ps/mV at 1.62 V), where the reset and sampling switches at VCM are nearly off; tt and 27 °C and ff and 125 °C hold 10 % low (59.2 and 65.8 ps/mV, ``studies/supply_low.txt``). The crossings were not run off 1.8 V.
 
 PD is added with the power-down step.
 

@@ -9,7 +9,7 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench with 40 mismatch samples at tt and 27 °C (at 1.0 pF and at 1.25 pF) and at ss and −40 °C, so no row is judged after extraction. In that run the least time gain is 62.51 ps/mV (at least 30, with the top plates 42 mV below VCM at sf_hot), the largest INL 0.243 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at sf_cold), the largest supply current 126.1 µA at ff and 125 °C (at most 150), the noise at most 0.507 mV rms at fs_hot (at most 0.6), and the offset's mean ± 3σ lies between −3.07 mV and 2.72 mV at tt and 27 °C and between −4.30 mV and 4.90 mV at ss and −40 °C (within ±6 mV). At 1.25 pF and tt and 27 °C it lies between −4.93 mV and 0.58 mV. All rows hold at VDD = 1.8 V. `make characterise` on the same record (a01420f) reads the same figures at the locked and interface conditions, the noise at 0.402 mV to 0.507 mV rms at all 15 corners, and the offset within −4.30 mV to 4.90 mV at every one of the 15 corners over 40 samples each (`doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the INL misses the row at ss_cold_rc_low with the plates 42 mV below VCM (0.547 LSB at 1.0 pF and 0.679 LSB at 1.25 pF), and the least margin is 2.92 ns (`studies/crossings.txt`); that case stands open in `signoff/pending`. Every size of the record but the logic, the output gates, the SAMPLE and START buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench with 40 mismatch samples at tt and 27 °C (at 1.0 pF and at 1.25 pF) and at ss and −40 °C, so no row is judged after extraction. In that run the least time gain is 62.51 ps/mV (at least 30, with the top plates 42 mV below VCM at sf_hot), the largest INL 0.243 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at sf_cold), the largest supply current 126.1 µA at ff and 125 °C (at most 150), the noise at most 0.507 mV rms at fs_hot (at most 0.6), and the offset's mean ± 3σ lies between −3.07 mV and 2.72 mV at tt and 27 °C and between −4.30 mV and 4.90 mV at ss and −40 °C (within ±6 mV), all on the schematic. With the drawn cells vtc_cap and vtc_source extracted and the rest of the VTC on its schematic, the offset row holds at tt and 27 °C (−1.17 mV to 5.70 mV) and is missed at ss and −40 °C (−3.06 mV to 8.57 mV): the drawn wiring raises the pedestal without mismatch by 2.4 mV and 3.1 mV against the record's V_PED, which is measured on the schematic, and σ rises from 0.97 to 1.15 mV and from 1.53 to 1.94 mV (`studies/offset_extracted.txt`, 40 samples each). At 1.25 pF and tt and 27 °C it lies between −4.93 mV and 0.58 mV. All rows hold at VDD = 1.8 V; at ss and −40 °C the time gain row holds with the supply 5 % low (39.2 ps/mV at 1.71 V) and fails 10 % low (6.3 ps/mV at 1.62 V), while tt and 27 °C and ff and 125 °C hold 10 % low (`studies/supply_low.txt`, plates at VCM, 1.0 pF). `make characterise` on the same record (a01420f) reads the same figures at the locked and interface conditions, the noise at 0.402 mV to 0.507 mV rms at all 15 corners, and the offset within −4.30 mV to 4.90 mV at every one of the 15 corners over 40 samples each (`doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the INL misses the row at ss_cold_rc_low with the plates 42 mV below VCM (0.547 LSB at 1.0 pF and 0.679 LSB at 1.25 pF), and the least margin is 2.92 ns (`studies/crossings.txt`); that case stands open in `signoff/pending`. Every size of the record but the logic, the output gates, the SAMPLE and START buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
@@ -18,7 +18,7 @@ make          # sets up .venv, builds the device tables, runs tisko size on the 
 make test     # pytest, then signoff run signoff/vtc.toml, tisko compare and tisko compare-blocks
 ```
 
-`make characterise` runs every row at all 15 corners (`signoff run signoff/vtc_characterisation.toml`) and `tisko compare` on its figures. It is not part of `make test` or CI, and it must end with no open row before a release. CI runs the noise row at tt and 27 °C and at the five hot corners only, as the locked `signoff/vtc.limits.toml` sets, and the characterisation holds it at all 15.
+`make characterise` (`signoff run signoff/vtc_characterisation.toml`, then `tisko compare` on its figures) runs the ramp, power and transient noise rows at all 15 corners and draws the offset over 40 samples at each of the 15 in the own row `offset_corners`; the locked offset row and the offset at 1.25 pF draw their samples at tt and 27 °C only, and the offset at ss and −40 °C has its own row, `offset_ss_cold`, as in CI. It is not part of `make test` or CI, and it must end with no open row before a release. CI runs the noise row at tt and 27 °C and at the five hot corners only, as the locked `signoff/vtc.limits.toml` sets, and the characterisation holds it at all 15.
 
 `tisko compare` holds the predictions that `tisko size` writes to `build/size/predicted.toml` against sign-off's `spec/values.csv` and fails past any of the limits below. It takes the noise row's corners from the locked limits of the configuration that made the figures (`--limits`, default `signoff/vtc.limits.toml`).
 
