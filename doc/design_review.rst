@@ -769,3 +769,11 @@ Review of the offset at the corners
      - high
      - Reset gate and stage 1 sized for their offset shares; time gain 60 ps/mV.
      - row offset_ss_cold in CI; offset_corners in ``make characterise``
+   * - CI time. With 36 + 36 reset fingers of 1 µm a side the whole VTC had 288 instances, a ramp run took 44 s against 26 s at 4 µm, and a clean clone of a01420f was still in sign-off's spec after an hour.
+     - high
+     - Reset fingers of 4 µm (140 instances) and the plan's first two CI cuts: the interface-end ramp conditions at the five corners where they bind, the offset at 1.25 pF in the characterisation.
+     - ``.ci/run`` on a clean clone (time in the commit that carries this row); ``tests/test_configs.py``
+   * - Time-gain prediction. ``tisko size`` reads 62.25 ps/mV at tt and 27 °C against 69.45 ps/mV on the ramp bench (0.896), and 0.90 at three more corners; the ramp's node is about 12 % over the model's.
+     - medium
+     - None yet: the missing capacitance is not found, so ``tisko compare`` fails at tt_room.
+     - ``tisko compare`` in ``make test``

@@ -1,7 +1,7 @@
 The VTC schematic
 =================
 
-``tisko netlist`` writes the whole VTC as one subcircuit, ``vtc`` in ``build/netlist/vtc.spice``, from the design record ``designs/vtc.toml``. It instantiates the two drawn cells, ``vtc_cap`` (C_S, C_LS and C_PED of both sides) and ``vtc_source`` (the NB mirror and the steering pairs), and adds 288 kit transistors and MIM capacitors around them. Every transistor finger is its own instance with the AD, AS, PD and PS of a plain row, and there is no ideal element, behavioural source or ``m=`` in it (``tests/test_vtc.py``). The whole VTC is not laid out yet, so every figure below is from the schematic.
+``tisko netlist`` writes the whole VTC as one subcircuit, ``vtc`` in ``build/netlist/vtc.spice``, from the design record ``designs/vtc.toml``. It instantiates the two drawn cells, ``vtc_cap`` (C_S, C_LS and C_PED of both sides) and ``vtc_source`` (the NB mirror and the steering pairs), and adds 140 kit transistors and MIM capacitors around them. Every transistor finger is its own instance with the AD, AS, PD and PS of a plain row, and there is no ideal element, behavioural source or ``m=`` in it (``tests/test_vtc.py``). The whole VTC is not laid out yet, so every figure below is from the schematic.
 
 Pins
 ----
@@ -22,7 +22,7 @@ Pins
    * - OUTP, OUTN
      - low while START is low, rise once when their node falls back through VCM
    * - VDD, VSS
-     - 1.8 V and 0 V. The rows hold at VDD = 1.8 V. At ss and −40 °C, with the plates at VCM and 1.0 pF, the ramp bench still meets the time gain and INL rows with VDD 5 % low (39.2 ps/mV, 0.261 LSB at 1.71 V), and the time gain row fails 10 % low (6.3 ps/mV at 1.62 V), where the reset and sampling switches at VCM are nearly off; tt and 27 °C and ff and 125 °C hold 10 % low (59.2 and 65.8 ps/mV, ``studies/supply_low.txt``). The crossings were not run off 1.8 V.
+     - 1.8 V and 0 V. The rows hold at VDD = 1.8 V. At ss and −40 °C, with the plates at VCM and 1.0 pF, the ramp bench still meets the time gain and INL rows with VDD 5 % low (39.2 ps/mV, 0.256 LSB at 1.71 V), and the time gain row fails 10 % low (6.2 ps/mV at 1.62 V), where the reset and sampling switches at VCM are nearly off; tt and 27 °C and ff and 125 °C hold 10 % low (59.4 and 65.9 ps/mV, ``studies/supply_low.txt``). The crossings were not run off 1.8 V.
 
 PD is added with the power-down step.
 
@@ -51,7 +51,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - NB mirror at 1:1 and the always-on outputs, steered into S or VCM
    * - C_S, C_LS, C_PED and its N-side dummy (``vtc_cap``)
      - sample, level_shift_p and level_shift_n (equal), pedestal
-     - 10.535², 2.755², 1.53² µm (228, 17, 6 fF)
+     - 10.86², 2.75², 1.525² µm (242, 17, 6 fF)
      - sampled node, lift and pedestal
    * - sampling switch, each side
      - sample_n, sample_p
@@ -59,12 +59,12 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - NMOS-dominant transmission gate from the top plate to S
    * - reset gate, each side
      - reset_n, reset_p
-     - 1 × 36 / 0.15 each
+     - 4 × 5 / 0.15 each
      - transmission gate from S to VCM, as many fingers as its offset share and its time constants in RST at the slowest corner need
    * - RST input buffers, two inverters
      - reset_driver_n, reset_driver_p
-     - 1 × 9 / 0.15 and 2 × 9 / 0.15
-     - RST_B and RST_I, which drive the reset gates and the auto-zero switches; one finger for every four fingers of a reset gate
+     - 2 × 3 / 0.15 and 4 × 3 / 0.15
+     - RST_B and RST_I, which drive the reset gates and the auto-zero switches; one finger for every two fingers of a reset gate
    * - coupling capacitors, each side
      - coupling_first, coupling_second
      - 21.72² and 4.325² µm (956.6 and 40.1 fF)
@@ -106,7 +106,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - 0.84 × 1 / 0.15 and 1.68 × 1 / 0.15
      - bottom plates LSP, LSN and PED, and OUTP and OUTN
 
-The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current. ``tisko size`` puts stage 2 at the least NMOS width with its threshold at VCM (7.5 µA at tt and 27 °C) and stage 1 at the widest PMOS that keeps a gain of 35 and the least current that keeps both its delay at ss and −40 °C within 2.0 ns under its noise load and its offset share there within 1 mV (21.7 µA, set by the offset share, against the 7.25 µA that the delay mismatch share at tt and 27 °C alone would ask, ``doc/sizing.rst``). The block then draws at most 126.1 µA, at ff and 125 °C (``signoff run signoff/vtc.toml`` on the commit that carries this page).
+The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current. ``tisko size`` puts stage 2 at the least NMOS width with its threshold at VCM (7.5 µA at tt and 27 °C) and stage 1 at the widest PMOS that keeps a gain of 35 and the least current that keeps both its delay at ss and −40 °C within 2.0 ns under its noise load and its offset share there within 1 mV (21.7 µA, set by the offset share, against the 7.25 µA that the delay mismatch share at tt and 27 °C alone would ask, ``doc/sizing.rst``). The block then draws at most 122.2 µA, at ff and 125 °C (``signoff run signoff/vtc.toml`` on the commit that carries this page).
 
 Benches
 -------
@@ -124,7 +124,7 @@ Results at 15 corners
 
 These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) on the design record of a01420f, on the schematic of vtc. CI runs the same rows at the same 15 corners, but the noise row only at tt_room and the five hot corners. The least time gain is 62.51 ps/mV at sf_hot with the plates 42 mV below VCM, and the largest INL 0.243 LSB at sf_cold with the plates 42 mV below VCM and 1.25 pF (0.036 LSB at the locked conditions, ss_cold). The least margin is 5.30 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 39.2 µA at ss_cold to 126.1 µA at ff_hot, because the detector inverters are self-biased. The noise is 0.402 mV to 0.507 mV rms (fs_hot), inside the row at every corner. The offset over 40 samples at each corner (row ``offset_corners``) lies within −4.30 mV to 4.90 mV, at ss_cold, and its σ runs from 0.818 mV (ss_hot) to 1.533 mV (ss_cold).
 
-The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of −0.177 mV and σ 0.966 mV (−3.07 mV to 2.72 mV for mean ± 3σ), and at ss and −40 °C a mean of 0.300 mV and σ 1.533 mV (−4.30 mV to 4.90 mV, row ``offset_ss_cold``), where stage 1 is slowest and its delay mismatch largest. At 1.25 pF the pedestal referred to the residue is lower, so the project row there reads −4.93 mV to 0.58 mV (all from ``signoff run signoff/vtc.toml`` on the commit that carries this page). The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.04 mV to 12.02 mV, and ``mirror_w_doubled`` takes the time gain to 28.55 to 31.28 ps/mV over the 15 corners, under 30 ps/mV at four of them (``signoff run signoff/vtc.toml`` on the commit that carries this page).
+The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of −0.077 mV and σ 1.016 mV (−3.13 mV to 2.97 mV for mean ± 3σ), and at ss and −40 °C a mean of 0.869 mV and σ 1.592 mV (−3.91 mV to 5.64 mV, row ``offset_ss_cold``), where stage 1 is slowest and its delay mismatch largest (both from ``signoff run signoff/vtc.toml`` on the commit that carries this page). At 1.25 pF the pedestal referred to the residue is lower, and the characterisation's row there reads −4.93 mV to 0.58 mV on the record of a01420f. The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.04 mV to 12.02 mV, and ``mirror_w_doubled`` takes the time gain to 28.55 to 31.28 ps/mV over the 15 corners, under 30 ps/mV at four of them (``signoff run signoff/vtc.toml`` on the commit that carries this page).
 
 Second calculations
 -------------------
@@ -140,11 +140,11 @@ Second calculations
      - Bench
    * - time gain
      - α·C_S / I_D, with C_S the capacitors on S and the first stage's C_gg through its coupling capacitor, α = C_D / (C_D + C_S) and I_D half the current dumped into VCM
-     - 51.6 ps/mV (C_S 303 fF, α 0.767, I_D 4.50 µA)
-     - 68.9 ps/mV
+     - 53.5 ps/mV (C_S 317 fF, α 0.759, I_D 4.50 µA)
+     - 69.5 ps/mV
    * - supply current
      - IBIAS plus the VDD and VCM currents of the reset point, which stand for the whole period because the detector inverters never leave their high-current region (S moves only about 100 mV about VCM)
      - 68.8 µA
-     - 68.6 µA
+     - 66.9 µA
 
-Both must agree within 15 %. The calculated gain is 25 % low, because it leaves out the junctions and gate overlaps of the switches on S, which the 36 NMOS and 36 PMOS fingers of each reset gate now make large, and the test stands as a listed miss (``tests/test_vtc.py``). The mc bench's run without mismatch reads a node of 438.7 fF, against the 389.7 fF of the record's budget, and ``tisko compare`` holds the predicted gain of ``tisko size``, which counts the switches, within 10 % at the 15 corners (it reads 0.903 to 0.938 of the bench).
+Both must agree within 15 %. The calculated gain is 23 % low, because it leaves out the junctions and gate overlaps of the switches on S and stage 1's input as the ramp drives it, and the test stands as a listed miss (``tests/test_vtc.py``). The prediction of ``tisko size``, which counts the switches and stage 1's input at its threshold with the Miller gain, reads 0.896 (tt_room) to 0.94 of the bench at the 15 corners, so ``tisko compare`` fails at tt_room, past its 10 %: the ramp's node, from the slope of S in the mc bench without mismatch, is about 12 % larger than the model's 389.7 fF, and the part that the model leaves out is not found yet (stage 1's C_gb adds about 5 fF).

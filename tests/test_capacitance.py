@@ -42,7 +42,7 @@ def test_record_values_agree_with_ngspice(design, measured):
 
 def test_sample_capacitor_against_hand_calculation(measured):
     # 2 fF/um2 over (W + 0.15 um) squared, the kit's typical MIM density and edge growth
-    assert measured["sample_p"] == pytest.approx(2.0 * 10.685 ** 2, rel=0.01)
+    assert measured["sample_p"] == pytest.approx(2.0 * 11.01 ** 2, rel=0.01)
 
 
 @pytest.mark.parametrize("factor, caught", [(1.051, True), (0.949, True), (1.049, False), (0.951, False), (2.0, True)])
@@ -58,7 +58,7 @@ def test_stated_value_just_past_the_tolerance(design, factor, caught):
 
 def test_width_in_metres_is_caught(design, cells):
     misses = capacitance.compare(in_metres(design), cells["vtc_cap_metres"])
-    # the N node too, where C_LS is 6.7 % of the total; on the P side C_S is read as the difference
+    # the N node too, where C_LS is 6.4 % of the total; on the P side C_S is read as the difference
     assert {line.split(":")[0] for line in misses} == {"level_shift_p", "level_shift_n", "node_n"}
 
 

@@ -92,11 +92,20 @@ def test_offset_mean_against_the_prediction(tmp_path, key, place, measured, apar
     assert all(f"offset mean at {place}" in failure for failure in failures)
 
 
-@pytest.mark.parametrize("row", ["offset", "offset_cdac_max"])
-def test_offset_row_missing_fails(tmp_path, row):
-    rows = [entry for entry in values(tmp_path) if entry["row"] != row]
-    with pytest.raises(compare.CompareError, match=f"values.csv holds no {row} row"):
+def test_offset_row_missing_fails(tmp_path):
+    rows = [entry for entry in values(tmp_path) if entry["row"] != "offset"]
+    with pytest.raises(compare.CompareError, match="values.csv holds no offset row"):
         compare.offset_lines(rows, OFFSET, SEEDS)
+
+
+def test_offset_at_1_25_pf_is_printed_as_not_drawn_in_ci(tmp_path):
+    # CI leaves the 1.25 pF row to the characterisation, so only the 1.0 pF mean is judged; a mean far off the
+    # prediction at 1.25 pF could not fail it
+    rows = [entry for entry in values(tmp_path) if entry["row"] != "offset_cdac_max"]
+    lines, failures = compare.offset_lines(rows, {**OFFSET, "mean_cdac_max_mv": 40.0}, SEEDS)
+    assert failures == []
+    assert any("1.25 pF" in entry and "not drawn in this run" in entry for entry in lines)
+    assert len([entry for entry in lines if entry.startswith("offset mean")]) == 3
 
 
 def test_offset_cdac_max_needs_both_bounds(tmp_path):
@@ -492,9 +501,10 @@ def test_command_fails_on_the_detector(tmp_path, monkeypatch, capsys):
     assert "detector offset: predicted 0.420 mV" in capsys.readouterr().err
 
 
-def test_command_fails_without_the_cdac_max_row(tmp_path, monkeypatch, capsys):
-    assert command(tmp_path, monkeypatch, {}, OFFSET_ROWS[:2]) == 1
-    assert "no offset_cdac_max row" in capsys.readouterr().err
+def test_command_passes_without_the_cdac_max_row(tmp_path, monkeypatch, capsys):
+    shifted = {"detector_first": 0.35, "detector_second": 0.12, "output_gates": 0.2}
+    assert command(tmp_path, monkeypatch, shifted, OFFSET_ROWS[:2] + OFFSET_ROWS[4:]) == 0
+    assert "not drawn in this run" in capsys.readouterr().out
 
 
 def test_command_fails_on_stale_seeds(tmp_path, monkeypatch, capsys):

@@ -23,9 +23,9 @@ def test_sampled_terms_by_hand():
     assert found["total_mv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in found["contributors"].values())))
 
 
-# listed miss: with 36 + 36 fingers in each reset gate, the switches and stage 1's input add 40 % to the drawn
-# capacitors on S, past the 20 % that this bound was written for
-@pytest.mark.xfail(strict=True, reason="listed miss: the parasitics on S are 40 % of the drawn capacitors")
+# listed miss: the switches and stage 1's input add 33 % to the drawn capacitors on S, whose C_S is now 242 fF,
+# past the 20 % that this bound was written for
+@pytest.mark.xfail(strict=True, reason="listed miss: the parasitics on S are 33 % of the drawn capacitors")
 def test_node_capacitance_is_the_record_and_a_little():
     design = record.load()
     found = prediction.predict(design)
@@ -73,9 +73,9 @@ def bench(request, noise_benches):
             "predicted": prediction.predict(found["design"], "tt", request.param)["contributors"]}
 
 
-# listed miss: the auto-zero switch's term reads 0.62 of the noise bench's at 27 C and 0.63 at 125 C, past the
-# factor of 1.5, with stage 1 at 2/0.2 um; the cause is not found yet
-ZERO_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the auto-zero switch's term is 0.62 of the bench's")
+# listed miss: the auto-zero switch's term read 0.62 of the noise bench's at 27 C and 0.63 at 125 C at a01420f, past
+# the factor of 1.5, with stage 1 at 2/0.2 um; the cause is not found yet
+ZERO_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the auto-zero switch's term is about 0.6 of the bench's")
 
 
 @pytest.mark.parametrize("term", [pytest.param(term, marks=ZERO_MISS) if term == "zero_switch" else term

@@ -15,7 +15,7 @@ def test_committed_sizing_document_is_current(tmp_path):
 def test_a_stale_copy_differs(tmp_path):
     written = tmp_path / "sizing.rst"
     assert report.main(["--predicted", str(size.PREDICTED), "--out", str(written)]) == 0
-    stale = COMMITTED.read_text().replace("62.257 ps/mV", "62.258 ps/mV", 1)
+    stale = COMMITTED.read_text().replace("62.253 ps/mV", "62.254 ps/mV", 1)
     assert stale != COMMITTED.read_text()
     assert written.read_text() != stale
 

@@ -112,11 +112,16 @@ def line(figure, corner, predicted, measured, factor, state):
 def offset_lines(rows, predicted, seeds, samples=40):
     """Table lines and failures of the offset: sigma of sign-off's 40 samples and of the run of other seeds
     against the prediction, the means at 1.0 and 1.25 pF against theirs, the 1.0 pF mean within 3 sigma /
-    sqrt(samples) of V_PED, and each bound beside the specification's limit (sign-off judges that row)."""
+    sqrt(samples) of V_PED, and each bound beside the specification's limit (sign-off judges that row). The
+    1.25 pF row is the characterisation's alone (the plan's second CI cut), so CI's values print it as not drawn."""
     lines, failures = [], []
     found = {}
     for row in ("offset", "offset_cdac_max"):
         if not any(entry["row"] == row for entry in rows):
+            if row == "offset_cdac_max":
+                lines.append(f"{'offset mean':15s} {'1.25 pF':9s} not drawn in this run (offset_cdac_max is in the "
+                             "characterisation)")
+                continue
             raise CompareError(f"values.csv holds no {row} row")
         found[row] = offset_figures(rows, row)
         for name, sign in (("lower", "-"), ("upper", "+")):
@@ -135,6 +140,8 @@ def offset_lines(rows, predicted, seeds, samples=40):
 
     # mean
     for place, row, key in (("1.0 pF", "offset", "mean_mv"), ("1.25 pF", "offset_cdac_max", "mean_cdac_max_mv")):
+        if row not in found:
+            continue
         measured, expected = found[row]["mean"], predicted[key]
         difference = measured - expected
         inside = abs(difference) <= MEAN_TOLERANCE_MV

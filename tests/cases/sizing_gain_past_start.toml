@@ -156,13 +156,15 @@ first_lengths = [2.0, 0.2]
 second_lengths = [0.5, 0.15]
 
 # the reset gate of S: NMOS and PMOS fingers of this size, as many of each as its offset share needs, and the
-# two RST buffers that drive it, one of their fingers for every `fanout` fingers of the gate
+# two RST buffers that drive it, one of their fingers for every `fanout` fingers of the gate. The fingers are
+# wide so that the gate takes few instances: at 1 um, the 36 + 36 fingers of each gate and their buffers made
+# the whole VTC 288 instances and its ramp run 1.7 times as long as at 4 um
 [fixed.reset]
-width = 1.0
+width = 4.0
 length = 0.15
-driver_n = 1.0
-driver_p = 2.0
-fanout = 4
+driver_n = 2.0
+driver_p = 4.0
+fanout = 2
 
 # the steering pair: one finger each at the least L, as wide a table width as its offset share needs
 [fixed.steer]

@@ -4,12 +4,12 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 
 | Cell | Content | Area (µm²) | Wiring (fF) | DRC | LVS | PEX |
 |---|---|---|---|---|---|---|
-| vtc_cap | C_S, C_LS and C_PED of both sides (dummy pedestal on N), each side in a P+ guard ring | 486.7 | 30.5 | pass | pass | pass |
+| vtc_cap | C_S, C_LS and C_PED of both sides (dummy pedestal on N), each side in a P+ guard ring | 507.3 | 31.8 | pass | pass | pass |
 | vtc_source | reference M_B, two always-on discharge outputs interdigitated with end dummies, steering pairs into SP, SN or DUMP | 1232.3 | 66.9 | pass | pass | pass |
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench with 40 mismatch samples at tt and 27 °C (at 1.0 pF and at 1.25 pF) and at ss and −40 °C, so no row is judged after extraction. In that run the least time gain is 62.51 ps/mV (at least 30, with the top plates 42 mV below VCM at sf_hot), the largest INL 0.243 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at sf_cold), the largest supply current 126.1 µA at ff and 125 °C (at most 150), the noise at most 0.507 mV rms at fs_hot (at most 0.6), and the offset's mean ± 3σ lies between −3.07 mV and 2.72 mV at tt and 27 °C and between −4.30 mV and 4.90 mV at ss and −40 °C (within ±6 mV), all on the schematic. With the drawn cells vtc_cap and vtc_source extracted and the rest of the VTC on its schematic, the offset row holds at tt and 27 °C (−1.17 mV to 5.70 mV) and is missed at ss and −40 °C (−3.06 mV to 8.57 mV): the drawn wiring raises the pedestal without mismatch by 2.4 mV and 3.1 mV against the record's V_PED, which is measured on the schematic, and σ rises from 0.97 to 1.15 mV and from 1.53 to 1.94 mV (`studies/offset_extracted.txt`, 40 samples each). At 1.25 pF and tt and 27 °C it lies between −4.93 mV and 0.58 mV. All rows hold at VDD = 1.8 V; at ss and −40 °C the time gain row holds with the supply 5 % low (39.2 ps/mV at 1.71 V) and fails 10 % low (6.3 ps/mV at 1.62 V), while tt and 27 °C and ff and 125 °C hold 10 % low (`studies/supply_low.txt`, plates at VCM, 1.0 pF). `make characterise` on the same record (a01420f) reads the same figures at the locked and interface conditions, the noise at 0.402 mV to 0.507 mV rms at all 15 corners, and the offset within −4.30 mV to 4.90 mV at every one of the 15 corners over 40 samples each (`doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the INL misses the row at ss_cold_rc_low with the plates 42 mV below VCM (0.547 LSB at 1.0 pF and 0.679 LSB at 1.25 pF), and the least margin is 2.92 ns (`studies/crossings.txt`); that case stands open in `signoff/pending`. Every size of the record but the logic, the output gates, the SAMPLE and START buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the ramp's interface-end conditions (plates at VCM ± 42 mV, 1.25 pF) at the five corners where they bind in the characterisation, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench with 40 mismatch samples at tt and 27 °C and at ss and −40 °C, so no row is judged after extraction; these are the first two of the plan's CI cuts (architecture, CI table), and the characterisation runs the interface conditions at all 15 corners and the offset at 1.25 pF. In that run the least time gain is 63.29 ps/mV (at least 30, with the top plates 42 mV below VCM at sf_hot), the largest INL 0.134 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at ss_cold), the largest supply current 122.2 µA at ff and 125 °C (at most 150), the noise at most 0.517 mV rms at ff_hot (at most 0.6), and the offset's mean ± 3σ lies between −3.13 mV and 2.97 mV at tt and 27 °C and between −3.91 mV and 5.64 mV at ss and −40 °C (within ±6 mV), all on the schematic. With the drawn cells vtc_cap and vtc_source extracted and the rest of the VTC on its schematic, the offset row holds at tt and 27 °C (−0.83 mV to 5.84 mV) and is missed at ss and −40 °C (−1.38 mV to 8.94 mV): the drawn wiring raises the pedestal without mismatch by 2.4 mV and 3.3 mV against the record's V_PED, which is measured on the schematic, and σ moves from 1.02 to 1.11 mV and from 1.59 to 1.72 mV (`studies/offset_extracted.txt`, 40 samples each). All rows hold at VDD = 1.8 V; at ss and −40 °C the time gain row holds with the supply 5 % low (39.2 ps/mV at 1.71 V) and fails 10 % low (6.2 ps/mV at 1.62 V), while tt and 27 °C and ff and 125 °C hold 10 % low (`studies/supply_low.txt`, plates at VCM, 1.0 pF). `make characterise` at a01420f, on the record before the reset gates took 4 µm fingers, met every row on the schematic at the 15 corners, with the noise at 0.402 mV to 0.507 mV rms at all 15 corners, and the offset within −4.30 mV to 4.90 mV at every one of the 15 corners over 40 samples each (`doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the INL misses the row at ss_cold_rc_low with the plates 42 mV below VCM and 1.25 pF (0.506 LSB; 0.302 LSB at 1.0 pF), and the least margin is 2.68 ns (`studies/crossings.txt`, on the record with 4 µm reset fingers); that case stands open in `signoff/pending`. Every size of the record but the logic, the output gates, the SAMPLE and START buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
@@ -26,7 +26,7 @@ make test     # pytest, then signoff run signoff/vtc.toml, tisko compare and tis
 |---|---|---|
 | Offset σ at 1.0 pF | sign-off's 40 samples (from the mean ± 3σ bounds of row `offset`), and seeds 101 to 200 (`studies/offset_seeds.toml`) | a factor of 1.5 either way, for each |
 | Offset σ at ss and −40 °C, and at every corner in the characterisation | the bounds of row `offset_ss_cold` (and of `offset_corners` in the characterisation), 40 samples each, against the predicted σ at that corner | a factor of 1.5 either way |
-| Offset mean at 1.0 pF and 1.25 pF | the midpoint of the bounds of rows `offset` and `offset_cdac_max` | within 1 mV of the prediction, and at 1.0 pF within 3σ/√40 of V_PED |
+| Offset mean at 1.0 pF and 1.25 pF | the midpoint of the bounds of rows `offset` and `offset_cdac_max` (the characterisation's alone; CI prints it as not drawn) | within 1 mV of the prediction, and at 1.0 pF within 3σ/√40 of V_PED |
 | Detector offset (detector_first, detector_second) | one-σ delvto shifts of their device groups in the nominal mc bench, run by `tisko compare` | a factor of 1.5 either way on the root sum of squares |
 | Noise | the tnoise bench at the noise row's corners (six in CI, 15 in the characterisation) | a factor of 1.4 either way at every corner |
 | Time gain and supply current | the ramp and power benches at the 15 corners | 10 % |
