@@ -775,5 +775,5 @@ Review of the offset at the corners
      - ``.ci/run`` on a clean clone (time in the commit that carries this row); ``tests/test_configs.py``
    * - Time-gain prediction. ``tisko size`` reads 62.25 ps/mV at tt and 27 °C against 69.45 ps/mV on the ramp bench (0.896), and 0.90 at three more corners; the ramp's node is about 12 % over the model's.
      - medium
-     - None yet: the missing capacitance is not found, so ``tisko compare`` fails at tt_room.
+     - None yet, so ``tisko compare`` fails at tt_room. The slope of S in the mc bench (tt, 27 °C) reads 416 fF at the start of the ramp rising to 460 fF near the crossing, and 327 fF with C_C1 cut to 2.6 fF, against 302 fF modelled without it: about 25 fF of the switches and the steered drain, and up to 40 fF of stage 1's input as it leaves its threshold, are not in the model.
      - ``tisko compare`` in ``make test``

@@ -122,9 +122,9 @@ Results at 15 corners
 
 .. include:: vtc_corners.rst
 
-These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) on the design record of a01420f, on the schematic of vtc. CI runs the same rows at the same 15 corners, but the noise row only at tt_room and the five hot corners. The least time gain is 62.51 ps/mV at sf_hot with the plates 42 mV below VCM, and the largest INL 0.243 LSB at sf_cold with the plates 42 mV below VCM and 1.25 pF (0.036 LSB at the locked conditions, ss_cold). The least margin is 5.30 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 39.2 µA at ss_cold to 126.1 µA at ff_hot, because the detector inverters are self-biased. The noise is 0.402 mV to 0.507 mV rms (fs_hot), inside the row at every corner. The offset over 40 samples at each corner (row ``offset_corners``) lies within −4.30 mV to 4.90 mV, at ss_cold, and its σ runs from 0.818 mV (ss_hot) to 1.533 mV (ss_cold).
+These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) at be967fa, on the schematic of vtc. CI runs the locked rows at the same 15 corners, the interface-end conditions at five of them and the noise row at tt_room and the five hot corners. The least time gain is 63.29 ps/mV at sf_hot with the plates 42 mV below VCM, and the largest INL 0.134 LSB at ss_cold with the plates 42 mV below VCM and 1.25 pF (0.039 LSB at the locked conditions, ss_cold). The least margin is 5.05 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 37.0 µA at ss_cold to 122.2 µA at ff_hot, because the detector inverters are self-biased. The noise is 0.396 mV to 0.517 mV rms (ff_hot), inside the row at every corner. The offset over 40 samples at each corner (row ``offset_corners``) lies within −4.15 mV (sf_cold) to 5.64 mV (ss_cold), and its σ runs from 0.866 mV (tt_hot) to 1.592 mV (ss_cold).
 
-The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of −0.077 mV and σ 1.016 mV (−3.13 mV to 2.97 mV for mean ± 3σ), and at ss and −40 °C a mean of 0.869 mV and σ 1.592 mV (−3.91 mV to 5.64 mV, row ``offset_ss_cold``), where stage 1 is slowest and its delay mismatch largest (both from ``signoff run signoff/vtc.toml`` on the commit that carries this page). At 1.25 pF the pedestal referred to the residue is lower, and the characterisation's row there reads −4.93 mV to 0.58 mV on the record of a01420f. The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.04 mV to 12.02 mV, and ``mirror_w_doubled`` takes the time gain to 28.55 to 31.28 ps/mV over the 15 corners, under 30 ps/mV at four of them (``signoff run signoff/vtc.toml`` on the commit that carries this page).
+The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of −0.077 mV and σ 1.016 mV (−3.13 mV to 2.97 mV for mean ± 3σ), and at ss and −40 °C a mean of 0.869 mV and σ 1.592 mV (−3.91 mV to 5.64 mV, row ``offset_ss_cold``), where stage 1 is slowest and its delay mismatch largest (both from ``signoff run signoff/vtc.toml`` on the commit that carries this page). At 1.25 pF the pedestal referred to the residue is lower, and the characterisation's row there reads −4.95 mV to 0.82 mV (be967fa). The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.04 mV to 12.02 mV, and ``mirror_w_doubled`` takes the time gain to 28.55 to 31.28 ps/mV over the 15 corners, under 30 ps/mV at four of them (``signoff run signoff/vtc.toml`` on the commit that carries this page).
 
 Second calculations
 -------------------
