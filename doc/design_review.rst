@@ -772,7 +772,7 @@ Review of the offset at the corners
    * - CI time. With 36 + 36 reset fingers of 1 µm a side the whole VTC had 288 instances, a ramp run took 44 s against 26 s at 4 µm, and a clean clone of a01420f was still in sign-off's spec after an hour.
      - high
      - Reset fingers of 4 µm (140 instances) and the plan's first two CI cuts: the interface-end ramp conditions at the five corners where they bind, the offset at 1.25 pF in the characterisation.
-     - ``.ci/run`` on a clean clone (time in the commit that carries this row); ``tests/test_configs.py``
+     - ``.ci/run`` on a clean clone of be967fa with an empty HOME on 2 cores (``taskset -c 0,1``): 2277 s, of which pytest 272 s (815 passed, 7 listed misses) and sign-off OPEN with its faults caught, then red at ``tisko compare`` (the time-gain row below), so ``tisko compare-blocks`` did not run; ``tests/test_configs.py``
    * - Time-gain prediction. ``tisko size`` reads 62.25 ps/mV at tt and 27 °C against 69.45 ps/mV on the ramp bench (0.896), and 0.90 at three more corners; the ramp's node is about 12 % over the model's.
      - medium
      - None yet, so ``tisko compare`` fails at tt_room. The slope of S in the mc bench (tt, 27 °C) reads 416 fF at the start of the ramp rising to 460 fF near the crossing, and 327 fF with C_C1 cut to 2.6 fF, against 302 fF modelled without it: about 25 fF of the switches and the steered drain, and up to 40 fF of stage 1's input as it leaves its threshold, are not in the model.
