@@ -96,3 +96,15 @@ def test_steer_share_of_the_record_falls_with_width():
         current = design["budget"]["discharge_current_ua"]
         shares.append(switches.steer_share(parts, mirror_point(parts, 1.8, 0.9, current), 1.8, node, 0.72))
     assert shares[1] < shares[0]
+
+
+def test_reset_phase_by_hand():
+    # 11.5 mV/ns for 21 ns is 241.5 mV, less a lift of 77.7 mV
+    found = switches.reset_phase(11.5, 77.7, 389.7, 956.6, 21.0, 19.0)
+    assert found["start"] == pytest.approx(0.1638)
+    assert found["capacitance_ff"] == pytest.approx(1346.3)
+    assert found["duration_ns"] == pytest.approx(19.0 - switches.RST_RELEASE_NS)
+
+
+def test_reset_phase_that_ends_above_vcm_starts_at_the_least_gap():
+    assert switches.reset_phase(1.0, 80.0, 389.7, 956.6, 21.0, 19.0)["start"] == 1e-3

@@ -68,9 +68,8 @@ def predict(design, measured, folder=FOLDER, efficacy=True, process="tt", temp=2
                for device, name, vgs, vsb in (("nfet_01v8", "reset_n", vdd - vcm, vcm),
                                               ("pfet_01v8", "reset_p", vcm, vdd - vcm))]
     injection = math.sqrt(2) * (1 - alpha) * rss(*charges) / node_ff / alpha
-    start = (slope * start_ns - measured["swing_n_mv"]) / 1e3
-    _, shortfall = switches.reset_share(parts, vdd, vcm, max(start, 1e-3), node_ff + parts.value("coupling_first"),
-                                        rst_ns - switches.RST_RELEASE_NS)
+    phase = switches.reset_phase(slope, measured["swing_n_mv"], node_ff, parts.value("coupling_first"), start_ns, rst_ns)
+    _, shortfall = switches.reset_share(parts, vdd, vcm, **phase)
     found["reset"] = math.hypot(injection, shortfall)
 
     # auto-zero switches: stage one's through CC1, stage two's through CC2 and stage one's gain

@@ -424,25 +424,21 @@ def size_steer(sizing):
 
 
 def reset_inputs(sizing, process, temp):
-    """C_R, the start below VCM and the time of the reset of S at one corner. The N side at zero residue ends
-    START lowest; while RST holds S, the auto-zero holds X1, so the coupling capacitor loads S as well."""
-    spec = sizing.spec
+    """The device tables and switches.reset_phase() of the reset of S at one corner."""
+    phases = sizing.spec["phases"]
     node, parts = node_at(sizing, process, temp)
-    mirror = mirror_point(parts, sizing.vdd, sizing.vcm, sizing.current_ua)
-    lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node
-    start = mirror["current_ua"] * 1e-6 / (node * 1e-15) * spec["phases"]["start_ns"] * 1e-9 - lift
-    return parts, {"start": max(start, 1e-3), "capacitance_ff": node + sizing.capacitors["coupling_first"]["value_ff"],
-                   "duration_ns": spec["phases"]["rst_ns"] - switches.RST_RELEASE_NS}
+    ramp = ramp_inputs(sizing, process, temp)
+    return parts, switches.reset_phase(ramp["slope"], ramp["lifts"][1], node,
+                                       sizing.capacitors["coupling_first"]["value_ff"], phases["start_ns"],
+                                       phases["rst_ns"])
 
 
-def reset_offset(sizing, process, temp):
+def reset_figures(sizing, process, temp):
+    """The shortfall (V), the offset share (mV) and the time constants in RST of the reset gate at one corner."""
     parts, inputs = reset_inputs(sizing, process, temp)
-    return switches.reset_share(parts, sizing.vdd, sizing.vcm, **inputs)
-
-
-def reset_constants(sizing, process, temp):
-    parts, inputs = reset_inputs(sizing, process, temp)
-    return switches.reset_constants(parts, sizing.vdd, sizing.vcm, inputs["capacitance_ff"], inputs["duration_ns"])
+    left, share = switches.reset_share(parts, sizing.vdd, sizing.vcm, **inputs)
+    constants = switches.reset_constants(parts, sizing.vdd, sizing.vcm, inputs["capacitance_ff"], inputs["duration_ns"])
+    return left, share, constants
 
 
 def size_reset(sizing):
@@ -455,8 +451,8 @@ def size_reset(sizing):
         for name in ("reset_n", "reset_p"):
             sizing.transistors[name]["fingers"] = fingers
         sizing.reset_drivers(fingers)
-        process, temp = eq.CORNERS[corner]
-        return max(reset_offset(sizing, process, temp)[1] / wanted, constants / reset_constants(sizing, process, temp))
+        _, share, held = reset_figures(sizing, *eq.CORNERS[corner])
+        return max(share / wanted, constants / held)
 
     fingers, corner = 1, "ss_cold"
     for _ in range(len(eq.CORNERS)):
@@ -471,12 +467,11 @@ def size_reset(sizing):
         found = {name: short(fingers, name) for name in eq.CORNERS}
         corner, worst = lookup.pick(found, greatest=True)
         if worst <= 1:
-            process, temp = eq.CORNERS[corner]
-            left, share = reset_offset(sizing, process, temp)
+            left, share, held = reset_figures(sizing, *eq.CORNERS[corner])
             sizing.lines.append(f"reset gate: {fingers} NMOS and {fingers} PMOS fingers of "
                                 f"{sizing.transistors['reset_n']['width']:g}/{sizing.transistors['reset_n']['length']:g} um, "
                                 f"at {corner} offset share {share:.3f} mV (at most {wanted:g}) and "
-                                f"{reset_constants(sizing, process, temp):.2f} time constants in RST (at least "
+                                f"{held:.2f} time constants in RST (at least "
                                 f"{constants:g}), S {left * 1e3:.3f} mV short of VCM there when RST ends")
             return share
     raise eq.Infeasible("offset", "sigma_R", f"the reset fingers did not settle over the corners ({fingers} at {corner})")
@@ -990,11 +985,8 @@ def settled_alpha(sizing, top_pf):
 def offset_inputs(sizing, delays, process="tt", temp=27.0):
     """What the offset prediction takes from a nominal run, here from the equations at one corner (tt and 27 C
     unless given): the swings of S at START, the ramp slope, the time gain and the detector's stage delays."""
-    node, _ = node_at(sizing, process, temp)
-    lift = sizing.vdd * sizing.capacitors["level_shift_p"]["value_ff"] / node * 1e3
-    pedestal = sizing.vdd * sizing.capacitors["pedestal"]["value_ff"] / node * 1e3
     ramp = ramp_inputs(sizing, process, temp)
-    return {"swing_p_mv": lift + pedestal, "swing_n_mv": lift, "slope_mv_per_ns": ramp["slope"],
+    return {"swing_p_mv": ramp["lifts"][0], "swing_n_mv": ramp["lifts"][1], "slope_mv_per_ns": ramp["slope"],
             "time_gain_ps_per_mv": gain_at(sizing, process, temp)[0], "first_ns": delays["first_ns"],
             "second_ns": delays["second_ns"], "gates_ns": delays["gates_ns"]}
 

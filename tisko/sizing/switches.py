@@ -39,6 +39,14 @@ POINTS = 40
 LEAST_V = 1e-6
 
 
+def reset_phase(slope_mv_per_ns, lift_mv, node_ff, coupling_ff, start_ns, rst_ns):
+    """The inputs of shortfall() for the N side at zero residue, which ends START lowest: how far below VCM S
+    starts (V), the capacitance that the gate charges (S with the coupling capacitor, since the auto-zero holds X1
+    while RST holds S) and the time from the start of RST to its release."""
+    start = (slope_mv_per_ns * start_ns - lift_mv) / 1e3
+    return {"start": max(start, 1e-3), "capacitance_ff": node_ff + coupling_ff, "duration_ns": rst_ns - RST_RELEASE_NS}
+
+
 def reset_current(parts, vdd, vcm, gap, shift_n=0.0, shift_p=0.0):
     """Current (A) of the reset gate with S `gap` V below VCM, the NMOS's V_T raised by shift_n and the PMOS's
     |V_T| by shift_p. The PMOS's source is VCM and its well VDD."""
