@@ -773,7 +773,11 @@ Review of the offset at the corners
      - high
      - Reset fingers of 4 µm (140 instances) and the plan's first two CI cuts: the interface-end ramp conditions at the five corners where they bind, the offset at 1.25 pF in the characterisation.
      - ``.ci/run`` on a clean clone of be967fa with an empty HOME on 2 cores (``taskset -c 0,1``): 2277 s, of which pytest 272 s (815 passed, 7 listed misses) and sign-off OPEN with its faults caught, then red at ``tisko compare`` (the time-gain row below), so ``tisko compare-blocks`` did not run; ``tests/test_configs.py``
-   * - Time-gain prediction. ``tisko size`` reads 62.25 ps/mV at tt and 27 °C against 69.45 ps/mV on the ramp bench (0.896), and 0.90 at three more corners; the ramp's node is about 12 % over the model's.
+   * - Time-gain prediction. ``tisko size`` read 62.25 ps/mV at tt and 27 °C against 69.45 ps/mV on the ramp bench (0.896), because its node left out the sampling switch's dummies, which are on from the fall of SAMPLE, and stage 1's C_gb.
      - medium
-     - None yet, so ``tisko compare`` fails at tt_room. The slope of S in the mc bench (tt, 27 °C) reads 416 fF at the start of the ramp rising to 460 fF near the crossing, and 327 fF with C_C1 cut to 2.6 fF, against 302 fF modelled without it: about 25 fF of the switches and the steered drain, and up to 40 fF of stage 1's input as it leaves its threshold, are not in the model.
-     - ``tisko compare`` in ``make test``
+     - The node counts the dummies' channel and both junctions, and stage 1's input is C_gg plus C_gd times its gain. The record was sized again (C_S 224.1 fF), its passes starting from 8 reset fingers, since from 32 the first pass's larger node put the mirror 0.002 mV over its offset share and stopped the sizing. ``tisko compare`` on ``signoff run signoff/vtc.toml`` of that record reads 0.921 (tt_room) to 0.961. Of the rest, ``studies/node_capacitance.txt`` puts 21 fF in stage 1, whose 7.855 µm PMOS finger lies in a model bin above the tables' widest finger (gain 35 against 50 in ngspice), and 7 fF in the steered source; neither is modelled yet.
+     - ``tisko compare`` in ``make test``; ``tests/test_sizing.py`` holds the prediction within 10 % of the fixture at the 15 corners
+   * - Offset with vtc_cap and vtc_source extracted, the rest on its schematic, at tt and 27 °C: mean ± 3σ −0.92 to 6.10 mV against the record's V_PED once C_S fell to 224.1 fF (−0.83 to 5.84 mV at 242.4 fF); ss and −40 °C −1.42 to 9.25 mV.
+     - medium
+     - None yet. The drawn wiring adds 2.5 mV of pedestal that V_PED, measured on the schematic, does not hold, and σ rises from 1.04 to 1.17 mV. The whole VTC is not laid out, so no row is judged after extraction.
+     - ``studies/offset_extracted.txt``; pending rows ``vtc:spec:offset`` and ``vtc:spec:offset_ss_cold``

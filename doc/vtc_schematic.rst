@@ -22,7 +22,7 @@ Pins
    * - OUTP, OUTN
      - low while START is low, rise once when their node falls back through VCM
    * - VDD, VSS
-     - 1.8 V and 0 V. The rows hold at VDD = 1.8 V. At ss and −40 °C, with the plates at VCM and 1.0 pF, the ramp bench still meets the time gain and INL rows with VDD 5 % low (39.2 ps/mV, 0.256 LSB at 1.71 V), and the time gain row fails 10 % low (6.2 ps/mV at 1.62 V), where the reset and sampling switches at VCM are nearly off; tt and 27 °C and ff and 125 °C hold 10 % low (59.4 and 65.9 ps/mV, ``studies/supply_low.txt``). The crossings were not run off 1.8 V.
+     - 1.8 V and 0 V. The rows hold at VDD = 1.8 V. At ss and −40 °C, with the plates at VCM and 1.0 pF, the ramp bench still meets the time gain and INL rows with VDD 5 % low (38.5 ps/mV, 0.247 LSB at 1.71 V), and the time gain row fails 10 % low (6.1 ps/mV at 1.62 V), where the reset and sampling switches at VCM are nearly off; tt and 27 °C and ff and 125 °C hold 10 % low (57.9 and 64.0 ps/mV, ``studies/supply_low.txt``). The crossings were not run off 1.8 V.
 
 PD is added with the power-down step.
 
@@ -140,11 +140,11 @@ Second calculations
      - Bench
    * - time gain
      - α·C_S / I_D, with C_S the capacitors on S and the first stage's C_gg through its coupling capacitor, α = C_D / (C_D + C_S) and I_D half the current dumped into VCM
-     - 53.5 ps/mV (C_S 317 fF, α 0.759, I_D 4.50 µA)
-     - 69.5 ps/mV
+     - 51.1 ps/mV (C_S 299 fF, α 0.770, I_D 4.50 µA)
+     - 67.6 ps/mV
    * - supply current
      - IBIAS plus the VDD and VCM currents of the reset point, which stand for the whole period because the detector inverters never leave their high-current region (S moves only about 100 mV about VCM)
-     - 68.8 µA
-     - 66.9 µA
+     - 68.9 µA
+     - 66.6 µA
 
-Both must agree within 15 %. The calculated gain is 23 % low, because it leaves out the junctions and gate overlaps of the switches on S and stage 1's input as the ramp drives it, and the test stands as a listed miss (``tests/test_vtc.py``). The prediction of ``tisko size``, which counts the switches and stage 1's input at its threshold with the Miller gain, reads 0.896 (tt_room) to 0.94 of the bench at the 15 corners, so ``tisko compare`` fails at tt_room, past its 10 %: the ramp's node, from the slope of S in the mc bench without mismatch, is about 12 % larger than the model's 389.7 fF, and the part that the model leaves out is not found yet (stage 1's C_gb adds about 5 fF).
+Both must agree within 15 %. The calculated gain is 24 % low, because it leaves out the junctions and gate overlaps of the switches on S and stage 1's gain, and the test stands as a listed miss (``tests/test_vtc.py``). The prediction of ``tisko size`` counts the switches that are off by their C_dd, the sampling switch's half-size dummies, which are on from the fall of SAMPLE, by their channel and both junctions, and stage 1's input by its C_gg and its C_gd times the gain of the auto-zeroed stage; it reads 0.921 (tt_room) to 0.961 of the bench at the 15 corners (``tisko compare`` on ``signoff run signoff/vtc.toml``). ``studies/node_capacitance.txt`` holds each part of that node against ngspice at VCM: 389.8 fF against 424.8 fF, of which 20.7 fF is stage 1, whose PMOS finger of 7.855 µm lies in a model bin above the tables' widest finger of 5 µm, so that the tables give its gain as 35 against 50, and 7.1 fF is the steered source, whose drain node follows S through the conducting steering switch.

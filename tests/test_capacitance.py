@@ -42,7 +42,7 @@ def test_record_values_agree_with_ngspice(design, measured):
 
 def test_sample_capacitor_against_hand_calculation(measured):
     # 2 fF/um2 over (W + 0.15 um) squared, the kit's typical MIM density and edge growth
-    assert measured["sample_p"] == pytest.approx(2.0 * 11.01 ** 2, rel=0.01)
+    assert measured["sample_p"] == pytest.approx(2.0 * 10.585 ** 2, rel=0.01)
 
 
 @pytest.mark.parametrize("factor, caught", [(1.051, True), (0.949, True), (1.049, False), (0.951, False), (2.0, True)])

@@ -9,7 +9,7 @@ CASES = Path(__file__).parent / "cases"
 
 def test_default_record_loads():
     design = record.load()
-    assert design["capacitor"]["sample"]["width"] == 10.86
+    assert design["capacitor"]["sample"]["width"] == 10.435
 
 
 def forms(record, stage, out):
@@ -20,13 +20,13 @@ def forms(record, stage, out):
 @pytest.mark.parametrize("stage", ["netlist", "layout"])
 @pytest.mark.parametrize("form", [0, 1])
 def test_record_in_either_place(tmp_path, stage, form):
-    text = Path(record.DEFAULT).read_text().replace("width = 2.75\n", "width = 2.8\n")
+    text = Path(record.DEFAULT).read_text().replace("width = 2.755\n", "width = 2.8\n")
     path = tmp_path / "vtc.toml"
     path.write_text(text)
     out = tmp_path / "out"
     assert cli.main(forms(path, stage, out)[form]) == 0
     if stage == "netlist":
-        assert "XCLP SP LSP sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.75" in (out / "vtc_cap.spice").read_text()
+        assert "XCLP SP LSP sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.755" in (out / "vtc_cap.spice").read_text()
     else:
         assert (out / "vtc_cap.gds").is_file()
 
@@ -61,7 +61,7 @@ def test_record_without_a_part():
 
 @pytest.mark.parametrize("value, words", [("\"wide\"", "must be a number"), ("true", "must be a number"), ("-1.0", "must be positive")])
 def test_record_with_a_bad_value(tmp_path, value, words):
-    text = (Path(record.DEFAULT)).read_text().replace("width = 10.86", f"width = {value}", 1)
+    text = (Path(record.DEFAULT)).read_text().replace("width = 10.435", f"width = {value}", 1)
     path = tmp_path / "vtc.toml"
     path.write_text(text)
     with pytest.raises(record.RecordError, match=words):
@@ -69,7 +69,7 @@ def test_record_with_a_bad_value(tmp_path, value, words):
 
 
 def test_size_off_the_grid_in_the_record(tmp_path, capsys):
-    text = (Path(record.DEFAULT)).read_text().replace("width = 2.75\n", "width = 2.753\n")
+    text = (Path(record.DEFAULT)).read_text().replace("width = 2.755\n", "width = 2.753\n")
     path = tmp_path / "vtc.toml"
     path.write_text(text)
     assert cli.main(["--record", str(path), "layout", "--out", str(tmp_path / "gds")]) == 1
@@ -82,14 +82,14 @@ def test_level_shift_pair_is_equal_in_the_record():
 
 
 def test_layout_refuses_an_unequal_level_shift_pair(tmp_path, capsys):
-    text = Path(record.DEFAULT).read_text().replace("[capacitor.level_shift_p]\nwidth = 2.75\nlength = 2.75",
-                                                    "[capacitor.level_shift_p]\nwidth = 2.75\nlength = 3.025")
+    text = Path(record.DEFAULT).read_text().replace("[capacitor.level_shift_p]\nwidth = 2.755\nlength = 2.755",
+                                                    "[capacitor.level_shift_p]\nwidth = 2.755\nlength = 3.025")
     path = tmp_path / "vtc.toml"
     path.write_text(text)
     assert cli.main(["--record", str(path), "layout", "--out", str(tmp_path / "gds")]) == 1
     assert "level-shift pair is drawn as mirror images" in capsys.readouterr().err
     assert cli.main(["--record", str(path), "netlist", "--out", str(tmp_path / "netlist")]) == 0
-    assert "XCLP SP LSP sky130_fd_pr__cap_mim_m3_1 W=2.75 L=3.025" in (tmp_path / "netlist" / "vtc_cap.spice").read_text()
+    assert "XCLP SP LSP sky130_fd_pr__cap_mim_m3_1 W=2.755 L=3.025" in (tmp_path / "netlist" / "vtc_cap.spice").read_text()
 
 
 @pytest.mark.parametrize("value", [None, "0.0", "-37.0", "\"high\""])

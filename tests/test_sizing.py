@@ -155,10 +155,6 @@ GAINS = ("import json, sys; from tisko import record; from tisko.sizing import s
          "print(json.dumps(size.gains(size.Sizing.from_record(size.load_spec(), record.load(sys.argv[1])))))")
 
 
-# listed miss: the prediction reads 0.896 of sign-off's time gain at tt_room and 0.90 at three more corners; the
-# ramp's node is about 12 % over the model's and the missing part is not found (doc/design_review.rst, Review of
-# the offset at the corners). tisko compare in make test holds the same 10 % and fails there
-@pytest.mark.xfail(strict=True, reason="listed miss: the predicted time gain is 0.896 of sign-off's at tt_room")
 def test_predicted_gain_holds_against_sign_off():
     rows = compare.read_values(FIXTURES / "sizing_values.csv")
     gains = size.gains(size.Sizing.from_record(size.load_spec(), record.load()))

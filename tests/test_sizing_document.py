@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from tisko.sizing import report, size
@@ -15,7 +16,9 @@ def test_committed_sizing_document_is_current(tmp_path):
 def test_a_stale_copy_differs(tmp_path):
     written = tmp_path / "sizing.rst"
     assert report.main(["--predicted", str(size.PREDICTED), "--out", str(written)]) == 0
-    stale = COMMITTED.read_text().replace("62.253 ps/mV", "62.254 ps/mV", 1)
+    # the first time gain of the document, one digit further on
+    stale = re.sub(r"(\d+\.\d+) ps/mV", lambda found: f"{float(found.group(1)) + 0.001:.3f} ps/mV",
+                   COMMITTED.read_text(), count=1)
     assert stale != COMMITTED.read_text()
     assert written.read_text() != stale
 

@@ -108,7 +108,7 @@ def runs(netlists):
 
 # listed miss: the hand figure counts C_S, C_LS, C_PED and stage 1's input through C_C1 only, and the reset gate,
 # the sampling switch, the steering pair and the mirror drain behind it now add enough to S, against a smaller
-# C_S, that the ramp bench reads about 25 % more than the 53.5 ps/mV by hand at tt and 27 C; tisko size counts
+# C_S, that the ramp bench reads about 32 % more than the 51.1 ps/mV by hand at tt and 27 C; tisko size counts
 # them and is held within 10 % at the 15 corners by tisko compare
 @pytest.mark.xfail(strict=True, reason="listed miss: the hand time gain leaves out the switches on S")
 def test_time_gain_by_hand_against_the_ramp_bench(runs):

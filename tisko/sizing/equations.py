@@ -107,12 +107,13 @@ def devices(design, process, temp):
 
 
 def first_input_ff(parts, vdd):
-    """Stage 1's input capacitance at its threshold, its C_gd taken with the Miller gain of the auto-zeroed stage."""
+    """Stage 1's input capacitance at its threshold: C_gg, and C_gd once more for each unit of the auto-zeroed
+    stage's gain (Miller)."""
     stage = parts.inverter("detector_n", "detector_p", vdd)
     level = stage["threshold"]
-    n, p = ({quantity: parts.figure(device, name, quantity, vgs, vgs, 0.0) for quantity in ("cgs", "cgd")}
+    n, p = ({quantity: parts.figure(device, name, quantity, vgs, vgs, 0.0) for quantity in ("cgg", "cgd")}
             for device, name, vgs in (("nfet_01v8", "detector_n", level), ("pfet_01v8", "detector_p", vdd - level)))
-    return (n["cgs"] + p["cgs"] + (n["cgd"] + p["cgd"]) * (1 + stage["gain"])) * 1e15
+    return (n["cgg"] + p["cgg"] + (n["cgd"] + p["cgd"]) * stage["gain"]) * 1e15
 
 
 def node_ff(design, parts, vdd, vcm, mim_scale=1.0):

@@ -17,20 +17,31 @@ CORNERS = {f"{process}_{name}": (process, temp) for process in grid.PROCESSES
            for name, temp in (("cold", -40), ("room", 27), ("hot", 125))}
 
 
-def node_capacitance(parts, vdd, vcm, first_input_ff):
-    """C_S in fF: the record's capacitors on S, stage 1's input through its coupling capacitor, and the drain
-    sides of the switches on S (each finger's C_dd, off, from the tables)."""
-    drawn = sum(parts.value(name) for name in ("sample", "level_shift_p", "pedestal"))
+def node_terms(parts, vdd, vcm, first_input_ff):
+    """Each part of C_S in fF, from the end of SAMPLE on: the record's capacitors on S, stage 1's input through its
+    coupling capacitor, the drain sides of the switches on S that are off (each finger's C_dd from the tables),
+    and the sampling switch's half-size dummies, which are on once SAMPLE has fallen and hold their channel and
+    both junctions on S (studies/node_capacitance.py holds each part against ngspice)."""
     coupling = parts.value("coupling_first")
-    detector = coupling * first_input_ff / (coupling + first_input_ff)
+    terms = {"capacitors": sum(parts.value(name) for name in ("sample", "level_shift_p", "pedestal")),
+             "detector": coupling * first_input_ff / (coupling + first_input_ff)}
+    for device, name in (("nfet_01v8", "sample_n"), ("pfet_01v8", "sample_p"), ("nfet_01v8", "reset_n"),
+                         ("pfet_01v8", "reset_p"), ("nfet_01v8", "steer")):
+        terms[name] = parts.figure(device, name, "cdd", 0.0, vdd - vcm if device == "pfet_01v8" else vcm, 0.0) * 1e15
+    for device, name, gate, body in (("nfet_01v8", "sample_n", vdd - vcm, vcm), ("pfet_01v8", "sample_p", vcm, vdd - vcm)):
+        half = parts.part(name)["fingers"] // 2
+        junction = parts.figure(device, name, "cdd", 0.0, body, 0.0, fingers=half)
+        terms[f"{name}_dummies"] = parts.channel(device, name, gate, body, fingers=half) + 2 * junction * 1e15
+    return terms
+
+
+def node_capacitance(parts, vdd, vcm, first_input_ff):
+    """C_S in fF, the sum of node_terms()."""
+    terms = node_terms(parts, vdd, vcm, first_input_ff)
     switches = 0.0
-    for device, name, terminals in (("nfet_01v8", "sample_n", 1.5), ("pfet_01v8", "sample_p", 1.5),
-                                    ("nfet_01v8", "reset_n", 1.0), ("pfet_01v8", "reset_p", 1.0),
-                                    ("nfet_01v8", "steer", 1.0)):
-        # a sampling switch's dummies are half its size and sit on S with both terminals
-        off = parts.figure(device, name, "cdd", 0.0, vdd - vcm if device == "pfet_01v8" else vcm, 0.0)
-        switches += terminals * off * 1e15
-    return drawn + detector + switches
+    for name in list(terms)[2:]:
+        switches += terms[name]
+    return terms["capacitors"] + terms["detector"] + switches
 
 
 def predict(design, process="tt", temp=27.0, cdac_pf=1.0, folder=FOLDER):

@@ -178,8 +178,8 @@ class Sizing:
         reset, steer = spec["fixed"]["reset"], spec["fixed"]["steer"]
         # rough sizes to start the passes from, which the steps replace
         for name in ("reset_n", "reset_p"):
-            self.transistors[name] = {"width": reset["width"], "length": reset["length"], "fingers": 32}
-        self.reset_drivers(32)
+            self.transistors[name] = {"width": reset["width"], "length": reset["length"], "fingers": 8}
+        self.reset_drivers(8)
         self.transistors["steer"] = {"width": 1.0, "length": steer["length"], "fingers": int(steer["fingers"])}
         self.current_ua = 4.5
         self.lines = []  # wanted against drawn
