@@ -51,7 +51,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - NB mirror at 1:1 and the always-on outputs, steered into S or VCM
    * - C_S, C_LS, C_PED and its N-side dummy (``vtc_cap``)
      - sample, level_shift_p and level_shift_n (equal), pedestal
-     - 10.86², 2.75², 1.525² µm (242, 17, 6 fF)
+     - 10.435², 2.755², 1.53² µm (224, 17, 6 fF)
      - sampled node, lift and pedestal
    * - sampling switch, each side
      - sample_n, sample_p
@@ -67,7 +67,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - RST_B and RST_I, which drive the reset gates and the auto-zero switches; one finger for every two fingers of a reset gate
    * - coupling capacitors, each side
      - coupling_first, coupling_second
-     - 21.72² and 4.325² µm (956.6 and 40.1 fF)
+     - 21.715² and 4.325² µm (956.2 and 40.1 fF)
      - S to the first stage, first stage to the second
    * - load of detector stage 1, each side
      - first_load
@@ -75,7 +75,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - narrows stage 1's noise band (``doc/noise.rst``)
    * - detector stage 1, each side
      - detector_n, detector_p
-     - 3.82 × 1 / 2 and 7.855 × 1 / 0.2
+     - 3.825 × 1 / 2 and 7.855 × 1 / 0.2
      - low-skew inverter, auto-zeroed during RST
    * - detector stage 2, each side
      - second_n, second_p
@@ -106,7 +106,7 @@ Sizes are W per finger × fingers / L in µm, one instance per finger. A pair of
      - 0.84 × 1 / 0.15 and 1.68 × 1 / 0.15
      - bottom plates LSP, LSN and PED, and OUTP and OUTN
 
-The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current. ``tisko size`` puts stage 2 at the least NMOS width with its threshold at VCM (7.5 µA at tt and 27 °C) and stage 1 at the widest PMOS that keeps a gain of 35 and the least current that keeps both its delay at ss and −40 °C within 2.0 ns under its noise load and its offset share there within 1 mV (21.7 µA, set by the offset share, against the 7.25 µA that the delay mismatch share at tt and 27 °C alone would ask, ``doc/sizing.rst``). The block then draws at most 122.2 µA, at ff and 125 °C (``signoff run signoff/vtc.toml`` on the commit that carries this page).
+The detector stages are plain self-biased inverters, as in the feasibility decks, and not biased from NB as the plan has them. Both ways of biasing them from NB that were tried failed on the ramp bench, and the design review (Review of the whole-VTC schematic) gives the figures. Their size sets their current. ``tisko size`` puts stage 2 at the least NMOS width with its threshold at VCM (7.5 µA at tt and 27 °C) and stage 1 at the widest PMOS that keeps a gain of 35 and the least current that keeps both its delay at ss and −40 °C within 2.0 ns under its noise load and its offset share there within 1 mV (21.7 µA, set by the offset share, against the 7.25 µA that the delay mismatch share at tt and 27 °C alone would ask, ``doc/sizing.rst``). The block then draws at most 121.8 µA, at ff and 125 °C (``signoff run signoff/vtc.toml`` on the commit that carries this page).
 
 Benches
 -------
@@ -122,9 +122,9 @@ Results at 15 corners
 
 .. include:: vtc_corners.rst
 
-These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) at be967fa, on the schematic of vtc. CI runs the locked rows at the same 15 corners, the interface-end conditions at five of them and the noise row at tt_room and the five hot corners. The least time gain is 63.29 ps/mV at sf_hot with the plates 42 mV below VCM, and the largest INL 0.134 LSB at ss_cold with the plates 42 mV below VCM and 1.25 pF (0.039 LSB at the locked conditions, ss_cold). The least margin is 5.05 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 37.0 µA at ss_cold to 122.2 µA at ff_hot, because the detector inverters are self-biased. The noise is 0.396 mV to 0.517 mV rms (ff_hot), inside the row at every corner. The offset over 40 samples at each corner (row ``offset_corners``) lies within −4.15 mV (sf_cold) to 5.64 mV (ss_cold), and its σ runs from 0.866 mV (tt_hot) to 1.592 mV (ss_cold).
+These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) at 89c41ef, on the schematic of vtc. CI runs the locked rows at the same 15 corners, the interface-end conditions at five of them and the noise row at tt_room and the five hot corners. The least time gain is 61.13 ps/mV at sf_hot with the plates 42 mV below VCM, and the largest INL 0.095 LSB at ss_cold with the plates 42 mV below VCM and 1.25 pF (0.037 LSB at the locked conditions, ss_cold). The least margin is 5.18 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 36.9 µA at ss_cold to 121.8 µA at ff_hot, because the detector inverters are self-biased. The noise is 0.402 mV to 0.520 mV rms (ff_hot), inside the row at every corner. The offset over 40 samples at each corner (row ``offset_corners``) lies within −4.22 mV (sf_cold) to 5.75 mV (ss_cold), and its σ runs from 0.887 mV (tt_hot) to 1.618 mV (ss_cold).
 
-The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of −0.077 mV and σ 1.016 mV (−3.13 mV to 2.97 mV for mean ± 3σ), and at ss and −40 °C a mean of 0.869 mV and σ 1.592 mV (−3.91 mV to 5.64 mV, row ``offset_ss_cold``), where stage 1 is slowest and its delay mismatch largest (both from ``signoff run signoff/vtc.toml`` on the commit that carries this page). At 1.25 pF the pedestal referred to the residue is lower, and the characterisation's row there reads −4.95 mV to 0.82 mV (be967fa). The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.04 mV to 12.02 mV, and ``mirror_w_doubled`` takes the time gain to 28.55 to 31.28 ps/mV over the 15 corners, under 30 ps/mV at four of them (``signoff run signoff/vtc.toml`` on the commit that carries this page).
+The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of −0.091 mV and σ 1.040 mV (−3.21 mV to 3.03 mV for mean ± 3σ), and at ss and −40 °C a mean of 0.891 mV and σ 1.618 mV (−3.96 mV to 5.75 mV, row ``offset_ss_cold``), where stage 1 is slowest and its delay mismatch largest (both from ``signoff run signoff/vtc.toml`` on the commit that carries this page). At 1.25 pF the pedestal referred to the residue is lower, and the characterisation's row there reads −5.03 mV to 0.87 mV (89c41ef). The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.13 mV to 12.53 mV, and ``mirror_w_doubled`` takes the time gain to 27.80 to 30.61 ps/mV over the 15 corners, under 30 ps/mV at eight of them (``signoff run signoff/vtc.toml`` on the commit that carries this page).
 
 Second calculations
 -------------------
