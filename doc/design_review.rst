@@ -772,7 +772,7 @@ Review of the offset at the corners
    * - CI time. With 36 + 36 reset fingers of 1 µm a side the whole VTC had 288 instances, a ramp run took 44 s against 26 s at 4 µm, and a clean clone of a01420f was still in sign-off's spec after an hour.
      - high
      - Reset fingers of 4 µm (140 instances) and the plan's first two CI cuts: the interface-end ramp conditions at the five corners where they bind, the offset at 1.25 pF in the characterisation.
-     - ``.ci/run`` on a clean clone of be967fa with an empty HOME on 2 cores (``taskset -c 0,1``): 2277 s, of which pytest 272 s (815 passed, 7 listed misses) and sign-off OPEN with its faults caught, then red at ``tisko compare`` (the time-gain row below), so ``tisko compare-blocks`` did not run; ``tests/test_configs.py``
+     - ``.ci/run`` on a clean clone of 55cee9e with an empty HOME on 2 cores (``taskset -c 0,1``): green in 2678 s, of which pytest 239 s (818 passed, 6 listed misses), sign-off OPEN with every failure pending and its four faults caught (301 s), then ``tisko compare`` and ``tisko compare-blocks`` passed; ``tests/test_configs.py``
    * - Time-gain prediction. ``tisko size`` read 62.25 ps/mV at tt and 27 °C against 69.45 ps/mV on the ramp bench (0.896), because its node left out the sampling switch's dummies, which are on from the fall of SAMPLE, and stage 1's C_gb.
      - medium
      - The node counts the dummies' channel and both junctions, and stage 1's input is C_gg plus C_gd times its gain. The record was sized again (C_S 224.1 fF), its passes starting from 8 reset fingers, since from 32 the first pass's larger node put the mirror 0.002 mV over its offset share and stopped the sizing. ``tisko compare`` on ``signoff run signoff/vtc.toml`` of that record reads 0.921 (tt_room) to 0.961. Of the rest, ``studies/node_capacitance.txt`` puts 21 fF in stage 1, whose 7.855 µm PMOS finger lies in a model bin above the tables' widest finger (gain 35 against 50 in ngspice), and 7 fF in the steered source; neither is modelled yet.
