@@ -23,9 +23,9 @@ def test_sampled_terms_by_hand():
     assert found["total_mv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in found["contributors"].values())))
 
 
-# listed miss: the switches and stage 1's input add 33 % to the drawn capacitors on S, whose C_S is now 242 fF,
-# past the 20 % that this bound was written for
-@pytest.mark.xfail(strict=True, reason="listed miss: the parasitics on S are 33 % of the drawn capacitors")
+# listed miss: the switches, the sampling switch's dummies and stage 1's input add 41 % to the drawn capacitors on S,
+# whose C_S is now 224 fF, past the 20 % that this bound was written for
+@pytest.mark.xfail(strict=True, reason="listed miss: the parasitics on S are 41 % of the drawn capacitors")
 def test_node_capacitance_is_the_record_and_a_little():
     design = record.load()
     found = prediction.predict(design)
