@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from tisko import pdk, record  # noqa: E402
 from tisko.checks.spice import MeasureError, run, values  # noqa: E402
 from tisko.sizing import equations as eq, size  # noqa: E402
-from tisko.sizing.noise import node_terms  # noqa: E402
+from tisko.sizing.noise import node_capacitance, node_terms  # noqa: E402
 from tisko.sizing.operating import Devices, mirror_point  # noqa: E402
 
 DECK = ROOT / "studies" / "node_capacitance.sp"
@@ -67,7 +67,7 @@ def main():
     stage = parts.inverter("detector_n", "detector_p", vdd)
     first_input = eq.first_input_ff(parts, vdd)
     terms = node_terms(parts, vdd, vcm, first_input)
-    model = sum(terms.values())
+    model = node_capacitance(parts, vdd, vcm, first_input)
 
     try:
         whole = simulate(design, lines, "whole")
@@ -101,8 +101,8 @@ def main():
 
     current = mirror_point(parts, vdd, vcm, design["budget"]["discharge_current_ua"])["current_ua"]
     top = size.load_spec()["interface"]["cdac_pf"][0] * 1e3
-    gains = {label: top * node / (top + node) / current for label, node in
-             (("model", model), ("ngspice", whole["node_ff"]))}
+    gains = {label: eq.evaluate(eq.GAIN, C_D=top * 1e-15, C_S=node * 1e-15, I_D=current * 1e-6) * 1e9
+             for label, node in (("model", model), ("ngspice", whole["node_ff"]))}
     try:
         with BENCH.open() as handle:
             bench = next(float(row["value"]) for row in csv.DictReader(handle)

@@ -4,7 +4,7 @@ import pytest
 
 from tisko import record
 from tisko.sizing import noise as prediction
-from tisko.sizing.operating import PredictionError
+from tisko.sizing.operating import Devices, PredictionError
 
 # the noise bench's static figure that each predicted term stands beside
 PAIRS = {"reset": "reset", "sampling": "sampling", "zero_switch": "zero_first", "zero_stage": "first_stored",
@@ -21,6 +21,21 @@ def test_sampled_terms_by_hand():
     series = 1e-12 * node / (1e-12 + node)
     assert found["contributors"]["sampling"] == pytest.approx(math.sqrt(2 * kt / series) * 1e3)
     assert found["total_mv"] == pytest.approx(math.sqrt(sum(value ** 2 for value in found["contributors"].values())))
+
+
+def test_node_is_the_sum_of_its_parts_with_the_dummies_on():
+    design = record.load()
+    parts = Devices(design)
+    terms = prediction.node_terms(parts, 1.8, 0.9, 100.0)
+    assert prediction.node_capacitance(parts, 1.8, 0.9, 100.0) == pytest.approx(sum(terms.values()))
+    # a dummy that is on holds its channel on S besides the two junctions that it would hold off
+    for device, name, drain in (("nfet_01v8", "sample_n", 0.9), ("pfet_01v8", "sample_p", 0.9)):
+        half = parts.part(name)["fingers"] // 2
+        off = 2 * parts.figure(device, name, "cdd", 0.0, drain, 0.0, fingers=half) * 1e15
+        assert terms[f"{name}_dummies"] > off * 1.5
+    # stage 1's input through C_C1 is a series pair
+    coupling = design["capacitor"]["coupling_first"]["value_ff"]
+    assert terms["detector"] == pytest.approx(coupling * 100.0 / (coupling + 100.0))
 
 
 # listed miss: the switches, the sampling switch's dummies and stage 1's input add 41 % to the drawn capacitors on S,

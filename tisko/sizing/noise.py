@@ -38,9 +38,7 @@ def node_terms(parts, vdd, vcm, first_input_ff):
 def node_capacitance(parts, vdd, vcm, first_input_ff):
     """C_S in fF, the sum of node_terms()."""
     terms = node_terms(parts, vdd, vcm, first_input_ff)
-    switches = 0.0
-    for name in list(terms)[2:]:
-        switches += terms[name]
+    switches = sum(value for name, value in terms.items() if name not in ("capacitors", "detector"))
     return terms["capacitors"] + terms["detector"] + switches
 
 

@@ -176,7 +176,8 @@ class Sizing:
         self.capacitors = {}
         self.transistors = {name: dict(part) for name, part in spec["fixed"]["transistor"].items()}
         reset, steer = spec["fixed"]["reset"], spec["fixed"]["steer"]
-        # rough sizes to start the passes from, which the steps replace
+        # rough sizes to start the passes from, which the steps replace; the reset gate starts near the records' few
+        # fingers, since 32 made the first pass's node so large that the mirror missed its offset share there
         for name in ("reset_n", "reset_p"):
             self.transistors[name] = {"width": reset["width"], "length": reset["length"], "fingers": 8}
         self.reset_drivers(8)
