@@ -781,3 +781,7 @@ Review of the offset at the corners
      - medium
      - None yet. The drawn wiring adds 2.5 mV of pedestal that V_PED, measured on the schematic, does not hold, and σ rises from 1.04 to 1.17 mV. The whole VTC is not laid out, so no row is judged after extraction.
      - ``studies/offset_extracted.txt``; pending rows ``vtc:spec:offset`` and ``vtc:spec:offset_ss_cold``
+   * - Noise margin. Each figure was seed 1, and seeds 2 to 6 read up to 0.660 mV at the hot corners.
+     - medium
+     - The documents give the hot corners at the row, not inside it.
+     - ``doc/noise.rst`` (Mending); pending ``vtc:spec:noise*``

@@ -226,7 +226,7 @@ Mending
 
 The design of the offset study read 0.697 mV at tt and 27 °C and 0.797 mV at tt and 125 °C. The review table (Review of the noise benches) gives every attempt with its effect on the margin, the INL and the current. The design now has a coupling capacitor of 903 fF in place of 300 fF, which lowers the auto-zero's noise at no cost on the other rows, and 7.6 fF of load on stage 1's output, which narrows its noise band. The load alone broke the INL and the margin at ss and −40 °C, so stage 1 is twice as wide to keep its speed there, at the cost of 41 µA more at ff and 125 °C (138.2 µA in all, under the specification's 150 µA and over the plan's 100 µA target). A mirror with a lower g_m/I_D would cut the discharge term, but vtc_source cannot draw the narrow fingers it needs, and a longer mirror would slow NB's wake-up about 1.7 times. A larger C_S made the figure worse, because every detector term is referred through 1/α.
 
-The table above is of the record that the noise step left. On the record that ``tisko size`` now writes (C_S 224.1 fF, stage 1 at 3.825/2 and 7.855/0.2 µm sized for its offset share at ss and −40 °C, I_D 4.5 µA from a mirror of four 1/8 µm fingers, START 21 ns), ``make characterise`` at 89c41ef reads 0.402 mV to 0.520 mV (ff_hot), inside the row at all 15 corners, and ``signoff run signoff/vtc.toml`` reads the same figures at its six corners. ``tisko compare`` holds the prediction within 1.25 to 1.32 of the bench at the 15 corners. The row stays in ``signoff/pending`` only because the whole VTC is not laid out. CI runs the transient noise bench at tt and 27 °C and at the five hot corners only, as the locked limits set, and ``make characterise`` runs it at all 15. The runs that would tell which of the changes of the offset step lowered the noise were not made.
+The table above is of the record that the noise step left. On the record that ``tisko size`` now writes (C_S 224.1 fF, stage 1 at 3.825/2 and 7.855/0.2 µm sized for its offset share at ss and −40 °C, I_D 4.5 µA from a mirror of four 1/8 µm fingers, START 21 ns), ``make characterise`` at 89c41ef reads 0.402 mV to 0.520 mV (ff_hot) on one noise realisation, the seed 1 that every run draws, and ``signoff run signoff/vtc.toml`` reads the same figures at its six corners. The same bench with seeds 2 to 6 at the five hot corners (``signoff sim signoff/vtc.toml tnoise --schematic``, its command run again with SIGNOFF_SEED set, at c871c10) reads higher than seed 1 with four of the five seeds at every one of them, and over the row with one seed at ff_hot and two at the other four, up to 0.660 mV at fs_hot. The root mean square of a corner's six figures is 0.569 mV to 0.577 mV, an estimate over 600 conversions with a spread of about 3 %, so at the hot corners the noise lies at the 0.6 mV row and not inside it. ``tisko compare`` holds the prediction within 1.25 to 1.32 of the bench at the 15 corners. The row stays in ``signoff/pending`` because the whole VTC is not laid out. CI runs the transient noise bench at tt and 27 °C and at the five hot corners only, as the locked limits set, and ``make characterise`` runs it at all 15. The runs that would tell which of the changes of the offset step lowered the noise were not made.
 
 Limits of the method
 --------------------

@@ -9,7 +9,7 @@ tisko sizes, draws and checks the direct-discharge voltage-to-time converter (VT
 | tisko_devices | one of each generator at small sizes (nfet, pfet with its n-well tap, cap_mim_m3_1) in a guard ring, so that sign-off also checks the pfet generator | 270.7 | 5.9 | pass | pass | pass |
 | vtc | the whole VTC around both cells: switches, lift latch, two auto-zeroed detector stages a side, output gates (schematic, `doc/vtc_schematic.rst`) | not drawn yet | | | | |
 
-The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the ramp's interface-end conditions (plates at VCM ± 42 mV, 1.25 pF) at the five corners where they bind in the characterisation, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench with 40 mismatch samples at tt and 27 °C and at ss and −40 °C, so no row is judged after extraction; these are the first two of the plan's CI cuts (architecture, CI table), and the characterisation runs the interface conditions at all 15 corners and the offset at 1.25 pF. In that run the least time gain is 61.13 ps/mV (at least 30, with the top plates 42 mV below VCM at sf_hot), the largest INL 0.095 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at ss_cold), the largest supply current 121.8 µA at ff and 125 °C (at most 150), the noise at most 0.520 mV rms at ff_hot (at most 0.6), and the offset's mean ± 3σ lies between −3.21 mV and 3.03 mV at tt and 27 °C and between −3.96 mV and 5.75 mV at ss and −40 °C (within ±6 mV), all on the schematic. With the drawn cells vtc_cap and vtc_source extracted and the rest of the VTC on its schematic, the offset row is missed at tt and 27 °C (−0.92 mV to 6.10 mV) and at ss and −40 °C (−1.42 mV to 9.25 mV): the drawn wiring raises the pedestal without mismatch by 2.5 mV and 3.4 mV against the record's V_PED, which is measured on the schematic, and σ moves from 1.04 to 1.17 mV and from 1.62 to 1.78 mV (`studies/offset_extracted.txt`, 40 samples each). All rows hold at VDD = 1.8 V; at ss and −40 °C the time gain row holds with the supply 5 % low (38.5 ps/mV at 1.71 V) and fails 10 % low (6.1 ps/mV at 1.62 V), while tt and 27 °C and ff and 125 °C hold 10 % low (`studies/supply_low.txt`, plates at VCM, 1.0 pF). `make characterise` at 89c41ef, on the same record, meets every row on the schematic at the 15 corners, with the noise at 0.402 mV to 0.520 mV rms and the offset within −4.22 mV to 5.75 mV at every one of the 15 corners over 40 samples each (`doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the ramp rows hold on the schematic, with the largest INL 0.330 LSB at ss_cold_rc_low with the plates 42 mV below VCM and 1.25 pF and the least margin 2.83 ns (`studies/crossings.txt`); the power bench and the extracted netlist are not run there yet (`signoff/pending`). Every size of the record but the logic, the output gates, the SAMPLE and START buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
+The areas and wiring capacitances are those of `make test` (the `signoff run signoff/vtc.toml` in it) on the commit that carries this table. In CI the ramp and power benches run at the 15 corners on the schematic of the whole VTC, which is not laid out yet, the ramp's interface-end conditions (plates at VCM ± 42 mV, 1.25 pF) at the five corners where they bind in the characterisation, the transient noise bench at tt and 27 °C and at the five hot corners, and the mc bench with 40 mismatch samples at tt and 27 °C and at ss and −40 °C, so no row is judged after extraction; these are the first two of the plan's CI cuts (architecture, CI table), and the characterisation runs the interface conditions at all 15 corners and the offset at 1.25 pF. In that run the least time gain is 61.13 ps/mV (at least 30, with the top plates 42 mV below VCM at sf_hot), the largest INL 0.095 LSB (at most 0.5, with the plates 42 mV below VCM and 1.25 pF at ss_cold), the largest supply current 121.8 µA at ff and 125 °C (at most 150), the noise at most 0.520 mV rms at ff_hot on one noise realisation (at most 0.6), and the offset's mean ± 3σ lies between −3.21 mV and 3.03 mV at tt and 27 °C and between −3.96 mV and 5.75 mV at ss and −40 °C (within ±6 mV), all on the schematic. At the hot corners most other realisations of the same noise bench read higher, and some over 0.6 mV, so there the noise lies at the row and not inside it (`doc/noise.rst`, Mending). With the drawn cells vtc_cap and vtc_source extracted and the rest of the VTC on its schematic, the offset row is missed at tt and 27 °C (−0.92 mV to 6.10 mV) and at ss and −40 °C (−1.42 mV to 9.25 mV): the drawn wiring raises the pedestal without mismatch by 2.5 mV and 3.4 mV against the record's V_PED, which is measured on the schematic, and σ moves from 1.04 to 1.17 mV and from 1.62 to 1.78 mV (`studies/offset_extracted.txt`, 40 samples each). All rows hold at VDD = 1.8 V; at ss and −40 °C the time gain row holds with the supply 5 % low (38.5 ps/mV at 1.71 V) and fails 10 % low (6.1 ps/mV at 1.62 V), while tt and 27 °C and ff and 125 °C hold 10 % low (`studies/supply_low.txt`, plates at VCM, 1.0 pF). `make characterise` at 89c41ef, on the same record, meets every row on the schematic at the 15 corners, with the noise at 0.402 mV to 0.520 mV rms on one realisation, at the row at the hot corners as above, and the offset within −4.22 mV to 5.75 mV at every one of the 15 corners over 40 samples each (`doc/vtc_corners.rst`). At the four crossings, with the plates as kit MIM at VCM ± 42 mV and 1.0 or 1.25 pF, the ramp rows hold on the schematic, with the largest INL 0.330 LSB at ss_cold_rc_low with the plates 42 mV below VCM and 1.25 pF and the least margin 2.83 ns (`studies/crossings.txt`); the power bench and the extracted netlist are not run there yet (`signoff/pending`). Every size of the record but the logic, the output gates, the SAMPLE and START buffers and the RST delay comes from the equations of `tisko size` (`doc/sizing.rst`). The wake-up row has no bench yet. Every open row stands in `signoff/pending` with its figure and every other part that is not built.
 
 ## Use
 
