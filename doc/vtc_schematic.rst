@@ -122,7 +122,7 @@ Results at 15 corners
 
 .. include:: vtc_corners.rst
 
-These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) at 89c41ef, on the schematic of vtc. CI runs the locked rows at the same 15 corners, the interface-end conditions at five of them and the noise row at tt_room and the five hot corners. The least time gain is 61.13 ps/mV at sf_hot with the plates 42 mV below VCM, and the largest INL 0.095 LSB at ss_cold with the plates 42 mV below VCM and 1.25 pF (0.037 LSB at the locked conditions, ss_cold). The least margin is 5.18 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 36.9 µA at ss_cold to 121.8 µA at ff_hot, because the detector inverters are self-biased. On one noise realisation (seed 1 of the bench's sources) the noise is 0.402 mV to 0.520 mV rms (ff_hot). At each of the five hot corners four of five other realisations of the same bench read higher, and one or two over the row (seeds 2 to 6, up to 0.660 mV at fs_hot, ``doc/noise.rst``), so there the noise lies at the 0.6 mV row and not inside it. The offset over 40 samples at each corner (row ``offset_corners``) lies within −4.22 mV (sf_cold) to 5.75 mV (ss_cold), and its σ runs from 0.887 mV (tt_hot) to 1.618 mV (ss_cold).
+These figures come from ``signoff run signoff/vtc_characterisation.toml`` (``make characterise``) at 89c41ef, on the schematic of vtc. CI runs the locked rows at the same 15 corners, the interface-end conditions at five of them and the noise row at tt_room and the five hot corners. The least time gain is 61.13 ps/mV at sf_hot with the plates 42 mV below VCM, and the largest INL 0.095 LSB at ss_cold with the plates 42 mV below VCM and 1.25 pF (0.037 LSB at the locked conditions, ss_cold). The least margin is 5.18 ns at ss_cold with the plates 42 mV above VCM and 1.25 pF, where S starts highest, the ramp is longest and stage 1 is slowest under its load. The supply current runs from 36.9 µA at ss_cold to 121.8 µA at ff_hot, because the detector inverters are self-biased. On one noise realisation (seed 1 of the bench's sources) the noise is 0.402 mV to 0.520 mV rms (ff_hot). At the hot corners most other realisations of the same bench read higher, some over the row (``doc/noise.rst``, Mending), so there the noise lies at the 0.6 mV row and not inside it. The offset over 40 samples at each corner (row ``offset_corners``) lies within −4.22 mV (sf_cold) to 5.75 mV (ss_cold), and its σ runs from 0.887 mV (tt_hot) to 1.618 mV (ss_cold).
 
 The mc bench (``benches/mc.sp``) converts −20, 0 and +20 mV after a warm-up conversion at 0 mV, and its post script (``python -m tisko.conversions --offset mc.txt``) prints offset_mv = ΔT(0)/G − V_PED, with G fitted from the sample's own three points and V_PED the record's ``[constant] pedestal_residue_mv``. A sample with a missing edge prints no offset and fails. Over the 40 samples at tt and 27 °C the offset has a mean of −0.091 mV and σ 1.040 mV (−3.21 mV to 3.03 mV for mean ± 3σ), and at ss and −40 °C a mean of 0.891 mV and σ 1.618 mV (−3.96 mV to 5.75 mV, row ``offset_ss_cold``), where stage 1 is slowest and its delay mismatch largest (both from ``signoff run signoff/vtc.toml`` on the commit that carries this page). At 1.25 pF the pedestal referred to the residue is lower, and the characterisation's row there reads −5.03 mV to 0.87 mV (89c41ef). The fault ``ls_unequal_l`` (``tests/faults/ls_unequal_l.patch``) makes the P side's C_LS 10 % longer and moves the offset to 6.13 mV to 12.53 mV, and ``mirror_w_doubled`` takes the time gain to 27.80 to 30.61 ps/mV over the 15 corners, under 30 ps/mV at eight of them (``signoff run signoff/vtc.toml`` on the commit that carries this page).
 
